@@ -1,0 +1,54 @@
+# Leoc build
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+BUILD := build
+CELLS := conveyor input_conveyor mos_resistor mos_resistor_q bias tuning_dac clamp
+SCHEMATICS := $(CELLS:%=cells/%.sch)
+NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
+SEQUENCER := $(BUILD)/sequencer/sequencer.spice
+
+XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all netlists sequencer schematics test tt signoff clean
+
+all: netlists sequencer
+
+netlists: $(NETLISTS)
+
+sequencer: $(SEQUENCER)
+
+# Redraw the schematics from their descriptions
+schematics:
+	for cell in $(CELLS); do tclsh cells/draw.tcl cells/$$cell.cell || exit 1; done
+
+# Netlist one cell, keeping only its own subcircuit
+# Children are listed as cells of their own, so their copies are dropped here.
+$(BUILD)/cells/%.spice: cells/%.sch cells/xschemrc
+	@mkdir -p $(BUILD)/xschem/$* $(BUILD)/cells $(HOME)/.xschem
+	$(XSCHEM) -o $(BUILD)/xschem/$* $<
+	@test -s $(BUILD)/xschem/$*/$*.spice || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@! grep -q 'IS MISSING' $(BUILD)/xschem/$*/$*.spice || { echo "$*: a symbol is missing"; exit 1; }
+	awk '{print} /^\.ends/{exit}' $(BUILD)/xschem/$*/$*.spice > $@
+
+$(BUILD)/sequencer/sequencer.v: rtl/sequencer.sv flow/synth_sequencer.tcl
+	@mkdir -p $(BUILD)/sequencer
+	TMPDIR=/tmp yosys -q -c flow/synth_sequencer.tcl -l $(BUILD)/sequencer/yosys.log
+
+$(SEQUENCER): $(BUILD)/sequencer/sequencer.v flow/verilog_to_spice.tcl
+	tclsh flow/verilog_to_spice.tcl $< $@
+
+test:
+	tclsh tests/run.tcl
+
+# Main job: the whole filter at the typical corner
+tt: all
+	signoff sim signoff/leoc.toml function --corner tt
+
+signoff: all
+	signoff run signoff/leoc.toml
+
+clean:
+	rm -rf $(BUILD)

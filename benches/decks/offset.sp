@@ -1,0 +1,12 @@
+* Leoc conveyor X-Y offset with its resistor
+.include $ROOT/benches/decks/block.inc
+vy y vcm 0
+vz z vcm 0
+
+.control
+set num_threads=1
+op
+let offset = 1000 * (v(x) - v(y))
+echo "offset_mv = $&offset"
+.endc
+.end

@@ -1,0 +1,88 @@
+# Filter bench helpers
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval filter {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable target 100e3
+}
+
+# Read a setting that signoff passes to command benches
+proc filter::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "filter: $name is not set, so this bench must run under signoff"
+    }
+    return $::env($name)
+}
+
+# Fill a deck template and write it into the run folder
+proc filter::deck {template name {values {}}} {
+    variable root
+    set path [file join $root benches decks $template]
+    if {![file readable $path]} { error "filter: no deck template $path" }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set map [list @HEADER@ [setting SIGNOFF_HEADER] @NETLIST@ [setting SIGNOFF_NETLIST] @ROOT@ $root]
+    dict for {key value} $values { lappend map @$key@ $value }
+    set text [string map $map $text]
+    if {[regexp {@[A-Z_]+@} $text token]} { error "filter: $template leaves $token unfilled" }
+    set out [file join [setting SIGNOFF_DIR] $name.sp]
+    set channel [open $out w]
+    puts -nonewline $channel $text
+    close $channel
+    return $out
+}
+
+# Run one ngspice deck and return its log
+# ngspice exits 0 after many failures, so the log is searched as well.
+proc filter::run {deck} {
+    set folder [file dirname $deck]
+    set log [file rootname $deck].log
+    puts "running [file tail $deck]"
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {$status} { error "filter: ngspice failed on [file tail $deck]: see $log" }
+    foreach pattern {{Error[: ]} {Fatal} {simulation\(s\) aborted} {doAnalyses: } {Timestep too small} {no such vector}} {
+        if {[regexp -line "^.*$pattern.*$" $text line]} {
+            error "filter: [file tail $deck] failed: [string trim $line]"
+        }
+    }
+    return $text
+}
+
+# Find the code nearest the target cutoff
+proc filter::search {} {
+    variable target
+    # Step the code pins with alter, so each operating point starts from the last
+    set steps {}
+    for {set code 0} {$code < 32} {incr code} {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            lappend steps "alter vc$bit dc = [expr {(($code >> $bit) & 1) ? [setting SIGNOFF_VDD] : 0}]"
+        }
+        lappend steps "ac dec 40 1k 1meg" "wrdata search_$code vdb(out, vcm)" "destroy all"
+    }
+    set deck [deck search.sp search [list STEPS [join $steps \n]]]
+    run $deck
+    set folder [file dirname $deck]
+    set pairs {}
+    for {set code 0} {$code < 32} {incr code} {
+        set rows [measure::read_columns [file join $folder search_$code] 2]
+        set freqs [measure::column $rows 0]
+        set gains [measure::column $rows 1]
+        if {[catch {measure::cutoff $freqs $gains} fc]} {
+            puts "code $code has no cutoff in the sweep"
+            continue
+        }
+        lappend pairs $code $fc
+    }
+    if {[llength $pairs] == 0} { error "filter: no code gives a cutoff" }
+    set best [measure::best_code $pairs $target]
+    puts "best code $best, cutoff [format %.2f [expr {[dict get $pairs $best] / 1e3}]] kHz"
+    return [dict create code $best pairs $pairs]
+}

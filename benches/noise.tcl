@@ -1,0 +1,21 @@
+# Input-referred noise at the best code
+
+source [file join [file dirname [file normalize [info script]]] filter.tcl]
+
+set code [dict get [filter::search] code]
+set deck [filter::deck noise.sp noise [list CODE $code]]
+set log [filter::run $deck]
+
+set rows [measure::read_columns [file join [file dirname $deck] noise.txt] 2]
+set freqs [measure::column $rows 0]
+set density [measure::column $rows 1]
+
+# Integrate the input-referred density
+measure::report input_uvrms [expr {1e6 * [measure::integrate_noise $freqs $density 1e3 100e3]}]
+measure::report density_1k_nv [expr {1e9 * [measure::value_at $freqs $density 1e3]}]
+measure::report density_50k_nv [expr {1e9 * [measure::value_at $freqs $density 50e3]}]
+measure::report code $code
+
+# Check against the simulator's own total
+if {![regexp {inoise_total = (\S+)} $log -> total]} { error "noise: no inoise_total in the log" }
+measure::report simulator_total_uvrms [expr {1e6 * $total}]

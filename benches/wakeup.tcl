@@ -1,0 +1,31 @@
+# Ready time and settling after pd is released
+
+source [file join [file dirname [file normalize [info script]]] filter.tcl]
+
+set code [dict get [filter::search] code]
+set vdd [filter::setting SIGNOFF_VDD]
+set readyTimes {}
+set errors {}
+
+# Release pd at two clock phases
+foreach phase {0.25u 0.75u} {
+    set deck [filter::deck wakeup.sp wakeup_$phase [list CODE $code PHASE $phase]]
+    filter::run $deck
+    set rows [measure::read_columns [file join [file dirname $deck] wakeup.txt] 6]
+    set times [measure::column $rows 0]
+    set out [measure::column $rows 1]
+    set ready [measure::column $rows 3]
+    set pd [measure::column $rows 5]
+
+    set fall [measure::crossing $times $pd [expr {$vdd / 2}] fall]
+    set rise [measure::crossing $times $ready [expr {$vdd / 2}] rise]
+    set final [measure::value_at $times $out [lindex $times end]]
+    set error [measure::settling_error_pct $times $out $rise $final 0.1]
+    puts "phase $phase: ready after [format %.2f [expr {($rise - $fall) * 1e6}]] us, error [format %.3f $error] %"
+    lappend readyTimes [expr {($rise - $fall) * 1e6}]
+    lappend errors $error
+}
+
+measure::report ready_us [measure::worst $readyTimes max]
+measure::report settling_error_pct [measure::worst $errors max]
+measure::report code $code

@@ -1,0 +1,46 @@
+* Leoc top level
+
+* Analog core with the integrator reset as a pin
+.subckt leoc_core in out vcm code0 code1 code2 code3 code4 pd clamp vdd vss
+xbias pd vgn vgp vbn vbp vfn vfp vcn vcp vcm_ref vdd vss bias
+xdac code0 code1 code2 code3 code4 pd vgn vgp vdd vss tuning_dac
+
+* First integrator: CC1 with Gb, C1 and Ga
+xcc1 in fb v1 vgn vgp vcm pd vbn vbp vfn vfp vcn vcp vdd vss input_conveyor
+xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
+xga v1 vcm vgn vgp vcm mos_resistor_q
+
+* Second integrator: CC2 across Gc into C2
+xcc2 v1 x2 v2 pd vbn vbp vfn vfp vcn vcp vdd vss conveyor
+xgc x2 vcm vgn vgp vcm mos_resistor
+xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
+
+* Feedback follower CC3 drives Gb only
+xcc3 v2 fb vss pd vbn vbp vfn vfp vcn vcp vdd vss conveyor
+
+* Output follower CC5 keeps the input's feed-through on Gb off the pin
+xcc5 v2 out vss pd vbn vbp vfn vfp vcn vcp vdd vss conveyor
+
+* Common-mode return CC4
+xcc4 vcm_ref vcm vss pd vbn vbp vfn vfp vcn vcp vdd vss conveyor
+
+xclamp clamp pd v1 v2 out vcm vdd vss clamp
+
+* Estimated wire loads, 0.1 fF/um of routing
+cw_v1 v1 vss 20f
+cw_v2 v2 vss 20f
+cw_fb fb vss 15f
+cw_x2 x2 vss 5f
+cw_vcm vcm vss 30f
+cw_out out vss 10f
+cw_in in vss 10f
+cw_vgn vgn vss 40f
+cw_vgp vgp vss 40f
+.ends leoc_core
+
+* Macro with the wake-up sequencer
+.subckt leoc in out vcm code0 code1 code2 code3 code4 pd clk ready vdd vdd_logic vss
+xcore in out vcm code0 code1 code2 code3 code4 pd clamp vdd vss leoc_core
+xseq clk pd clamp ready vdd_logic vss sequencer
+cw_clamp clamp vss 10f
+.ends leoc

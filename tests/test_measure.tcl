@@ -1,0 +1,582 @@
+# Leoc measurement procedure tests
+
+set testDir [file dirname [file normalize [info script]]]
+set root [file dirname $testDir]
+set caseDir [file join $testDir cases]
+
+# Harness
+
+set passed 0
+set failed 0
+set unlisted 0
+set caseNames {}
+
+# Load listed misses, one case name a line
+set knownMisses {}
+set missFile [file join $testDir known_misses.txt]
+if {[file exists $missFile]} {
+    set channel [open $missFile r]
+    foreach line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {$line ne "" && ![string match #* $line]} {
+            lappend knownMisses [lindex $line 0]
+        }
+    }
+    close $channel
+}
+
+proc case {name body} {
+    global passed failed unlisted caseNames knownMisses
+    if {$name in $caseNames} {
+        error "case $name is defined twice"
+    }
+    lappend caseNames $name
+    set listed [expr {$name in $knownMisses}]
+
+    # Run the body at global level so that shared helpers are visible
+    if {[catch {uplevel #0 $body} message]} {
+        set message [string map [list \n {\n}] $message]
+        incr failed
+        if {$listed} {
+            puts "miss  $name: $message (listed in known_misses.txt)"
+        } else {
+            incr unlisted
+            puts "FAIL  $name: $message"
+        }
+    } else {
+        incr passed
+        if {$listed} {
+            puts "pass  $name (listed in known_misses.txt, now passes)"
+        } else {
+            puts "pass  $name"
+        }
+    }
+}
+
+# Assertions
+
+proc near {actual expected relative what} {
+    if {![string is double -strict $actual]} {
+        error "$what: got non-number \"$actual\""
+    }
+    if {abs($actual - $expected) > $relative * abs($expected)} {
+        error "$what: got $actual, expected $expected within [expr {$relative * 100}]%"
+    }
+}
+
+proc within {actual expected tolerance what} {
+    if {![string is double -strict $actual]} {
+        error "$what: got non-number \"$actual\""
+    }
+    if {abs($actual - $expected) > $tolerance} {
+        error "$what: got $actual, expected $expected within $tolerance"
+    }
+}
+
+proc same {actual expected what} {
+    if {$actual ne $expected} {
+        error "$what: got \"$actual\", expected \"$expected\""
+    }
+}
+
+# Check that a script fails and that its message matches a glob pattern
+proc fails {script pattern what} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "$what: no error, returned \"$message\""
+    }
+    if {![string match $pattern $message]} {
+        error "$what: error \"$message\" does not match \"$pattern\""
+    }
+}
+
+# Signal builders
+
+proc logGrid {start stop perDecade} {
+    set count [expr {int(round(log10($stop / $start) * $perDecade))}]
+    set grid {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend grid [expr {$start * 10.0 ** ($index / double($perDecade))}]
+    }
+    return $grid
+}
+
+proc firstOrderDb {freqs fc} {
+    set gains {}
+    foreach f $freqs {
+        lappend gains [expr {-10.0 * log10(1.0 + ($f / $fc) ** 2)}]
+    }
+    return $gains
+}
+
+proc secondOrderDb {freqs fc q} {
+    set gains {}
+    foreach f $freqs {
+        set x [expr {$f / $fc}]
+        lappend gains [expr {-10.0 * log10((1.0 - $x * $x) ** 2 + ($x / $q) ** 2)}]
+    }
+    return $gains
+}
+
+proc readFile {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Swap two list entries
+proc swap {values first second} {
+    set held [lindex $values $first]
+    lset values $first [lindex $values $second]
+    lset values $second $held
+    return $values
+}
+
+# Library
+
+case source_measure {
+    source [file join $root benches measure.tcl]
+    same [namespace exists ::measure] 1 "measure namespace"
+}
+
+# File input
+
+case read_columns_one_vector {
+    set rows [measure::read_columns [file join $caseDir wrdata_rc_vdb.txt] 2]
+    same [llength $rows] 41 "row count"
+    within [lindex $rows 0 0] 1000.0 1e-9 "first frequency"
+    within [lindex $rows end 0] 1e7 1e-2 "last frequency"
+    within [lindex $rows 0 1] -4.34272533e-04 1e-15 "first gain"
+}
+
+case read_columns_two_vectors {
+    set path [file join $caseDir wrdata_rc_vdb_vp.txt]
+    set rows [measure::read_columns $path 4]
+    same [llength $rows] 41 "row count"
+    same [measure::column $rows 0] [measure::column $rows 2] "repeated scale column"
+    within [lindex $rows 0 3] -9.99966398e-03 1e-15 "first phase"
+    fails {measure::read_columns $path 2} "*wrdata_rc_vdb_vp.txt:1:*4 columns*expected 2*" \
+        "wrong column count"
+}
+
+case read_columns_missing_file {
+    set path [file join $caseDir wrdata_absent.txt]
+    fails {measure::read_columns $path} "*wrdata_absent.txt: no such file*" "missing file"
+}
+
+case read_columns_empty_file {
+    set path [file join $caseDir wrdata_empty.txt]
+    fails {measure::read_columns $path} "*wrdata_empty.txt: file is empty*" "empty file"
+}
+
+case read_columns_text_line {
+    set path [file join $caseDir wrdata_text_line.txt]
+    fails {measure::read_columns $path} "*wrdata_text_line.txt:4: not a number: \"Index\"*" \
+        "text line"
+}
+
+case read_columns_nan {
+    set path [file join $caseDir wrdata_nan.txt]
+    fails {measure::read_columns $path} "*wrdata_nan.txt:2: not a number: \"nan\"*" "nan value"
+}
+
+case read_columns_inf {
+    set path [file join $caseDir wrdata_inf.txt]
+    fails {measure::read_columns $path} "*wrdata_inf.txt:2: not a number: \"-inf\"*" "inf value"
+}
+
+case read_columns_uneven_rows {
+    set path [file join $caseDir wrdata_uneven.txt]
+    fails {measure::read_columns $path} "*wrdata_uneven.txt:3: 2 columns, but line 1 has 4*" \
+        "uneven rows"
+}
+
+case read_columns_single_row {
+    set path [file join $caseDir wrdata_single_row.txt]
+    fails {measure::read_columns $path} "*wrdata_single_row.txt: only 1 row*" "single row"
+}
+
+case column_index {
+    set rows {{1 10 100} {2 20 200} {3 30 300}}
+    same [measure::column $rows 1] {10 20 30} "middle column"
+    same [measure::column $rows 2] {100 200 300} "last column"
+    fails {measure::column $rows 3} "*no column 3*" "column past the end"
+}
+
+# Frequency response
+
+case cutoff_first_order {
+    set freqs [logGrid 1e3 1e7 17]
+    set fc [measure::cutoff $freqs [firstOrderDb $freqs 100e3]]
+    near $fc 100e3 0.005 "first-order cutoff"
+}
+
+case cutoff_ngspice_rc {
+    set rows [measure::read_columns [file join $caseDir wrdata_rc_vdb.txt] 2]
+    set fc [measure::cutoff [measure::column $rows 0] [measure::column $rows 1]]
+    near $fc 100e3 0.005 "RC cutoff from ngspice data"
+}
+
+case cutoff_drop_argument {
+    set freqs [logGrid 1e3 1e7 40]
+    set first [lindex $freqs 0]
+
+    # Solve the first-order response for a 6 dB drop from the first point
+    set expected [expr {100e3 * sqrt((1.0 + ($first / 100e3) ** 2) * 10.0 ** 0.6 - 1.0)}]
+    near [measure::cutoff $freqs [firstOrderDb $freqs 100e3] 6.0] $expected 0.005 \
+        "6 dB point"
+}
+
+case cutoff_errors {
+    fails {measure::cutoff {1e3 2e3 2e3 4e3} {0 -1 -2 -4}} "*not strictly increasing*" \
+        "repeated frequency"
+    fails {measure::cutoff {1e3 4e3 2e3} {0 -4 -2}} "*not strictly increasing*" \
+        "descending frequency"
+    fails {measure::cutoff {1e3 1e4 1e5} {0 -1 -2}} "*never falls*" "shallow response"
+    fails {measure::cutoff {1e3 1e4} {0 -1 -2}} "*points*" "unequal lengths"
+}
+
+case peaking_butterworth {
+    set freqs [logGrid 1e3 1e7 200]
+    set peak [measure::peaking $freqs [secondOrderDb $freqs 100e3 [expr {1 / sqrt(2)}]]]
+    within $peak 0.0 1e-12 "Butterworth peaking"
+    near [measure::cutoff $freqs [secondOrderDb $freqs 100e3 [expr {1 / sqrt(2)}]]] \
+        100e3 0.005 "Butterworth cutoff"
+}
+
+case peaking_q_one {
+    set freqs [logGrid 1e3 1e7 200]
+    set q 1.0
+    set expected [expr {20.0 * log10($q / sqrt(1.0 - 1.0 / (4.0 * $q * $q)))}]
+    within $expected 1.249 0.001 "closed form"
+    within [measure::peaking $freqs [secondOrderDb $freqs 100e3 $q]] $expected 0.005 \
+        "Q = 1 peaking"
+}
+
+case gain_at_interpolation {
+    set freqs {1e3 1e4 1e5 1e6}
+    set gains {0.0 -20.0 -40.0 -60.0}
+    within [measure::gain_at $freqs $gains 3.3e3] [expr {-20.0 * log10(3.3)}] 1e-9 \
+        "gain at 3.3 kHz"
+    within [measure::gain_at $freqs $gains 5e5] [expr {-40.0 - 20.0 * log10(5.0)}] 1e-9 \
+        "gain at 500 kHz"
+    within [measure::gain_at $freqs $gains 1e3] 0.0 1e-12 "gain at the first point"
+    within [measure::gain_at $freqs $gains 1e6] -60.0 1e-12 "gain at the last point"
+    fails {measure::gain_at $freqs $gains 999.0} "*outside the range*" "below range"
+    fails {measure::gain_at $freqs $gains 1.1e6} "*outside the range*" "above range"
+}
+
+# Trim code selection
+
+set trimPairs {0 80e3 1 91e3 2 99e3 3 108e3 4 117e3}
+
+case best_code_orders {
+    set reversed {}
+    foreach {code fc} [lreverse $trimPairs] {
+        lappend reversed $fc $code
+    }
+    set shuffled {3 108e3 0 80e3 4 117e3 2 99e3 1 91e3}
+    foreach pairs [list $trimPairs $reversed $shuffled] {
+        same [measure::best_code $pairs 100e3] 2 "target 100 kHz on {$pairs}"
+        same [measure::best_code $pairs 104e3] 3 "target 104 kHz on {$pairs}"
+        same [measure::best_code $pairs 50e3] 0 "target below the range on {$pairs}"
+        same [measure::best_code $pairs 200e3] 4 "target above the range on {$pairs}"
+    }
+}
+
+case best_code_tie {
+    same [measure::best_code {5 90e3 6 110e3} 100e3] 5 "tie in ascending order"
+    same [measure::best_code {6 110e3 5 90e3} 100e3] 5 "tie in descending order"
+    same [measure::best_code {3 95e3 4 105e3} 100e3] 3 "exact tie in ascending order"
+    same [measure::best_code {4 105e3 3 95e3} 100e3] 3 "exact tie in descending order"
+
+    # Pick a tie where rounding makes the lower code look farther away
+    same [measure::best_code {7 97e3 8 99e3} 98e3] 7 "rounded tie in ascending order"
+    same [measure::best_code {8 99e3 7 97e3} 98e3] 7 "rounded tie in descending order"
+    same [measure::best_code {2 1.1 1 0.9} 1.0] 1 "tie with fractional values"
+}
+
+case best_code_errors {
+    fails {measure::best_code {} 100e3} "*empty*" "empty list"
+    fails {measure::best_code {0 80e3 1} 100e3} "*odd number*" "odd list"
+    fails {measure::best_code {0 80e3 one 91e3} 100e3} "*code is not an integer*" "text code"
+    fails {measure::best_code {0 80e3 1 nan} 100e3} "*fc of code 1 is not a number*" "nan fc"
+    fails {measure::best_code {0 80e3 1 91kHz} 100e3} "*fc of code 1 is not a number*" \
+        "fc with unit"
+    fails {measure::best_code {0 80e3 0 91e3} 100e3} "*appears twice*" "repeated code"
+}
+
+case neighbours_middle {
+    set result [measure::neighbours $trimPairs 2]
+    within [dict get $result below] 91e3 1e-9 "below code 2"
+    within [dict get $result above] 108e3 1e-9 "above code 2"
+    near [dict get $result step_pct] [expr {(108.0 / 99.0 - 1.0) * 100.0}] 1e-9 \
+        "step at code 2"
+
+    # Make the lower step the larger one
+    set result [measure::neighbours $trimPairs 1]
+    within [dict get $result below] 80e3 1e-9 "below code 1"
+    within [dict get $result above] 99e3 1e-9 "above code 1"
+    near [dict get $result step_pct] [expr {(1.0 - 80.0 / 91.0) * 100.0}] 1e-9 \
+        "step at code 1"
+}
+
+case neighbours_ends {
+    set shuffled {3 108e3 0 80e3 4 117e3 2 99e3 1 91e3}
+    set result [measure::neighbours $shuffled 0]
+    same [dict get $result below] none "below the lowest code"
+    within [dict get $result above] 91e3 1e-9 "above the lowest code"
+    near [dict get $result step_pct] [expr {(91.0 / 80.0 - 1.0) * 100.0}] 1e-9 \
+        "step at the lowest code"
+    set result [measure::neighbours $shuffled 4]
+    within [dict get $result below] 108e3 1e-9 "below the highest code"
+    same [dict get $result above] none "above the highest code"
+    near [dict get $result step_pct] [expr {(1.0 - 108.0 / 117.0) * 100.0}] 1e-9 \
+        "step at the highest code"
+}
+
+case neighbours_errors {
+    fails {measure::neighbours $trimPairs 7} "*not in the list*" "absent code"
+    fails {measure::neighbours {0 80e3 2 99e3 3 108e3} 2} "*code 1 is missing*" "gap"
+    fails {measure::neighbours {2 99e3} 2} "*no neighbours*" "single code"
+}
+
+# Distortion
+
+set fourierText [readFile [file join $caseDir fourier_tanh.log]]
+
+case parse_fourier_ngspice {
+    set magnitudes [measure::parse_fourier $fourierText]
+    same [llength $magnitudes] 10 "harmonic count"
+    within [lindex $magnitudes 0] 0.154483 1e-12 "DC"
+    within [lindex $magnitudes 1] 0.769421 1e-12 "fundamental"
+    within [lindex $magnitudes 2] 0.115373 1e-12 "second harmonic"
+    within [lindex $magnitudes 9] 7.55953e-05 1e-16 "ninth harmonic"
+    same [measure::parse_fourier $fourierText v(out)] $magnitudes "table picked by name"
+}
+
+case parse_fourier_errors {
+    fails {measure::parse_fourier "No. of Data Rows : 5006\n"} "*no \"Fourier analysis for\"*" \
+        "no table"
+    fails {measure::parse_fourier $fourierText v(in)} "*v(in)*found*" "absent vector"
+    set garbled [string map {"0.0277769   " "0.02777x9   "} $fourierText]
+    fails {measure::parse_fourier $garbled} "*not a number: \"0.02777x9\"*" "garbled value"
+    set garbled [string map {"0.0277769   " "nan   "} $fourierText]
+    fails {measure::parse_fourier $garbled} "*not a number: \"nan\"*" "nan value"
+    set garbled [string map {"0.0277769   89.998" "0.0277769"} $fourierText]
+    fails {measure::parse_fourier $garbled} "*expected 6 fields, got 5*" "short row"
+    regsub -line {^ 5 .*\n} $fourierText {} truncated
+    fails {measure::parse_fourier $truncated} "*expected harmonic 5, got 6*" "missing row"
+    regsub -line {^ 9 .*\n} $fourierText {} truncated
+    fails {measure::parse_fourier $truncated} "*9 rows but the heading gives 10*" \
+        "truncated table"
+}
+
+case thd_known_set {
+    set magnitudes {0.0 1.0 0.01 0.003}
+    set expected [expr {20.0 * log10(sqrt(1e-4 + 9e-6))}]
+    within $expected -39.62 0.01 "closed form"
+    within [measure::thd_dbc $magnitudes 3] $expected 0.001 "H1 = 1, H2 = 0.01, H3 = 0.003"
+    within [measure::thd_dbc {0.0 1.0 0.01 0.003 0.0} 4] $expected 0.001 "zero H4"
+    within [measure::thd_dbc {0.0 -1.0 0.01 -0.003} 3] $expected 0.001 "signed magnitudes"
+    set swapped [measure::thd_dbc [swap $magnitudes 1 2] 3]
+    if {abs($swapped - $expected) < 1.0} {
+        error "swapped H1 and H2 give $swapped dBc, too close to $expected"
+    }
+}
+
+case thd_ngspice_sample {
+    set magnitudes [measure::parse_fourier $fourierText]
+
+    # Compute from the Magnitude column of fourier_tanh.log, H2 to H9 over
+    # H1 = 0.769421. The same sum gives the THD of 18.1791 % that ngspice
+    # prints above the table.
+    set expected -14.8085
+    within [measure::thd_dbc $magnitudes] $expected 0.001 "THD of the ngspice sample"
+    within [expr {20.0 * log10(0.181791)}] $expected 0.001 "THD line of the log"
+    set swapped [measure::thd_dbc [swap $magnitudes 1 2]]
+    if {abs($swapped - $expected) < 1.0} {
+        error "swapped H1 and H2 give $swapped dBc, too close to $expected"
+    }
+    within [measure::thd_dbc $magnitudes 3] -15.0020 0.001 "H2 and H3 only"
+}
+
+case thd_errors {
+    fails {measure::thd_dbc {0.0 1.0 0.01 0.003}} "*harmonic 9 asked for*0 to 3*" \
+        "too few harmonics"
+    fails {measure::thd_dbc {0.1 0.0 0.01 0.003} 3} "*fundamental magnitude is 0*" "zero H1"
+    fails {measure::thd_dbc {0.1 1.0 0.0 0.0} 3} "*all 0*" "no harmonics"
+    fails {measure::thd_dbc {0.1 1.0 nan 0.003} 3} "*not a number*" "nan harmonic"
+    fails {measure::thd_dbc {0.1 1.0 0.01} 1} "*at least 2*" "highest below 2"
+}
+
+# Noise
+
+case integrate_noise_flat {
+    set freqs [logGrid 100.0 1e6 20]
+    set density [lrepeat [llength $freqs] 100e-9]
+    set expected [expr {100e-9 * sqrt(99e3)}]
+    within $expected 31.46e-6 0.01e-6 "closed form"
+    near [measure::integrate_noise $freqs $density 1e3 100e3] $expected 0.005 \
+        "flat density, 1 kHz to 100 kHz"
+    near [measure::integrate_noise $freqs $density 1.5e3 77e3] \
+        [expr {100e-9 * sqrt(75.5e3)}] 0.005 "flat density, off-grid limits"
+}
+
+case integrate_noise_one_over_f {
+    set freqs [logGrid 10.0 1e6 50]
+    set density {}
+    foreach f $freqs {
+        lappend density [expr {1e-6 / sqrt($f)}]
+    }
+
+    # Use density = A / sqrt(f), so the rms is A * sqrt(ln(f2 / f1))
+    set expected [expr {1e-6 * sqrt(log(100e3 / 1e3))}]
+    near [measure::integrate_noise $freqs $density 1e3 100e3] $expected 0.005 \
+        "1/f density, 1 kHz to 100 kHz"
+    set expected [expr {1e-6 * sqrt(log(10e3 / 20.0))}]
+    near [measure::integrate_noise $freqs $density 20.0 10e3] $expected 0.005 \
+        "1/f density, 20 Hz to 10 kHz"
+}
+
+case integrate_noise_limits {
+    # Make density squared linear in f, which the trapezoid integrates exactly
+    set freqs {1e3 2e3 5e3 10e3 20e3 50e3 100e3}
+    set density {}
+    foreach f $freqs {
+        lappend density [expr {sqrt(1e-18 * $f)}]
+    }
+    set expected [expr {sqrt(1e-18 * (77.7e3 ** 2 - 1.5e3 ** 2) / 2.0)}]
+    near [measure::integrate_noise $freqs $density 1.5e3 77.7e3] $expected 1e-9 \
+        "limits between grid points"
+    set expected [expr {sqrt(1e-18 * (4e3 ** 2 - 3e3 ** 2) / 2.0)}]
+    near [measure::integrate_noise $freqs $density 3e3 4e3] $expected 1e-9 \
+        "limits inside one segment"
+}
+
+case integrate_noise_errors {
+    set freqs [logGrid 1e3 1e5 10]
+    set density [lrepeat [llength $freqs] 100e-9]
+    fails {measure::integrate_noise $freqs $density 500.0 10e3} "*outside the range*" \
+        "lower limit below the grid"
+    fails {measure::integrate_noise $freqs $density 2e3 200e3} "*outside the range*" \
+        "upper limit above the grid"
+    fails {measure::integrate_noise $freqs $density 20e3 2e3} "*not below*" "reversed limits"
+    fails {measure::integrate_noise [lreverse $freqs] $density 2e3 20e3} \
+        "*not strictly increasing*" "descending grid"
+}
+
+# Transient
+
+set tau 1e-6
+set stepTimes {}
+set risingValues {}
+set fallingValues {}
+for {set index 0} {$index <= 1000} {incr index} {
+    set t [expr {$index * $tau / 100.0}]
+    lappend stepTimes $t
+    lappend risingValues [expr {0.2 + 0.5 * (1.0 - exp(-$t / $tau))}]
+    lappend fallingValues [expr {0.7 - 0.5 * (1.0 - exp(-$t / $tau))}]
+}
+
+case settling_exponential {
+    set expected [expr {100.0 * exp(-5.0)}]
+    near [measure::settling_error_pct $stepTimes $risingValues [expr {5 * $tau}] 0.7 0.5] \
+        $expected 0.01 "rising step at 5 tau"
+    near [measure::settling_error_pct $stepTimes $fallingValues [expr {5 * $tau}] 0.2 -0.5] \
+        $expected 0.01 "falling step at 5 tau"
+    near [measure::settling_error_pct $stepTimes $risingValues [expr {2.345 * $tau}] 0.7 0.5] \
+        [expr {100.0 * exp(-2.345)}] 0.01 "rising step between samples"
+    fails {measure::settling_error_pct $stepTimes $risingValues $tau 0.7 0.0} "*step is 0*" \
+        "zero step"
+}
+
+case value_at_interpolation {
+    set times {0.0 1e-6 2e-6 4e-6}
+    set values {0.0 1.0 3.0 -1.0}
+    within [measure::value_at $times $values 0.5e-6] 0.5 1e-12 "first segment"
+    within [measure::value_at $times $values 1.5e-6] 2.0 1e-12 "second segment"
+    within [measure::value_at $times $values 3e-6] 1.0 1e-12 "falling segment"
+    within [measure::value_at $times $values 4e-6] -1.0 1e-12 "last point"
+    fails {measure::value_at $times $values -1e-9} "*outside the range*" "before start"
+    fails {measure::value_at $times $values 5e-6} "*outside the range*" "after end"
+}
+
+# Results
+
+case worst_modes {
+    set values {0.2 -0.7 0.5 -0.1 0.65}
+    foreach order [list $values [lreverse $values]] {
+        same [measure::worst $order] 0.65 "max of {$order}"
+        same [measure::worst $order max] 0.65 "explicit max of {$order}"
+        same [measure::worst $order min] -0.7 "min of {$order}"
+        same [measure::worst $order absmax] -0.7 "absmax of {$order}"
+    }
+    set values {0.3 -0.2 0.9 -0.8}
+    foreach order [list $values [lreverse $values]] {
+        same [measure::worst $order absmax] 0.9 "absmax of {$order}"
+        same [measure::worst $order min] -0.8 "min of {$order}"
+    }
+    foreach order {{0.4 -0.4} {-0.4 0.4}} {
+        same [measure::worst $order absmax] 0.4 "absmax tie of {$order}"
+    }
+}
+
+case worst_errors {
+    fails {measure::worst {}} "*no values*" "empty list"
+    fails {measure::worst {1.0 2.0} median} "*mode must be*" "unknown mode"
+    fails {measure::worst {1.0 nan}} "*not a number*" "nan value"
+}
+
+case report_format {
+    set script [join [list \
+        [list source [file join $root benches measure.tcl]] \
+        {measure::report fc_nominal 100023.4} \
+        {measure::report noise_rms 3.1464265e-05 V} \
+        {measure::report thd -14.80854314 dBc}] \n]
+    set output [exec [info nameofexecutable] << $script]
+    same $output "fc_nominal = 100023\nnoise_rms = 3.14643e-05 V\nthd = -14.8085 dBc" \
+        "report lines"
+    fails {measure::report fc nan} "*not a number*" "nan value"
+    fails {measure::report "fc nominal" 1.0} "*one word*" "name with a space"
+}
+
+case crossing_edges {
+    # A triangle crosses 0.5 rising at t = 0.5 and falling at t = 1.5
+    set times {0 1 2 3}
+    set values {0 1 0 1}
+    within [measure::crossing $times $values 0.5 rise] 0.5 1e-12 "rising edge"
+    within [measure::crossing $times $values 0.5 fall] 1.5 1e-12 "falling edge"
+    within [measure::crossing $times $values 0.25 either] 0.25 1e-12 "first edge"
+    within [measure::crossing $times {1 0 1 0} 0.5 rise] 1.5 1e-12 "rising edge of the mirror image"
+    fails {measure::crossing $times $values 2.0 rise} "*no rise crossing*" "level never reached"
+    fails {measure::crossing $times $values 0.5 up} "*edge must be*" "unknown edge"
+    fails {measure::crossing {0 2 1} {0 1 0} 0.5 rise} "*increasing*" "unsorted times"
+}
+
+case settling_time_band {
+    # 1 - exp(-t/tau) stays within 5% after tau ln 20
+    set tau 1e-6
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 2000} {incr index} {
+        set t [expr {$index * 10e-9}]
+        lappend times $t
+        lappend values [expr {1.0 - exp(-$t / $tau)}]
+    }
+    near [measure::settling_time $times $values 1.0 5 0] [expr {$tau * log(20)}] 0.01 "exponential"
+    near [measure::settling_time $times $values 1.0 1 0] [expr {$tau * log(100)}] 0.01 "tighter band"
+    within [measure::settling_time $times $values 1.0 5 10e-6] 0.0 1e-12 "already settled"
+    fails {measure::settling_time $times $values 2.0 5 0} "*still outside*" "never settles"
+    fails {measure::settling_time $times $values 0.0 5 0} "*band*empty*" "zero final"
+}
+
+# Summary
+
+foreach name $knownMisses {
+    if {$name ni $caseNames} {
+        puts "note  known_misses.txt lists $name, which is not a case"
+    }
+}
+puts "$passed passed, $failed failed"
+exit [expr {$unlisted > 0}]
