@@ -65,7 +65,7 @@ proc filter::search {} {
         for {set bit 0} {$bit < 5} {incr bit} {
             lappend steps "alter vc$bit dc = [expr {(($code >> $bit) & 1) ? [setting SIGNOFF_VDD] : 0}]"
         }
-        lappend steps "ac dec 40 1k 1meg" "wrdata search_$code vdb(out, vcm)" "destroy all"
+        lappend steps "ac dec 40 1k 1meg" "wrdata search_$code vdb(out)" "destroy all"
     }
     set deck [deck search.sp search [list STEPS [join $steps \n]]]
     run $deck
@@ -85,4 +85,46 @@ proc filter::search {} {
     set best [measure::best_code $pairs $target]
     puts "best code $best, cutoff [format %.2f [expr {[dict get $pairs $best] / 1e3}]] kHz"
     return [dict create code $best pairs $pairs]
+}
+
+# Find the settled common mode at one code
+# Transient benches hold the input at this level, as a driver biased from vcm would.
+proc filter::level {code} {
+    set deck [deck level.sp level [list CODE $code]]
+    set log [run $deck]
+    if {![regexp {v\(vcm\) = (\S+)} $log -> level]} { error "filter: no vcm level in [file tail $deck]" }
+    if {![string is double -strict $level] || $level < 0.3 || $level > 1.5} {
+        error "filter: vcm level $level is out of range"
+    }
+    return $level
+}
+
+# Write the 1 MHz bench clock as a piecewise-linear source
+# Each 2 ns edge is given many points on its straight line. The points are
+# breakpoints, so ngspice steps through the flops' transitions finely;
+# with a pulse source its coarse steps let a flop take its own new output
+# (a false hold failure) and the count comes out wrong.
+proc filter::clock {name delay stop} {
+    set vdd [setting SIGNOFF_VDD]
+    set offsets {0 0.4}
+    for {set step 9} {$step <= 48} {incr step} { lappend offsets [expr {$step * 0.05}] }
+    lappend offsets 2.8 3.2 4.0
+    set points [list "0 0"]
+    for {set start $delay} {$start < $stop} {set start [expr {$start + 1e-6}]} {
+        foreach {edge from to} [list 0 0 1 500e-9 1 0] {
+            foreach offset $offsets {
+                set level [expr {$from + ($to - $from) * min(1.0, $offset / 2.0)}]
+                set time [expr {($start + $edge) * 1e9 + $offset}]
+                lappend points [format "%.3fn %.4f" $time [expr {$vdd * $level}]]
+            }
+        }
+    }
+    set path [file join [setting SIGNOFF_DIR] $name.inc]
+    set channel [open $path w]
+    puts $channel "* Bench clock, 1 MHz with 2 ns edges, first edge at [expr {$delay * 1e6}] us"
+    puts $channel "vclk clock 0 pwl("
+    foreach point $points { puts $channel "+ $point" }
+    puts $channel "+ )"
+    close $channel
+    return $path
 }

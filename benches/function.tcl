@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] filter.tcl]
 
 set code [dict get [filter::search] code]
-set deck [filter::deck function.sp function [list CODE $code]]
+set deck [filter::deck function.sp function [list CODE $code LEVEL [filter::level $code] CLOCK [filter::clock clock 0.25e-6 240e-6]]]
 set log [filter::run $deck]
 if {![regexp {ready_at\s+=\s+(\S+)} $log -> readyAt]} { error "function: ready never rose" }
 

@@ -4,12 +4,14 @@ source [file join [file dirname [file normalize [info script]]] filter.tcl]
 
 set code [dict get [filter::search] code]
 set vdd [filter::setting SIGNOFF_VDD]
+set level [filter::level $code]
 set readyTimes {}
 set errors {}
 
 # Release pd at two clock phases
-foreach phase {0.25u 0.75u} {
-    set deck [filter::deck wakeup.sp wakeup_$phase [list CODE $code PHASE $phase]]
+foreach phase {0.25 0.75} {
+    set clock [filter::clock clock_$phase [expr {$phase * 1e-6}] 90e-6]
+    set deck [filter::deck wakeup.sp wakeup_$phase [list CODE $code LEVEL $level CLOCK $clock]]
     filter::run $deck
     set rows [measure::read_columns [file join [file dirname $deck] wakeup.txt] 6]
     set times [measure::column $rows 0]
@@ -21,7 +23,7 @@ foreach phase {0.25u 0.75u} {
     set rise [measure::crossing $times $ready [expr {$vdd / 2}] rise]
     set final [measure::value_at $times $out [lindex $times end]]
     set error [measure::settling_error_pct $times $out $rise $final 0.1]
-    puts "phase $phase: ready after [format %.2f [expr {($rise - $fall) * 1e6}]] us, error [format %.3f $error] %"
+    puts "clock phase $phase us: ready after [format %.2f [expr {($rise - $fall) * 1e6}]] us, error [format %.3f $error] %"
     lappend readyTimes [expr {($rise - $fall) * 1e6}]
     lappend errors $error
 }

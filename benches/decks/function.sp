@@ -2,20 +2,22 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/netlist/leoc.spice
-.param code=@CODE@ clock_delay=0.25u
+.param code=@CODE@
 .include @ROOT@/benches/decks/common.inc
 .include @ROOT@/benches/decks/macro.inc
+.include @CLOCK@
 
 * Release pd at 2 us, tones start once ready has risen
 vpd pd 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
-vin source vcm dc 0 sin(0 50m 10k 40u) sin(0 50m 400k 40u)
+vlow tone 0 dc @LEVEL@ sin(@LEVEL@ 50m 10k 40u)
+vhigh source tone dc 0 sin(0 50m 400k 40u)
 
 .control
 set num_threads=1
 tran 0.05u 240u 0 0.05u
 meas tran ready_at when v(ready)=0.9 rise=1
 set nfreqs=41
-let vo = v(out) - v(vcm)
+let vo = v(out)
 fourier 10k vo
 .endc
 .end

@@ -4,15 +4,16 @@
 .include @ROOT@/netlist/leoc.spice
 .param code=@CODE@
 .include @ROOT@/benches/decks/common.inc
+.include @ROOT@/benches/decks/drive.inc
 
 xdut in out vcm code0 code1 code2 code3 code4 pd clamp vdd 0 leoc_core
 vpd pd 0 0
 vclamp clamp 0 0
-vin source vcm dc 0 ac 1
+vin source drive dc 0 ac 1
 
 .control
 set num_threads=1
-noise v(out, vcm) vin dec 50 1k 100k
+noise v(out) vin dec 50 1k 100k
 setplot noise1
 wrdata noise.txt inoise_spectrum
 setplot noise2

@@ -5,11 +5,12 @@
 .include @PROBE@
 .param code=@CODE@
 .include @ROOT@/benches/decks/common.inc
+.include @ROOT@/benches/decks/drive.inc
 
 xdut in out vcm code0 code1 code2 code3 code4 pd clamp vdd 0 leoc_probe
 vpd pd 0 0
 vclamp clamp 0 0
-vin source vcm dc 0
+vin source drive dc 0
 
 .control
 set num_threads=1

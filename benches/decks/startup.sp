@@ -7,7 +7,7 @@
 
 xdut in out vcm code0 code1 code2 code3 code4 pd clamp supply 0 leoc_core
 vclamp clamp 0 0
-vin source vcm dc 0
+vin source 0 dc {vdd/2}
 
 * Start from zero, either on a steady supply or on one that ramps in 10 us
 * with pd following it, as the macro requires, and release pd at 20 us.

@@ -2,13 +2,14 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/netlist/leoc.spice
-.param code=@CODE@ clock_delay=0.25u
+.param code=@CODE@
 .include @ROOT@/benches/decks/common.inc
 .include @ROOT@/benches/decks/macro.inc
+.include @CLOCK@
 
 * Hold pd for 30 us with the clock running, then release it
 vpd pd 0 pwl(0 {vdd} 30u {vdd} 30.002u 0)
-vin source vcm dc 0
+vin source 0 dc @LEVEL@
 
 .control
 set num_threads=1

@@ -2,18 +2,19 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/netlist/leoc.spice
-.param code=@CODE@ clock_delay=@PHASE@
+.param code=@CODE@
 .include @ROOT@/benches/decks/common.inc
 .include @ROOT@/benches/decks/macro.inc
+.include @CLOCK@
 
-* Hold the input 100 mV above vcm and release pd at 2 us
+* Hold the input 100 mV above the common mode and release pd at 2 us
 vpd pd 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
-vin source vcm dc 0.1
+vin source 0 dc {@LEVEL@+0.1}
 
 .control
 set num_threads=1
 tran 0.05u 90u 0 0.05u
-let vo = v(out) - v(vcm)
+let vo = v(out)
 wrdata wakeup.txt vo v(ready) v(pd)
 .endc
 .end

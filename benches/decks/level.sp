@@ -1,0 +1,20 @@
+* Leoc signal common mode at one code
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/netlist/leoc.spice
+.param code=@CODE@
+.include @ROOT@/benches/decks/common.inc
+.include @ROOT@/benches/decks/drive.inc
+
+xdut in out vcm code0 code1 code2 code3 code4 pd clamp vdd 0 leoc_core
+vpd pd 0 0
+vclamp clamp 0 0
+vin source drive dc 0
+
+.option klu
+.control
+set num_threads=1
+op
+print v(vcm)
+.endc
+.end
