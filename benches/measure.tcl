@@ -556,3 +556,32 @@ proc measure::settling_time {times values final tolerance_pct start} {
     if {$last >= [lindex $times end]} { error "settling_time: still outside the band at the end" }
     return [expr {$last - $start}]
 }
+
+# Add up device noise totals by block
+# text holds ngspice's noise2 vectors, one "name = value" a line, and groups
+# pairs an instance path under xdut with a block name. Each device total is
+# an rms value over the band, so a block's share is the root of their squares.
+proc measure::noise_groups {text groups} {
+    if {[llength $groups] == 0 || [llength $groups] % 2} { error "noise_groups: groups must pair paths with names" }
+    foreach {path name} $groups { set power($name) 0.0 }
+    set matched 0
+    foreach line [split $text \n] {
+        if {![regexp {^inoise_total(?:\.[a-z]\.|_[a-z]\.)xdut\.(\S+) = (\S+)$} [string trim $line] -> device value]} { continue }
+
+        # Skip the split of each device by mechanism
+        if {[regexp {msky130_fd_pr__\w+\.\w+$|_(1overf|thermal)$} $device]} { continue }
+        set value [Number $value "noise total of $device"]
+        if {$value < 0} { error "noise_groups: negative total for $device" }
+        foreach {path name} $groups {
+            if {[string match $path.* $device]} {
+                set power($name) [expr {$power($name) + $value * $value}]
+                incr matched
+                break
+            }
+        }
+    }
+    if {$matched == 0} { error "noise_groups: no device totals found" }
+    set result {}
+    foreach {path name} $groups { dict set result $name [expr {sqrt($power($name))}] }
+    return $result
+}

@@ -19,3 +19,12 @@ measure::report code $code
 # Check against the simulator's own total
 if {![regexp {inoise_total = (\S+)} $log -> total]} { error "noise: no inoise_total in the log" }
 measure::report simulator_total_uvrms [expr {1e6 * $total}]
+
+# Report each block's share of the input-referred total
+set channel [open [file join [file dirname $deck] contributions.txt] r]
+set text [read $channel]
+close $channel
+set groups {xcc1.x1 cc1 xcc1.xgb gb xcc2 cc2 xcc3 cc3 xcc4 cc4 xcc5 cc5 xga ga xgc gc xbias bias xdac dac xclamp clamp}
+dict for {name value} [measure::noise_groups $text $groups] {
+    measure::report ${name}_uvrms [expr {1e6 * $value}]
+}

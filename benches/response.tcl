@@ -20,6 +20,10 @@ foreach frequency {400e3 1e6 4e6 10e6} {
     measure::report gain_[expr {int($frequency / 1e3)}]k_db [measure::gain_at $freqs $gains $frequency]
 }
 
+# Report the signal on vcm, which a driver must not follow
+set rows [measure::read_columns [file join [file dirname $deck] ripple.txt] 2]
+measure::report vcm_400k_db [measure::gain_at [measure::column $rows 0] [measure::column $rows 1] 400e3]
+
 # Report the PMOS share of Gc at the operating point
 if {![regexp {xmn\.msky130_fd_pr__nfet_01v8_lvt\[gds\] = (\S+)} $log -> gn] ||
     ![regexp {xmp\.msky130_fd_pr__pfet_01v8_lvt\[gds\] = (\S+)} $log -> gp]} {

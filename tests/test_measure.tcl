@@ -571,6 +571,28 @@ case settling_time_band {
     fails {measure::settling_time $times $values 0.0 5 0} "*band*empty*" "zero final"
 }
 
+case noise_groups_sum {
+    # Devices of one block add in squares: 3 and 4 uV give 5 uV
+    set text [readFile [file join $root tests cases noise_totals.txt]]
+    set groups {xcc1.x1 cc1 xcc1.xgb gb xcc2 cc2 xcc3 cc3}
+    set shares [measure::noise_groups $text $groups]
+    near [dict get $shares cc1] 5e-6 1e-6 "two devices of CC1"
+    near [dict get $shares gb] 1e-6 1e-6 "resistor body, mechanisms skipped"
+    near [dict get $shares cc2] 2e-6 1e-6 "one device of CC2"
+    within [dict get $shares cc3] 0.0 1e-15 "block with no devices"
+
+    # The order of the groups must not move a device between blocks
+    set shares [measure::noise_groups $text {xcc2 cc2 xcc1.xgb gb xcc1.x1 cc1}]
+    near [dict get $shares cc1] 5e-6 1e-6 "CC1 with the groups reordered"
+}
+
+case noise_groups_errors {
+    fails {measure::noise_groups "inoise_total = 1e-6" {xcc1 cc1}} "*no device totals*" "no device lines"
+    fails {measure::noise_groups "inoise_total.m.xdut.xcc1.xm1.msky130_fd_pr__nfet_01v8 = garbled" {xcc1 cc1}} \
+        "*not a number*" "garbled value"
+    fails {measure::noise_groups "" {xcc1}} "*pair*" "unpaired groups"
+}
+
 # Summary
 
 foreach name $knownMisses {

@@ -13,10 +13,11 @@ vin source drive dc 0 ac 1
 
 .control
 set num_threads=1
-noise v(out) vin dec 50 1k 100k
+noise v(out) vin dec 50 1k 100k 1
 setplot noise1
 wrdata noise.txt inoise_spectrum
 setplot noise2
 print inoise_total
+print all > contributions.txt
 .endc
 .end

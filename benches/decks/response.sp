@@ -18,5 +18,7 @@ print @m.xdut.xgc.xmn.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xgc.xmp.msky130_
 ac dec 40 10 10meg
 let gain = vdb(out)
 wrdata response.txt gain
+let ripple = vdb(vcm)
+wrdata ripple.txt ripple
 .endc
 .end
