@@ -42,3 +42,15 @@ measure::report tails_at_vss_ua [expr {1e6 * ($tail1 + $tail2)}]
 lassign [lindex $rows end] - - - tail1 - tail2
 measure::report direct_tail_at_vdd_ua [expr {1e6 * $tail1}]
 measure::report shifted_tail_at_vdd_ua [expr {1e6 * $tail2}]
+
+# Report the Y-to-X and X-to-Z lags at 105 kHz
+# The filter loop passes CC1 X to Z, CC2 Y to X and X to Z, and CC3 Y to X,
+# so its excess phase is twice each of the two lags.
+set rows [measure::read_columns [file join $folder transfer.txt] 8]
+lassign [lindex $rows end] frequency followReal - followImag - conveyReal - conveyImag
+if {abs($frequency - 105e3) > 1} { error "conveyor: last AC point is at $frequency Hz, not 105 kHz" }
+set follow [measure::lag_deg $followReal $followImag]
+set convey [measure::lag_deg $conveyReal $conveyImag]
+measure::report y_to_x_lag_deg $follow
+measure::report x_to_z_lag_deg $convey
+measure::report loop_excess_deg [expr {2 * $follow + 2 * $convey}]

@@ -585,3 +585,19 @@ proc measure::noise_groups {text groups} {
     foreach {path name} $groups { dict set result $name [expr {sqrt($power($name))}] }
     return $result
 }
+
+# Phase lag of a transfer that is near +1 or -1 at low frequency
+# The sign of a current transfer depends on the sense source's direction, so
+# the phase is folded to the nearer of 0 and 180 degrees and given as a lag.
+proc measure::lag_deg {real imag} {
+    set real [Number $real "lag_deg: real part"]
+    set imag [Number $imag "lag_deg: imaginary part"]
+    if {$real == 0 && $imag == 0} { error "lag_deg: the transfer is zero" }
+    set phase [expr {atan2($imag, $real) * 180.0 / acos(-1)}]
+    if {$phase > 90} {
+        set phase [expr {$phase - 180}]
+    } elseif {$phase < -90} {
+        set phase [expr {$phase + 180}]
+    }
+    return [expr {-$phase}]
+}

@@ -5,12 +5,9 @@ source [file join [file dirname [file normalize [info script]]] filter.tcl]
 # Open one conveyor's feedback at the gates of M2 and M12
 # The copy takes an extra pin for the sense side, and a 0 V source with the
 # AC drive joins it to X, so the loop keeps its DC point and its real load.
-proc probe_netlist {folder target} {
-    set channel [open [filter::setting SIGNOFF_NETLIST] r]
-    set cells [read $channel]
-    close $channel
-    if {![regexp {(?s)\.subckt conveyor (.*?)\n(.*?\.ends[^\n]*)} $cells -> ports body]} {
-        error "stability: no conveyor subcircuit in the netlist"
+proc open_copy {cells cell} {
+    if {![regexp "(?s)\\.subckt $cell (.*?)\n(.*?\\.ends\[^\n\]*)" $cells -> ports body]} {
+        error "stability: no $cell subcircuit in the netlist"
     }
     set opened 0
     set lines {}
@@ -21,8 +18,14 @@ proc probe_netlist {folder target} {
         }
         lappend lines $line
     }
-    if {$opened != 2} { error "stability: found $opened of the two feedback gates" }
-    set probe ".subckt conveyor_probe [string trim $ports] probe_sense\n[join $lines \n]\n"
+    if {$opened != 2} { error "stability: found $opened of the two feedback gates in $cell" }
+    return ".subckt ${cell}_probe [string trim $ports] probe_sense\n[join $lines \n]\n"
+}
+
+proc probe_netlist {folder target} {
+    set channel [open [filter::setting SIGNOFF_NETLIST] r]
+    set cells [read $channel]
+    close $channel
 
     set channel [open [file join $filter::root netlist leoc.spice] r]
     set top [read $channel]
@@ -34,6 +37,7 @@ proc probe_netlist {folder target} {
 
     # Swap the opened copy into the target instance
     if {$target eq "xcc1"} {
+        set probe [open_copy $cells conveyor]
         if {![regexp {(?s)\.subckt input_conveyor (.*?)\n(.*?\.ends[^\n]*)} $cells -> inputPorts inputBody]} {
             error "stability: no input_conveyor subcircuit in the netlist"
         }
@@ -43,10 +47,11 @@ proc probe_netlist {folder target} {
         set core [regsub -line {^(xcc1 .*) input_conveyor$} $core {\1 input_conveyor_probe}]
         set node xdut.xcc1.x1
     } else {
-        if {![regexp -line "^$target \\S+ (\\S+) .* conveyor\$" $core -> node]} {
-            error "stability: no instance $target in leoc_core"
+        if {![regexp -line "^$target \\S+ (\\S+) .* (conveyor|output_conveyor)\$" $core -> node cell]} {
+            error "stability: no conveyor instance $target in leoc_core"
         }
-        set core [regsub -line "^($target .*) conveyor\$" $core "\\1 probe_sense conveyor_probe\nvprobe probe_sense $node dc 0 ac 1"]
+        set probe [open_copy $cells $cell]
+        set core [regsub -line "^($target .*) $cell\$" $core "\\1 probe_sense ${cell}_probe\nvprobe probe_sense $node dc 0 ac 1"]
 
         # Pins of leoc_core keep their bench names
         set node [expr {$node in {vcm out in} ? $node : "xdut.$node"}]

@@ -18,8 +18,9 @@ xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 * Feedback follower CC3 drives Gb only
 xcc3 v2 fb vss pd vbn vbp vfn vfp vcn vcp vdd vss conveyor
 
-* Output follower CC5 keeps the input's feed-through on Gb off the pin
-xcc5 v2 out vss pd vbn vbp vfn vfp vcn vcp vdd vss conveyor
+* Output follower CC5 keeps the input's feed-through on Gb off the pin;
+* it has no Z branch and its own compensation for the 2 pF pin load
+xcc5 v2 out pd vbn vbp vfn vfp vcn vdd vss output_conveyor
 
 * Common-mode return CC4
 xcc4 vcm_ref vcm vss pd vbn vbp vfn vfp vcn vcp vdd vss conveyor

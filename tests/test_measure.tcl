@@ -593,6 +593,23 @@ case noise_groups_errors {
     fails {measure::noise_groups "" {xcc1}} "*pair*" "unpaired groups"
 }
 
+case lag_deg_signs {
+    # A 10 degree lag, on a plain and on an inverted transfer
+    set angle [expr {10.0 * acos(-1) / 180}]
+    near [measure::lag_deg [expr {cos($angle)}] [expr {-sin($angle)}]] 10.0 1e-9 "plain lag"
+    near [measure::lag_deg [expr {-cos($angle)}] [expr {sin($angle)}]] 10.0 1e-9 "inverted lag"
+
+    # A lead comes out negative
+    near [measure::lag_deg [expr {2 * cos($angle)}] [expr {2 * sin($angle)}]] -10.0 1e-9 "lead"
+    near [measure::lag_deg [expr {-cos(3 * $angle)}] [expr {-sin(3 * $angle)}]] -30.0 1e-9 "inverted lead"
+}
+
+case lag_deg_errors {
+    fails {measure::lag_deg 0 0} "*zero*" "zero transfer"
+    fails {measure::lag_deg nan 1} "*not a number*" "nan"
+    fails {measure::lag_deg 1 {}} "*not a number*" "empty imaginary part"
+}
+
 # Summary
 
 foreach name $knownMisses {

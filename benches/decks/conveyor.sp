@@ -2,7 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/decks/block.inc
-vy y 0 {vdd/2+0.05}
+vy y 0 {vdd/2+0.05} ac 1
 vz z 0 {vdd/2+0.05}
 
 .control
@@ -16,5 +16,11 @@ save v(x) v(y) @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm6.msky130_fd_p
 dc vy 0 @VDD@ 0.01
 let offset = v(x) - v(y)
 wrdata range.txt offset @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm6.msky130_fd_pr__nfet_01v8[id]
+destroy all
+save v(x) v(y) i(vz) i(vsense)
+ac lin 3 95k 105k
+let follow = v(x) / v(y)
+let convey = i(vz) / i(vsense)
+wrdata transfer.txt real(follow) imag(follow) real(convey) imag(convey)
 .endc
 .end
