@@ -12,7 +12,7 @@ SEQUENCER := $(BUILD)/sequencer/sequencer.spice
 
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists sequencer schematics test tt signoff clean
+.PHONY: all netlists sequencer schematics test tt signoff crossings clean
 
 all: netlists sequencer
 
@@ -49,6 +49,18 @@ tt: all
 
 signoff: all
 	signoff run signoff/leoc.toml
+
+# Each block's short benches at the crossings of the supply, temperature and
+# process ranges, outside CI; the logs are kept in build/crossings
+CROSSING_BENCHES := conveyor cutoff response stability distortion
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+		echo "crossings: $$bench"; \
+		signoff sim flow/crossings.toml $$bench --samples 0 > $(BUILD)/crossings/$$bench.log 2>&1 || status=1; \
+		cat $(BUILD)/crossings/$$bench.log; \
+	done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -35,8 +35,10 @@ proc filter::deck {template name {values {}}} {
 }
 
 # Run one ngspice deck and return its log
-# ngspice exits 0 after many failures, so the log is searched as well.
-proc filter::run {deck} {
+# ngspice exits 0 after many failures, so the log is searched as well. When
+# the operating point fails, ngspice quietly falls back to a transient one;
+# that counts as a failure unless the caller sorts the log out itself.
+proc filter::run {deck {fallback fail}} {
     set folder [file dirname $deck]
     set log [file rootname $deck].log
     puts "running [file tail $deck]"
@@ -48,7 +50,9 @@ proc filter::run {deck} {
     set text [read $channel]
     close $channel
     if {$status} { error "filter: ngspice failed on [file tail $deck]: see $log" }
-    foreach pattern {{Error[: ]} {Fatal} {simulation\(s\) aborted} {doAnalyses: } {Timestep too small} {no such vector}} {
+    set patterns {{Error[: ]} {Fatal} {simulation\(s\) aborted} {doAnalyses: } {Timestep too small} {no such vector}}
+    if {$fallback eq "fail"} { lappend patterns {Transient op started} }
+    foreach pattern $patterns {
         if {[regexp -line "^.*$pattern.*$" $text line]} {
             error "filter: [file tail $deck] failed: [string trim $line]"
         }
@@ -57,24 +61,46 @@ proc filter::run {deck} {
 }
 
 # Find the code nearest the target cutoff
+# The codes are stepped down from the top with alter, so each operating point
+# starts from the last one with stronger resistors. A code whose operating
+# point needed the transient fallback, or whose gain at the sweep's start is
+# more than 3 dB from unity, is left out.
 proc filter::search {} {
     variable target
-    # Step the code pins with alter, so each operating point starts from the last
     set steps {}
-    for {set code 0} {$code < 32} {incr code} {
+    for {set code 31} {$code >= 0} {incr code -1} {
+        lappend steps "echo \"search code $code\""
         for {set bit 0} {$bit < 5} {incr bit} {
             lappend steps "alter vc$bit dc = [expr {(($code >> $bit) & 1) ? [setting SIGNOFF_VDD] : 0}]"
         }
+        lappend steps "op" "let level = v(vcm)" "alter vin dc = \$&level"
         lappend steps "ac dec 40 1k 1meg" "wrdata search_$code vdb(out)" "destroy all"
     }
     set deck [deck search.sp search [list STEPS [join $steps \n]]]
-    run $deck
+    set log [run $deck allow]
+
+    # Mark the codes that fell back
+    set fallbacks {}
+    set code ""
+    foreach line [split $log \n] {
+        regexp {^search code (\d+)$} $line -> code
+        if {$code ne "" && [string match "*Transient op started*" $line]} { lappend fallbacks $code }
+    }
+
     set folder [file dirname $deck]
     set pairs {}
     for {set code 0} {$code < 32} {incr code} {
+        if {$code in $fallbacks} {
+            puts "code $code has no operating point, left out"
+            continue
+        }
         set rows [measure::read_columns [file join $folder search_$code] 2]
         set freqs [measure::column $rows 0]
         set gains [measure::column $rows 1]
+        if {abs([lindex $gains 0]) > 3} {
+            puts "code $code has [format %.1f [lindex $gains 0]] dB at [lindex $freqs 0] Hz, no passband, left out"
+            continue
+        }
         if {[catch {measure::cutoff $freqs $gains} fc]} {
             puts "code $code has no cutoff in the sweep"
             continue

@@ -4,16 +4,20 @@
 .include @ROOT@/netlist/leoc.spice
 .param code=@CODE@
 .include @ROOT@/benches/decks/common.inc
-.include @ROOT@/benches/decks/drive.inc
 
 xdut in out vcm code0 code1 code2 code3 code4 pd clamp vdd 0 leoc_core
 vpd pd 0 0
 vclamp clamp 0 0
-vin source drive dc 0
+vin source 0 dc {vdd/2}
 
 .option klu
 .control
 set num_threads=1
+
+* Bias the source at the settled vcm
+op
+let level = v(vcm)
+alter vin dc = $&level
 op
 print v(vcm)
 .endc

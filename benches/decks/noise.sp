@@ -4,15 +4,20 @@
 .include @ROOT@/netlist/leoc.spice
 .param code=@CODE@
 .include @ROOT@/benches/decks/common.inc
-.include @ROOT@/benches/decks/drive.inc
 
 xdut in out vcm code0 code1 code2 code3 code4 pd clamp vdd 0 leoc_core
 vpd pd 0 0
 vclamp clamp 0 0
-vin source drive dc 0 ac 1
+vin source 0 dc {vdd/2} ac 1
 
 .control
 set num_threads=1
+
+* Bias the source at the settled vcm
+op
+let level = v(vcm)
+alter vin dc = $&level
+
 noise v(out) vin dec 50 1k 100k 1
 setplot noise1
 wrdata noise.txt inoise_spectrum

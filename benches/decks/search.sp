@@ -4,12 +4,11 @@
 .include @ROOT@/netlist/leoc.spice
 .param code=0
 .include @ROOT@/benches/decks/common.inc
-.include @ROOT@/benches/decks/drive.inc
 
 xdut in out vcm code0 code1 code2 code3 code4 pd clamp vdd 0 leoc_core
 vpd pd 0 0
 vclamp clamp 0 0
-vin source drive dc 0 ac 1
+vin source 0 dc {vdd/2} ac 1
 
 .option klu
 .control

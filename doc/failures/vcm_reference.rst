@@ -11,4 +11,4 @@ Ga and Gc return their signal currents to vcm, which CC4 holds with a closed-loo
 Fix
 ---
 
-vcm is a DC reference for the driving stage, not an AC return. The benches drive the input from a source referred to ground whose DC level is taken from vcm (exactly in small-signal runs, from the settled operating point in transients), and read the output against ground. With this drive the tt response is -24.2 dB at 400 kHz, -38.6 dB at 1 MHz, -47.4 dB at 4 MHz and -67.4 dB at 10 MHz. A driving stage that follows vcm at signal frequencies would see the ripple again, so the datasheet states it, and the response bench prints vcm's own response at 400 kHz.
+vcm is a DC reference for the driving stage, not an AC return. The benches drive the input from a source referred to ground. Its DC level is set to vcm from an operating point before each small-signal run, and taken from the settled operating point in transients, and the output is read against ground. The response bench of `signoff run signoff/leoc.toml` on the schematic now gives -23.7 dB at 400 kHz, -40.7 dB at 1 MHz, -51.1 dB at 4 MHz and -61.5 dB at 10 MHz at tt, and prints vcm's own response, -22.8 dB at 400 kHz. A driving stage that follows vcm at signal frequencies would see the ripple again, so the README states it.
