@@ -75,3 +75,56 @@ The plan for Leoc was reviewed before design work by reading and hand calculatio
      - fc 62.8 kHz at code 31, function error 5.56 dB, THD -33.7 dBc, noise 224.6 uVrms; stability not measured. Listed as pending.
 
 The vcm pin is a DC reference for the driving stage. Its own ripple is -22.8 dB at 400 kHz at tt, because CC4 holds it with several kilohms at that frequency, so a driver that follows vcm at signal frequencies would add that ripple to the input. The benches drive the input from a ground-referred source whose DC level is taken from vcm.
+
+Crossings
+---------
+
+`make crossings` runs the conveyor, cutoff, response, stability and distortion benches on the schematic at the crossings of the specification's ranges, outside CI and without the mismatch samples. The results of its last run are below. Every row that is met at the three sign-off corners is also met at the crossings, except where the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Best code, fc
+     - Step
+     - THD
+     - PMOS share
+     - Phase margin
+     - Loop excess
+   * - ss, 1.62 V, -40 C, low R and C (ss_cold_lowrc)
+     - no code has a passband
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - no operating point
+   * - ff, 1.62 V, 85 C (ff_hot_lowvdd)
+     - 14, 102.5 kHz
+     - 5.4%
+     - -43.2 dBc
+     - 46.5%
+     - 68.7 degrees
+     - 2.8 degrees
+   * - sf, 1.8 V, 27 C
+     - 20, 98.9 kHz
+     - 6.5%
+     - -46.0 dBc
+     - 49.8%
+     - 70.6 degrees
+     - 2.3 degrees
+   * - fs, 1.8 V, 27 C
+     - 10, 98.1 kHz
+     - 8.2%
+     - -38.6 dBc
+     - 42.3%
+     - 66.9 degrees
+     - 2.9 degrees
+   * - ff, 1.98 V, 85 C, high R and C (ff_hot_highrc)
+     - 7, 97.8 kHz
+     - 8.3%
+     - -43.7 dBc
+     - 46.6%
+     - 72.4 degrees
+     - 7.2 degrees
+
+Three crossings miss. At ss_cold_lowrc the filter has no working code, as at ss_cold (S2). At fs the THD is -38.6 dBc, because the slow PMOS half of each resistor pair carries only 42% of G and the NMOS half's even-order term is no longer cancelled. At ff_hot_highrc the four conveyor transfers sum to 7.2 degrees of lag at 105 kHz, although the filter still shows no peaking there. These stay open with the crossings entry of the pending list.
