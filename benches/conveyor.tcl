@@ -24,7 +24,7 @@ set slope [expr {([measure::value_at $volts $amps [expr {$vcm + 0.1}]] - [measur
 measure::report rz_mohm [expr {1e-6 / abs($slope)}]
 
 # Find the Y range about vcm where X follows within 10 mV
-set rows [measure::read_columns [file join $folder range.txt] 6]
+set rows [measure::read_columns [file join $folder range.txt] 8]
 set start 0
 foreach row $rows {
     if {[lindex $row 0] >= $vcm} { break }
@@ -37,6 +37,8 @@ set high $start
 while {$high < [llength $rows] - 1 && abs([lindex $rows [expr {$high + 1}] 1]) < 0.01} { incr high }
 measure::report range_low_v [lindex $rows $low 0]
 measure::report range_high_v [lindex $rows $high 0]
+measure::report range_top_margin_v [expr {$vdd - [lindex $rows $high 0]}]
+measure::report x_current_at_top_ua [expr {1e6 * abs([lindex $rows $high 7])}]
 lassign [lindex $rows 0] - - - tail1 - tail2
 measure::report tails_at_vss_ua [expr {1e6 * ($tail1 + $tail2)}]
 lassign [lindex $rows end] - - - tail1 - tail2

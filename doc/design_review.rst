@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan for Leoc was reviewed before design work by reading and hand calculation against the specification and the kit's model cards. The findings R1 to R8 below are the faults it showed, each with the fix now in the circuit and the run that covers it. A second reading of the plan added case S1, and the first whole-circuit runs added case S2. Unless a line says otherwise, every figure comes from the schematic in `signoff run signoff/leoc.toml`, and from `make crossings` where a crossing is named.
+The plan for Leoc was reviewed before design work by reading and hand calculation against the specification and the kit's model cards. The findings R1 to R8 below are the faults it showed, each with the fix now in the circuit and the run that covers it. A second reading of the plan added cases S1 and S2, and the first whole-circuit runs added case S3. Every figure comes from the schematic in `signoff run signoff/leoc.toml`, or from `make crossings` where a crossing is named.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The plan for Leoc was reviewed before design work by reading and hand calculatio
      - Blocks stability and distortion
      - Mirror, X stage, Z replica and level shift are LVT, with regular-VT headers opened by pd.
      - Conveyor bench at every corner (rows x_standby and z_standby, 0.5 to 2 times tt), stability at ss_cold, powerdown_current at ff_hot.
-     - X push standby 1.76 uA at tt, 1.40 at ss_cold and 2.23 at ff_hot, Z push 1.53, 1.11 and 2.02 uA. Power-down current 0.20 uA at ff_hot. Stability at ss_cold is not shown: the opened CC3 loop has no operating point there (see S2).
+     - X push standby 1.76 uA at tt, 1.40 at ss_cold and 2.23 at ff_hot, Z push 1.53, 1.11 and 2.02 uA. Power-down current 0.20 uA at ff_hot. Stability at ss_cold is not shown: the opened CC3 loop has no operating point there (see S3).
    * - R2
      - The noise budget left out the Z-path current noise of the conveyors.
      - Blocks noise
@@ -36,7 +36,7 @@ The plan for Leoc was reviewed before design work by reading and hand calculatio
      - Blocks cutoff
      - Taps only over the span in use, spaced for an equal relative step in G.
      - Cutoff bench prints the neighbours of the best code at every corner (row tuning_step, 6% or less).
-     - Step 6.9% at tt and 7.4% at ff_hot. At ss_cold the top code gives only 62.8 kHz and its neighbour has no passband. The fix does not hold (see S2).
+     - Step 6.9% at tt and 7.4% at ff_hot. At ss_cold the top code gives only 62.8 kHz and its neighbour has no passband. The fix does not hold (see S3).
    * - R5
      - A two-device Z replica gives 2 to 5 MOhm, which costs 0.57 dB of DC gain at ff_hot.
      - Blocks dc_gain
@@ -54,7 +54,7 @@ The plan for Leoc was reviewed before design work by reading and hand calculatio
      - Range and current
      - LVT followers at 0.25 uA with VC set for the smallest shift, second tail 0.5 uA, vcm raised.
      - Conveyor bench sweeps Y from 0 to vdd in follower connection, printing both tails and the range where X follows within 10 mV.
-     - Range 0.34 to 1.62 V at tt, 0.39 to 1.39 V at ss_cold and 0.23 to 1.78 V at ff_hot. At vdd the direct tail carries 1.27 uA and the shifted tail 0.55 uA at tt. Both tails are off at vss, so the range is not rail to rail at the bottom.
+     - Range 0.34 to 1.62 V at tt, 0.39 to 1.39 V at ss_cold and 0.23 to 1.78 V at ff_hot. At vdd the direct tail carries 1.27 uA and the shifted tail 0.55 uA at tt. Both tails are off at vss, so the range is not rail to rail at the bottom. At the top the X stage's push current into Gc limits the range, 10.9 uA at ss_cold and 23.4 uA at tt at the last point that follows (row y_range_top, 0.25 V or less below vdd).
    * - R8
      - The sequencer's counter clock runs in power-down and doubles its current at ff_hot.
      - Eats the powerdown margin
@@ -68,6 +68,12 @@ The plan for Leoc was reviewed before design work by reading and hand calculatio
      - Response bench at every corner (rows stopband_4mhz and stopband_10mhz, -40 dB or less).
      - -51.1 dB at 4 MHz and -61.5 dB at 10 MHz at tt, -56.8 and -64.2 dB at ss_cold, -59.6 and -77.4 dB at ff_hot.
    * - S2
+     - With Y and X near vdd the direct pair goes into triode and joins the mirror nodes through its common source, so the shifted pair's current circulates and X stops following.
+     - Range
+     - NMOS cascodes M23 and M24, gates on the fixed bias vcn, sit between the direct pair's drains and the mirror nodes, as in the first conveyor that worked.
+     - Conveyor bench Y sweep from 0 to vdd at every corner (row y_range_top).
+     - With Y at vdd the shifted tail still carries 0.43 uA at ss_cold and 0.55 uA at tt, so the shifted pair is not shorted out. X follows within 10 mV up to 1.39 V at ss_cold, where it sources 10.9 uA into Gc, and the top of the range is 0.18 V below vdd at tt, 0.23 V at ss_cold and 0.20 V at ff_hot. The case does not hold for this circuit.
+   * - S3
      - At ss, 1.62 V and -40 C the string cannot give the resistors enough gate drive, and several codes have no operating point or no passband.
      - Blocks cutoff, noise, distortion, stability and the function row at ss_cold
      - None yet. A wider resistor pair with taps referred to a threshold replica is planned.
@@ -127,4 +133,4 @@ Crossings
      - 72.4 degrees
      - 7.2 degrees
 
-Three crossings miss. At ss_cold_lowrc the filter has no working code, as at ss_cold (S2). At fs the THD is -38.6 dBc, because the slow PMOS half of each resistor pair carries only 42% of G and the NMOS half's even-order term is no longer cancelled. At ff_hot_highrc the four conveyor transfers sum to 7.2 degrees of lag at 105 kHz, although the filter still shows no peaking there. These stay open with the crossings entry of the pending list.
+Three crossings miss. At ss_cold_lowrc the filter has no working code, as at ss_cold (S3). At fs the THD is -38.6 dBc, because the slow PMOS half of each resistor pair carries only 42% of G and the NMOS half's even-order term is no longer cancelled. At ff_hot_highrc the four conveyor transfers sum to 7.2 degrees of lag at 105 kHz, although the filter still shows no peaking there. These stay open with the crossings entry of the pending list.

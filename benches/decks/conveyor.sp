@@ -12,10 +12,10 @@ print @m.xdut.xm14.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xm15.msky130_fd_pr__
 dc vz @ZLOW@ @ZHIGH@ 0.01
 wrdata rz.txt i(vz)
 destroy all
-save v(x) v(y) @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm6.msky130_fd_pr__nfet_01v8[id]
+save v(x) v(y) i(vsense) @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm6.msky130_fd_pr__nfet_01v8[id]
 dc vy 0 @VDD@ 0.01
 let offset = v(x) - v(y)
-wrdata range.txt offset @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm6.msky130_fd_pr__nfet_01v8[id]
+wrdata range.txt offset @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm6.msky130_fd_pr__nfet_01v8[id] i(vsense)
 destroy all
 save v(x) v(y) i(vz) i(vsense)
 ac lin 3 95k 105k

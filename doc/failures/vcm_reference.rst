@@ -1,7 +1,7 @@
 Stopband lifted by the vcm ripple
 =================================
 
-With the source referred to the vcm pin and the output read against vcm, the tt response at the best code fell only to -17.3 dB at 400 kHz (an ideal 100 kHz Butterworth gives -24.1 dB) and to -21.6 dB at 1 MHz. The function row missed its 1.5 dB limit by a wide margin.
+With the source referred to the vcm pin and the output read against vcm, the response bench on the schematic at tt and the best code fell only to -17.3 dB at 400 kHz (an ideal 100 kHz Butterworth gives -24.1 dB) and to -21.6 dB at 1 MHz. The function row missed its 1.5 dB limit by a wide margin.
 
 Cause
 -----

@@ -69,6 +69,7 @@ Every figure below comes from the schematic, simulated by one `signoff run signo
 | X stage standby (uA) | 0.88 to 3.52 | 1.76 | 1.40 | 2.23 |
 | Z replica standby (uA) | 0.77 to 3.06 | 1.53 | 1.11 | 2.02 |
 | Z output resistance (MOhm) | 3 or more | 87 | 41 | 142 |
+| Top of the Y range below vdd (V) | 0.25 or less | 0.18 | 0.23 | 0.20 |
 | Loop excess phase at 105 kHz (degrees) | 6 or less | 2.6 | -1.1 | 3.2 |
 | Tuning step beside the best code (%) | 6 or less | **6.9** | **not measured** | **7.4** |
 | Gain at 4 MHz (dB) | -40 or less | -51.1 | -56.8 | -59.6 |
