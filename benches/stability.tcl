@@ -46,6 +46,7 @@ proc probe_netlist {folder target} {
         append probe ".subckt input_conveyor_probe [string trim $inputPorts]\n$inputBody\n"
         set core [regsub -line {^(xcc1 .*) input_conveyor$} $core {\1 input_conveyor_probe}]
         set node xdut.xcc1.x1
+        set sense xdut.xcc1.probe_sense
     } else {
         if {![regexp -line "^$target \\S+ (\\S+) .* (conveyor|output_conveyor)\$" $core -> node cell]} {
             error "stability: no conveyor instance $target in leoc_core"
@@ -55,25 +56,20 @@ proc probe_netlist {folder target} {
 
         # Pins of leoc_core keep their bench names
         set node [expr {$node in {vcm out in} ? $node : "xdut.$node"}]
+        set sense xdut.probe_sense
     }
     set path [file join $folder probe_$target.spice]
     set channel [open $path w]
     puts $channel "* Opened-loop copies for $target, written by benches/stability.tcl\n$probe\n$core"
     close $channel
-    return [list $path $node]
+    return [list $path $node $sense]
 }
 
 set code [dict get [filter::search] code]
 set margins {}
 foreach target {xcc1 xcc2 xcc3 xcc4 xcc5} {
-    lassign [probe_netlist [filter::setting SIGNOFF_DIR] $target] probe node
-    set deck [filter::deck stability.sp stability_$target [list CODE $code PROBE $probe XNODE $node]]
-    if {$target eq "xcc1"} {
-        # The sense probe lives one level down for CC1
-        set channel [open $deck r]; set text [read $channel]; close $channel
-        set text [string map {v(xdut.probe_sense) v(xdut.xcc1.probe_sense)} $text]
-        set channel [open $deck w]; puts -nonewline $channel $text; close $channel
-    }
+    lassign [probe_netlist [filter::setting SIGNOFF_DIR] $target] probe node sense
+    set deck [filter::deck stability.sp stability_$target [list CODE $code PROBE $probe XNODE $node SENSE $sense]]
     filter::run $deck
     set rows [measure::read_columns [file join [file dirname $deck] loop.txt] 4]
 

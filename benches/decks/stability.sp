@@ -20,7 +20,7 @@ let level = v(vcm)
 alter vin dc = $&level
 
 ac dec 20 0.1 100meg
-let loop = -v(@XNODE@) / v(xdut.probe_sense)
+let loop = -v(@XNODE@) / v(@SENSE@)
 wrdata loop.txt real(loop) imag(loop)
 .endc
 .end
