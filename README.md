@@ -41,7 +41,7 @@ CC1 conveys the input onto its X node, so Gb carries Gb·(in − fb) into v1, wh
 | clk | digital in | 1 MHz clock for the wake-up count |
 | ready | digital out | high from the 28th rising clk edge after pd falls |
 
-Drive the input from a source referred to ground whose DC level is taken from vcm. The vcm pin carries -22.8 dB of the signal at 400 kHz, so a driver that follows it at signal frequencies adds that ripple to the input.
+Drive the input from a source referred to ground whose DC level is taken from vcm. The vcm pin carries -22.8 dB of the signal at 400 kHz (response bench of `signoff run signoff/leoc.toml`, schematic, tt), so a driver that follows it at signal frequencies adds that ripple to the input.
 
 ## Results
 
@@ -93,7 +93,7 @@ Pass the measurement tests:
 make test
 ```
 
-`make all` netlists the cells from their schematics and synthesises the sequencer into `build/`. `make signoff` runs every bench at every corner (about 25 minutes on 8 cores), and `.ci/run` does the same from a clean clone after checking the tools. `make crossings` runs the short benches at the crossings of the supply, temperature and process ranges, outside CI.
+`make all` netlists the cells from their schematics and synthesises the sequencer into `build/`. `make signoff` runs every bench at every corner (1788 s on 8 cores in the last clean-clone CI run), and `.ci/run` does the same from a clean clone after checking the tools. `make crossings` runs the short benches at the crossings of the supply, temperature and process ranges, outside CI.
 
 ## Tree
 
