@@ -93,7 +93,7 @@ Pass the measurement tests:
 make test
 ```
 
-`make all` netlists the cells from their schematics and synthesises the sequencer into `build/`. `make signoff` runs every bench at every corner (1788 s on 8 cores in the last clean-clone CI run), and `.ci/run` does the same from a clean clone after checking the tools. `make crossings` runs the short benches at the crossings of the supply, temperature and process ranges, outside CI.
+`make all` netlists the cells from their schematics and synthesises the sequencer into `build/`. `make signoff` runs every bench at every corner (1788 s and 1849 s on 8 cores in the last two clean-clone CI runs), and `.ci/run` does the same from a clean clone after checking the tools. `make crossings` runs the short benches at the crossings of the supply, temperature and process ranges, outside CI.
 
 ## Tree
 
