@@ -60,15 +60,13 @@ proc filter::run {deck {fallback fail}} {
     return $text
 }
 
-# Find the code nearest the target cutoff
-# The codes are stepped down from the top with alter, so each operating point
-# starts from the last one with stronger resistors. A code whose operating
-# point needed the transient fallback, or whose gain at the sweep's start is
-# more than 3 dB from unity, is left out.
-proc filter::search {} {
-    variable target
+# Run op and AC at each code in one ngspice run, strongest code first
+# Each operating point starts from the last one. A code whose operating point
+# needed the transient fallback, whose gain at the sweep's start is more than
+# 3 dB from unity, or that has no cutoff in the sweep is left out.
+proc filter::sweep_codes {codes name} {
     set steps {}
-    for {set code 31} {$code >= 0} {incr code -1} {
+    foreach code [lsort -integer -decreasing $codes] {
         lappend steps "echo \"search code $code\""
         for {set bit 0} {$bit < 5} {incr bit} {
             lappend steps "alter vc$bit dc = [expr {(($code >> $bit) & 1) ? [setting SIGNOFF_VDD] : 0}]"
@@ -76,10 +74,9 @@ proc filter::search {} {
         lappend steps "op" "let level = v(vcm)" "alter vin dc = \$&level"
         lappend steps "ac dec 40 1k 1meg" "wrdata search_$code vdb(out)" "destroy all"
     }
-    set deck [deck search.sp search [list STEPS [join $steps \n]]]
+    set deck [deck search.sp $name [list STEPS [join $steps \n]]]
     set log [run $deck allow]
 
-    # Mark the codes that fell back
     set fallbacks {}
     set code ""
     foreach line [split $log \n] {
@@ -89,7 +86,7 @@ proc filter::search {} {
 
     set folder [file dirname $deck]
     set pairs {}
-    for {set code 0} {$code < 32} {incr code} {
+    foreach code [lsort -integer $codes] {
         if {$code in $fallbacks} {
             puts "code $code has no operating point, left out"
             continue
@@ -105,11 +102,85 @@ proc filter::search {} {
             puts "code $code has no cutoff in the sweep"
             continue
         }
+        puts "code $code: [format %.2f [expr {$fc / 1e3}]] kHz"
         lappend pairs $code $fc
     }
-    if {[llength $pairs] == 0} { error "filter: no code gives a cutoff" }
+    return $pairs
+}
+
+# List the codes still needed around the target crossing
+# fc rises with the code, so the best code is the last one under the target
+# or the first one over it. Both, and one code beyond each, must be measured;
+# a code that gave no result counts as measured.
+proc filter::missing_codes {pairs tried} {
+    variable target
+    set below -1
+    set above 32
+    foreach code [lsort -integer [dict keys $pairs]] {
+        set fc [dict get $pairs $code]
+        if {$fc <= $target} { set below [expr {max($below, $code)}] }
+        if {$fc >= $target && $code < $above} { set above $code }
+    }
+    set wanted {}
+    if {$below < 0 && $above > 31} {
+        return {}
+    } elseif {$below < 0} {
+        # Every measured code is over the target: look lower
+        for {set code [expr {$above - 3}]} {$code <= $above + 1} {incr code} { lappend wanted $code }
+    } elseif {$above > 31} {
+        for {set code [expr {$below - 1}]} {$code <= $below + 3} {incr code} { lappend wanted $code }
+    } else {
+        for {set code [expr {$below - 1}]} {$code <= $above + 1} {incr code} { lappend wanted $code }
+    }
+    set missing {}
+    foreach code $wanted {
+        if {$code >= 0 && $code <= 31 && $code ni $tried} { lappend missing $code }
+    }
+    return $missing
+}
+
+# Find the code nearest the target cutoff
+# Two codes predict the crossing, since one code step is a near-constant
+# ratio of G; the search then steps outward from the prediction until the
+# target is bracketed with a measured code beyond each side.
+proc filter::search {} {
+    variable target
+    set tried {12 20}
+    set pairs [sweep_codes $tried search_start]
+
+    set start {}
+    if {[dict exists $pairs 12] && [dict exists $pairs 20]} {
+        set ratio [expr {log([dict get $pairs 20] / [dict get $pairs 12]) / 8.0}]
+        if {$ratio > 0.005} {
+            set predicted [expr {round(12 + log($target / [dict get $pairs 12]) / $ratio)}]
+            set predicted [expr {min(31, max(0, $predicted))}]
+            for {set code [expr {$predicted - 2}]} {$code <= $predicted + 2} {incr code} {
+                if {$code >= 0 && $code <= 31 && $code ni $tried} { lappend start $code }
+            }
+            puts "search: codes 12 and 20 predict code $predicted"
+        }
+    }
+    if {![llength $start]} {
+        # No prediction: sweep every code
+        for {set code 0} {$code < 32} {incr code} {
+            if {$code ni $tried} { lappend start $code }
+        }
+        puts "search: no prediction from codes 12 and 20, sweeping every code"
+    }
+
+    set pass 0
+    set missing $start
+    while {[llength $missing]} {
+        incr pass
+        if {$pass > 8} { error "filter: the code search did not close in 8 passes" }
+        lappend tried {*}$missing
+        set pairs [dict merge $pairs [sweep_codes $missing search_$pass]]
+        set missing [missing_codes $pairs $tried]
+    }
+
+    if {[dict size $pairs] == 0} { error "filter: no code gives a cutoff" }
     set best [measure::best_code $pairs $target]
-    puts "best code $best, cutoff [format %.2f [expr {[dict get $pairs $best] / 1e3}]] kHz"
+    puts "best code $best, cutoff [format %.2f [expr {[dict get $pairs $best] / 1e3}]] kHz, [llength $tried] codes run"
     return [dict create code $best pairs $pairs]
 }
 
@@ -126,25 +197,38 @@ proc filter::level {code} {
 }
 
 # Write the 1 MHz bench clock as a piecewise-linear source
-# Each 2 ns edge is given many points on its straight line. The points are
-# breakpoints, so ngspice steps through the flops' transitions finely;
-# with a pulse source its coarse steps let a flop take its own new output
-# (a false hold failure) and the count comes out wrong.
-proc filter::clock {name delay stop} {
+# Each 2 ns edge inside a window of fine edges is given many points on its
+# straight line. The points are breakpoints, so ngspice steps through the
+# flops' transitions finely; with a pulse source its coarse steps let a flop
+# take its own new output (a false hold failure) and the count comes out
+# wrong. Outside those windows no flop changes state (pd holds the
+# synchroniser, and the counter's clock is gated in power-down and after
+# ready), so the edges keep only their corners and cost no time steps.
+proc filter::clock {name delay stop windows} {
     set vdd [setting SIGNOFF_VDD]
-    set offsets {0 0.4}
-    for {set step 9} {$step <= 48} {incr step} { lappend offsets [expr {$step * 0.05}] }
-    lappend offsets 2.8 3.2 4.0
+    set fineOffsets {0 0.4}
+    for {set step 9} {$step <= 48} {incr step} { lappend fineOffsets [expr {$step * 0.05}] }
+    lappend fineOffsets 2.8 3.2 4.0
     set points [list "0 0"]
+    set fineEdges 0
     for {set start $delay} {$start < $stop} {set start [expr {$start + 1e-6}]} {
-        foreach {edge from to} [list 0 0 1 500e-9 1 0] {
+        set offsets {0 2.0}
+        foreach {from to} $windows {
+            if {$start >= $from && $start < $to} {
+                set offsets $fineOffsets
+                incr fineEdges
+                break
+            }
+        }
+        foreach {edge level0 level1} [list 0 0 1 500e-9 1 0] {
             foreach offset $offsets {
-                set level [expr {$from + ($to - $from) * min(1.0, $offset / 2.0)}]
+                set level [expr {$level0 + ($level1 - $level0) * min(1.0, $offset / 2.0)}]
                 set time [expr {($start + $edge) * 1e9 + $offset}]
                 lappend points [format "%.3fn %.4f" $time [expr {$vdd * $level}]]
             }
         }
     }
+    if {[llength $windows] && !$fineEdges} { error "filter: no clock period falls in the fine windows $windows" }
     set path [file join [setting SIGNOFF_DIR] $name.inc]
     set channel [open $path w]
     puts $channel "* Bench clock, 1 MHz with 2 ns edges, first edge at [expr {$delay * 1e6}] us"

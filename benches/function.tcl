@@ -3,9 +3,10 @@
 source [file join [file dirname [file normalize [info script]]] filter.tcl]
 
 set code [dict get [filter::search] code]
-set deck [filter::deck function.sp function [list CODE $code LEVEL [filter::level $code] CLOCK [filter::clock clock 0.25e-6 240e-6]]]
+set deck [filter::deck function.sp function [list CODE $code LEVEL [filter::level $code] CLOCK [filter::clock clock 0.25e-6 165e-6 {1e-6 33e-6}]]]
 set log [filter::run $deck]
 if {![regexp {ready_at\s+=\s+(\S+)} $log -> readyAt]} { error "function: ready never rose" }
+if {$readyAt > 32e-6} { error "function: ready rose at [expr {$readyAt * 1e6}] us, after the tones started" }
 
 # Compare both tones with a 100 kHz Butterworth
 # Each tone is 50 mV at the source, and 400 kHz is harmonic 40 of 10 kHz.

@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] filter.tcl]
 
 set code [dict get [filter::search] code]
-set deck [filter::deck supply.sp supply [list CODE $code LEVEL [filter::level $code] CLOCK [filter::clock clock 0.25e-6 100e-6]]]
+set deck [filter::deck supply.sp supply [list CODE $code LEVEL [filter::level $code] CLOCK [filter::clock clock 0.25e-6 100e-6 {29e-6 61e-6}]]]
 set log [filter::run $deck]
 
 foreach name {analog_pd logic_pd analog_on logic_on ready_at} {

@@ -10,7 +10,7 @@ set errors {}
 
 # Release pd at two clock phases
 foreach phase {0.25 0.75} {
-    set clock [filter::clock clock_$phase [expr {$phase * 1e-6}] 90e-6]
+    set clock [filter::clock clock_$phase [expr {$phase * 1e-6}] 90e-6 {0 33e-6}]
     set deck [filter::deck wakeup.sp wakeup_$phase [list CODE $code LEVEL $level CLOCK $clock]]
     filter::run $deck
     set rows [measure::read_columns [file join [file dirname $deck] wakeup.txt] 6]
