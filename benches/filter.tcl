@@ -114,10 +114,11 @@ proc filter::sweep_codes {codes name} {
 # a code that gave no result counts as measured.
 proc filter::missing_codes {pairs tried} {
     variable target
+    set table [expr {[llength $pairs] ? [measure::CodeTable $pairs missing_codes] : {}}]
     set below -1
     set above 32
-    foreach code [lsort -integer [dict keys $pairs]] {
-        set fc [dict get $pairs $code]
+    foreach code [lsort -integer [dict keys $table]] {
+        set fc [dict get $table $code]
         if {$fc <= $target} { set below [expr {max($below, $code)}] }
         if {$fc >= $target && $code < $above} { set above $code }
     }

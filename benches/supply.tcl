@@ -3,7 +3,10 @@
 source [file join [file dirname [file normalize [info script]]] filter.tcl]
 
 set code [dict get [filter::search] code]
-set deck [filter::deck supply.sp supply [list CODE $code LEVEL [filter::level $code] CLOCK [filter::clock clock 0.25e-6 100e-6 {29e-6 61e-6}]]]
+
+# Step the clock finely through the power-down window too, where its edges
+# make the sequencer's share of the current
+set deck [filter::deck supply.sp supply [list CODE $code LEVEL [filter::level $code] CLOCK [filter::clock clock 0.25e-6 100e-6 {14e-6 61e-6}]]]
 set log [filter::run $deck]
 
 foreach name {analog_pd logic_pd analog_on logic_on ready_at} {

@@ -610,6 +610,37 @@ case lag_deg_errors {
     fails {measure::lag_deg 1 {}} "*not a number*" "empty imaginary part"
 }
 
+# Code search
+
+source [file join $root benches filter.tcl]
+
+case missing_codes_bracketed {
+    set pairs {12 79e3 20 134e3 14 91e3 15 98e3 16 104e3}
+    same [filter::missing_codes $pairs {12 20 14 15 16}] 17 "best code 16 needs code 17"
+    same [filter::missing_codes {16 104e3 15 98e3 14 91e3 20 134e3 12 79e3} {20 16 15 14 12}] 17 "pairs in reverse order"
+    same [filter::missing_codes {14 91e3 15 98e3 16 104e3 17 111e3} {14 15 16 17}] {} "closed search"
+}
+
+case missing_codes_one_side {
+    same [filter::missing_codes {12 110e3 20 150e3} {12 20}] {9 10 11 13} "every code over the target"
+    same [filter::missing_codes {20 150e3 12 110e3} {20 12}] {9 10 11 13} "over the target, reverse order"
+    same [filter::missing_codes {12 50e3 20 80e3} {12 20}] {19 21 22 23} "every code under the target"
+    same [filter::missing_codes {29 80e3 31 90e3} {29 31}] 30 "top of the range"
+    same [filter::missing_codes {0 120e3 2 130e3} {0 2}] 1 "bottom of the range"
+}
+
+case missing_codes_gaps {
+    # A tried code that gave no result is not asked for again
+    same [filter::missing_codes {12 90e3 20 110e3} {12 20 13 14 15 16 17 18 19}] {11 21} "codes without a result"
+    same [filter::missing_codes {12 90e3 20 110e3} {11 12 13 14 15 16 17 18 19 20 21}] {} "all tried"
+    same [filter::missing_codes {} {12 20}] {} "no result at all"
+}
+
+case missing_codes_errors {
+    fails {filter::missing_codes {12 abc} {12}} "*not a number*" "text cutoff"
+    fails {filter::missing_codes {12 90e3 20} {12 20}} "*odd number*" "odd list"
+}
+
 # Summary
 
 foreach name $knownMisses {
