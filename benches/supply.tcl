@@ -4,9 +4,9 @@ source [file join [file dirname [file normalize [info script]]] filter.tcl]
 
 set code [dict get [filter::search] code]
 
-# Step the clock finely through the power-down window too, where its edges
+# Step the clock finely through both averaging windows too, where its edges
 # make the sequencer's share of the current
-set deck [filter::deck supply.sp supply [list CODE $code LEVEL [filter::level $code] CLOCK [filter::clock clock 0.25e-6 100e-6 {14e-6 61e-6}]]]
+set deck [filter::deck supply.sp supply [list CODE $code LEVEL [filter::level $code] CLOCK [filter::clock clock 0.25e-6 100e-6 {14e-6 61e-6 69e-6 100e-6}]]]
 set log [filter::run $deck]
 
 foreach name {analog_pd logic_pd analog_on logic_on ready_at} {
