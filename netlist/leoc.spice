@@ -6,13 +6,13 @@ xbias pd vgn vgp vbn vbp vfn vfp vcn vcp vcm_ref vdd vss bias
 xdac code0 code1 code2 code3 code4 pd vgn vgp vdd vss tuning_dac
 
 * First integrator: CC1 with Gb, C1 and Ga
-xcc1 in fb v1 vgn vgp vcm pd vbn vbp vfn vfp vcn vcp vdd vss input_conveyor
+xcc1 in fb v1 vgn vgp vcm vcm pd vbn vbp vfn vfp vcn vcp vdd vss input_conveyor
 xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 xga v1 vcm vgn vgp vcm mos_resistor_q
 
 * Second integrator: CC2 across Gc into C2
 xcc2 v1 x2 v2 pd vbn vbp vfn vfp vcn vcp vdd vss conveyor
-xgc x2 vcm vgn vgp vcm mos_resistor
+xgc x2 vcm vgn vgp vcm vcm mos_resistor
 xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 
 * Feedback follower CC3 drives Gb only

@@ -10,5 +10,5 @@ xbias pd vgn vgp vbn vbp vfn vfp vcn vcp vcm_ref vdd 0 bias
 xdac code0 code1 code2 code3 code4 pd vgn vgp vdd 0 tuning_dac
 xdut y x z pd vbn vbp vfn vfp vcn vcp vdd 0 conveyor
 vsense x xg 0
-xgc xg vcm vgn vgp vcm mos_resistor
+xgc xg vcm vgn vgp vcm vcm mos_resistor
 vcm vcm 0 {vdd/2+0.05}
