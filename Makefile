@@ -12,9 +12,9 @@ SEQUENCER := $(BUILD)/sequencer/sequencer.spice
 
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists sequencer schematics test tt signoff crossings clean
+.PHONY: all netlists sequencer layout schematics test tt signoff crossings clean
 
-all: netlists sequencer
+all: netlists sequencer layout
 
 netlists: $(NETLISTS)
 
@@ -32,6 +32,21 @@ $(BUILD)/cells/%.spice: cells/%.sch cells/xschemrc
 	@test -s $(BUILD)/xschem/$*/$*.spice || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@! grep -q 'IS MISSING' $(BUILD)/xschem/$*/$*.spice || { echo "$*: a symbol is missing"; exit 1; }
 	awk '{print} /^\.ends/{exit}' $(BUILD)/xschem/$*/$*.spice > $@
+
+# Draw the core with Magic
+# Magic keeps going after a script error, so the script is sourced under
+# catch and a failure ends the run with status 1.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT := $(BUILD)/layout/input_conveyor.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/input_conveyor.tcl
+	@mkdir -p $(BUILD)/layout
+	rm -f $@
+	echo 'if {[catch {source layout/input_conveyor.tcl}]} {puts stderr $$::errorInfo; exit 1}' | $(MAGIC) > $(BUILD)/layout/magic.log 2>&1 || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	@grep 'input_conveyor:' $(BUILD)/layout/magic.log
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 $(BUILD)/sequencer/sequencer.v: rtl/sequencer.sv flow/synth_sequencer.tcl
 	@mkdir -p $(BUILD)/sequencer
