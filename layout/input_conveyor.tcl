@@ -621,11 +621,20 @@ foreach net $spineNets {
 }
 set order 1
 foreach net $ports {
-    if {![dict exists $spineX $net]} { error "port $net reaches no channel" }
-    set sx [dict get $spineX $net]
-    set ys {}
-    foreach cname $reach($net) { lappend ys [track_y $cname $net] }
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    # Label an unused port on a stub, so LVS reports it open
+    if {![dict exists $spineX $net]} {
+        puts "input_conveyor: port $net reaches no device"
+        set sx [expr {$right + 2.0 + [llength $spineNets] * [dict get $rule spine_pitch]}]
+        lappend spineNets $net
+        dict set spineX $net $sx
+        rect m4 [expr {$sx - $spineHalf}] 0 [expr {$sx + $spineHalf}] 1.0
+        set y2 1.0
+    } else {
+        set sx [dict get $spineX $net]
+        set ys {}
+        foreach cname $reach($net) { lappend ys [track_y $cname $net] }
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    }
     setbox [expr {$sx - $spineHalf}] [expr {$y2 - 0.3}] [expr {$sx + $spineHalf}] $y2
     label $net c metal4
     port make $order

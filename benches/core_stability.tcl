@@ -1,0 +1,91 @@
+# Phase margin of CC1's follower loop on the drawn core
+
+source [file join [file dirname [file normalize [info script]]] filter.tcl]
+
+# Open the loop at every gate on X
+# Extraction renames and splits the devices, so the feedback gates are found
+# by their gate net. A 0 V source with the AC drive joins the sense node to
+# X, which keeps the DC point and X's real load.
+proc open_core {netlist} {
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    set text [string map [list "\n+" " "] $text]
+    set start [string first "\n.subckt input_conveyor " $text]
+    set end [string first "\n.ends" $text $start]
+    if {$start < 0 || $end < 0} { error "core_stability: no input_conveyor subcircuit in $netlist" }
+    set lines [split [string range $text [expr {$start + 1}] [expr {$end - 1}]] \n]
+    set ports [lrange [lindex $lines 0] 2 end]
+    set body [join [lrange $lines 1 end] \n]
+    set opened 0
+    set lines {}
+    foreach line [split $body \n] {
+        if {[regexp -nocase {^(x\S+) (\S+) x1 (\S+ \S+ sky130_fd_pr__[np]fet\S*.*)$} $line -> name drain rest]} {
+            set line "$name $drain probe_sense $rest"
+            incr opened
+        }
+        lappend lines $line
+    }
+    if {$opened < 2} { error "core_stability: found $opened gates on x1, expected the direct pair's and the follower's" }
+    puts "core_stability: moved $opened gates from x1 to the sense node"
+    lappend lines "vprobe probe_sense x1 dc 0 ac 1"
+    return ".subckt input_conveyor_probe $ports\n[join $lines \n]\n.ends input_conveyor_probe\n"
+}
+
+set folder [filter::setting SIGNOFF_DIR]
+set probe [file join $folder core_probe.spice]
+set channel [open $probe w]
+puts $channel "* Opened copy of the drawn core, written by benches/core_stability.tcl"
+puts -nonewline $channel [open_core [filter::setting SIGNOFF_NETLIST]]
+close $channel
+
+# Step the tuning code over its range
+# The margin moves with Gb, which loads X, so the lowest, middle and top
+# codes are run in one deck and the worst is kept.
+set vdd [filter::setting SIGNOFF_VDD]
+set codes {0 16 31}
+set steps {}
+foreach code $codes {
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend steps "alter vc$bit dc = [expr {(($code >> $bit) & 1) ? $vdd : 0}]"
+    }
+    lappend steps "ac dec 40 10 1g" "let loop = -v(xdut.x1) / v(xdut.probe_sense)" \
+        "wrdata loop_$code.txt real(loop) imag(loop)" "destroy all"
+}
+set deck [filter::deck core_stability.sp core_stability [list PROBE $probe STEPS [join $steps \n]]]
+filter::run $deck
+
+# Read the margin at unity gain for each code
+set margins {}
+foreach code $codes {
+    set rows [measure::read_columns [file join $folder loop_$code.txt] 4]
+    set freqs {}
+    set gains {}
+    set phases {}
+    set offset 0.0
+    set previous {}
+    foreach row $rows {
+        lassign $row frequency real - imag
+        set phase [expr {atan2($imag, $real) * 180 / acos(-1)}]
+        if {$previous ne ""} {
+            while {$phase + $offset - $previous > 180} { set offset [expr {$offset - 360}] }
+            while {$phase + $offset - $previous < -180} { set offset [expr {$offset + 360}] }
+        }
+        set previous [expr {$phase + $offset}]
+        lappend freqs $frequency
+        lappend gains [expr {10 * log10($real * $real + $imag * $imag)}]
+        lappend phases $previous
+    }
+    if {[lindex $gains 0] < 20} {
+        error "core_stability: loop gain at code $code is [format %.1f [lindex $gains 0]] dB at [lindex $freqs 0] Hz"
+    }
+    if {abs([lindex $phases 0]) > 45} {
+        error "core_stability: loop phase at code $code starts at [format %.0f [lindex $phases 0]] deg"
+    }
+    set unity [measure::crossing $freqs $gains 0 fall]
+    set margin [expr {180 + [measure::value_at $freqs $phases $unity]}]
+    puts "code $code: unity gain at [format %.2f [expr {$unity / 1e6}]] MHz, margin [format %.1f $margin] deg"
+    measure::report unity_mhz_$code [expr {$unity / 1e6}]
+    lappend margins $margin
+}
+measure::report phase_margin_deg [measure::worst $margins min]
