@@ -3,6 +3,13 @@
 .include @NETLIST@
 .include @PROBE@
 
+* Loading stages, bias and DAC from their schematics
+.include @ROOT@/build/cells/conveyor.spice
+.include @ROOT@/build/cells/mos_resistor.spice
+.include @ROOT@/build/cells/mos_resistor_q.spice
+.include @ROOT@/build/cells/bias.spice
+.include @ROOT@/build/cells/tuning_dac.spice
+
 * Supply, bias and tuning code
 vdd vdd 0 {vdd}
 vpd pd 0 0
