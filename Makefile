@@ -12,7 +12,7 @@ SEQUENCER := $(BUILD)/sequencer/sequencer.spice
 
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists sequencer layout schematics test tt signoff crossings clean
+.PHONY: all netlists sequencer layout picture schematics test tt signoff crossings clean
 
 all: netlists sequencer layout
 
@@ -47,6 +47,12 @@ $(LAYOUT): layout/input_conveyor.tcl
 	echo 'if {[catch {source layout/input_conveyor.tcl}]} {puts stderr $$::errorInfo; exit 1}' | $(MAGIC) > $(BUILD)/layout/magic.log 2>&1 || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 	@grep 'input_conveyor:' $(BUILD)/layout/magic.log
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Picture of the drawn core for the documents
+picture: doc/input_conveyor.png
+
+doc/input_conveyor.png: $(LAYOUT) layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT) $@
 
 $(BUILD)/sequencer/sequencer.v: rtl/sequencer.sv flow/synth_sequencer.tcl
 	@mkdir -p $(BUILD)/sequencer
