@@ -27,7 +27,8 @@ xcc4 vcm_ref vcm vss pd vbn vbp vfn vfp vcn vcp vdd vss conveyor
 
 xclamp clamp pd v1 v2 out vcm vdd vss clamp
 
-* Estimated wire loads, 0.1 fF/um of routing
+* Estimated loads of the routes between blocks, 0.1 fF/um of routing
+* The drawn core's own wiring comes from its extraction, so none stands for it.
 cw_v1 v1 vss 20f
 cw_v2 v2 vss 20f
 cw_fb fb vss 15f

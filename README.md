@@ -2,7 +2,7 @@
 
 Leoc is a hard-macro baseband channel filter for a low-power IoT receiver on SKY130. It is a second-order Butterworth low-pass filter with a 100 kHz cutoff, built from positive second-generation current conveyors (CCII+), MOS-C resistors and two 30 pF MIM capacitors. Each conveyor's input stage uses two parallel LVT NMOS pairs, one of them driven through NMOS source followers biased by VC, with a single cascode mirror and a class AB X stage whose Z output is a cascoded replica. A 5-bit string DAC tunes the resistors, a beta multiplier biases the macro, and a small sequencer brings it out of power-down with a mid-supply clamp.
 
-This is a first cut. It meets its main function at the typical corner on the schematic. It does not yet tune to 100 kHz at the slow, cold corner, and the model, the drawn core, the sequencer's own bench and flow, and the planted faults are still to come (see `signoff/pending`).
+This is a first cut. It meets its main function at the typical corner on the schematic. It does not yet tune to 100 kHz at the slow, cold corner, and the model, the sequencer's own bench and flow, and three of the four planted faults are still to come (see `signoff/pending`).
 
 ## Block diagram
 
@@ -93,7 +93,17 @@ Pass the measurement tests:
 make test
 ```
 
-`make all` netlists the cells from their schematics and synthesises the sequencer into `build/`. `make signoff` runs every bench at every corner (1788 s and 1849 s on 8 cores in the last two clean-clone CI runs), and `.ci/run` does the same from a clean clone after checking the tools. `make crossings` runs the short benches at the crossings of the supply, temperature and process ranges, outside CI.
+`make all` netlists the cells from their schematics, synthesises the sequencer and draws the core into `build/`. `make signoff` runs every bench at every corner (1788 s and 1849 s on 8 cores in the last two clean-clone CI runs), and `.ci/run` does the same from a clean clone after checking the tools. `make crossings` runs the short benches at the crossings of the supply, temperature and process ranges, outside CI.
+
+## Drawn core
+
+The core, input_conveyor (CC1 with Gb), is drawn flat by `layout/input_conveyor.tcl`, which places the kit's own Magic device procedures and draws every wire itself. `make layout` writes `build/layout/input_conveyor.gds`, and `make picture` redraws `doc/input_conveyor.png` from it. Each device's W, L and finger count sit in the table at the top of the script, and the rows below it give the placement, so you can re-size a device or add one there.
+
+Every finger leaves its terminals on a metal2 strap to the routing channel above its row (the lower row of the M1 to M4 array uses the channel below), where each net has one metal3 track. Nets that reach more than one channel, and every port, get a metal4 spine at the right-hand edge, and the port labels sit on those spines. M1 to M4 form one common-centroid array with dummies and a substrate ring, M7 and M8 are interdigitated in one n-well ring with M9 beside them, Gb's NMOS sits in an isolated p-well over deep n-well on vpw, and its PMOS in an n-well of its own on vnw.
+
+`signoff run signoff/input_conveyor.toml` checks DRC, LVS and extraction and runs `core_stability`, the phase margin of CC1's follower loop on the extracted core, loaded by CC3's X at fb and by C1, Ga and CC2's Y at v1. `signoff extract signoff/input_conveyor.toml input_conveyor` runs the match alone in seconds. In `signoff/leoc.toml` the core is simulated from its extraction in every bench.
+
+![Drawn core](doc/input_conveyor.png)
 
 ## Tree
 
@@ -101,6 +111,7 @@ make test
 |---|---|
 | `cells/` | xschem leaf cells, each drawn from its `.cell` description by `cells/draw.tcl` |
 | `netlist/` | the hand-written top level, `leoc.spice` |
+| `layout/` | the Magic script that draws the core, and its picture script |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
 | `flow/` | the sequencer's synthesis and SPICE conversion, and the crossing corners |
 | `benches/` | ngspice deck templates and the Tcl benches that fill, run and measure them |
