@@ -6,7 +6,7 @@ The first core_stability bench checked that the loop phase of CC1's follower sta
 Cause
 -----
 
-At ss_cold and the upper codes, the small-signal gain from the opened gates to X is positive at low frequency. In an AC run at 10 Hz, code 31, the mirror node moved -7.5 V/V against the sense node as expected, but node a, which drives M14, moved -355 V/V, so X rose with the sense node. The DC gain depends only on the devices and their connections, which LVS matches to the schematic, so the drawn core is not its source. Replacing CC3 at fb with a fixed source left the result unchanged. The loop's magnitude still falls through unity once, near 1.1 to 1.5 MHz, with about -90 degrees of phase there.
+At ss_cold and the upper codes, the small-signal gain from the opened gates to X is positive at low frequency. In an AC run at 10 Hz, code 16, the mirror node moved -7.5 V/V against the sense node as expected, but node a, which drives M14, moved -355 V/V, so X rose with the sense node. The DC gain depends only on the devices and their connections, which LVS matches to the schematic, so the drawn core is not its source. Replacing CC3 at fb with a fixed source left the result unchanged. The loop's magnitude still falls through unity once, near 1.1 to 1.5 MHz, with about -90 degrees of phase there.
 
 Fix
 ---
