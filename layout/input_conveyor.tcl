@@ -275,6 +275,7 @@ foreach {name model w l fingers nets} $devices {
 # Straps wait for their channel: {net layer x y}
 array set straps {}
 set count 0
+set plates {}
 
 proc strap {channel net layer x y} {
     global straps
@@ -361,6 +362,7 @@ proc place {item x y guard dir channel} {
                 set cy [expr {$oy + $y2 - 0.3}]
                 strap $channel $net m4 $cx $cy
             }
+            lappend ::plates [list [expr {$ox + $bx1 - 0.6}] [expr {$ox + $bx2 + 0.6}] [expr {$oy + $by1 - 0.6}] $channel]
         }
     }
     return $right
@@ -469,8 +471,9 @@ proc row_nets {items} {
 set channels {}
 proc channel {name bottom nets} {
     global channels rule
-    lappend channels [list $name $bottom [lsort $nets]]
-    return [expr {$bottom + 2 * [dict get $rule channel_margin] + [llength $nets] * [dict get $rule pitch]}]
+    set top [expr {$bottom + 2 * [dict get $rule channel_margin] + [llength $nets] * [dict get $rule pitch]}]
+    lappend channels [list $name $bottom [lsort $nets] $top]
+    return $top
 }
 
 proc track_y {name net} {
@@ -553,11 +556,50 @@ set spineNets {}
 foreach net [lsort [array names reach]] {
     if {[llength $reach($net)] > 1 || $net in $ports} { lappend spineNets $net }
 }
+
+# Place each spine near the middle of its straps
+# A spine keeps clear of the other spines and of the MIM plates and their
+# metal4 straps, which share its layer.
+proc free {x y1 y2} {
+    global taken plates channels rule
+    foreach t $taken {
+        lassign $t tx ty1 ty2
+        if {$ty1 < $y2 + 0.5 && $y1 < $ty2 + 0.5 && abs($x - $tx) < [dict get $rule spine_pitch]} { return 0 }
+    }
+    foreach p $plates {
+        lassign $p px1 px2 py1 name
+        set py2 [lindex [lsearch -inline -index 0 $channels $name] 3]
+        if {$py1 < $y2 && $y1 < $py2 && $x > $px1 && $x < $px2} { return 0 }
+    }
+    return 1
+}
+
+set taken {}
 set spineX {}
-set index 0
-foreach net $spineNets {
-    dict set spineX $net [expr {$right + 2.0 + $index * [dict get $rule spine_pitch]}]
-    incr index
+set spineSpan {}
+set longest [lsort -integer -decreasing -command {apply {{a b} {
+    expr {[llength $::reach($a)] - [llength $::reach($b)]}
+}}} $spineNets]
+foreach net $longest {
+    set xs {}
+    foreach cname $reach($net) {
+        if {![info exists straps($cname)]} { continue }
+        foreach s $straps($cname) { if {[lindex $s 0] eq $net} { lappend xs [lindex $s 2] } }
+    }
+    if {[llength $xs] == 0} { set xs [list $right] }
+    set xs [lsort -real $xs]
+    set middle [lindex $xs [expr {[llength $xs] / 2}]]
+    set ys {}
+    foreach cname $reach($net) { lappend ys [track_y $cname $net] }
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    for {set step 0} {$step < 1000} {incr step} {
+        set x [expr {$middle + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.5}]
+        if {$x > 0.5 && [free $x $y1 $y2]} { break }
+    }
+    dict set spineX $net [grid $x]
+    dict set spineSpan $net [list $y1 $y2]
+    lappend taken [list $x $y1 $y2]
 }
 
 # Draw straps, checking their spacing within each channel
