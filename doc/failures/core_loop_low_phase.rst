@@ -11,4 +11,4 @@ At ss_cold and the upper codes, the small-signal gain from the opened gates to X
 Fix
 ---
 
-The bench refers the loop phase to a quarter of the crossover frequency, as the filter's stability bench does, and prints the phase at 10 Hz for each code (low_phase_deg_0, _16 and _31), so the inversion stays visible. `signoff run signoff/input_conveyor.toml` gives 83.2 degrees at ss_cold. The inverted low-frequency gain at ss_cold is a property of the conveyor's operating point there and is left to the circuit.
+The bench refers the loop phase to a quarter of the crossover frequency, as the filter's stability bench does, and prints the phase at 10 Hz for each code (low_phase_deg_0, _16 and _31), so the inversion stays visible. `signoff run signoff/input_conveyor.toml` gives 88.4 degrees at ss_cold (code 16). The inverted low-frequency gain at ss_cold is a property of the conveyor's operating point there and is left to the circuit.
