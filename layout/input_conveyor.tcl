@@ -6,7 +6,7 @@
 # Conveyor nets carry the core's names (y is in, x is x1, z is v1).
 # Each finger is drawn as its own device of W / fingers. M1 to M4 take two
 # fingers for the common centroid and M7 and M8 two for interdigitation; the
-# other fingers keep each row near 10 um tall (W 40 um as four of 10 um).
+# others keep every finger at 10 um or less (W 40 um as four of 10 um).
 set devices {
     MH   pfet_01v8      10   0.15  2  {vddc pd vdd vdd}
     M1   nfet_01v8_lvt  10   2     2  {d1 in tail1 vss}
