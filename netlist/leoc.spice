@@ -6,13 +6,13 @@ xbias pd vgn vgp vbn vbp vfn vfp vcn vcp vcm_ref vdd vss bias
 xdac code0 code1 code2 code3 code4 pd vgn vgp vdd vss tuning_dac
 
 * First integrator: CC1 with Gb, C1 and Ga
-xcc1 in fb v1 vgn vgp vcm pd vbn vbp vfn vfp vcn vcp vdd vss input_conveyor
+xcc1 in fb v1 vgn vgp vcm vcm pd vbn vbp vfn vfp vcn vcp vdd vss input_conveyor
 xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 xga v1 vcm vgn vgp vcm mos_resistor_q
 
 * Second integrator: CC2 across Gc into C2
 xcc2 v1 x2 v2 pd vbn vbp vfn vfp vcn vcp vdd vss conveyor
-xgc x2 vcm vgn vgp vcm mos_resistor
+xgc x2 vcm vgn vgp vcm vcm mos_resistor
 xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 
 * Feedback follower CC3 drives Gb only
@@ -27,7 +27,8 @@ xcc4 vcm_ref vcm vss pd vbn vbp vfn vfp vcn vcp vdd vss conveyor
 
 xclamp clamp pd v1 v2 out vcm vdd vss clamp
 
-* Estimated wire loads, 0.1 fF/um of routing
+* Estimated loads of the routes between blocks, 0.1 fF/um of routing
+* The drawn core's own wiring comes from its extraction, so none stands for it.
 cw_v1 v1 vss 20f
 cw_v2 v2 vss 20f
 cw_fb fb vss 15f
