@@ -1,26 +1,62 @@
-# Conveyor standby, rZ and Y range with Gc on X
+# Conveyor standby, rZ, Y range, transfers and THD with Gc on X
 
 source [file join [file dirname [file normalize [info script]]] filter.tcl]
 
 set vdd [filter::setting SIGNOFF_VDD]
 set vcm [expr {$vdd / 2 + 0.05}]
-set deck [filter::deck conveyor.sp conveyor [list VDD $vdd ZLOW [expr {$vcm - 0.12}] ZHIGH [expr {$vcm + 0.12}]]]
+set deck [filter::deck conveyor.sp conveyor [list VDD $vdd]]
 set log [filter::run $deck]
 set folder [file dirname $deck]
 
-# Report standby of the X and Z stages
-foreach {device label} {xm14 x_push xm15 x_pull xm21 z_push xm22 z_pull} {
-    if {![regexp "$device\\.msky130_fd_pr__\[np\]fet_01v8_lvt\\\[id\\\] = (\\S+)" $log -> current]} {
-        error "conveyor: no current for $device in the log"
+# Read one printed value from a section of the log
+proc printed {log section name} {
+    set start [string first $section $log]
+    if {$start < 0} { error "conveyor: no \"$section\" section in the log" }
+    set text [string range $log $start end]
+    set pattern "[string map {. \\. [ \\[ ] \\] ( \\( ) \\)} $name] = (\\S+)"
+    if {![regexp $pattern $text -> value] || ![string is double -strict $value]} {
+        error "conveyor: no $name after \"$section\" in the log"
     }
-    measure::report ${label}_ua [expr {1e6 * abs($current)}]
+    return $value
+}
+proc current {log section device} {
+    set model [dict get {xm14 pfet xm21 pfet xm15 nfet xm22 nfet} $device]
+    return [expr {1e6 * abs([printed $log $section "@m.xdut.$device.msky130_fd_pr__${model}_01v8_lvt\[id\]"])}]
 }
 
-# Take rZ from the Z current at vcm +/- 0.1 V
-set rows [measure::read_columns [file join $folder rz.txt] 2]
-set volts [measure::column $rows 0]
-set amps [measure::column $rows 1]
-set slope [expr {([measure::value_at $volts $amps [expr {$vcm + 0.1}]] - [measure::value_at $volts $amps [expr {$vcm - 0.1}]]) / 0.2}]
+# Report the X and Z standby with z held at x
+set section "standby at x"
+foreach {device label} {xm14 x_push xm15 x_pull xm21 z_push xm22 z_pull} {
+    set standby($label) [current $log $section $device]
+    measure::report ${label}_ua $standby($label)
+}
+set errors {}
+foreach side {push pull} {
+    set error [expr {100 * ($standby(z_$side) / $standby(x_$side) - 1)}]
+    measure::report z_${side}_error_pct $error
+    lappend errors [expr {abs($error)}]
+}
+measure::report z_tracking_error_pct [measure::worst $errors max]
+set x [printed $log $section v(x)]
+measure::report zp_above_x_v [expr {[printed $log $section v(xdut.zp)] - $x}]
+measure::report zn_below_x_v [expr {$x - [printed $log $section v(xdut.zn)]}]
+measure::report supply_ua [expr {1e6 * abs([printed $log $section "@m.xdut.xmh.msky130_fd_pr__pfet_01v8\[id\]"])}]
+
+# Compare the degenerated feed with the direct pair
+set feed [expr {abs([printed $log $section "@m.xdut.xm18.msky130_fd_pr__pfet_01v8\[id\]"])}]
+set drop [expr {[printed $log $section v(xdut.vddc)] - [printed $log $section v(xdut.s18)]}]
+set gm [printed $log $section "@m.xdut.xm18.msky130_fd_pr__pfet_01v8\[gm\]"]
+set effective [expr {$gm / (1 + $gm * $drop / $feed)}]
+measure::report feed_gm_ratio [expr {$effective / [printed $log $section "@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt\[gm\]"]}]
+
+# Report Z 0.1 V above and below x, and rZ from the two
+foreach {section label} {"standby above x" high "standby below x" low} {
+    measure::report z_push_${label}_ua [current $log $section xm21]
+    measure::report z_pull_${label}_ua [current $log $section xm22]
+    set zcurrent($label) [printed $log $section i(vz)]
+}
+set slope [expr {($zcurrent(high) - $zcurrent(low)) / 0.2}]
+if {$slope == 0} { error "conveyor: the Z current does not move with z" }
 measure::report rz_mohm [expr {1e-6 / abs($slope)}]
 
 # Find the Y range about vcm where X follows within 10 mV
@@ -45,10 +81,14 @@ lassign [lindex $rows end] - - - tail1 - tail2
 measure::report direct_tail_at_vdd_ua [expr {1e6 * $tail1}]
 measure::report shifted_tail_at_vdd_ua [expr {1e6 * $tail2}]
 
-# Report the Y-to-X and X-to-Z lags at 105 kHz
+# Report alpha and beta at 10 kHz and the lags at 105 kHz
 # The filter loop passes CC1 X to Z, CC2 Y to X and X to Z, and CC3 Y to X,
 # so its excess phase is twice each of the two lags.
 set rows [measure::read_columns [file join $folder transfer.txt] 8]
+lassign [lindex $rows 0] frequency followReal - followImag - conveyReal - conveyImag
+if {abs($frequency - 10e3) > 1} { error "conveyor: first AC point is at $frequency Hz, not 10 kHz" }
+measure::report alpha [expr {hypot($followReal, $followImag)}]
+measure::report beta [expr {hypot($conveyReal, $conveyImag)}]
 lassign [lindex $rows end] frequency followReal - followImag - conveyReal - conveyImag
 if {abs($frequency - 105e3) > 1} { error "conveyor: last AC point is at $frequency Hz, not 105 kHz" }
 set follow [measure::lag_deg $followReal $followImag]
@@ -56,3 +96,8 @@ set convey [measure::lag_deg $conveyReal $conveyImag]
 measure::report y_to_x_lag_deg $follow
 measure::report x_to_z_lag_deg $convey
 measure::report loop_excess_deg [expr {2 * $follow + 2 * $convey}]
+
+# Report the Y-to-X distortion at 200 mVpp
+set magnitudes [measure::parse_fourier $log vx]
+measure::report thd_dbc [measure::thd_dbc $magnitudes]
+measure::report fundamental_mvpp [expr {2e3 * [lindex $magnitudes 1]}]

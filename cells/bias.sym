@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 480 80 480 {}
-L 4 -80 -20 -80 480 {}
-L 4 80 -20 80 480 {}
-T {@symname} 0 490 0 0 0.3 0.3 {hcenter=true}
+L 4 -80 520 80 520 {}
+L 4 -80 -20 -80 520 {}
+L 4 80 -20 80 520 {}
+T {@symname} 0 530 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 -40 0 0 0.3 0.3 {hcenter=true}
 B 5 -102.5 -2.5 -97.5 2.5 {name=pd dir=in}
 L 4 -100 0 -80 0 {}
@@ -37,15 +37,18 @@ T {vfp} -75 232 0 0 0.2 0.2 {}
 B 5 -102.5 277.5 -97.5 282.5 {name=vcn dir=out}
 L 4 -100 280 -80 280 {}
 T {vcn} -75 272 0 0 0.2 0.2 {}
-B 5 -102.5 317.5 -97.5 322.5 {name=vcp dir=out}
+B 5 -102.5 317.5 -97.5 322.5 {name=vbnd dir=out}
 L 4 -100 320 -80 320 {}
-T {vcp} -75 312 0 0 0.2 0.2 {}
-B 5 -102.5 357.5 -97.5 362.5 {name=vcm_ref dir=out}
+T {vbnd} -75 312 0 0 0.2 0.2 {}
+B 5 -102.5 357.5 -97.5 362.5 {name=vbpd dir=out}
 L 4 -100 360 -80 360 {}
-T {vcm_ref} -75 352 0 0 0.2 0.2 {}
-B 5 -102.5 397.5 -97.5 402.5 {name=vdd dir=inout}
+T {vbpd} -75 352 0 0 0.2 0.2 {}
+B 5 -102.5 397.5 -97.5 402.5 {name=vcm_ref dir=out}
 L 4 -100 400 -80 400 {}
-T {vdd} -75 392 0 0 0.2 0.2 {}
-B 5 -102.5 437.5 -97.5 442.5 {name=vss dir=inout}
+T {vcm_ref} -75 392 0 0 0.2 0.2 {}
+B 5 -102.5 437.5 -97.5 442.5 {name=vdd dir=inout}
 L 4 -100 440 -80 440 {}
-T {vss} -75 432 0 0 0.2 0.2 {}
+T {vdd} -75 432 0 0 0.2 0.2 {}
+B 5 -102.5 477.5 -97.5 482.5 {name=vss dir=inout}
+L 4 -100 480 -80 480 {}
+T {vss} -75 472 0 0 0.2 0.2 {}

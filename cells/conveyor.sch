@@ -15,27 +15,28 @@ C {ipin.sym} -300 200 0 0 {name=p6 lab=vbp}
 C {ipin.sym} -300 240 0 0 {name=p7 lab=vfn}
 C {ipin.sym} -300 280 0 0 {name=p8 lab=vfp}
 C {ipin.sym} -300 320 0 0 {name=p9 lab=vcn}
-C {ipin.sym} -300 360 0 0 {name=p10 lab=vcp}
-C {iopin.sym} -300 400 0 0 {name=p11 lab=vdd}
-C {iopin.sym} -300 440 0 0 {name=p12 lab=vss}
+C {ipin.sym} -300 360 0 0 {name=p10 lab=vbnd}
+C {ipin.sym} -300 400 0 0 {name=p11 lab=vbpd}
+C {iopin.sym} -300 440 0 0 {name=p12 lab=vdd}
+C {iopin.sym} -300 480 0 0 {name=p13 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MH W=10 L=0.15 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=vddc}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {regular-VT header, cuts LVT leakage in power-down} -60 60 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 0 0 0 {name=M1 W=10 L=2 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 0 0 0 {name=M1 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 1 {name=l5 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 320 0 0 0 {name=l6 sig_type=std_logic lab=y}
 C {lab_pin.sym} 360 30 0 1 {name=l7 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 360 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {direct pair, W.L 20 um2 for offset} 280 60 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 0 0 0 {name=M2 W=10 L=2 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {direct pair, W.L 80 um2 for offset and flicker} 280 60 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 0 0 0 {name=M2 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 1 {name=l9 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 660 0 0 0 {name=l10 sig_type=std_logic lab=x}
 C {lab_pin.sym} 700 30 0 1 {name=l11 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 700 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {direct pair, W.L 20 um2 for offset} 620 60 0 0 0.25 0.25 {layer=4}
+T {direct pair, W.L 80 um2 for offset and flicker} 620 60 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=M5 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 1 {name=l13 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 1000 0 0 0 {name=l14 sig_type=std_logic lab=vbn}
@@ -78,13 +79,13 @@ C {lab_pin.sym} 1000 260 0 0 {name=l38 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1040 290 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 260 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {follower sink, half a bias unit, 0.25 uA} 960 320 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 260 0 0 {name=M3 W=10 L=2 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 260 0 0 {name=M3 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 230 0 1 {name=l41 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1340 260 0 0 {name=l42 sig_type=std_logic lab=ys}
 C {lab_pin.sym} 1380 290 0 1 {name=l43 sig_type=std_logic lab=tail2}
 C {lab_pin.sym} 1380 260 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {shifted pair, matched to the direct pair} 1300 320 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 260 0 0 {name=M4 W=10 L=2 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 260 0 0 {name=M4 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 230 0 1 {name=l45 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1680 260 0 0 {name=l46 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 1720 290 0 1 {name=l47 sig_type=std_logic lab=tail2}
@@ -96,105 +97,139 @@ C {lab_pin.sym} -20 520 0 0 {name=l50 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 550 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 520 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {shifted tail, one bias unit, 0.5 uA} -60 580 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 520 0 0 {name=M7 W=8 L=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 520 0 0 {name=M7 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 360 550 0 1 {name=l53 sig_type=std_logic lab=m7}
 C {lab_pin.sym} 320 520 0 0 {name=l54 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 360 490 0 1 {name=l55 sig_type=std_logic lab=vddc}
 C {lab_pin.sym} 360 520 0 1 {name=l56 sig_type=std_logic lab=vddc}
-T {mirror, L 2 um for offset} 280 580 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 520 0 0 {name=M9 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror, W.L 80 um2 for offset and flicker} 280 580 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 520 0 0 {name=M9 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 700 550 0 1 {name=l57 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 660 520 0 0 {name=l58 sig_type=std_logic lab=vfp}
 C {lab_pin.sym} 700 490 0 1 {name=l59 sig_type=std_logic lab=m7}
 C {lab_pin.sym} 700 520 0 1 {name=l60 sig_type=std_logic lab=vddc}
 T {mirror cascode, holds M7 drain at the M8 level} 620 580 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 520 0 0 {name=M8 W=8 L=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 520 0 0 {name=M8 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1040 550 0 1 {name=l61 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1000 520 0 0 {name=l62 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1040 490 0 1 {name=l63 sig_type=std_logic lab=vddc}
 C {lab_pin.sym} 1040 520 0 1 {name=l64 sig_type=std_logic lab=vddc}
-T {mirror, L 2 um for offset} 960 580 0 0 0.25 0.25 {layer=4}
+T {mirror, W.L 80 um2 for offset and flicker} 960 580 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 520 0 0 {name=M18 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 550 0 1 {name=l65 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1340 520 0 0 {name=l66 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1380 490 0 1 {name=l67 sig_type=std_logic lab=vddc}
+C {lab_pin.sym} 1340 520 0 0 {name=l66 sig_type=std_logic lab=vbpd}
+C {lab_pin.sym} 1380 490 0 1 {name=l67 sig_type=std_logic lab=s18}
 C {lab_pin.sym} 1380 520 0 1 {name=l68 sig_type=std_logic lab=vddc}
 T {battery feed, one bias unit, 0.5 uA} 1300 580 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 520 0 0 {name=M16 W=10 L=2 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1720 550 0 1 {name=l69 sig_type=std_logic lab=b}
-C {lab_pin.sym} 1680 520 0 0 {name=l70 sig_type=std_logic lab=vfp}
-C {lab_pin.sym} 1720 490 0 1 {name=l71 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1720 520 0 1 {name=l72 sig_type=std_logic lab=vddc}
-T {floating battery, replica in the bias sets 1 uA standby} 1640 580 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 780 0 0 {name=M17 W=2.5 L=2 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 750 0 1 {name=l73 sig_type=std_logic lab=a}
-C {lab_pin.sym} -20 780 0 0 {name=l74 sig_type=std_logic lab=vfn}
-C {lab_pin.sym} 20 810 0 1 {name=l75 sig_type=std_logic lab=b}
-C {lab_pin.sym} 20 780 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {floating battery, replica in the bias sets 1 uA standby} -60 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 340 780 0 0 {name=M19 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 750 0 1 {name=l77 sig_type=std_logic lab=b}
-C {lab_pin.sym} 320 780 0 0 {name=l78 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 360 810 0 1 {name=l79 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 360 780 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {battery return, one bias unit, 0.5 uA} 280 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 680 780 0 0 {name=MB W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 750 0 1 {name=l81 sig_type=std_logic lab=b}
-C {lab_pin.sym} 660 780 0 0 {name=l82 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 700 810 0 1 {name=l83 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 780 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {holds the pull-down gates off in power-down} 620 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 780 0 0 {name=M14 W=40 L=2 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1040 810 0 1 {name=l85 sig_type=std_logic lab=x}
-C {lab_pin.sym} 1000 780 0 0 {name=l86 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1040 750 0 1 {name=l87 sig_type=std_logic lab=vddc}
-C {lab_pin.sym} 1040 780 0 1 {name=l88 sig_type=std_logic lab=vddc}
-T {X push, 1 uA standby} 960 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 780 0 0 {name=M15 W=10 L=2 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1380 750 0 1 {name=l89 sig_type=std_logic lab=x}
-C {lab_pin.sym} 1340 780 0 0 {name=l90 sig_type=std_logic lab=b}
-C {lab_pin.sym} 1380 810 0 1 {name=l91 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1380 780 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {X pull, 1 uA standby} 1300 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 780 0 0 {name=CA model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 750 0 0 {name=l93 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 1700 810 0 0 {name=l94 sig_type=std_logic lab=a}
-T {Miller, push path} 1640 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=RA W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1010 0 0 {name=l95 sig_type=std_logic lab=x}
-C {lab_pin.sym} 0 1070 0 0 {name=l96 sig_type=std_logic lab=xa}
-C {lab_pin.sym} -20 1040 0 0 {name=l97 sig_type=std_logic lab=vss}
-T {moves the Miller zero into the left half-plane} -60 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 1040 0 0 {name=CB model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 340 1010 0 0 {name=l98 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 340 1070 0 0 {name=l99 sig_type=std_logic lab=b}
-T {Miller, pull path} 280 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/res_high_po.sym} 680 1040 0 0 {name=RB W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 680 1010 0 0 {name=l100 sig_type=std_logic lab=x}
-C {lab_pin.sym} 680 1070 0 0 {name=l101 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 660 1040 0 0 {name=l102 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1700 520 0 0 {name=R18 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1700 490 0 0 {name=l69 sig_type=std_logic lab=vddc}
+C {lab_pin.sym} 1700 550 0 0 {name=l70 sig_type=std_logic lab=s18}
+C {lab_pin.sym} 1680 520 0 0 {name=l71 sig_type=std_logic lab=vss}
+T {degeneration, 0.15 V at 0.5 uA, cuts the feed's noise into node a} 1640 580 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=M16 W=10 L=2 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 810 0 1 {name=l72 sig_type=std_logic lab=b}
+C {lab_pin.sym} -20 780 0 0 {name=l73 sig_type=std_logic lab=vfp}
+C {lab_pin.sym} 20 750 0 1 {name=l74 sig_type=std_logic lab=a}
+C {lab_pin.sym} 20 780 0 1 {name=l75 sig_type=std_logic lab=vddc}
+T {floating battery, replica in the bias sets the standby} -60 840 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 780 0 0 {name=M17 W=2.5 L=2 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 360 750 0 1 {name=l76 sig_type=std_logic lab=a}
+C {lab_pin.sym} 320 780 0 0 {name=l77 sig_type=std_logic lab=vfn}
+C {lab_pin.sym} 360 810 0 1 {name=l78 sig_type=std_logic lab=b}
+C {lab_pin.sym} 360 780 0 1 {name=l79 sig_type=std_logic lab=vss}
+T {floating battery, replica in the bias sets the standby} 280 840 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 680 780 0 0 {name=M19 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 750 0 1 {name=l80 sig_type=std_logic lab=b}
+C {lab_pin.sym} 660 780 0 0 {name=l81 sig_type=std_logic lab=vbnd}
+C {lab_pin.sym} 700 810 0 1 {name=l82 sig_type=std_logic lab=s19}
+C {lab_pin.sym} 700 780 0 1 {name=l83 sig_type=std_logic lab=vss}
+T {battery return, one bias unit, 0.5 uA} 620 840 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/res_high_po.sym} 1020 780 0 0 {name=R19 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1020 750 0 0 {name=l84 sig_type=std_logic lab=s19}
+C {lab_pin.sym} 1020 810 0 0 {name=l85 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 780 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {degeneration, 0.15 V at 0.5 uA, cuts the return's noise into node b} 960 840 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 780 0 0 {name=MB W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 750 0 1 {name=l87 sig_type=std_logic lab=b}
+C {lab_pin.sym} 1340 780 0 0 {name=l88 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1380 810 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 780 0 1 {name=l90 sig_type=std_logic lab=vss}
+T {holds the pull-down gates off in power-down} 1300 840 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 780 0 0 {name=M14 W=40 L=4 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1720 810 0 1 {name=l91 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1680 780 0 0 {name=l92 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1720 750 0 1 {name=l93 sig_type=std_logic lab=vddc}
+C {lab_pin.sym} 1720 780 0 1 {name=l94 sig_type=std_logic lab=vddc}
+T {X push, L 4 um so the Z replica tracks it} 1640 840 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=M15 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 1 {name=l95 sig_type=std_logic lab=x}
+C {lab_pin.sym} -20 1040 0 0 {name=l96 sig_type=std_logic lab=b}
+C {lab_pin.sym} 20 1070 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1040 0 1 {name=l98 sig_type=std_logic lab=vss}
+T {X pull, L 4 um so the Z replica tracks it} -60 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 1040 0 0 {name=CA model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 340 1010 0 0 {name=l99 sig_type=std_logic lab=xa}
+C {lab_pin.sym} 340 1070 0 0 {name=l100 sig_type=std_logic lab=a}
+T {Miller, push path} 280 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/res_high_po.sym} 680 1040 0 0 {name=RA W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 680 1010 0 0 {name=l101 sig_type=std_logic lab=x}
+C {lab_pin.sym} 680 1070 0 0 {name=l102 sig_type=std_logic lab=xa}
+C {lab_pin.sym} 660 1040 0 0 {name=l103 sig_type=std_logic lab=vss}
 T {moves the Miller zero into the left half-plane} 620 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 1040 0 0 {name=M21 W=40 L=2 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1040 1070 0 1 {name=l103 sig_type=std_logic lab=zp}
-C {lab_pin.sym} 1000 1040 0 0 {name=l104 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1040 1010 0 1 {name=l105 sig_type=std_logic lab=vddc}
-C {lab_pin.sym} 1040 1040 0 1 {name=l106 sig_type=std_logic lab=vddc}
-T {Z replica of M14} 960 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1040 0 0 {name=M25 W=40 L=2 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1380 1070 0 1 {name=l107 sig_type=std_logic lab=z}
-C {lab_pin.sym} 1340 1040 0 0 {name=l108 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1380 1010 0 1 {name=l109 sig_type=std_logic lab=zp}
-C {lab_pin.sym} 1380 1040 0 1 {name=l110 sig_type=std_logic lab=vddc}
-T {Z cascode for rZ} 1300 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1040 0 0 {name=M26 W=10 L=2 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1720 1010 0 1 {name=l111 sig_type=std_logic lab=z}
-C {lab_pin.sym} 1680 1040 0 0 {name=l112 sig_type=std_logic lab=vfn}
-C {lab_pin.sym} 1720 1070 0 1 {name=l113 sig_type=std_logic lab=zn}
-C {lab_pin.sym} 1720 1040 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {Z cascode for rZ} 1640 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1300 0 0 {name=M22 W=10 L=2 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l115 sig_type=std_logic lab=zn}
-C {lab_pin.sym} -20 1300 0 0 {name=l116 sig_type=std_logic lab=b}
-C {lab_pin.sym} 20 1330 0 1 {name=l117 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1300 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {Z replica of M15} -60 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 1040 0 0 {name=CB model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1020 1010 0 0 {name=l104 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 1020 1070 0 0 {name=l105 sig_type=std_logic lab=b}
+T {Miller, pull path} 960 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/res_high_po.sym} 1360 1040 0 0 {name=RB W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1360 1010 0 0 {name=l106 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1360 1070 0 0 {name=l107 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 1340 1040 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {moves the Miller zero into the left half-plane} 1300 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1040 0 0 {name=MZA W=40 L=1 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1720 1010 0 1 {name=l109 sig_type=std_logic lab=vddc}
+C {lab_pin.sym} 1680 1040 0 0 {name=l110 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1720 1070 0 1 {name=l111 sig_type=std_logic lab=zs}
+C {lab_pin.sym} 1720 1040 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {follower of X, sets the push cascode gate one VGS below X} 1640 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MZS W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l113 sig_type=std_logic lab=zs}
+C {lab_pin.sym} -20 1300 0 0 {name=l114 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 1330 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1300 0 1 {name=l116 sig_type=std_logic lab=vss}
+T {follower sink, half a bias unit, 0.25 uA} -60 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1300 0 0 {name=MZF W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 1330 0 1 {name=l117 sig_type=std_logic lab=zg}
+C {lab_pin.sym} 320 1300 0 0 {name=l118 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 360 1270 0 1 {name=l119 sig_type=std_logic lab=vddc}
+C {lab_pin.sym} 360 1300 0 1 {name=l120 sig_type=std_logic lab=vddc}
+T {diode feed, a quarter unit, 0.125 uA} 280 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1300 0 0 {name=MZD W=0.42 L=12 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 700 1270 0 1 {name=l121 sig_type=std_logic lab=zg}
+C {lab_pin.sym} 660 1300 0 0 {name=l122 sig_type=std_logic lab=zg}
+C {lab_pin.sym} 700 1330 0 1 {name=l123 sig_type=std_logic lab=zs}
+C {lab_pin.sym} 700 1300 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {narrow diode lifts the pull cascode gate so zn sits about 0.2 V below X} 620 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 1300 0 0 {name=M21 W=40 L=4 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1040 1330 0 1 {name=l125 sig_type=std_logic lab=zp}
+C {lab_pin.sym} 1000 1300 0 0 {name=l126 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1040 1270 0 1 {name=l127 sig_type=std_logic lab=vddc}
+C {lab_pin.sym} 1040 1300 0 1 {name=l128 sig_type=std_logic lab=vddc}
+T {Z replica of M14} 960 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1300 0 0 {name=M25 W=40 L=4 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1380 1330 0 1 {name=l129 sig_type=std_logic lab=z}
+C {lab_pin.sym} 1340 1300 0 0 {name=l130 sig_type=std_logic lab=zs}
+C {lab_pin.sym} 1380 1270 0 1 {name=l131 sig_type=std_logic lab=zp}
+C {lab_pin.sym} 1380 1300 0 1 {name=l132 sig_type=std_logic lab=vddc}
+T {Z cascode, VSG sets zp about 0.2 V above X} 1300 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1300 0 0 {name=M26 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1720 1270 0 1 {name=l133 sig_type=std_logic lab=z}
+C {lab_pin.sym} 1680 1300 0 0 {name=l134 sig_type=std_logic lab=zg}
+C {lab_pin.sym} 1720 1330 0 1 {name=l135 sig_type=std_logic lab=zn}
+C {lab_pin.sym} 1720 1300 0 1 {name=l136 sig_type=std_logic lab=vss}
+T {Z cascode, W.L 80 um2 for flicker} 1640 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1560 0 0 {name=M22 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 1 {name=l137 sig_type=std_logic lab=zn}
+C {lab_pin.sym} -20 1560 0 0 {name=l138 sig_type=std_logic lab=b}
+C {lab_pin.sym} 20 1590 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1560 0 1 {name=l140 sig_type=std_logic lab=vss}
+T {Z replica of M15} -60 1620 0 0 0.25 0.25 {layer=4}

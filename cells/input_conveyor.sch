@@ -18,9 +18,10 @@ C {ipin.sym} -300 320 0 0 {name=p9 lab=vbp}
 C {ipin.sym} -300 360 0 0 {name=p10 lab=vfn}
 C {ipin.sym} -300 400 0 0 {name=p11 lab=vfp}
 C {ipin.sym} -300 440 0 0 {name=p12 lab=vcn}
-C {ipin.sym} -300 480 0 0 {name=p13 lab=vcp}
-C {iopin.sym} -300 520 0 0 {name=p14 lab=vdd}
-C {iopin.sym} -300 560 0 0 {name=p15 lab=vss}
+C {ipin.sym} -300 480 0 0 {name=p13 lab=vbnd}
+C {ipin.sym} -300 520 0 0 {name=p14 lab=vbpd}
+C {iopin.sym} -300 560 0 0 {name=p15 lab=vdd}
+C {iopin.sym} -300 600 0 0 {name=p16 lab=vss}
 C {conveyor.sym} 0 0 0 0 {name=X1}
 C {lab_pin.sym} -100 0 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} -100 40 0 0 {name=l2 sig_type=std_logic lab=x1}
@@ -31,14 +32,15 @@ C {lab_pin.sym} -100 200 0 0 {name=l6 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -100 240 0 0 {name=l7 sig_type=std_logic lab=vfn}
 C {lab_pin.sym} -100 280 0 0 {name=l8 sig_type=std_logic lab=vfp}
 C {lab_pin.sym} -100 320 0 0 {name=l9 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} -100 360 0 0 {name=l10 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} -100 400 0 0 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -100 440 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -100 360 0 0 {name=l10 sig_type=std_logic lab=vbnd}
+C {lab_pin.sym} -100 400 0 0 {name=l11 sig_type=std_logic lab=vbpd}
+C {lab_pin.sym} -100 440 0 0 {name=l12 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -100 480 0 0 {name=l13 sig_type=std_logic lab=vss}
 T {CC1, conveys in onto x1} -60 60 0 0 0.25 0.25 {layer=4}
 C {mos_resistor.sym} 340 0 0 0 {name=XGB}
-C {lab_pin.sym} 240 0 0 0 {name=l13 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 240 40 0 0 {name=l14 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 240 80 0 0 {name=l15 sig_type=std_logic lab=vgn}
-C {lab_pin.sym} 240 120 0 0 {name=l16 sig_type=std_logic lab=vgp}
-C {lab_pin.sym} 240 160 0 0 {name=l17 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 240 0 0 0 {name=l14 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 240 40 0 0 {name=l15 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 240 80 0 0 {name=l16 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 240 120 0 0 {name=l17 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 240 160 0 0 {name=l18 sig_type=std_logic lab=vcm}
 T {Gb, carries Gb (in - out) into CC1} 280 60 0 0 0.25 0.25 {layer=4}

@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 600 80 600 {}
-L 4 -80 -20 -80 600 {}
-L 4 80 -20 80 600 {}
-T {@symname} 0 610 0 0 0.3 0.3 {hcenter=true}
+L 4 -80 640 80 640 {}
+L 4 -80 -20 -80 640 {}
+L 4 80 -20 80 640 {}
+T {@symname} 0 650 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 -40 0 0 0.3 0.3 {hcenter=true}
 B 5 -102.5 -2.5 -97.5 2.5 {name=in dir=in}
 L 4 -100 0 -80 0 {}
@@ -49,12 +49,15 @@ T {vfp} -75 392 0 0 0.2 0.2 {}
 B 5 -102.5 437.5 -97.5 442.5 {name=vcn dir=in}
 L 4 -100 440 -80 440 {}
 T {vcn} -75 432 0 0 0.2 0.2 {}
-B 5 -102.5 477.5 -97.5 482.5 {name=vcp dir=in}
+B 5 -102.5 477.5 -97.5 482.5 {name=vbnd dir=in}
 L 4 -100 480 -80 480 {}
-T {vcp} -75 472 0 0 0.2 0.2 {}
-B 5 -102.5 517.5 -97.5 522.5 {name=vdd dir=inout}
+T {vbnd} -75 472 0 0 0.2 0.2 {}
+B 5 -102.5 517.5 -97.5 522.5 {name=vbpd dir=in}
 L 4 -100 520 -80 520 {}
-T {vdd} -75 512 0 0 0.2 0.2 {}
-B 5 -102.5 557.5 -97.5 562.5 {name=vss dir=inout}
+T {vbpd} -75 512 0 0 0.2 0.2 {}
+B 5 -102.5 557.5 -97.5 562.5 {name=vdd dir=inout}
 L 4 -100 560 -80 560 {}
-T {vss} -75 552 0 0 0.2 0.2 {}
+T {vdd} -75 552 0 0 0.2 0.2 {}
+B 5 -102.5 597.5 -97.5 602.5 {name=vss dir=inout}
+L 4 -100 600 -80 600 {}
+T {vss} -75 592 0 0 0.2 0.2 {}

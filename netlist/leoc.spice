@@ -2,28 +2,28 @@
 
 * Analog core with the integrator reset as a pin
 .subckt leoc_core in out vcm code0 code1 code2 code3 code4 pd clamp vdd vss
-xbias pd vgn vgp vbn vbp vfn vfp vcn vcp vcm_ref vdd vss bias
+xbias pd vgn vgp vbn vbp vfn vfp vcn vbnd vbpd vcm_ref vdd vss bias
 xdac code0 code1 code2 code3 code4 pd vgn vgp vdd vss tuning_dac
 
 * First integrator: CC1 with Gb, C1 and Ga
-xcc1 in fb v1 vgn vgp vcm pd vbn vbp vfn vfp vcn vcp vdd vss input_conveyor
+xcc1 in fb v1 vgn vgp vcm pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss input_conveyor
 xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 xga v1 vcm vgn vgp vcm mos_resistor_q
 
 * Second integrator: CC2 across Gc into C2
-xcc2 v1 x2 v2 pd vbn vbp vfn vfp vcn vcp vdd vss conveyor
+xcc2 v1 x2 v2 pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss conveyor
 xgc x2 vcm vgn vgp vcm mos_resistor
 xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 
 * Feedback follower CC3 drives Gb only
-xcc3 v2 fb vss pd vbn vbp vfn vfp vcn vcp vdd vss conveyor
+xcc3 v2 fb vss pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss conveyor
 
 * Output follower CC5 keeps the input's feed-through on Gb off the pin;
 * it has no Z branch and its own compensation for the 2 pF pin load
-xcc5 v2 out pd vbn vbp vfn vfp vcn vdd vss output_conveyor
+xcc5 v2 out pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss output_conveyor
 
 * Common-mode return CC4
-xcc4 vcm_ref vcm vss pd vbn vbp vfn vfp vcn vcp vdd vss conveyor
+xcc4 vcm_ref vcm vss pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss conveyor
 
 xclamp clamp pd v1 v2 out vcm vdd vss clamp
 
