@@ -2,30 +2,111 @@
 
 source [file join [file dirname [file normalize [info script]]] filter.tcl]
 
-# Open one conveyor's feedback at the gates of M2 and M12
-# The copy takes an extra pin for the sense side, and a 0 V source with the
-# AC drive joins it to X, so the loop keeps its DC point and its real load.
-proc open_copy {cells cell} {
-    if {![regexp "(?s)\\.subckt $cell (.*?)\n(.*?\\.ends\[^\n\]*)" $cells -> ports body]} {
-        error "stability: no $cell subcircuit in the netlist"
-    }
-    set opened 0
-    set lines {}
-    foreach line [split $body \n] {
-        if {[regexp -nocase {^(xm2|xm12) (\S+) x (.*)$} $line -> name drain rest]} {
-            set line "$name $drain probe_sense $rest"
-            incr opened
+# Read every subcircuit of a netlist into a dictionary
+# Continuation lines are joined first, and the first definition of a name wins.
+proc read_cells {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set text [regsub -all {\n\+} $text " "]
+    set cells {}
+    set name ""
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} { continue }
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} {
+            set name [lindex $words 1]
+            set ports [lrange $words 2 end]
+            set body {}
+        } elseif {$keyword eq ".ends"} {
+            if {$name ne "" && ![dict exists $cells $name]} {
+                dict set cells $name [dict create ports $ports body $body]
+            }
+            set name ""
+        } elseif {$name ne ""} {
+            lappend body $words
         }
-        lappend lines $line
     }
-    if {$opened != 2} { error "stability: found $opened of the two feedback gates in $cell" }
-    return ".subckt ${cell}_probe [string trim $ports] probe_sense\n[join $lines \n]\n"
+    return $cells
 }
 
+# Split an instance line into its nodes, its model and its parameters
+proc split_instance {words} {
+    set nodes {}
+    set parameters {}
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] >= 0} { lappend parameters $word } else { lappend nodes $word }
+    }
+    return [list [lrange $nodes 0 end-1] [lindex $nodes end] $parameters]
+}
+
+# Flatten one subcircuit down to the kit's devices
+# Internal nets and instances of a child take the child's instance name as a
+# prefix, so every device of the cell sits in one body.
+proc flatten {cells name {prefix ""} {map {}}} {
+    set cell [dict get $cells $name]
+    set lines {}
+    foreach words [dict get $cell body] {
+        set instance [lindex $words 0]
+        set renamed "[string index $instance 0]$prefix[string range $instance 1 end]"
+        if {[string match -nocase x* $instance]} {
+            lassign [split_instance $words] nodes model parameters
+        } else {
+            set nodes [lrange $words 1 2]
+            set model ""
+            set parameters [lrange $words 3 end]
+        }
+        set nodes [lmap node $nodes {
+            expr {[dict exists $map $node] ? [dict get $map $node] : ($node eq "0" ? "0" : "$prefix$node")}
+        }]
+        if {[dict exists $cells $model]} {
+            set ports [dict get $cells $model ports]
+            if {[llength $ports] != [llength $nodes]} {
+                error "stability: $instance in $name gives [llength $nodes] nodes to $model, which has [llength $ports]"
+            }
+            set childMap {}
+            foreach port $ports node $nodes { dict set childMap $port $node }
+            lappend lines {*}[flatten $cells $model "$prefix${instance}_" $childMap]
+        } else {
+            lappend lines [list $renamed {*}$nodes {*}[expr {$model eq "" ? {} : [list $model]}] {*}$parameters]
+        }
+    }
+    return $lines
+}
+
+# Open a copy of one cell at the gates on its X net
+# Every MOSFET whose gate sits on the X net takes its gate from probe_sense
+# instead, and a 0 V source with the AC drive joins probe_sense to the X net,
+# so the loop keeps its DC point and its real load. The gates are found by
+# connectivity, so a flat extracted cell with renamed fingers opens the same way.
+proc open_copy {cells cell xnet} {
+    set ports [dict get $cells $cell ports]
+    set top [dict create]
+    foreach port $ports { dict set top $port $port }
+    set lines {}
+    set opened 0
+    foreach words [flatten $cells $cell "" $top] {
+        if {[string match -nocase x* [lindex $words 0]]} {
+            lassign [split_instance $words] nodes model parameters
+            if {[regexp {sky130_fd_pr__[np]fet} $model] && [lindex $nodes 1] eq $xnet} {
+                lset words 2 probe_sense
+                incr opened
+            }
+        }
+        lappend lines [join $words]
+    }
+    if {$opened == 0} { error "stability: no MOSFET gate on $xnet in $cell" }
+    puts "opened $opened gates on $xnet in $cell"
+    lappend lines "vprobe probe_sense $xnet dc 0 ac 1"
+    return ".subckt ${cell}_probe [join $ports]\n[join $lines \n]\n.ends ${cell}_probe\n"
+}
+
+# X net of each conveyor cell
+set xnets {conveyor x output_conveyor x input_conveyor x1}
+
 proc probe_netlist {folder target} {
-    set channel [open [filter::setting SIGNOFF_NETLIST] r]
-    set cells [read $channel]
-    close $channel
+    set cells [read_cells [filter::setting SIGNOFF_NETLIST]]
 
     set channel [open [file join $filter::root netlist leoc.spice] r]
     set top [read $channel]
@@ -36,28 +117,23 @@ proc probe_netlist {folder target} {
     set core [string map {".subckt leoc_core" ".subckt leoc_probe" ".ends leoc_core" ".ends leoc_probe"} $core]
 
     # Swap the opened copy into the target instance
-    if {$target eq "xcc1"} {
-        set probe [open_copy $cells conveyor]
-        if {![regexp {(?s)\.subckt input_conveyor (.*?)\n(.*?\.ends[^\n]*)} $cells -> inputPorts inputBody]} {
-            error "stability: no input_conveyor subcircuit in the netlist"
-        }
-        set inputBody [regsub -line {^(X1 \S+ (\S+) .*) conveyor$} $inputBody "\\1 probe_sense conveyor_probe\nvprobe probe_sense \\2 dc 0 ac 1"]
-        if {![string match *vprobe* $inputBody]} { error "stability: CC1 not found in input_conveyor" }
-        append probe ".subckt input_conveyor_probe [string trim $inputPorts]\n$inputBody\n"
-        set core [regsub -line {^(xcc1 .*) input_conveyor$} $core {\1 input_conveyor_probe}]
-        set node xdut.xcc1.x1
-        set sense xdut.xcc1.probe_sense
-    } else {
-        if {![regexp -line "^$target \\S+ (\\S+) .* (conveyor|output_conveyor)\$" $core -> node cell]} {
-            error "stability: no conveyor instance $target in leoc_core"
-        }
-        set probe [open_copy $cells $cell]
-        set core [regsub -line "^($target .*) $cell\$" $core "\\1 probe_sense ${cell}_probe\nvprobe probe_sense $node dc 0 ac 1"]
-
-        # Pins of leoc_core keep their bench names
-        set node [expr {$node in {vcm out in} ? $node : "xdut.$node"}]
-        set sense xdut.probe_sense
+    if {![regexp -line "^$target (.*) (conveyor|output_conveyor|input_conveyor)\$" $core -> nodes cell]} {
+        error "stability: no conveyor instance $target in leoc_core"
     }
+    set xnet [dict get $::xnets $cell]
+    set probe [open_copy $cells $cell $xnet]
+    set core [regsub -line "^($target .*) $cell\$" $core "\\1 ${cell}_probe"]
+
+    # Name the X node as the deck sees it
+    set index [lsearch -exact [dict get $cells $cell ports] $xnet]
+    if {$index >= 0} {
+        set node [lindex $nodes $index]
+        set node [expr {$node in {vcm out in} ? $node : "xdut.$node"}]
+    } else {
+        set node xdut.$target.$xnet
+    }
+    set sense xdut.$target.probe_sense
+
     set path [file join $folder probe_$target.spice]
     set channel [open $path w]
     puts $channel "* Opened-loop copies for $target, written by benches/stability.tcl\n$probe\n$core"

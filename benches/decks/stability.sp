@@ -11,6 +11,12 @@ vpd pd 0 0
 vclamp clamp 0 0
 vin source 0 dc {vdd/2}
 
+* Help the operating point from scratch
+* At ss_cold the opened copies find no operating point with the default solver
+* alone, so KLU and a 1 TOhm shunt on every node are used; the shunts move no
+* bias current by more than a few pA.
+.option klu rshunt=1e12
+
 .control
 set num_threads=1
 
