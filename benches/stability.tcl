@@ -141,12 +141,71 @@ proc probe_netlist {folder target} {
     return [list $path $node $sense]
 }
 
+# Run one stability deck, trying the solver settings in turn
+# The operating point of the whole filter at ss_cold is fragile: each setting
+# below finds it for some opened copies and falls back to a transient for
+# others. Every setting solves the same circuit, so the first that converges
+# without the fallback is used.
+proc solve {name values} {
+    foreach options {klu {klu gmin=1e-15} {klu rshunt=1e12} sparse} {
+        set deck [filter::deck stability.sp $name [concat $values [list OPTIONS $options]]]
+        set log [filter::run $deck allow]
+        if {![string match "*Transient op started*" $log]} { return $log }
+        puts "$name: no operating point with .option $options"
+    }
+    error "stability: $name finds no operating point with any solver setting"
+}
+
+# Take every node voltage of the closed filter as a starting guess
+# An opened copy can miss the operating point from scratch (at ss_cold the
+# default solver falls back to a transient), so each probe deck starts its
+# Newton steps from the filter's own solution. The probe source is 0 V at DC,
+# so the solution that it finds is that same point.
+proc closed_nodes {code} {
+    set folder [filter::setting SIGNOFF_DIR]
+    set empty [file join $folder probe_none.spice]
+    set channel [open $empty w]
+    puts $channel "* No opened copy"
+    close $channel
+    set log [solve stability_closed [list CODE $code PROBE $empty GUESS $empty CORE leoc_core ANALYSIS "op\nprint all"]]
+    set deck [file join $folder stability_closed.sp]
+    set nodes {}
+    foreach line [split $log \n] {
+        if {[regexp {^(xdut\.[^ #()]+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+            dict set nodes $name $value
+        }
+    }
+    if {[dict size $nodes] < 50} { error "stability: only [dict size $nodes] node voltages in [file tail $deck]" }
+    return $nodes
+}
+
+# Write the starting guess for one opened copy
+# The flattened CC1 names a net of its conveyor x1_a where the closed filter has
+# x1.a; nets inside the kit's resistor models are left to the solver.
+proc nodeset {nodes target path} {
+    set channel [open $path w]
+    puts $channel "* Starting guess from the closed filter"
+    dict for {name value} $nodes {
+        if {[string match "xdut.$target.*.*" $name]} {
+            set inner [split [string range $name [string length "xdut.$target."] end] .]
+            if {[llength $inner] > 2} { continue }
+            set name "xdut.$target.[join $inner _]"
+        }
+        puts $channel ".nodeset v($name)=$value"
+    }
+    close $channel
+}
+
 set code [dict get [filter::search] code]
+set nodes [closed_nodes $code]
 set margins {}
 foreach target {xcc1 xcc2 xcc3 xcc4 xcc5} {
     lassign [probe_netlist [filter::setting SIGNOFF_DIR] $target] probe node sense
-    set deck [filter::deck stability.sp stability_$target [list CODE $code PROBE $probe XNODE $node SENSE $sense]]
-    filter::run $deck
+    set guess [file join [filter::setting SIGNOFF_DIR] nodeset_$target.spice]
+    nodeset $nodes $target $guess
+    set analysis [join [list "ac dec 20 0.1 100meg" "let loop = -v($node) / v($sense)" "wrdata loop.txt real(loop) imag(loop)"] \n]
+    solve stability_$target [list CODE $code PROBE $probe GUESS $guess CORE leoc_probe ANALYSIS $analysis]
+    set deck [file join [filter::setting SIGNOFF_DIR] stability_$target.sp]
     set rows [measure::read_columns [file join [file dirname $deck] loop.txt] 4]
 
     # Unwrap the loop phase from its low-frequency value

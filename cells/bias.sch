@@ -84,35 +84,35 @@ C {lab_pin.sym} 1340 260 0 0 {name=l41 sig_type=std_logic lab=mb}
 C {lab_pin.sym} 1380 230 0 1 {name=l42 sig_type=std_logic lab=vddb}
 C {lab_pin.sym} 1380 260 0 1 {name=l43 sig_type=std_logic lab=vdd}
 T {PMOS bias unit, feeds the degenerated lines} 1300 320 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 260 0 0 {name=MAD W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 260 0 0 {name=MAD W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 230 0 1 {name=l44 sig_type=std_logic lab=vbnd}
 C {lab_pin.sym} 1680 260 0 0 {name=l45 sig_type=std_logic lab=vbnd}
 C {lab_pin.sym} 1720 290 0 1 {name=l46 sig_type=std_logic lab=sad}
 C {lab_pin.sym} 1720 260 0 1 {name=l47 sig_type=std_logic lab=vss}
 T {vbnd diode, matches M19} 1640 320 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=RAD W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=RAD W=0.35 L=240 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 490 0 0 {name=l48 sig_type=std_logic lab=sad}
 C {lab_pin.sym} 0 550 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 520 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {matches the M19 degeneration} -60 580 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 340 520 0 0 {name=MQD W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 520 0 0 {name=MQD W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 360 490 0 1 {name=l51 sig_type=std_logic lab=vbpd}
 C {lab_pin.sym} 320 520 0 0 {name=l52 sig_type=std_logic lab=vbnd}
 C {lab_pin.sym} 360 550 0 1 {name=l53 sig_type=std_logic lab=sqd}
 C {lab_pin.sym} 360 520 0 1 {name=l54 sig_type=std_logic lab=vss}
 T {feeds the vbpd diode, matches M19} 280 580 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/res_high_po.sym} 680 520 0 0 {name=RQD W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 680 520 0 0 {name=RQD W=0.35 L=240 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 680 490 0 0 {name=l55 sig_type=std_logic lab=sqd}
 C {lab_pin.sym} 680 550 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 520 0 0 {name=l57 sig_type=std_logic lab=vss}
 T {matches the M19 degeneration} 620 580 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 520 0 0 {name=MPD W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 520 0 0 {name=MPD W=16 L=4 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1040 550 0 1 {name=l58 sig_type=std_logic lab=vbpd}
 C {lab_pin.sym} 1000 520 0 0 {name=l59 sig_type=std_logic lab=vbpd}
 C {lab_pin.sym} 1040 490 0 1 {name=l60 sig_type=std_logic lab=spd}
-C {lab_pin.sym} 1040 520 0 1 {name=l61 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1040 520 0 1 {name=l61 sig_type=std_logic lab=vddb}
 T {vbpd diode, matches M18} 960 580 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/res_high_po.sym} 1360 520 0 0 {name=RPD W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1360 520 0 0 {name=RPD W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1360 490 0 0 {name=l62 sig_type=std_logic lab=vddb}
 C {lab_pin.sym} 1360 550 0 0 {name=l63 sig_type=std_logic lab=spd}
 C {lab_pin.sym} 1340 520 0 0 {name=l64 sig_type=std_logic lab=vss}
@@ -151,7 +151,7 @@ C {lab_pin.sym} 1340 780 0 0 {name=l84 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1380 810 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 780 0 1 {name=l86 sig_type=std_logic lab=vss}
 T {no kick in power-down} 1300 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 780 0 0 {name=MF1 W=10 L=4 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 780 0 0 {name=MF1 W=15 L=4 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.01933 nrs=0.01933 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 810 0 1 {name=l87 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 1680 780 0 0 {name=l88 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 1720 750 0 1 {name=l89 sig_type=std_logic lab=vddb}

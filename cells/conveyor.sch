@@ -37,12 +37,12 @@ C {lab_pin.sym} 660 0 0 0 {name=l10 sig_type=std_logic lab=x}
 C {lab_pin.sym} 700 30 0 1 {name=l11 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 700 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {direct pair, W.L 80 um2 for offset and flicker} 620 60 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=M5 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=M5 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 1 {name=l13 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 1000 0 0 0 {name=l14 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1040 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {direct tail, two bias units, 1 uA} 960 60 0 0 0.25 0.25 {layer=4}
+T {direct tail, 2.5 bias units, 1.25 uA for loop gain at 105 kHz} 960 60 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 0 0 0 {name=M23 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -30 0 1 {name=l17 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1340 0 0 0 {name=l18 sig_type=std_logic lab=vcn}
@@ -115,17 +115,17 @@ C {lab_pin.sym} 1000 520 0 0 {name=l62 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1040 490 0 1 {name=l63 sig_type=std_logic lab=vddc}
 C {lab_pin.sym} 1040 520 0 1 {name=l64 sig_type=std_logic lab=vddc}
 T {mirror, W.L 80 um2 for offset and flicker} 960 580 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 520 0 0 {name=M18 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 520 0 0 {name=M18 W=16 L=4 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 550 0 1 {name=l65 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1340 520 0 0 {name=l66 sig_type=std_logic lab=vbpd}
 C {lab_pin.sym} 1380 490 0 1 {name=l67 sig_type=std_logic lab=s18}
 C {lab_pin.sym} 1380 520 0 1 {name=l68 sig_type=std_logic lab=vddc}
-T {battery feed, one bias unit, 0.5 uA} 1300 580 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/res_high_po.sym} 1700 520 0 0 {name=R18 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+T {battery feed, 0.5 uA; LVT so it stays saturated under its degeneration at ff_hot} 1300 580 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/res_high_po.sym} 1700 520 0 0 {name=R18 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 490 0 0 {name=l69 sig_type=std_logic lab=vddc}
 C {lab_pin.sym} 1700 550 0 0 {name=l70 sig_type=std_logic lab=s18}
 C {lab_pin.sym} 1680 520 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {degeneration, 0.15 V at 0.5 uA, cuts the feed's noise into node a} 1640 580 0 0 0.25 0.25 {layer=4}
+T {degeneration, 0.1 V at 0.5 uA, cuts the feed's noise into node a} 1640 580 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=M16 W=10 L=2 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 810 0 1 {name=l72 sig_type=std_logic lab=b}
 C {lab_pin.sym} -20 780 0 0 {name=l73 sig_type=std_logic lab=vfp}
@@ -138,49 +138,49 @@ C {lab_pin.sym} 320 780 0 0 {name=l77 sig_type=std_logic lab=vfn}
 C {lab_pin.sym} 360 810 0 1 {name=l78 sig_type=std_logic lab=b}
 C {lab_pin.sym} 360 780 0 1 {name=l79 sig_type=std_logic lab=vss}
 T {floating battery, replica in the bias sets the standby} 280 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 680 780 0 0 {name=M19 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 780 0 0 {name=M19 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 700 750 0 1 {name=l80 sig_type=std_logic lab=b}
 C {lab_pin.sym} 660 780 0 0 {name=l81 sig_type=std_logic lab=vbnd}
 C {lab_pin.sym} 700 810 0 1 {name=l82 sig_type=std_logic lab=s19}
 C {lab_pin.sym} 700 780 0 1 {name=l83 sig_type=std_logic lab=vss}
-T {battery return, one bias unit, 0.5 uA} 620 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/res_high_po.sym} 1020 780 0 0 {name=R19 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+T {battery return, 0.5 uA; LVT so it stays saturated under its degeneration at ff_hot} 620 840 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/res_high_po.sym} 1020 780 0 0 {name=R19 W=0.35 L=240 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1020 750 0 0 {name=l84 sig_type=std_logic lab=s19}
 C {lab_pin.sym} 1020 810 0 0 {name=l85 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 780 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {degeneration, 0.15 V at 0.5 uA, cuts the return's noise into node b} 960 840 0 0 0.25 0.25 {layer=4}
+T {degeneration, 0.12 V at 0.5 uA, cuts the return's noise into node b} 960 840 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 780 0 0 {name=MB W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 750 0 1 {name=l87 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1340 780 0 0 {name=l88 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1380 810 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 780 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {holds the pull-down gates off in power-down} 1300 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 780 0 0 {name=M14 W=40 L=4 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 780 0 0 {name=M14 W=60 L=4 nf=1 mult=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 810 0 1 {name=l91 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1680 780 0 0 {name=l92 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1720 750 0 1 {name=l93 sig_type=std_logic lab=vddc}
 C {lab_pin.sym} 1720 780 0 1 {name=l94 sig_type=std_logic lab=vddc}
-T {X push, L 4 um so the Z replica tracks it} 1640 840 0 0 0.25 0.25 {layer=4}
+T {X push, L 4 um so the Z replica tracks it, W for the top of the Y range} 1640 840 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=M15 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l95 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 1040 0 0 {name=l96 sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 1070 0 1 {name=l97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1040 0 1 {name=l98 sig_type=std_logic lab=vss}
 T {X pull, L 4 um so the Z replica tracks it} -60 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 1040 0 0 {name=CA model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 1040 0 0 {name=CA model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 340 1010 0 0 {name=l99 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 340 1070 0 0 {name=l100 sig_type=std_logic lab=a}
 T {Miller, push path} 280 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/res_high_po.sym} 680 1040 0 0 {name=RA W=0.35 L=260 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 680 1040 0 0 {name=RA W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 680 1010 0 0 {name=l101 sig_type=std_logic lab=x}
 C {lab_pin.sym} 680 1070 0 0 {name=l102 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 660 1040 0 0 {name=l103 sig_type=std_logic lab=vss}
 T {moves the Miller zero into the left half-plane} 620 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 1040 0 0 {name=CB model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 1040 0 0 {name=CB model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1020 1010 0 0 {name=l104 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1020 1070 0 0 {name=l105 sig_type=std_logic lab=b}
 T {Miller, pull path} 960 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/res_high_po.sym} 1360 1040 0 0 {name=RB W=0.35 L=260 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1360 1040 0 0 {name=RB W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1360 1010 0 0 {name=l106 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1360 1070 0 0 {name=l107 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1340 1040 0 0 {name=l108 sig_type=std_logic lab=vss}
@@ -209,7 +209,7 @@ C {lab_pin.sym} 660 1300 0 0 {name=l122 sig_type=std_logic lab=zg}
 C {lab_pin.sym} 700 1330 0 1 {name=l123 sig_type=std_logic lab=zs}
 C {lab_pin.sym} 700 1300 0 1 {name=l124 sig_type=std_logic lab=vss}
 T {narrow diode lifts the pull cascode gate so zn sits about 0.2 V below X} 620 1360 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 1300 0 0 {name=M21 W=40 L=4 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 1300 0 0 {name=M21 W=60 L=4 nf=1 mult=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1040 1330 0 1 {name=l125 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 1000 1300 0 0 {name=l126 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1040 1270 0 1 {name=l127 sig_type=std_logic lab=vddc}

@@ -41,7 +41,7 @@ C {lab_pin.sym} 1040 -30 0 1 {name=l13 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 1000 0 0 0 {name=l14 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1040 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {direct tail, two bias units, 1 uA} 960 60 0 0 0.25 0.25 {layer=4}
+T {direct tail, two bias units, 1 uA; the pin buffer is outside the filter loop} 960 60 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 0 0 0 {name=M23 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -30 0 1 {name=l17 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1340 0 0 0 {name=l18 sig_type=std_logic lab=vcn}
@@ -114,17 +114,17 @@ C {lab_pin.sym} 1000 520 0 0 {name=l62 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1040 490 0 1 {name=l63 sig_type=std_logic lab=vddc}
 C {lab_pin.sym} 1040 520 0 1 {name=l64 sig_type=std_logic lab=vddc}
 T {mirror, W.L 80 um2 for offset and flicker} 960 580 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 520 0 0 {name=M18 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 520 0 0 {name=M18 W=16 L=4 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 550 0 1 {name=l65 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1340 520 0 0 {name=l66 sig_type=std_logic lab=vbpd}
 C {lab_pin.sym} 1380 490 0 1 {name=l67 sig_type=std_logic lab=s18}
 C {lab_pin.sym} 1380 520 0 1 {name=l68 sig_type=std_logic lab=vddc}
-T {battery feed, one bias unit, 0.5 uA} 1300 580 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/res_high_po.sym} 1700 520 0 0 {name=R18 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+T {battery feed, 0.5 uA; LVT so it stays saturated under its degeneration at ff_hot} 1300 580 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/res_high_po.sym} 1700 520 0 0 {name=R18 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 490 0 0 {name=l69 sig_type=std_logic lab=vddc}
 C {lab_pin.sym} 1700 550 0 0 {name=l70 sig_type=std_logic lab=s18}
 C {lab_pin.sym} 1680 520 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {degeneration, 0.15 V at 0.5 uA, cuts the feed's noise into node a} 1640 580 0 0 0.25 0.25 {layer=4}
+T {degeneration, 0.1 V at 0.5 uA, cuts the feed's noise into node a} 1640 580 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=M16 W=10 L=2 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 810 0 1 {name=l72 sig_type=std_logic lab=b}
 C {lab_pin.sym} -20 780 0 0 {name=l73 sig_type=std_logic lab=vfp}
@@ -137,29 +137,29 @@ C {lab_pin.sym} 320 780 0 0 {name=l77 sig_type=std_logic lab=vfn}
 C {lab_pin.sym} 360 810 0 1 {name=l78 sig_type=std_logic lab=b}
 C {lab_pin.sym} 360 780 0 1 {name=l79 sig_type=std_logic lab=vss}
 T {floating battery, replica in the bias sets the standby} 280 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 680 780 0 0 {name=M19 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 780 0 0 {name=M19 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 700 750 0 1 {name=l80 sig_type=std_logic lab=b}
 C {lab_pin.sym} 660 780 0 0 {name=l81 sig_type=std_logic lab=vbnd}
 C {lab_pin.sym} 700 810 0 1 {name=l82 sig_type=std_logic lab=s19}
 C {lab_pin.sym} 700 780 0 1 {name=l83 sig_type=std_logic lab=vss}
-T {battery return, one bias unit, 0.5 uA} 620 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/res_high_po.sym} 1020 780 0 0 {name=R19 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+T {battery return, 0.5 uA; LVT so it stays saturated under its degeneration at ff_hot} 620 840 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/res_high_po.sym} 1020 780 0 0 {name=R19 W=0.35 L=240 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1020 750 0 0 {name=l84 sig_type=std_logic lab=s19}
 C {lab_pin.sym} 1020 810 0 0 {name=l85 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 780 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {degeneration, 0.15 V at 0.5 uA, cuts the return's noise into node b} 960 840 0 0 0.25 0.25 {layer=4}
+T {degeneration, 0.12 V at 0.5 uA, cuts the return's noise into node b} 960 840 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 780 0 0 {name=MB W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 750 0 1 {name=l87 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1340 780 0 0 {name=l88 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1380 810 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 780 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {holds the pull-down gates off in power-down} 1300 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 780 0 0 {name=M14 W=40 L=4 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 780 0 0 {name=M14 W=60 L=4 nf=1 mult=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 810 0 1 {name=l91 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1680 780 0 0 {name=l92 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1720 750 0 1 {name=l93 sig_type=std_logic lab=vddc}
 C {lab_pin.sym} 1720 780 0 1 {name=l94 sig_type=std_logic lab=vddc}
-T {X push, L 4 um as in the core conveyor} 1640 840 0 0 0.25 0.25 {layer=4}
+T {X push, as in the core conveyor} 1640 840 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=M15 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l95 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 1040 0 0 {name=l96 sig_type=std_logic lab=b}
