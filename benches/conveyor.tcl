@@ -43,9 +43,9 @@ measure::report zn_below_x_v [expr {$x - [printed $log $section v(xdut.zn)]}]
 measure::report supply_ua [expr {1e6 * abs([printed $log $section "@m.xdut.xmh.msky130_fd_pr__pfet_01v8\[id\]"])}]
 
 # Compare the degenerated feed with the direct pair
-set feed [expr {abs([printed $log $section "@m.xdut.xm18.msky130_fd_pr__pfet_01v8\[id\]"])}]
+set feed [expr {abs([printed $log $section "@m.xdut.xm18.msky130_fd_pr__pfet_01v8_lvt\[id\]"])}]
 set drop [expr {[printed $log $section v(xdut.vddc)] - [printed $log $section v(xdut.s18)]}]
-set gm [printed $log $section "@m.xdut.xm18.msky130_fd_pr__pfet_01v8\[gm\]"]
+set gm [printed $log $section "@m.xdut.xm18.msky130_fd_pr__pfet_01v8_lvt\[gm\]"]
 set effective [expr {$gm / (1 + $gm * $drop / $feed)}]
 measure::report feed_gm_ratio [expr {$effective / [printed $log $section "@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt\[gm\]"]}]
 

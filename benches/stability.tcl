@@ -134,11 +134,20 @@ proc probe_netlist {folder target} {
     }
     set sense xdut.$target.probe_sense
 
+    # List the child cells that the copy flattens
+    set children {}
+    foreach words [dict get $cells $cell body] {
+        lassign [split_instance $words] - model
+        if {[string match -nocase x* [lindex $words 0]] && [dict exists $cells $model]} {
+            lappend children [string tolower [lindex $words 0]]
+        }
+    }
+
     set path [file join $folder probe_$target.spice]
     set channel [open $path w]
     puts $channel "* Opened-loop copies for $target, written by benches/stability.tcl\n$probe\n$core"
     close $channel
-    return [list $path $node $sense]
+    return [list $path $node $sense $children]
 }
 
 # Run one stability deck, trying the solver settings in turn
@@ -180,15 +189,15 @@ proc closed_nodes {code} {
 }
 
 # Write the starting guess for one opened copy
-# The flattened CC1 names a net of its conveyor x1_a where the closed filter has
-# x1.a; nets inside the kit's resistor models are left to the solver.
-proc nodeset {nodes target path} {
+# A flattened child names its net x1_a where the closed filter has x1.a, and
+# nets deeper inside a flattened child are left to the solver.
+proc nodeset {nodes target children path} {
     set channel [open $path w]
     puts $channel "* Starting guess from the closed filter"
     dict for {name value} $nodes {
-        if {[string match "xdut.$target.*.*" $name]} {
-            set inner [split [string range $name [string length "xdut.$target."] end] .]
-            if {[llength $inner] > 2} { continue }
+        set inner [split [string range $name [string length "xdut.$target."] end] .]
+        if {[string match "xdut.$target.*" $name] && [lindex $inner 0] in $children} {
+            if {[llength $inner] != 2} { continue }
             set name "xdut.$target.[join $inner _]"
         }
         puts $channel ".nodeset v($name)=$value"
@@ -200,9 +209,9 @@ set code [dict get [filter::search] code]
 set nodes [closed_nodes $code]
 set margins {}
 foreach target {xcc1 xcc2 xcc3 xcc4 xcc5} {
-    lassign [probe_netlist [filter::setting SIGNOFF_DIR] $target] probe node sense
+    lassign [probe_netlist [filter::setting SIGNOFF_DIR] $target] probe node sense children
     set guess [file join [filter::setting SIGNOFF_DIR] nodeset_$target.spice]
-    nodeset $nodes $target $guess
+    nodeset $nodes $target $children $guess
     set analysis [join [list "ac dec 20 0.1 100meg" "let loop = -v($node) / v($sense)" "wrdata loop.txt real(loop) imag(loop)"] \n]
     solve stability_$target [list CODE $code PROBE $probe GUESS $guess CORE leoc_probe ANALYSIS $analysis]
     set deck [file join [filter::setting SIGNOFF_DIR] stability_$target.sp]

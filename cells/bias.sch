@@ -80,10 +80,10 @@ C {lab_pin.sym} 1040 260 0 1 {name=l39 sig_type=std_logic lab=vss}
 T {feeds the vbp diode} 960 320 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 260 0 0 {name=MFD W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 290 0 1 {name=l40 sig_type=std_logic lab=vbnd}
-C {lab_pin.sym} 1340 260 0 0 {name=l41 sig_type=std_logic lab=mb}
+C {lab_pin.sym} 1340 260 0 0 {name=l41 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1380 230 0 1 {name=l42 sig_type=std_logic lab=vddb}
 C {lab_pin.sym} 1380 260 0 1 {name=l43 sig_type=std_logic lab=vdd}
-T {PMOS bias unit, feeds the degenerated lines} 1300 320 0 0 0.25 0.25 {layer=4}
+T {PMOS bias unit on vbp, keeps kicks on the degenerated lines out of the multiplier} 1300 320 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 260 0 0 {name=MAD W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 230 0 1 {name=l44 sig_type=std_logic lab=vbnd}
 C {lab_pin.sym} 1680 260 0 0 {name=l45 sig_type=std_logic lab=vbnd}

@@ -22,7 +22,7 @@ op
 echo "standby at x"
 print v(x) v(z) @m.xdut.xm14.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xm15.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xm21.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xm22.msky130_fd_pr__nfet_01v8_lvt[id] i(vz)
 print v(xdut.zp) v(xdut.zn) @m.xdut.xmh.msky130_fd_pr__pfet_01v8[id]
-print @m.xdut.xm18.msky130_fd_pr__pfet_01v8[id] @m.xdut.xm18.msky130_fd_pr__pfet_01v8[gm] v(xdut.vddc) v(xdut.s18) @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+print @m.xdut.xm18.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xm18.msky130_fd_pr__pfet_01v8_lvt[gm] v(xdut.vddc) v(xdut.s18) @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
 alter vz dc = $zhigh
 op
 echo "standby above x"
