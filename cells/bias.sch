@@ -117,151 +117,163 @@ C {lab_pin.sym} 1360 490 0 0 {name=l62 sig_type=std_logic lab=vddb}
 C {lab_pin.sym} 1360 550 0 0 {name=l63 sig_type=std_logic lab=spd}
 C {lab_pin.sym} 1340 520 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {matches the M18 degeneration} 1300 580 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 520 0 0 {name=MO8 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 490 0 1 {name=l65 sig_type=std_logic lab=vbnd}
-C {lab_pin.sym} 1680 520 0 0 {name=l66 sig_type=std_logic lab=pd}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 520 0 0 {name=MU1 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 490 0 1 {name=l65 sig_type=std_logic lab=vfp}
+C {lab_pin.sym} 1680 520 0 0 {name=l66 sig_type=std_logic lab=su}
 C {lab_pin.sym} 1720 550 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 520 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {power-down clamp} 1640 580 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MO9 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 810 0 1 {name=l69 sig_type=std_logic lab=vbpd}
-C {lab_pin.sym} -20 780 0 0 {name=l70 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 20 750 0 1 {name=l71 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 780 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {power-down clamp} -60 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 340 780 0 0 {name=MS1 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 750 0 1 {name=l73 sig_type=std_logic lab=mb}
-C {lab_pin.sym} 320 780 0 0 {name=l74 sig_type=std_logic lab=su}
+T {pulls vfp down with the start-up kick; the gates on vfp hold too much charge for its 0.25 uA} 1640 580 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MU2 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 750 0 1 {name=l69 sig_type=std_logic lab=vbpd}
+C {lab_pin.sym} -20 780 0 0 {name=l70 sig_type=std_logic lab=su}
+C {lab_pin.sym} 20 810 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 780 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {pulls vbpd down with the start-up kick, for the same reason} -60 840 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 340 780 0 0 {name=MO8 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 750 0 1 {name=l73 sig_type=std_logic lab=vbnd}
+C {lab_pin.sym} 320 780 0 0 {name=l74 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 360 810 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 780 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {start-up kick} 280 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 780 0 0 {name=CS model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 680 750 0 0 {name=l77 sig_type=std_logic lab=su}
-C {lab_pin.sym} 680 810 0 0 {name=l78 sig_type=std_logic lab=pdb}
-T {kicks the multiplier on the rising pdb edge} 620 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 780 0 0 {name=MS3 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 750 0 1 {name=l79 sig_type=std_logic lab=su}
-C {lab_pin.sym} 1000 780 0 0 {name=l80 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1040 810 0 1 {name=l81 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1040 780 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {releases the kick once biased} 960 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 780 0 0 {name=MS4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 750 0 1 {name=l83 sig_type=std_logic lab=su}
-C {lab_pin.sym} 1340 780 0 0 {name=l84 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1380 810 0 1 {name=l85 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1380 780 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {no kick in power-down} 1300 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 780 0 0 {name=MF1 W=15 L=4 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.01933 nrs=0.01933 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1720 810 0 1 {name=l87 sig_type=std_logic lab=fa}
-C {lab_pin.sym} 1680 780 0 0 {name=l88 sig_type=std_logic lab=fa}
-C {lab_pin.sym} 1720 750 0 1 {name=l89 sig_type=std_logic lab=vddb}
-C {lab_pin.sym} 1720 780 0 1 {name=l90 sig_type=std_logic lab=vddb}
-T {replica of M14 at a quarter} 1640 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=MF2 W=10 L=2 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 1 {name=l91 sig_type=std_logic lab=vfp}
-C {lab_pin.sym} -20 1040 0 0 {name=l92 sig_type=std_logic lab=vfp}
-C {lab_pin.sym} 20 1010 0 1 {name=l93 sig_type=std_logic lab=fa}
-C {lab_pin.sym} 20 1040 0 1 {name=l94 sig_type=std_logic lab=vddb}
-T {replica of M16} -60 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 340 1040 0 0 {name=MF3 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 1010 0 1 {name=l95 sig_type=std_logic lab=vfp}
-C {lab_pin.sym} 320 1040 0 0 {name=l96 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 360 1070 0 1 {name=l97 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 360 1040 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {0.25 uA} 280 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 680 1040 0 0 {name=MF4 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 1070 0 1 {name=l99 sig_type=std_logic lab=vfn}
-C {lab_pin.sym} 660 1040 0 0 {name=l100 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 700 1010 0 1 {name=l101 sig_type=std_logic lab=vddb}
-C {lab_pin.sym} 700 1040 0 1 {name=l102 sig_type=std_logic lab=vdd}
-T {0.25 uA} 620 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 1040 0 0 {name=MF5 W=2.5 L=2 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1040 1010 0 1 {name=l103 sig_type=std_logic lab=vfn}
-C {lab_pin.sym} 1000 1040 0 0 {name=l104 sig_type=std_logic lab=vfn}
-C {lab_pin.sym} 1040 1070 0 1 {name=l105 sig_type=std_logic lab=fb}
+T {power-down clamp} 280 840 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 680 780 0 0 {name=MO9 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 810 0 1 {name=l77 sig_type=std_logic lab=vbpd}
+C {lab_pin.sym} 660 780 0 0 {name=l78 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 700 750 0 1 {name=l79 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 780 0 1 {name=l80 sig_type=std_logic lab=vdd}
+T {power-down clamp} 620 840 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 780 0 0 {name=MS1 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 750 0 1 {name=l81 sig_type=std_logic lab=mb}
+C {lab_pin.sym} 1000 780 0 0 {name=l82 sig_type=std_logic lab=su}
+C {lab_pin.sym} 1040 810 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 780 0 1 {name=l84 sig_type=std_logic lab=vss}
+T {start-up kick} 960 840 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 780 0 0 {name=CS model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1360 750 0 0 {name=l85 sig_type=std_logic lab=su}
+C {lab_pin.sym} 1360 810 0 0 {name=l86 sig_type=std_logic lab=pdb}
+T {kicks the multiplier on the rising pdb edge} 1300 840 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 780 0 0 {name=MS3 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 750 0 1 {name=l87 sig_type=std_logic lab=su}
+C {lab_pin.sym} 1680 780 0 0 {name=l88 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1720 810 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 780 0 1 {name=l90 sig_type=std_logic lab=vss}
+T {releases the kick once biased} 1640 840 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MS4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 1 {name=l91 sig_type=std_logic lab=su}
+C {lab_pin.sym} -20 1040 0 0 {name=l92 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 20 1070 0 1 {name=l93 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1040 0 1 {name=l94 sig_type=std_logic lab=vss}
+T {no kick in power-down} -60 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1040 0 0 {name=MF1 W=15 L=4 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.01933 nrs=0.01933 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 360 1070 0 1 {name=l95 sig_type=std_logic lab=fa}
+C {lab_pin.sym} 320 1040 0 0 {name=l96 sig_type=std_logic lab=fa}
+C {lab_pin.sym} 360 1010 0 1 {name=l97 sig_type=std_logic lab=vddb}
+C {lab_pin.sym} 360 1040 0 1 {name=l98 sig_type=std_logic lab=vddb}
+T {replica of M14 at a quarter} 280 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 1040 0 0 {name=MF2 W=10 L=2 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 700 1070 0 1 {name=l99 sig_type=std_logic lab=vfp}
+C {lab_pin.sym} 660 1040 0 0 {name=l100 sig_type=std_logic lab=vfp}
+C {lab_pin.sym} 700 1010 0 1 {name=l101 sig_type=std_logic lab=fa}
+C {lab_pin.sym} 700 1040 0 1 {name=l102 sig_type=std_logic lab=vddb}
+T {replica of M16} 620 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 1040 0 0 {name=MF3 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 1010 0 1 {name=l103 sig_type=std_logic lab=vfp}
+C {lab_pin.sym} 1000 1040 0 0 {name=l104 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1040 1070 0 1 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 1040 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {replica of M17} 960 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 1040 0 0 {name=MF6 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1380 1010 0 1 {name=l107 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 1340 1040 0 0 {name=l108 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 1380 1070 0 1 {name=l109 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1380 1040 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {replica of M15 at a quarter} 1300 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1040 0 0 {name=MK1 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1720 1070 0 1 {name=l111 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1680 1040 0 0 {name=l112 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1720 1010 0 1 {name=l113 sig_type=std_logic lab=vddb}
-C {lab_pin.sym} 1720 1040 0 1 {name=l114 sig_type=std_logic lab=vddb}
-T {sits about 0.15 V below the M14 gate level} 1640 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MK2 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1330 0 1 {name=l115 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} -20 1300 0 0 {name=l116 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 1270 0 1 {name=l117 sig_type=std_logic lab=vddb}
-C {lab_pin.sym} 20 1300 0 1 {name=l118 sig_type=std_logic lab=vdd}
-T {0.25 uA} -60 1360 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 1300 0 0 {name=MK3 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 360 1270 0 1 {name=l119 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 320 1300 0 0 {name=l120 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 360 1330 0 1 {name=l121 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 360 1300 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {replica of the pair cascodes} 280 1360 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 680 1300 0 0 {name=MK4 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 1270 0 1 {name=l123 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 660 1300 0 0 {name=l124 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 700 1330 0 1 {name=l125 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 1300 0 1 {name=l126 sig_type=std_logic lab=vss}
-T {returns both branches, 0.5 uA} 620 1360 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 1300 0 0 {name=MR1 W=0.42 L=6 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1040 1270 0 1 {name=l127 sig_type=std_logic lab=vddb}
-C {lab_pin.sym} 1000 1300 0 0 {name=l128 sig_type=std_logic lab=vgn}
-C {lab_pin.sym} 1040 1330 0 1 {name=l129 sig_type=std_logic lab=vcm_ref}
-C {lab_pin.sym} 1040 1300 0 1 {name=l130 sig_type=std_logic lab=vcm_ref}
-T {resistor replica, balance point of the pair} 960 1360 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1300 0 0 {name=MR2 W=1 L=6 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1380 1330 0 1 {name=l131 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1340 1300 0 0 {name=l132 sig_type=std_logic lab=vgp}
-C {lab_pin.sym} 1380 1270 0 1 {name=l133 sig_type=std_logic lab=vcm_ref}
-C {lab_pin.sym} 1380 1300 0 1 {name=l134 sig_type=std_logic lab=vcm_ref}
-T {resistor replica, balance point of the pair} 1300 1360 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1300 0 0 {name=MO1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 1270 0 1 {name=l135 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1680 1300 0 0 {name=l136 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1720 1330 0 1 {name=l137 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1720 1300 0 1 {name=l138 sig_type=std_logic lab=vss}
-T {power-down clamp} 1640 1360 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MO2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=l139 sig_type=std_logic lab=vfn}
-C {lab_pin.sym} -20 1560 0 0 {name=l140 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 20 1590 0 1 {name=l141 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1560 0 1 {name=l142 sig_type=std_logic lab=vss}
-T {power-down clamp} -60 1620 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 340 1560 0 0 {name=MO3 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 1530 0 1 {name=l143 sig_type=std_logic lab=vcn}
+T {0.25 uA} 960 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 1040 0 0 {name=MF4 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 1070 0 1 {name=l107 sig_type=std_logic lab=vfn}
+C {lab_pin.sym} 1340 1040 0 0 {name=l108 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1380 1010 0 1 {name=l109 sig_type=std_logic lab=vddb}
+C {lab_pin.sym} 1380 1040 0 1 {name=l110 sig_type=std_logic lab=vdd}
+T {0.25 uA} 1300 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1040 0 0 {name=MF5 W=2.5 L=2 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1720 1010 0 1 {name=l111 sig_type=std_logic lab=vfn}
+C {lab_pin.sym} 1680 1040 0 0 {name=l112 sig_type=std_logic lab=vfn}
+C {lab_pin.sym} 1720 1070 0 1 {name=l113 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 1720 1040 0 1 {name=l114 sig_type=std_logic lab=vss}
+T {replica of M17} 1640 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1300 0 0 {name=MF6 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l115 sig_type=std_logic lab=fb}
+C {lab_pin.sym} -20 1300 0 0 {name=l116 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 20 1330 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1300 0 1 {name=l118 sig_type=std_logic lab=vss}
+T {replica of M15 at a quarter} -60 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1300 0 0 {name=MK1 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 360 1330 0 1 {name=l119 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 320 1300 0 0 {name=l120 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 360 1270 0 1 {name=l121 sig_type=std_logic lab=vddb}
+C {lab_pin.sym} 360 1300 0 1 {name=l122 sig_type=std_logic lab=vddb}
+T {sits about 0.15 V below the M14 gate level} 280 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 680 1300 0 0 {name=MK2 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 1330 0 1 {name=l123 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 660 1300 0 0 {name=l124 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 700 1270 0 1 {name=l125 sig_type=std_logic lab=vddb}
+C {lab_pin.sym} 700 1300 0 1 {name=l126 sig_type=std_logic lab=vdd}
+T {0.25 uA} 620 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 1300 0 0 {name=MK3 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1040 1270 0 1 {name=l127 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1000 1300 0 0 {name=l128 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1040 1330 0 1 {name=l129 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1040 1300 0 1 {name=l130 sig_type=std_logic lab=vss}
+T {replica of the pair cascodes} 960 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1300 0 0 {name=MK4 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 1270 0 1 {name=l131 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1340 1300 0 0 {name=l132 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1380 1330 0 1 {name=l133 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 1300 0 1 {name=l134 sig_type=std_logic lab=vss}
+T {returns both branches, 0.5 uA} 1300 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1300 0 0 {name=MR1 W=0.42 L=6 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1720 1270 0 1 {name=l135 sig_type=std_logic lab=vddb}
+C {lab_pin.sym} 1680 1300 0 0 {name=l136 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 1720 1330 0 1 {name=l137 sig_type=std_logic lab=vcm_ref}
+C {lab_pin.sym} 1720 1300 0 1 {name=l138 sig_type=std_logic lab=vcm_ref}
+T {resistor replica, balance point of the pair} 1640 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1560 0 0 {name=MR2 W=1 L=6 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1590 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 1560 0 0 {name=l140 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 20 1530 0 1 {name=l141 sig_type=std_logic lab=vcm_ref}
+C {lab_pin.sym} 20 1560 0 1 {name=l142 sig_type=std_logic lab=vcm_ref}
+T {resistor replica, balance point of the pair} -60 1620 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 340 1560 0 0 {name=MO1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 1530 0 1 {name=l143 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 320 1560 0 0 {name=l144 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 360 1590 0 1 {name=l145 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 1560 0 1 {name=l146 sig_type=std_logic lab=vss}
 T {power-down clamp} 280 1620 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 680 1560 0 0 {name=MO4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 1590 0 1 {name=l147 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 660 1560 0 0 {name=l148 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 700 1530 0 1 {name=l149 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 700 1560 0 1 {name=l150 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1560 0 0 {name=MO2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 1530 0 1 {name=l147 sig_type=std_logic lab=vfn}
+C {lab_pin.sym} 660 1560 0 0 {name=l148 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 700 1590 0 1 {name=l149 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 1560 0 1 {name=l150 sig_type=std_logic lab=vss}
 T {power-down clamp} 620 1620 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 1560 0 0 {name=MO5 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 1590 0 1 {name=l151 sig_type=std_logic lab=vfp}
-C {lab_pin.sym} 1000 1560 0 0 {name=l152 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 1040 1530 0 1 {name=l153 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1040 1560 0 1 {name=l154 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 1560 0 0 {name=MO3 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 1530 0 1 {name=l151 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1000 1560 0 0 {name=l152 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1040 1590 0 1 {name=l153 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 1560 0 1 {name=l154 sig_type=std_logic lab=vss}
 T {power-down clamp} 960 1620 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 1560 0 0 {name=MO6 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 1590 0 1 {name=l155 sig_type=std_logic lab=vcp}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 1560 0 0 {name=MO4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 1590 0 1 {name=l155 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1340 1560 0 0 {name=l156 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1380 1530 0 1 {name=l157 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 1560 0 1 {name=l158 sig_type=std_logic lab=vdd}
 T {power-down clamp} 1300 1620 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 1560 0 0 {name=MO7 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 1590 0 1 {name=l159 sig_type=std_logic lab=mb}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1560 0 0 {name=MO5 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 1590 0 1 {name=l159 sig_type=std_logic lab=vfp}
 C {lab_pin.sym} 1680 1560 0 0 {name=l160 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1720 1530 0 1 {name=l161 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 1560 0 1 {name=l162 sig_type=std_logic lab=vdd}
 T {power-down clamp} 1640 1620 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=MO6 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1850 0 1 {name=l163 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} -20 1820 0 0 {name=l164 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 20 1790 0 1 {name=l165 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1820 0 1 {name=l166 sig_type=std_logic lab=vdd}
+T {power-down clamp} -60 1880 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1820 0 0 {name=MO7 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 1850 0 1 {name=l167 sig_type=std_logic lab=mb}
+C {lab_pin.sym} 320 1820 0 0 {name=l168 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 360 1790 0 1 {name=l169 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 360 1820 0 1 {name=l170 sig_type=std_logic lab=vdd}
+T {power-down clamp} 280 1880 0 0 0.25 0.25 {layer=4}
