@@ -610,6 +610,41 @@ case lag_deg_errors {
     fails {measure::lag_deg 1 {}} "*not a number*" "empty imaginary part"
 }
 
+# Loop opening for the stability bench
+
+source [file join $root benches probe.tcl]
+
+proc opened {text} {
+    set gates {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 2] eq "probe_sense"} { lappend gates [lindex $words 0] }
+    }
+    return $gates
+}
+
+case open_copy_hierarchy {
+    set cells [read_cells [file join $caseDir probe_hierarchy.spice]]
+    set text [open_copy $cells wrapper x1]
+    same [opened $text] {XX1_MB XX1_MC} "gates opened through the child"
+    if {![string match "*vprobe probe_sense x1 dc 0 ac 1*" $text]} { error "no probe source on x1" }
+    if {![string match "*XX1_MD x1 X1_a vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=60*" $text]} { error "continuation line lost" }
+    if {![string match "*XG x1 fb vss vss*" $text]} { error "the gate-on-fb device beside x1 was touched" }
+}
+
+case open_copy_flat_fingers {
+    set cells [read_cells [file join $caseDir probe_flat.spice]]
+    same [opened [open_copy $cells wrapper x1]] {X0 X1 X2} "finger gates on x1"
+}
+
+case open_copy_errors {
+    set cells [read_cells [file join $caseDir probe_flat.spice]]
+    fails {open_copy $cells wrapper x9} "*no MOSFET gate on x9*" "missing X net"
+    fails {read_cells [file join $caseDir no_such.spice]} "*no such file*" "missing netlist"
+    dict set cells broken [dict create ports {a b} body {{X9 a wrapper}}]
+    fails {flatten $cells broken} "*gives 1 nodes to wrapper*" "wrong port count"
+}
+
 # Summary
 
 foreach name $knownMisses {

@@ -1,0 +1,101 @@
+# Netlist reading and loop opening for the stability bench
+
+# Read every subcircuit of a netlist into a dictionary
+# Continuation lines are joined first, and the first definition of a name wins.
+proc read_cells {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set text [regsub -all {\n\+} $text " "]
+    set cells {}
+    set name ""
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} { continue }
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} {
+            set name [lindex $words 1]
+            set ports [lrange $words 2 end]
+            set body {}
+        } elseif {$keyword eq ".ends"} {
+            if {$name ne "" && ![dict exists $cells $name]} {
+                dict set cells $name [dict create ports $ports body $body]
+            }
+            set name ""
+        } elseif {$name ne ""} {
+            lappend body $words
+        }
+    }
+    return $cells
+}
+
+# Split an instance line into its nodes, its model and its parameters
+proc split_instance {words} {
+    set nodes {}
+    set parameters {}
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] >= 0} { lappend parameters $word } else { lappend nodes $word }
+    }
+    return [list [lrange $nodes 0 end-1] [lindex $nodes end] $parameters]
+}
+
+# Flatten one subcircuit down to the kit's devices
+# Internal nets and instances of a child take the child's instance name as a
+# prefix, so every device of the cell sits in one body.
+proc flatten {cells name {prefix ""} {map {}}} {
+    set cell [dict get $cells $name]
+    set lines {}
+    foreach words [dict get $cell body] {
+        set instance [lindex $words 0]
+        set renamed "[string index $instance 0]$prefix[string range $instance 1 end]"
+        if {[string match -nocase x* $instance]} {
+            lassign [split_instance $words] nodes model parameters
+        } else {
+            set nodes [lrange $words 1 2]
+            set model ""
+            set parameters [lrange $words 3 end]
+        }
+        set nodes [lmap node $nodes {
+            expr {[dict exists $map $node] ? [dict get $map $node] : ($node eq "0" ? "0" : "$prefix$node")}
+        }]
+        if {[dict exists $cells $model]} {
+            set ports [dict get $cells $model ports]
+            if {[llength $ports] != [llength $nodes]} {
+                error "stability: $instance in $name gives [llength $nodes] nodes to $model, which has [llength $ports]"
+            }
+            set childMap {}
+            foreach port $ports node $nodes { dict set childMap $port $node }
+            lappend lines {*}[flatten $cells $model "$prefix${instance}_" $childMap]
+        } else {
+            lappend lines [list $renamed {*}$nodes {*}[expr {$model eq "" ? {} : [list $model]}] {*}$parameters]
+        }
+    }
+    return $lines
+}
+
+# Open a copy of one cell at the gates on its X net
+# Every MOSFET whose gate sits on the X net takes its gate from probe_sense
+# instead, and a 0 V source with the AC drive joins probe_sense to the X net,
+# so the loop keeps its DC point and its real load. The gates are found by
+# connectivity, so a flat extracted cell with renamed fingers opens the same way.
+proc open_copy {cells cell xnet} {
+    set ports [dict get $cells $cell ports]
+    set top [dict create]
+    foreach port $ports { dict set top $port $port }
+    set lines {}
+    set opened 0
+    foreach words [flatten $cells $cell "" $top] {
+        if {[string match -nocase x* [lindex $words 0]]} {
+            lassign [split_instance $words] nodes model parameters
+            if {[regexp {sky130_fd_pr__[np]fet} $model] && [lindex $nodes 1] eq $xnet} {
+                lset words 2 probe_sense
+                incr opened
+            }
+        }
+        lappend lines [join $words]
+    }
+    if {$opened == 0} { error "stability: no MOSFET gate on $xnet in $cell" }
+    puts "opened $opened gates on $xnet in $cell"
+    lappend lines "vprobe probe_sense $xnet dc 0 ac 1"
+    return ".subckt ${cell}_probe [join $ports]\n[join $lines \n]\n.ends ${cell}_probe\n"
+}
