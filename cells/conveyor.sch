@@ -190,7 +190,7 @@ C {lab_pin.sym} 1720 1010 0 1 {name=l109 sig_type=std_logic lab=vddc}
 C {lab_pin.sym} 1680 1040 0 0 {name=l110 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1720 1070 0 1 {name=l111 sig_type=std_logic lab=zs}
 C {lab_pin.sym} 1720 1040 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {follower of X, sets the push cascode gate one VGS below X} 1640 1100 0 0 0.25 0.25 {layer=4}
+T {follower of X, 0.1 uA, sets the push cascode gate one VGS below X} 1640 1100 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MZS W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l113 sig_type=std_logic lab=zs}
 C {lab_pin.sym} -20 1300 0 0 {name=l114 sig_type=std_logic lab=vbn}
@@ -202,13 +202,13 @@ C {lab_pin.sym} 360 1330 0 1 {name=l117 sig_type=std_logic lab=zg}
 C {lab_pin.sym} 320 1300 0 0 {name=l118 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 360 1270 0 1 {name=l119 sig_type=std_logic lab=vddc}
 C {lab_pin.sym} 360 1300 0 1 {name=l120 sig_type=std_logic lab=vddc}
-T {diode feed, a quarter unit, 0.125 uA} 280 1360 0 0 0.25 0.25 {layer=4}
+T {diode feed, 0.13 uA; L 8 um because a 1 um wide pfet_01v8 carries twice its share of a unit} 280 1360 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1300 0 0 {name=MZD W=0.42 L=12 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 700 1270 0 1 {name=l121 sig_type=std_logic lab=zg}
 C {lab_pin.sym} 660 1300 0 0 {name=l122 sig_type=std_logic lab=zg}
 C {lab_pin.sym} 700 1330 0 1 {name=l123 sig_type=std_logic lab=zs}
 C {lab_pin.sym} 700 1300 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {narrow diode lifts the pull cascode gate so zn sits about 0.2 V below X} 620 1360 0 0 0.25 0.25 {layer=4}
+T {narrow diode lifts the pull cascode gate, so zn sits 0.17 to 0.31 V below X} 620 1360 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 1300 0 0 {name=M21 W=60 L=4 nf=1 mult=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1040 1330 0 1 {name=l125 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 1000 1300 0 0 {name=l126 sig_type=std_logic lab=a}
@@ -220,7 +220,7 @@ C {lab_pin.sym} 1380 1330 0 1 {name=l129 sig_type=std_logic lab=z}
 C {lab_pin.sym} 1340 1300 0 0 {name=l130 sig_type=std_logic lab=zs}
 C {lab_pin.sym} 1380 1270 0 1 {name=l131 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 1380 1300 0 1 {name=l132 sig_type=std_logic lab=vddc}
-T {Z cascode, VSG sets zp about 0.2 V above X} 1300 1360 0 0 0.25 0.25 {layer=4}
+T {Z cascode, its VSG sets zp 0.18 to 0.35 V above X} 1300 1360 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1300 0 0 {name=M26 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 1270 0 1 {name=l133 sig_type=std_logic lab=z}
 C {lab_pin.sym} 1680 1300 0 0 {name=l134 sig_type=std_logic lab=zg}
