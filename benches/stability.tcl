@@ -51,17 +51,45 @@ proc probe_netlist {folder target} {
     return [list $path $node $sense $children]
 }
 
+# Read the node voltages that a deck prints with "print all"
+proc printed_nodes {log} {
+    set nodes {}
+    foreach line [split $log \n] {
+        if {[regexp {^(xdut\.[^ #()]+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+            dict set nodes $name $value
+        }
+    }
+    return $nodes
+}
+
 # Run one stability deck, trying the solver settings in turn
 # The operating point of the whole filter at ss_cold is fragile: each setting
 # below finds it for some opened copies and falls back to a transient for
 # others. Every setting solves the same circuit, so the first that converges
-# without the fallback is used.
-proc solve {name values} {
-    foreach options {klu {klu gmin=1e-15} {klu rshunt=1e12} sparse} {
+# without the fallback is used. Where every setting falls back, the fallback's
+# solution is kept only if each node sits within 1 mV of the closed filter's.
+proc solve {name values {closed {}}} {
+    set settings {klu {klu gmin=1e-15} {klu rshunt=1e12} sparse}
+    foreach options $settings {
         set deck [filter::deck stability.sp $name [concat $values [list OPTIONS $options]]]
         set log [filter::run $deck allow]
         if {![string match "*Transient op started*" $log]} { return $log }
         puts "$name: no operating point with .option $options"
+    }
+    if {[dict size $closed] > 0} {
+        set worst 0.0
+        set compared 0
+        dict for {node value} [printed_nodes $log] {
+            if {[dict exists $closed $node]} {
+                set worst [expr {max($worst, abs($value - [dict get $closed $node]))}]
+                incr compared
+            }
+        }
+        if {$compared > 50 && $worst <= 1e-3} {
+            puts "$name: the transient fallback lands within [format %.2g [expr {$worst * 1e3}]] mV of the closed filter on $compared nodes, kept"
+            return $log
+        }
+        puts "$name: the transient fallback lands [format %.3g [expr {$worst * 1e3}]] mV from the closed filter on $compared nodes"
     }
     error "stability: $name finds no operating point with any solver setting"
 }
@@ -79,12 +107,7 @@ proc closed_nodes {code} {
     close $channel
     set log [solve stability_closed [list CODE $code PROBE $empty GUESS $empty CORE leoc_core ANALYSIS "op\nprint all"]]
     set deck [file join $folder stability_closed.sp]
-    set nodes {}
-    foreach line [split $log \n] {
-        if {[regexp {^(xdut\.[^ #()]+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
-            dict set nodes $name $value
-        }
-    }
+    set nodes [printed_nodes $log]
     if {[dict size $nodes] < 50} { error "stability: only [dict size $nodes] node voltages in [file tail $deck]" }
     return $nodes
 }
@@ -113,8 +136,8 @@ foreach target {xcc1 xcc2 xcc3 xcc4 xcc5} {
     lassign [probe_netlist [filter::setting SIGNOFF_DIR] $target] probe node sense children
     set guess [file join [filter::setting SIGNOFF_DIR] nodeset_$target.spice]
     nodeset $nodes $target $children $guess
-    set analysis [join [list "ac dec 20 0.1 100meg" "let loop = -v($node) / v($sense)" "wrdata loop.txt real(loop) imag(loop)"] \n]
-    solve stability_$target [list CODE $code PROBE $probe GUESS $guess CORE leoc_probe ANALYSIS $analysis]
+    set analysis [join [list "op" "print all" "ac dec 20 0.1 100meg" "let loop = -v($node) / v($sense)" "wrdata loop.txt real(loop) imag(loop)"] \n]
+    solve stability_$target [list CODE $code PROBE $probe GUESS $guess CORE leoc_probe ANALYSIS $analysis] $nodes
     set deck [file join [filter::setting SIGNOFF_DIR] stability_$target.sp]
     set rows [measure::read_columns [file join [file dirname $deck] loop.txt] 4]
 

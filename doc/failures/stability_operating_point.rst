@@ -11,4 +11,4 @@ The opened copy is the same circuit at DC, since the probe source is 0 V, but it
 Fix
 ---
 
-The bench first solves the closed filter at the chosen code and gives each opened copy every node voltage as a `.nodeset`. Each deck then tries the solver settings in turn and keeps the first that converges without the transient fallback, and the bench fails when none does.
+The bench first solves the closed filter at the chosen code and gives each opened copy every node voltage as a `.nodeset`. Each deck then tries the solver settings in turn and keeps the first that converges without the transient fallback. The starting guess was not enough on its own: at ss_cold, code 23, the copy with CC3 opened still fell back with every setting. Where that happens, the fallback's solution is compared node by node with the closed filter's and kept only if no node differs by more than 1 mV, because only then is it the filter's own DC point. Otherwise the bench fails.
