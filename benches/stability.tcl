@@ -105,10 +105,34 @@ proc closed_nodes {code} {
     set channel [open $empty w]
     puts $channel "* No opened copy"
     close $channel
-    set log [solve stability_closed [list CODE $code PROBE $empty GUESS $empty CORE leoc_core ANALYSIS "op\nprint all"]]
-    set deck [file join $folder stability_closed.sp]
+
+    # Step down from the top code, as the code search does, so that each
+    # operating point starts from the one before it
+    # ngspice writes its fallback notes out of order with the echoed lines, so
+    # the stepped run cannot tell which of its operating points fell back.
+    set steps {}
+    for {set step 30} {$step >= $code} {incr step -1} {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            lappend steps "alter vc$bit dc = [expr {(($step >> $bit) & 1) ? [filter::setting SIGNOFF_VDD] : 0}]"
+        }
+        lappend steps op
+    }
+    lappend steps "let level = v(vcm)" "alter vin dc = \$&level" op "print all"
+    set deck [filter::deck stability.sp stability_stepped [list CODE 31 LEVEL {{vdd/2}} PROBE $empty GUESS $empty CORE leoc_core ANALYSIS [join $steps \n] OPTIONS klu]]
+    set log [filter::run $deck allow]
     set nodes [printed_nodes $log]
+    if {![regexp -line {^vcm = (\S+)$} $log -> ::level] || ![string is double -strict $::level]} {
+        error "stability: no vcm level in [file tail $deck]"
+    }
     if {[dict size $nodes] < 50} { error "stability: only [dict size $nodes] node voltages in [file tail $deck]" }
+
+    # Confirm the stepped solution as an operating point of its own
+    # Started from it, a single operating point must converge without the fallback.
+    set guess [file join $folder nodeset_closed.spice]
+    nodeset $nodes none {} $guess
+    set log [solve stability_closed [list CODE $code LEVEL $::level PROBE $empty GUESS $guess CORE leoc_core ANALYSIS "op\nprint all"]]
+    set nodes [printed_nodes $log]
+    if {[dict size $nodes] < 50} { error "stability: only [dict size $nodes] node voltages in stability_closed.sp" }
     return $nodes
 }
 
@@ -137,7 +161,7 @@ foreach target {xcc1 xcc2 xcc3 xcc4 xcc5} {
     set guess [file join [filter::setting SIGNOFF_DIR] nodeset_$target.spice]
     nodeset $nodes $target $children $guess
     set analysis [join [list "op" "print all" "ac dec 20 0.1 100meg" "let loop = -v($node) / v($sense)" "wrdata loop.txt real(loop) imag(loop)"] \n]
-    solve stability_$target [list CODE $code PROBE $probe GUESS $guess CORE leoc_probe ANALYSIS $analysis] $nodes
+    solve stability_$target [list CODE $code LEVEL $::level PROBE $probe GUESS $guess CORE leoc_probe ANALYSIS $analysis] $nodes
     set deck [file join [filter::setting SIGNOFF_DIR] stability_$target.sp]
     set rows [measure::read_columns [file join [file dirname $deck] loop.txt] 4]
 

@@ -11,4 +11,6 @@ The opened copy is the same circuit at DC, since the probe source is 0 V, but it
 Fix
 ---
 
-The bench first solves the closed filter at the chosen code and gives each opened copy every node voltage as a `.nodeset`. Each deck then tries the solver settings in turn and keeps the first that converges without the transient fallback. The starting guess was not enough on its own: at ss_cold, code 23, the copy with CC3 opened still fell back with every setting. Where that happens, the fallback's solution is compared node by node with the closed filter's and kept only if no node differs by more than 1 mV, because only then is it the filter's own DC point. Otherwise the bench fails.
+The decks had a second fault: each one first solved the filter with the source at vdd/2 and only then moved it to the settled vcm, so a starting guess taken at vcm did not belong to the first operating point. The bench now solves the closed filter by stepping the code down from the top, as the code search does, takes the vcm level from it, and starts every later deck with the source already at that level and every node voltage of the closed filter as a `.nodeset`. A single operating point of the closed filter from that guess confirms it. Each deck tries the solver settings in turn and keeps the first that converges without the transient fallback. A fallback is kept only if every node lands within 1 mV of the closed filter's, and otherwise the bench fails.
+
+Note that ngspice writes its fallback notes out of order with the lines that a deck echoes, so a stepped run cannot tell which of its operating points fell back.
