@@ -6,7 +6,7 @@ With the X and Z devices at L 4 um and the pairs and mirror at 80 um2, the stabi
 Cause
 -----
 
-The gates of M14 and M21 put about 3 pF on node a, where the first cut had about 1.3 pF. The Miller resistor RA and that capacitance form a pole near 0.6 MHz, and with the weaker pole splitting the loop of CC4, whose X drives the vcm node, crossed with too little phase. A shorter RA (L 40 um) made it worse (43 degrees), because the Miller zero then moved out of the crossover region.
+The gates of M14 and M21 put about 3 pF on node a, where the first cut had about 1.3 pF. The Miller resistor RA and that capacitance form a pole near 0.6 MHz, and with the weaker pole splitting the loop of CC4, whose X drives the vcm node, crossed with too little phase. A shorter RA (L 40 um) made it worse (43 degrees for CC4 in a copy of the stability bench at the same code), because the Miller zero then moved out of the crossover region.
 
 Larger Miller capacitors restored the margin but raised the Y-to-X lag at 105 kHz to 7 degrees, and loop_excess_phase reached 8.5 degrees at ff_hot in the conveyor bench. At ff_hot the degenerated battery feed M18 was also in triode (0.13 V across it against 0.16 V of saturation voltage), which cut the loop gain at 10 kHz to an alpha of 0.973.
 
