@@ -1,31 +1,13 @@
 # Phase margin of every follower loop in place
 
 source [file join [file dirname [file normalize [info script]]] filter.tcl]
+source [file join [file dirname [file normalize [info script]]] probe.tcl]
 
-# Open one conveyor's feedback at the gates of M2 and M12
-# The copy takes an extra pin for the sense side, and a 0 V source with the
-# AC drive joins it to X, so the loop keeps its DC point and its real load.
-proc open_copy {cells cell} {
-    if {![regexp "(?s)\\.subckt $cell (.*?)\n(.*?\\.ends\[^\n\]*)" $cells -> ports body]} {
-        error "stability: no $cell subcircuit in the netlist"
-    }
-    set opened 0
-    set lines {}
-    foreach line [split $body \n] {
-        if {[regexp -nocase {^(xm2|xm12) (\S+) x (.*)$} $line -> name drain rest]} {
-            set line "$name $drain probe_sense $rest"
-            incr opened
-        }
-        lappend lines $line
-    }
-    if {$opened != 2} { error "stability: found $opened of the two feedback gates in $cell" }
-    return ".subckt ${cell}_probe [string trim $ports] probe_sense\n[join $lines \n]\n"
-}
+# X net of each conveyor cell
+set xnets {conveyor x output_conveyor x input_conveyor x1}
 
 proc probe_netlist {folder target} {
-    set channel [open [filter::setting SIGNOFF_NETLIST] r]
-    set cells [read $channel]
-    close $channel
+    set cells [read_cells [filter::setting SIGNOFF_NETLIST]]
 
     set channel [open [file join $filter::root netlist leoc.spice] r]
     set top [read $channel]
@@ -36,41 +18,151 @@ proc probe_netlist {folder target} {
     set core [string map {".subckt leoc_core" ".subckt leoc_probe" ".ends leoc_core" ".ends leoc_probe"} $core]
 
     # Swap the opened copy into the target instance
-    if {$target eq "xcc1"} {
-        set probe [open_copy $cells conveyor]
-        if {![regexp {(?s)\.subckt input_conveyor (.*?)\n(.*?\.ends[^\n]*)} $cells -> inputPorts inputBody]} {
-            error "stability: no input_conveyor subcircuit in the netlist"
-        }
-        set inputBody [regsub -line {^(X1 \S+ (\S+) .*) conveyor$} $inputBody "\\1 probe_sense conveyor_probe\nvprobe probe_sense \\2 dc 0 ac 1"]
-        if {![string match *vprobe* $inputBody]} { error "stability: CC1 not found in input_conveyor" }
-        append probe ".subckt input_conveyor_probe [string trim $inputPorts]\n$inputBody\n"
-        set core [regsub -line {^(xcc1 .*) input_conveyor$} $core {\1 input_conveyor_probe}]
-        set node xdut.xcc1.x1
-        set sense xdut.xcc1.probe_sense
-    } else {
-        if {![regexp -line "^$target \\S+ (\\S+) .* (conveyor|output_conveyor)\$" $core -> node cell]} {
-            error "stability: no conveyor instance $target in leoc_core"
-        }
-        set probe [open_copy $cells $cell]
-        set core [regsub -line "^($target .*) $cell\$" $core "\\1 probe_sense ${cell}_probe\nvprobe probe_sense $node dc 0 ac 1"]
-
-        # Pins of leoc_core keep their bench names
-        set node [expr {$node in {vcm out in} ? $node : "xdut.$node"}]
-        set sense xdut.probe_sense
+    if {![regexp -line "^$target (.*) (conveyor|output_conveyor|input_conveyor)\$" $core -> nodes cell]} {
+        error "stability: no conveyor instance $target in leoc_core"
     }
+    set xnet [dict get $::xnets $cell]
+    set probe [open_copy $cells $cell $xnet]
+    set core [regsub -line "^($target .*) $cell\$" $core "\\1 ${cell}_probe"]
+
+    # Name the X node as the deck sees it
+    set index [lsearch -exact [dict get $cells $cell ports] $xnet]
+    if {$index >= 0} {
+        set node [lindex $nodes $index]
+        set node [expr {$node in {vcm out in} ? $node : "xdut.$node"}]
+    } else {
+        set node xdut.$target.$xnet
+    }
+    set sense xdut.$target.probe_sense
+
+    # List the child cells that the copy flattens
+    set children {}
+    foreach words [dict get $cells $cell body] {
+        lassign [split_instance $words] - model
+        if {[string match -nocase x* [lindex $words 0]] && [dict exists $cells $model]} {
+            lappend children [string tolower [lindex $words 0]]
+        }
+    }
+
     set path [file join $folder probe_$target.spice]
     set channel [open $path w]
     puts $channel "* Opened-loop copies for $target, written by benches/stability.tcl\n$probe\n$core"
     close $channel
-    return [list $path $node $sense]
+    return [list $path $node $sense $children]
+}
+
+# Read the node voltages that a deck prints with "print all"
+proc printed_nodes {log} {
+    set nodes {}
+    foreach line [split $log \n] {
+        if {[regexp {^(xdut\.[^ #()]+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+            dict set nodes $name $value
+        }
+    }
+    return $nodes
+}
+
+# Run one stability deck, trying the solver settings in turn
+# The operating point of the whole filter at ss_cold is fragile: each setting
+# below finds it for some opened copies and falls back to a transient for
+# others. Every setting solves the same circuit, so the first that converges
+# without the fallback is used. Where every setting falls back, the fallback's
+# solution is kept only if each node sits within 1 mV of the closed filter's.
+proc solve {name values {closed {}}} {
+    set settings {klu {klu gmin=1e-15} {klu rshunt=1e12} sparse}
+    foreach options $settings {
+        set deck [filter::deck stability.sp $name [concat $values [list OPTIONS $options]]]
+        set log [filter::run $deck allow]
+        if {![string match "*Transient op started*" $log]} { return $log }
+        puts "$name: no operating point with .option $options"
+    }
+    if {[dict size $closed] > 0} {
+        set worst 0.0
+        set compared 0
+        dict for {node value} [printed_nodes $log] {
+            if {[dict exists $closed $node]} {
+                set worst [expr {max($worst, abs($value - [dict get $closed $node]))}]
+                incr compared
+            }
+        }
+        if {$compared > 50 && $worst <= 1e-3} {
+            puts "$name: the transient fallback lands within [format %.2g [expr {$worst * 1e3}]] mV of the closed filter on $compared nodes, kept"
+            return $log
+        }
+        puts "$name: the transient fallback lands [format %.3g [expr {$worst * 1e3}]] mV from the closed filter on $compared nodes"
+    }
+    error "stability: $name finds no operating point with any solver setting"
+}
+
+# Take every node voltage of the closed filter as a starting guess
+# An opened copy can miss the operating point from scratch (at ss_cold the
+# default solver falls back to a transient), so each probe deck starts its
+# Newton steps from the filter's own solution. The probe source is 0 V at DC,
+# so the solution that it finds is that same point.
+proc closed_nodes {code} {
+    set folder [filter::setting SIGNOFF_DIR]
+    set empty [file join $folder probe_none.spice]
+    set channel [open $empty w]
+    puts $channel "* No opened copy"
+    close $channel
+
+    # Step down from the top code, as the code search does, so that each
+    # operating point starts from the one before it
+    # ngspice writes its fallback notes out of order with the echoed lines, so
+    # the stepped run cannot tell which of its operating points fell back.
+    set steps {}
+    for {set step 30} {$step >= $code} {incr step -1} {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            lappend steps "alter vc$bit dc = [expr {(($step >> $bit) & 1) ? [filter::setting SIGNOFF_VDD] : 0}]"
+        }
+        lappend steps op
+    }
+    lappend steps "let level = v(vcm)" "alter vin dc = \$&level" op "print all"
+    set deck [filter::deck stability.sp stability_stepped [list CODE 31 LEVEL {{vdd/2}} PROBE $empty GUESS $empty CORE leoc_core ANALYSIS [join $steps \n] OPTIONS klu]]
+    set log [filter::run $deck allow]
+    set nodes [printed_nodes $log]
+    if {![regexp -line {^vcm = (\S+)$} $log -> ::level] || ![string is double -strict $::level]} {
+        error "stability: no vcm level in [file tail $deck]"
+    }
+    if {[dict size $nodes] < 50} { error "stability: only [dict size $nodes] node voltages in [file tail $deck]" }
+
+    # Confirm the stepped solution as an operating point of its own
+    # Started from it, a single operating point must converge without the fallback.
+    set guess [file join $folder nodeset_closed.spice]
+    nodeset $nodes none {} $guess
+    set log [solve stability_closed [list CODE $code LEVEL $::level PROBE $empty GUESS $guess CORE leoc_core ANALYSIS "op\nprint all"]]
+    set nodes [printed_nodes $log]
+    if {[dict size $nodes] < 50} { error "stability: only [dict size $nodes] node voltages in stability_closed.sp" }
+    return $nodes
+}
+
+# Write the starting guess for one opened copy
+# A flattened child names its net x1_a where the closed filter has x1.a, and
+# nets deeper inside a flattened child are left to the solver.
+proc nodeset {nodes target children path} {
+    set channel [open $path w]
+    puts $channel "* Starting guess from the closed filter"
+    dict for {name value} $nodes {
+        set inner [split [string range $name [string length "xdut.$target."] end] .]
+        if {[string match "xdut.$target.*" $name] && [lindex $inner 0] in $children} {
+            if {[llength $inner] != 2} { continue }
+            set name "xdut.$target.[join $inner _]"
+        }
+        puts $channel ".nodeset v($name)=$value"
+    }
+    close $channel
 }
 
 set code [dict get [filter::search] code]
+set nodes [closed_nodes $code]
 set margins {}
 foreach target {xcc1 xcc2 xcc3 xcc4 xcc5} {
-    lassign [probe_netlist [filter::setting SIGNOFF_DIR] $target] probe node sense
-    set deck [filter::deck stability.sp stability_$target [list CODE $code PROBE $probe XNODE $node SENSE $sense]]
-    filter::run $deck
+    lassign [probe_netlist [filter::setting SIGNOFF_DIR] $target] probe node sense children
+    set guess [file join [filter::setting SIGNOFF_DIR] nodeset_$target.spice]
+    nodeset $nodes $target $children $guess
+    set analysis [join [list "op" "print all" "ac dec 20 0.1 100meg" "let loop = -v($node) / v($sense)" "wrdata loop.txt real(loop) imag(loop)"] \n]
+    solve stability_$target [list CODE $code LEVEL $::level PROBE $probe GUESS $guess CORE leoc_probe ANALYSIS $analysis] $nodes
+    set deck [file join [filter::setting SIGNOFF_DIR] stability_$target.sp]
     set rows [measure::read_columns [file join [file dirname $deck] loop.txt] 4]
 
     # Unwrap the loop phase from its low-frequency value

@@ -3,13 +3,15 @@
 .include @NETLIST@
 .include @ROOT@/netlist/leoc.spice
 .include @PROBE@
+.include @GUESS@
 .param code=@CODE@
 .include @ROOT@/benches/decks/common.inc
 
-xdut in out vcm code0 code1 code2 code3 code4 pd clamp vdd 0 leoc_probe
+xdut in out vcm code0 code1 code2 code3 code4 pd clamp vdd 0 @CORE@
 vpd pd 0 0
 vclamp clamp 0 0
-vin source 0 dc {vdd/2}
+vin source 0 dc @LEVEL@
+.option @OPTIONS@
 
 .control
 set num_threads=1
@@ -19,8 +21,6 @@ op
 let level = v(vcm)
 alter vin dc = $&level
 
-ac dec 20 0.1 100meg
-let loop = -v(@XNODE@) / v(@SENSE@)
-wrdata loop.txt real(loop) imag(loop)
+@ANALYSIS@
 .endc
 .end
