@@ -4,7 +4,10 @@ source [file join [file dirname [file normalize [info script]]] filter.tcl]
 
 set vdd [filter::setting SIGNOFF_VDD]
 set vcm [expr {$vdd / 2 + 0.05}]
-set deck [filter::deck conveyor.sp conveyor [list VDD $vdd]]
+# Load X with Gc at the code that tunes the filter
+set code [dict get [filter::search] code]
+measure::report code $code
+set deck [filter::deck conveyor.sp conveyor [list VDD $vdd CODE $code]]
 set log [filter::run $deck]
 set folder [file dirname $deck]
 

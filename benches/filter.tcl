@@ -44,7 +44,9 @@ proc filter::run {deck {fallback fail}} {
     puts "running [file tail $deck]"
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    # Line-buffer ngspice's output, so its notes on stderr stay in order
+    # with the deck's own echo lines on stdout
+    set status [catch {exec stdbuf -oL -eL ngspice -b $deck > $log 2>@1} message]
     cd $here
     set channel [open $log r]
     set text [read $channel]

@@ -6,7 +6,7 @@ set worst {}
 foreach {case ramp} {pd_release 0 supply_ramp 1} {
     set deck [filter::deck startup.sp startup_$case [list RAMP $ramp]]
     filter::run $deck
-    set rows [measure::read_columns [file join [file dirname $deck] startup.txt] 4]
+    set rows [measure::read_columns [file join [file dirname $deck] startup.txt] 12]
     set times [measure::column $rows 0]
     set current [measure::column $rows 1]
     set reference [measure::column $rows 3]
@@ -18,5 +18,12 @@ foreach {case ramp} {pd_release 0 supply_ramp 1} {
     measure::report ${case}_vcm_ref_us [expr {$vcmSettle * 1e6}]
     measure::report ${case}_bias_ua [expr {$final * 1e6}]
     lappend worst [expr {$settle * 1e6}]
+
+    # Report each bias line's settling, gate drive within 1 %
+    foreach {column line} {5 vbn 7 vbp 9 vbnd 11 vbpd} {
+        set drive [measure::column $rows $column]
+        set lineSettle [measure::settling_time $times $drive [lindex $drive end] 1 20e-6]
+        measure::report ${case}_${line}_us [expr {$lineSettle * 1e6}]
+    }
 }
 measure::report settling_us [measure::worst $worst max]

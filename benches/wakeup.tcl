@@ -13,7 +13,7 @@ foreach phase {0.25 0.75} {
     set clock [filter::clock clock_$phase [expr {$phase * 1e-6}] 90e-6 {0 33e-6}]
     set deck [filter::deck wakeup.sp wakeup_$phase [list CODE $code LEVEL $level CLOCK $clock]]
     filter::run $deck
-    set rows [measure::read_columns [file join [file dirname $deck] wakeup.txt] 6]
+    set rows [measure::read_columns [file join [file dirname $deck] wakeup.txt] 14]
     set times [measure::column $rows 0]
     set out [measure::column $rows 1]
     set ready [measure::column $rows 3]
@@ -24,6 +24,12 @@ foreach phase {0.25 0.75} {
     set final [measure::value_at $times $out [lindex $times end]]
     set error [measure::settling_error_pct $times $out $rise $final 0.1]
     puts "clock phase $phase us: ready after [format %.2f [expr {($rise - $fall) * 1e6}]] us, error [format %.3f $error] %"
+    # Report each bias line's settling from pd falling, gate drive within 1 %
+    foreach {column line} {7 vbn 9 vbp 11 vbnd 13 vbpd} {
+        set drive [measure::column $rows $column]
+        set lineSettle [measure::settling_time $times $drive [lindex $drive end] 1 $fall]
+        measure::report ${line}_settling_us_phase[expr {round($phase * 100)}] [expr {$lineSettle * 1e6}]
+    }
     lappend readyTimes [expr {($rise - $fall) * 1e6}]
     lappend errors $error
 }

@@ -1,6 +1,7 @@
 * Leoc conveyor standby, rZ, Y range, transfers and THD
 .include @HEADER@
 .include @NETLIST@
+.param code=@CODE@
 .include @ROOT@/benches/decks/block.inc
 vy y 0 dc {vdd/2+0.05} ac 1 sin({vdd/2+0.05} 0.1 10k)
 vz z 0 {vdd/2+0.05}

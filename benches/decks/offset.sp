@@ -1,4 +1,6 @@
 * Leoc conveyor X-Y offset with its resistor
+* The mid-range code is used, since a mismatch run cannot search for its own
+.param code=16
 .include $ROOT/benches/decks/block.inc
 vy y vcm 0
 vz z vcm 0

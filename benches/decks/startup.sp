@@ -16,8 +16,10 @@ vpd pd 0 pwl(0 {vdd*(1-ramp)} 10u {vdd} 20u {vdd} 20.002u 0)
 
 .control
 set num_threads=1
-save @m.xdut.xbias.xma.msky130_fd_pr__nfet_01v8[id] v(xdut.vcm_ref) v(pd)
+save @m.xdut.xbias.xma.msky130_fd_pr__nfet_01v8[id] v(xdut.vcm_ref) v(pd) v(supply) v(xdut.vbn) v(xdut.vbp) v(xdut.vbnd) v(xdut.vbpd)
 tran 0.02u 60u 0 0.02u uic
-wrdata startup.txt @m.xdut.xbias.xma.msky130_fd_pr__nfet_01v8[id] v(xdut.vcm_ref)
+let sgp = v(supply) - v(xdut.vbp)
+let sgpd = v(supply) - v(xdut.vbpd)
+wrdata startup.txt @m.xdut.xbias.xma.msky130_fd_pr__nfet_01v8[id] v(xdut.vcm_ref) v(xdut.vbn) sgp v(xdut.vbnd) sgpd
 .endc
 .end

@@ -15,6 +15,8 @@ vin source 0 dc {@LEVEL@+0.1}
 set num_threads=1
 tran 0.05u 90u 0 0.05u
 let vo = v(out)
-wrdata wakeup.txt vo v(ready) v(pd)
+let sgp = v(vdd) - v(xdut.xcore.vbp)
+let sgpd = v(vdd) - v(xdut.xcore.vbpd)
+wrdata wakeup.txt vo v(ready) v(pd) v(xdut.xcore.vbn) sgp v(xdut.xcore.vbnd) sgpd
 .endc
 .end
