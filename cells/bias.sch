@@ -16,8 +16,11 @@ C {opin.sym} -300 240 0 0 {name=p7 lab=vfp}
 C {opin.sym} -300 280 0 0 {name=p8 lab=vcn}
 C {opin.sym} -300 320 0 0 {name=p9 lab=vcp}
 C {opin.sym} -300 360 0 0 {name=p10 lab=vcm_ref}
-C {iopin.sym} -300 400 0 0 {name=p11 lab=vdd}
-C {iopin.sym} -300 440 0 0 {name=p12 lab=vss}
+C {ipin.sym} -300 400 0 0 {name=p11 lab=vcm}
+C {opin.sym} -300 440 0 0 {name=p12 lab=vpw}
+C {opin.sym} -300 480 0 0 {name=p13 lab=vnw}
+C {iopin.sym} -300 520 0 0 {name=p14 lab=vdd}
+C {iopin.sym} -300 560 0 0 {name=p15 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MH W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=vddb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=pd}
@@ -163,53 +166,77 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=MR1 W=0.42 L=6 nf=1 mult=1 a
 C {lab_pin.sym} 20 1010 0 1 {name=l94 sig_type=std_logic lab=vddb}
 C {lab_pin.sym} -20 1040 0 0 {name=l95 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 20 1070 0 1 {name=l96 sig_type=std_logic lab=vcm_ref}
-C {lab_pin.sym} 20 1040 0 1 {name=l97 sig_type=std_logic lab=vcm_ref}
+C {lab_pin.sym} 20 1040 0 1 {name=l97 sig_type=std_logic lab=vpw}
 T {resistor replica, balance point of the pair} -60 1100 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1040 0 0 {name=MR2 W=1 L=6 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 360 1070 0 1 {name=l98 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1040 0 0 {name=l99 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 360 1010 0 1 {name=l100 sig_type=std_logic lab=vcm_ref}
-C {lab_pin.sym} 360 1040 0 1 {name=l101 sig_type=std_logic lab=vcm_ref}
+C {lab_pin.sym} 360 1040 0 1 {name=l101 sig_type=std_logic lab=vnw}
 T {resistor replica, balance point of the pair} 280 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 680 1040 0 0 {name=MO1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 1010 0 1 {name=l102 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 660 1040 0 0 {name=l103 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 700 1070 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 1040 0 1 {name=l105 sig_type=std_logic lab=vss}
-T {power-down clamp} 620 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 1040 0 0 {name=MO2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 1010 0 1 {name=l106 sig_type=std_logic lab=vfn}
-C {lab_pin.sym} 1000 1040 0 0 {name=l107 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1040 1070 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1040 1040 0 1 {name=l109 sig_type=std_logic lab=vss}
-T {power-down clamp} 960 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 1040 0 0 {name=MO3 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 1010 0 1 {name=l110 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1340 1040 0 0 {name=l111 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1380 1070 0 1 {name=l112 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1380 1040 0 1 {name=l113 sig_type=std_logic lab=vss}
-T {power-down clamp} 1300 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 1040 0 0 {name=MO4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 1070 0 1 {name=l114 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1680 1040 0 0 {name=l115 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 1720 1010 0 1 {name=l116 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1720 1040 0 1 {name=l117 sig_type=std_logic lab=vdd}
-T {power-down clamp} 1640 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MO5 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1330 0 1 {name=l118 sig_type=std_logic lab=vfp}
-C {lab_pin.sym} -20 1300 0 0 {name=l119 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 20 1270 0 1 {name=l120 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1300 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 680 1040 0 0 {name=MW1 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 1070 0 1 {name=l102 sig_type=std_logic lab=vpw}
+C {lab_pin.sym} 660 1040 0 0 {name=l103 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 700 1010 0 1 {name=l104 sig_type=std_logic lab=vddb}
+C {lab_pin.sym} 700 1040 0 1 {name=l105 sig_type=std_logic lab=vdd}
+T {0.25 uA, as MK2} 620 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 1040 0 0 {name=MW2 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1040 1010 0 1 {name=l106 sig_type=std_logic lab=vpw}
+C {lab_pin.sym} 1000 1040 0 0 {name=l107 sig_type=std_logic lab=vpw}
+C {lab_pin.sym} 1040 1070 0 1 {name=l108 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1040 1040 0 1 {name=l109 sig_type=std_logic lab=vcm}
+T {own isolated p-well at vcm, wide for a VGS just under threshold} 960 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1040 0 0 {name=MW3 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1380 1070 0 1 {name=l110 sig_type=std_logic lab=vnw}
+C {lab_pin.sym} 1340 1040 0 0 {name=l111 sig_type=std_logic lab=vnw}
+C {lab_pin.sym} 1380 1010 0 1 {name=l112 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1380 1040 0 1 {name=l113 sig_type=std_logic lab=vcm}
+T {own n-well at vcm, wide for a VSG just under threshold} 1300 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1040 0 0 {name=MW4 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 1010 0 1 {name=l114 sig_type=std_logic lab=vnw}
+C {lab_pin.sym} 1680 1040 0 0 {name=l115 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1720 1070 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 1040 0 1 {name=l117 sig_type=std_logic lab=vss}
+T {0.25 uA, as MF3} 1640 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MO1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l118 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -20 1300 0 0 {name=l119 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 20 1330 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1300 0 1 {name=l121 sig_type=std_logic lab=vss}
 T {power-down clamp} -60 1360 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 340 1300 0 0 {name=MO6 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 1330 0 1 {name=l122 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 320 1300 0 0 {name=l123 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 360 1270 0 1 {name=l124 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 360 1300 0 1 {name=l125 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 340 1300 0 0 {name=MO2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 1270 0 1 {name=l122 sig_type=std_logic lab=vfn}
+C {lab_pin.sym} 320 1300 0 0 {name=l123 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 360 1330 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 1300 0 1 {name=l125 sig_type=std_logic lab=vss}
 T {power-down clamp} 280 1360 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 680 1300 0 0 {name=MO7 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 1330 0 1 {name=l126 sig_type=std_logic lab=mb}
-C {lab_pin.sym} 660 1300 0 0 {name=l127 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 700 1270 0 1 {name=l128 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 700 1300 0 1 {name=l129 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1300 0 0 {name=MO3 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 1270 0 1 {name=l126 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 660 1300 0 0 {name=l127 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 700 1330 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 1300 0 1 {name=l129 sig_type=std_logic lab=vss}
 T {power-down clamp} 620 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 1300 0 0 {name=MO4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 1330 0 1 {name=l130 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1000 1300 0 0 {name=l131 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1040 1270 0 1 {name=l132 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1040 1300 0 1 {name=l133 sig_type=std_logic lab=vdd}
+T {power-down clamp} 960 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 1300 0 0 {name=MO5 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 1330 0 1 {name=l134 sig_type=std_logic lab=vfp}
+C {lab_pin.sym} 1340 1300 0 0 {name=l135 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1380 1270 0 1 {name=l136 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 1300 0 1 {name=l137 sig_type=std_logic lab=vdd}
+T {power-down clamp} 1300 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1300 0 0 {name=MO6 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 1330 0 1 {name=l138 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1680 1300 0 0 {name=l139 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1720 1270 0 1 {name=l140 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1720 1300 0 1 {name=l141 sig_type=std_logic lab=vdd}
+T {power-down clamp} 1640 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=MO7 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1590 0 1 {name=l142 sig_type=std_logic lab=mb}
+C {lab_pin.sym} -20 1560 0 0 {name=l143 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 20 1530 0 1 {name=l144 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1560 0 1 {name=l145 sig_type=std_logic lab=vdd}
+T {power-down clamp} -60 1620 0 0 0.25 0.25 {layer=4}

@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 480 80 480 {}
-L 4 -80 -20 -80 480 {}
-L 4 80 -20 80 480 {}
-T {@symname} 0 490 0 0 0.3 0.3 {hcenter=true}
+L 4 -80 600 80 600 {}
+L 4 -80 -20 -80 600 {}
+L 4 80 -20 80 600 {}
+T {@symname} 0 610 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 -40 0 0 0.3 0.3 {hcenter=true}
 B 5 -102.5 -2.5 -97.5 2.5 {name=pd dir=in}
 L 4 -100 0 -80 0 {}
@@ -43,9 +43,18 @@ T {vcp} -75 312 0 0 0.2 0.2 {}
 B 5 -102.5 357.5 -97.5 362.5 {name=vcm_ref dir=out}
 L 4 -100 360 -80 360 {}
 T {vcm_ref} -75 352 0 0 0.2 0.2 {}
-B 5 -102.5 397.5 -97.5 402.5 {name=vdd dir=inout}
+B 5 -102.5 397.5 -97.5 402.5 {name=vcm dir=in}
 L 4 -100 400 -80 400 {}
-T {vdd} -75 392 0 0 0.2 0.2 {}
-B 5 -102.5 437.5 -97.5 442.5 {name=vss dir=inout}
+T {vcm} -75 392 0 0 0.2 0.2 {}
+B 5 -102.5 437.5 -97.5 442.5 {name=vpw dir=out}
 L 4 -100 440 -80 440 {}
-T {vss} -75 432 0 0 0.2 0.2 {}
+T {vpw} -75 432 0 0 0.2 0.2 {}
+B 5 -102.5 477.5 -97.5 482.5 {name=vnw dir=out}
+L 4 -100 480 -80 480 {}
+T {vnw} -75 472 0 0 0.2 0.2 {}
+B 5 -102.5 517.5 -97.5 522.5 {name=vdd dir=inout}
+L 4 -100 520 -80 520 {}
+T {vdd} -75 512 0 0 0.2 0.2 {}
+B 5 -102.5 557.5 -97.5 562.5 {name=vss dir=inout}
+L 4 -100 560 -80 560 {}
+T {vss} -75 552 0 0 0.2 0.2 {}

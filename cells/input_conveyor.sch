@@ -11,16 +11,17 @@ C {iopin.sym} -300 40 0 0 {name=p2 lab=fb}
 C {opin.sym} -300 80 0 0 {name=p3 lab=v1}
 C {ipin.sym} -300 120 0 0 {name=p4 lab=vgn}
 C {ipin.sym} -300 160 0 0 {name=p5 lab=vgp}
-C {iopin.sym} -300 200 0 0 {name=p6 lab=vcm}
-C {ipin.sym} -300 240 0 0 {name=p7 lab=pd}
-C {ipin.sym} -300 280 0 0 {name=p8 lab=vbn}
-C {ipin.sym} -300 320 0 0 {name=p9 lab=vbp}
-C {ipin.sym} -300 360 0 0 {name=p10 lab=vfn}
-C {ipin.sym} -300 400 0 0 {name=p11 lab=vfp}
-C {ipin.sym} -300 440 0 0 {name=p12 lab=vcn}
-C {ipin.sym} -300 480 0 0 {name=p13 lab=vcp}
-C {iopin.sym} -300 520 0 0 {name=p14 lab=vdd}
-C {iopin.sym} -300 560 0 0 {name=p15 lab=vss}
+C {iopin.sym} -300 200 0 0 {name=p6 lab=vpw}
+C {iopin.sym} -300 240 0 0 {name=p7 lab=vnw}
+C {ipin.sym} -300 280 0 0 {name=p8 lab=pd}
+C {ipin.sym} -300 320 0 0 {name=p9 lab=vbn}
+C {ipin.sym} -300 360 0 0 {name=p10 lab=vbp}
+C {ipin.sym} -300 400 0 0 {name=p11 lab=vfn}
+C {ipin.sym} -300 440 0 0 {name=p12 lab=vfp}
+C {ipin.sym} -300 480 0 0 {name=p13 lab=vcn}
+C {ipin.sym} -300 520 0 0 {name=p14 lab=vcp}
+C {iopin.sym} -300 560 0 0 {name=p15 lab=vdd}
+C {iopin.sym} -300 600 0 0 {name=p16 lab=vss}
 C {conveyor.sym} 0 0 0 0 {name=X1}
 C {lab_pin.sym} -100 0 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} -100 40 0 0 {name=l2 sig_type=std_logic lab=x1}
@@ -40,5 +41,6 @@ C {lab_pin.sym} 240 0 0 0 {name=l13 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 240 40 0 0 {name=l14 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 240 80 0 0 {name=l15 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 240 120 0 0 {name=l16 sig_type=std_logic lab=vgp}
-C {lab_pin.sym} 240 160 0 0 {name=l17 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 240 160 0 0 {name=l17 sig_type=std_logic lab=vpw}
+C {lab_pin.sym} 240 200 0 0 {name=l18 sig_type=std_logic lab=vnw}
 T {Gb, carries Gb (in - out) into CC1} 280 60 0 0 0.25 0.25 {layer=4}

@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 600 80 600 {}
-L 4 -80 -20 -80 600 {}
-L 4 80 -20 80 600 {}
-T {@symname} 0 610 0 0 0.3 0.3 {hcenter=true}
+L 4 -80 640 80 640 {}
+L 4 -80 -20 -80 640 {}
+L 4 80 -20 80 640 {}
+T {@symname} 0 650 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 -40 0 0 0.3 0.3 {hcenter=true}
 B 5 -102.5 -2.5 -97.5 2.5 {name=in dir=in}
 L 4 -100 0 -80 0 {}
@@ -28,33 +28,36 @@ T {vgn} -75 112 0 0 0.2 0.2 {}
 B 5 -102.5 157.5 -97.5 162.5 {name=vgp dir=in}
 L 4 -100 160 -80 160 {}
 T {vgp} -75 152 0 0 0.2 0.2 {}
-B 5 -102.5 197.5 -97.5 202.5 {name=vcm dir=inout}
+B 5 -102.5 197.5 -97.5 202.5 {name=vpw dir=inout}
 L 4 -100 200 -80 200 {}
-T {vcm} -75 192 0 0 0.2 0.2 {}
-B 5 -102.5 237.5 -97.5 242.5 {name=pd dir=in}
+T {vpw} -75 192 0 0 0.2 0.2 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=vnw dir=inout}
 L 4 -100 240 -80 240 {}
-T {pd} -75 232 0 0 0.2 0.2 {}
-B 5 -102.5 277.5 -97.5 282.5 {name=vbn dir=in}
+T {vnw} -75 232 0 0 0.2 0.2 {}
+B 5 -102.5 277.5 -97.5 282.5 {name=pd dir=in}
 L 4 -100 280 -80 280 {}
-T {vbn} -75 272 0 0 0.2 0.2 {}
-B 5 -102.5 317.5 -97.5 322.5 {name=vbp dir=in}
+T {pd} -75 272 0 0 0.2 0.2 {}
+B 5 -102.5 317.5 -97.5 322.5 {name=vbn dir=in}
 L 4 -100 320 -80 320 {}
-T {vbp} -75 312 0 0 0.2 0.2 {}
-B 5 -102.5 357.5 -97.5 362.5 {name=vfn dir=in}
+T {vbn} -75 312 0 0 0.2 0.2 {}
+B 5 -102.5 357.5 -97.5 362.5 {name=vbp dir=in}
 L 4 -100 360 -80 360 {}
-T {vfn} -75 352 0 0 0.2 0.2 {}
-B 5 -102.5 397.5 -97.5 402.5 {name=vfp dir=in}
+T {vbp} -75 352 0 0 0.2 0.2 {}
+B 5 -102.5 397.5 -97.5 402.5 {name=vfn dir=in}
 L 4 -100 400 -80 400 {}
-T {vfp} -75 392 0 0 0.2 0.2 {}
-B 5 -102.5 437.5 -97.5 442.5 {name=vcn dir=in}
+T {vfn} -75 392 0 0 0.2 0.2 {}
+B 5 -102.5 437.5 -97.5 442.5 {name=vfp dir=in}
 L 4 -100 440 -80 440 {}
-T {vcn} -75 432 0 0 0.2 0.2 {}
-B 5 -102.5 477.5 -97.5 482.5 {name=vcp dir=in}
+T {vfp} -75 432 0 0 0.2 0.2 {}
+B 5 -102.5 477.5 -97.5 482.5 {name=vcn dir=in}
 L 4 -100 480 -80 480 {}
-T {vcp} -75 472 0 0 0.2 0.2 {}
-B 5 -102.5 517.5 -97.5 522.5 {name=vdd dir=inout}
+T {vcn} -75 472 0 0 0.2 0.2 {}
+B 5 -102.5 517.5 -97.5 522.5 {name=vcp dir=in}
 L 4 -100 520 -80 520 {}
-T {vdd} -75 512 0 0 0.2 0.2 {}
-B 5 -102.5 557.5 -97.5 562.5 {name=vss dir=inout}
+T {vcp} -75 512 0 0 0.2 0.2 {}
+B 5 -102.5 557.5 -97.5 562.5 {name=vdd dir=inout}
 L 4 -100 560 -80 560 {}
-T {vss} -75 552 0 0 0.2 0.2 {}
+T {vdd} -75 552 0 0 0.2 0.2 {}
+B 5 -102.5 597.5 -97.5 602.5 {name=vss dir=inout}
+L 4 -100 600 -80 600 {}
+T {vss} -75 592 0 0 0.2 0.2 {}

@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 200 80 200 {}
-L 4 -80 -20 -80 200 {}
-L 4 80 -20 80 200 {}
-T {@symname} 0 210 0 0 0.3 0.3 {hcenter=true}
+L 4 -80 240 80 240 {}
+L 4 -80 -20 -80 240 {}
+L 4 80 -20 80 240 {}
+T {@symname} 0 250 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 -40 0 0 0.3 0.3 {hcenter=true}
 B 5 -102.5 -2.5 -97.5 2.5 {name=a dir=inout}
 L 4 -100 0 -80 0 {}
@@ -25,6 +25,9 @@ T {vgn} -75 72 0 0 0.2 0.2 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=vgp dir=in}
 L 4 -100 120 -80 120 {}
 T {vgp} -75 112 0 0 0.2 0.2 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=vcm dir=inout}
+B 5 -102.5 157.5 -97.5 162.5 {name=vpw dir=inout}
 L 4 -100 160 -80 160 {}
-T {vcm} -75 152 0 0 0.2 0.2 {}
+T {vpw} -75 152 0 0 0.2 0.2 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=vnw dir=inout}
+L 4 -100 200 -80 200 {}
+T {vnw} -75 192 0 0 0.2 0.2 {}

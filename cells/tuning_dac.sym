@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 400 80 400 {}
-L 4 -80 -20 -80 400 {}
-L 4 80 -20 80 400 {}
-T {@symname} 0 410 0 0 0.3 0.3 {hcenter=true}
+L 4 -80 520 80 520 {}
+L 4 -80 -20 -80 520 {}
+L 4 80 -20 80 520 {}
+T {@symname} 0 530 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 -40 0 0 0.3 0.3 {hcenter=true}
 B 5 -102.5 -2.5 -97.5 2.5 {name=code0 dir=in}
 L 4 -100 0 -80 0 {}
@@ -31,15 +31,24 @@ T {code4} -75 152 0 0 0.2 0.2 {}
 B 5 -102.5 197.5 -97.5 202.5 {name=pd dir=in}
 L 4 -100 200 -80 200 {}
 T {pd} -75 192 0 0 0.2 0.2 {}
-B 5 -102.5 237.5 -97.5 242.5 {name=vgn dir=out}
+B 5 -102.5 237.5 -97.5 242.5 {name=vcm dir=in}
 L 4 -100 240 -80 240 {}
-T {vgn} -75 232 0 0 0.2 0.2 {}
-B 5 -102.5 277.5 -97.5 282.5 {name=vgp dir=out}
+T {vcm} -75 232 0 0 0.2 0.2 {}
+B 5 -102.5 277.5 -97.5 282.5 {name=vpw dir=in}
 L 4 -100 280 -80 280 {}
-T {vgp} -75 272 0 0 0.2 0.2 {}
-B 5 -102.5 317.5 -97.5 322.5 {name=vdd dir=inout}
+T {vpw} -75 272 0 0 0.2 0.2 {}
+B 5 -102.5 317.5 -97.5 322.5 {name=vnw dir=in}
 L 4 -100 320 -80 320 {}
-T {vdd} -75 312 0 0 0.2 0.2 {}
-B 5 -102.5 357.5 -97.5 362.5 {name=vss dir=inout}
+T {vnw} -75 312 0 0 0.2 0.2 {}
+B 5 -102.5 357.5 -97.5 362.5 {name=vgn dir=out}
 L 4 -100 360 -80 360 {}
-T {vss} -75 352 0 0 0.2 0.2 {}
+T {vgn} -75 352 0 0 0.2 0.2 {}
+B 5 -102.5 397.5 -97.5 402.5 {name=vgp dir=out}
+L 4 -100 400 -80 400 {}
+T {vgp} -75 392 0 0 0.2 0.2 {}
+B 5 -102.5 437.5 -97.5 442.5 {name=vdd dir=inout}
+L 4 -100 440 -80 440 {}
+T {vdd} -75 432 0 0 0.2 0.2 {}
+B 5 -102.5 477.5 -97.5 482.5 {name=vss dir=inout}
+L 4 -100 480 -80 480 {}
+T {vss} -75 472 0 0 0.2 0.2 {}

@@ -2,17 +2,17 @@
 
 * Analog core with the integrator reset as a pin
 .subckt leoc_core in out vcm code0 code1 code2 code3 code4 pd clamp vdd vss
-xbias pd vgn vgp vbn vbp vfn vfp vcn vcp vcm_ref vdd vss bias
-xdac code0 code1 code2 code3 code4 pd vgn vgp vdd vss tuning_dac
+xbias pd vgn vgp vbn vbp vfn vfp vcn vcp vcm_ref vcm vpw vnw vdd vss bias
+xdac code0 code1 code2 code3 code4 pd vcm vpw vnw vgn vgp vdd vss tuning_dac
 
 * First integrator: CC1 with Gb, C1 and Ga
-xcc1 in fb v1 vgn vgp vcm pd vbn vbp vfn vfp vcn vcp vdd vss input_conveyor
+xcc1 in fb v1 vgn vgp vpw vnw pd vbn vbp vfn vfp vcn vcp vdd vss input_conveyor
 xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
-xga v1 vcm vgn vgp vcm mos_resistor_q
+xga v1 vcm vgn vgp vpw vnw mos_resistor_q
 
 * Second integrator: CC2 across Gc into C2
 xcc2 v1 x2 v2 pd vbn vbp vfn vfp vcn vcp vdd vss conveyor
-xgc x2 vcm vgn vgp vcm mos_resistor
+xgc x2 vcm vgn vgp vpw vnw mos_resistor
 xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 
 * Feedback follower CC3 drives Gb only
@@ -22,7 +22,7 @@ xcc3 v2 fb vss pd vbn vbp vfn vfp vcn vcp vdd vss conveyor
 * it has no Z branch and its own compensation for the 2 pF pin load
 xcc5 v2 out pd vbn vbp vfn vfp vcn vdd vss output_conveyor
 
-* Common-mode return CC4
+* Common-mode return CC4, also the return of the well bias and the DAC diodes
 xcc4 vcm_ref vcm vss pd vbn vbp vfn vfp vcn vcp vdd vss conveyor
 
 xclamp clamp pd v1 v2 out vcm vdd vss clamp
@@ -37,6 +37,8 @@ cw_out out vss 10f
 cw_in in vss 10f
 cw_vgn vgn vss 40f
 cw_vgp vgp vss 40f
+cw_vpw vpw vss 40f
+cw_vnw vnw vss 40f
 .ends leoc_core
 
 * Macro with the wake-up sequencer

@@ -6,9 +6,9 @@ vc1 code1 0 0
 vc2 code2 0 0
 vc3 code3 0 0
 vc4 code4 0 {vdd}
-xbias pd vgn vgp vbn vbp vfn vfp vcn vcp vcm_ref vdd 0 bias
-xdac code0 code1 code2 code3 code4 pd vgn vgp vdd 0 tuning_dac
+xbias pd vgn vgp vbn vbp vfn vfp vcn vcp vcm_ref vcm vpw vnw vdd 0 bias
+xdac code0 code1 code2 code3 code4 pd vcm vpw vnw vgn vgp vdd 0 tuning_dac
 xdut y x z pd vbn vbp vfn vfp vcn vcp vdd 0 conveyor
 vsense x xg 0
-xgc xg vcm vgn vgp vcm mos_resistor
+xgc xg vcm vgn vgp vpw vnw mos_resistor
 vcm vcm 0 {vdd/2+0.05}
