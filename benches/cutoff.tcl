@@ -10,15 +10,88 @@ set pairs [dict get $result pairs]
 measure::report fc_khz [expr {[dict get $pairs $code] / 1e3}]
 measure::report code $code
 measure::report spare_codes [expr {min($code, 31 - $code)}]
+measure::report spare_below $code
+measure::report spare_above [expr {31 - $code}]
 
 # Report its neighbours
-# A neighbour with no passband leaves the step unmeasured, which is printed.
-if {[catch {measure::neighbours $pairs $code} steps]} {
-    puts "cutoff: step not measured, $steps"
-    exit 0
-}
+# A missing neighbour inside the code range fails the bench; at either end of the
+# range only the side that exists is printed.
+set steps [measure::neighbours $pairs $code]
 foreach side {below above} {
     set value [dict get $steps $side]
-    if {$value ne "none"} { measure::report fc_${side}_khz [expr {$value / 1e3}] }
+    if {$value eq "none"} {
+        puts "cutoff: no code $side the best one"
+        continue
+    }
+    measure::report fc_${side}_khz [expr {$value / 1e3}]
+    measure::report step_${side}_pct [expr {abs($value / [dict get $pairs $code] - 1.0) * 100.0}]
 }
 measure::report step_pct [dict get $steps step_pct]
+
+# Run the third code on each side, which must still have a passband
+set spares {}
+foreach other [list [expr {$code - 3}] [expr {$code + 3}]] {
+    if {$other >= 0 && $other <= 31} { lappend spares $other }
+}
+set lines {}
+foreach other $spares {
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend lines "alter vc$bit dc = [expr {(($other >> $bit) & 1) ? [filter::setting SIGNOFF_VDD] : 0}]"
+    }
+    lappend lines "op" "let level = v(vcm)" "alter vin dc = \$&level"
+    lappend lines "ac dec 40 1k 1meg" "wrdata spare_$other vdb(out)" "destroy all"
+}
+if {[llength $lines]} {
+    set deck [filter::deck search.sp spare [list STEPS [join $lines \n]]]
+    filter::run $deck
+    foreach other $spares {
+        set rows [measure::read_columns [file join [file dirname $deck] spare_$other] 2]
+        set side [expr {$other < $code ? "below" : "above"}]
+        if {abs([lindex [measure::column $rows 1] 0]) > 3} { error "cutoff: spare code $other has no passband" }
+        measure::report fc_spare_${side}_khz [expr {[measure::cutoff [measure::column $rows 0] [measure::column $rows 1]] / 1e3}]
+    }
+}
+
+# Run the top code and the operating point of the best one
+set deck [filter::deck window.sp window [list CODE $code]]
+set log [filter::run $deck]
+set values {}
+foreach line [split $log \n] {
+    if {[regexp {^window (\S+) (\S+)$} [string trim $line] -> name value]} {
+        dict set values $name [measure::Number $value "window: $name"]
+    }
+}
+proc window {name} {
+    if {![dict exists $::values $name]} { error "cutoff: the window deck printed no $name" }
+    return [dict get $::values $name]
+}
+
+# Report the margin of the top code
+set rows [measure::read_columns [file join [file dirname $deck] window_top.txt] 2]
+set top [measure::cutoff [measure::column $rows 0] [measure::column $rows 1]]
+measure::report fc_top_khz [expr {$top / 1e3}]
+measure::report top_margin_pct [expr {($top / $filter::target - 1.0) * 100.0}]
+
+# Report each resistor device's overdrive
+set overdrives {}
+foreach pair {gb ga gc} {
+    foreach device {n p} {
+        set value [window overdrive_${pair}_$device]
+        measure::report overdrive_${pair}_${device}_v $value
+        lappend overdrives $value
+    }
+}
+measure::report overdrive_min_v [tcl::mathfunc::min {*}$overdrives]
+
+# Report the balance of each pair
+foreach pair {gb ga gc} {
+    measure::report pmos_share_${pair}_pct [expr {100.0 * [window pmos_share_$pair]}]
+}
+
+# Report the well bias and its junction current
+measure::report pwell_bias_v [window pwell_bias]
+measure::report nwell_bias_v [window nwell_bias]
+measure::report pwell_junction_na [expr {1e9 * abs([window pwell_junction])}]
+measure::report nwell_junction_na [expr {1e9 * abs([window nwell_junction])}]
+measure::report gb_nmos_junction_na [expr {1e9 * abs([window gb_nmos_junction])}]
+measure::report string_ua [expr {1e6 * (abs([window string_n]) + abs([window string_p]))}]

@@ -13,7 +13,8 @@ set gains [measure::column $rows 1]
 # Report passband figures
 measure::report dc_gain_db [measure::gain_at $freqs $gains 100]
 measure::report peaking_db [measure::peaking $freqs $gains]
-measure::report fc_khz [expr {[measure::cutoff $freqs $gains] / 1e3}]
+set fc [measure::cutoff $freqs $gains]
+measure::report fc_khz [expr {$fc / 1e3}]
 
 # Report the stopband, where feed-through would show
 foreach frequency {400e3 1e6 4e6 10e6} {
@@ -30,3 +31,48 @@ if {![regexp {xmn\.msky130_fd_pr__nfet_01v8_lvt\[gds\] = (\S+)} $log -> gn] ||
     error "response: no resistor conductance in the log"
 }
 measure::report pmos_share_pct [expr {100.0 * $gp / ($gn + $gp)}]
+
+# Collect the operating point and the conveyor gains
+set values {}
+foreach line [split $log \n] {
+    if {[regexp {^pair (\S+) (\S+)$} [string trim $line] -> name value]} {
+        dict set values $name [measure::Number $value "response: $name"]
+    }
+}
+foreach name {gb ga gc v1_offset v2_offset c1 c2 alpha1 alpha2 alpha3 beta1 beta2} {
+    if {![dict exists $values $name]} { error "response: the deck printed no $name" }
+    set $name [dict get $values $name]
+}
+
+# Report each pair's conductance and the integrator offsets
+measure::report gb_us [expr {$gb * 1e6}]
+measure::report ga_us [expr {$ga * 1e6}]
+measure::report gc_us [expr {$gc * 1e6}]
+measure::report v1_offset_mv [expr {$v1_offset * 1e3}]
+measure::report v2_offset_mv [expr {$v2_offset * 1e3}]
+
+# Report the conveyor gains at 10 kHz
+foreach name {alpha1 alpha2 alpha3 beta1 beta2} { measure::report $name [set $name] }
+
+# Check the cutoff against the conveyor formula
+# C1 and C2 are the MIM capacitors at this corner plus the wire load. The formula's
+# natural frequency and its Q give the -3 dB point that is compared.
+set pi [expr {acos(-1)}]
+set gains_product [expr {$alpha1 * $beta1 * $alpha2 * $beta2 * $alpha3}]
+set f0 [expr {sqrt($gains_product) * sqrt($gb * $gc / ($c1 * $c2)) / (2 * $pi)}]
+set q [expr {2 * $pi * $f0 * $c1 / $ga}]
+set shape [expr {1 - 1 / (2 * $q * $q)}]
+set f3 [expr {$f0 * sqrt($shape + sqrt($shape * $shape + 1))}]
+measure::report formula_f0_khz [expr {$f0 / 1e3}]
+measure::report formula_q $q
+measure::report formula_fc_khz [expr {$f3 / 1e3}]
+measure::report formula_f0_error_pct [expr {($f0 / $fc - 1) * 100}]
+measure::report formula_fc_error_pct [expr {($f3 / $fc - 1) * 100}]
+
+# Run one Gb pair alone with the filter's swing across it
+set deck [filter::deck resistor_thd.sp resistor_thd [list CODE $code]]
+set log [filter::run $deck]
+set magnitudes [measure::parse_fourier $log]
+measure::report gb_thd_dbc [measure::thd_dbc $magnitudes]
+measure::report gb_hd2_dbc [expr {20 * log10([lindex $magnitudes 2] / [lindex $magnitudes 1])}]
+measure::report gb_hd3_dbc [expr {20 * log10([lindex $magnitudes 3] / [lindex $magnitudes 1])}]
