@@ -162,13 +162,13 @@ C {lab_pin.sym} 1680 780 0 0 {name=l91 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1720 810 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 780 0 1 {name=l93 sig_type=std_logic lab=vss}
 T {returns both branches, 0.5 uA} 1640 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=MR1 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=MR1 W=0.42 L=7 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l94 sig_type=std_logic lab=vddb}
 C {lab_pin.sym} -20 1040 0 0 {name=l95 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 20 1070 0 1 {name=l96 sig_type=std_logic lab=vcm_ref}
 C {lab_pin.sym} 20 1040 0 1 {name=l97 sig_type=std_logic lab=vpw}
 T {resistor replica, balance point of the pair} -60 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1040 0 0 {name=MR2 W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1040 0 0 {name=MR2 W=1 L=7 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 360 1070 0 1 {name=l98 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1040 0 0 {name=l99 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 360 1010 0 1 {name=l100 sig_type=std_logic lab=vcm_ref}

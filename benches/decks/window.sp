@@ -10,6 +10,7 @@ vpd pd 0 0
 vclamp clamp 0 0
 vin source 0 dc {vdd/2} ac 1
 
+.option klu
 .control
 set num_threads=1
 
