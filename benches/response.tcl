@@ -39,7 +39,7 @@ foreach line [split $log \n] {
         dict set values $name [measure::Number $value "response: $name"]
     }
 }
-foreach name {gb ga gc v1_offset v2_offset c1 c2 alpha1 alpha2 alpha3 beta1 beta2} {
+foreach name {gb ga gc v1_offset v2_offset mim1 mim2 c1 c2 alpha1 alpha2 alpha3} {
     if {![dict exists $values $name]} { error "response: the deck printed no $name" }
     set $name [dict get $values $name]
 }
@@ -51,12 +51,75 @@ measure::report gc_us [expr {$gc * 1e6}]
 measure::report v1_offset_mv [expr {$v1_offset * 1e3}]
 measure::report v2_offset_mv [expr {$v2_offset * 1e3}]
 
+# Report the node capacitances beside the MIM capacitors
+measure::report c1_pf [expr {$c1 * 1e12}]
+measure::report c2_pf [expr {$c2 * 1e12}]
+measure::report mim1_pf [expr {$mim1 * 1e12}]
+measure::report mim2_pf [expr {$mim2 * 1e12}]
+
+# Collect the device parameters and the node voltages at DC and 10 kHz
+set parameters {}
+set levels {}
+set phasors {}
+foreach line [split $log \n] {
+    set line [string trim $line]
+    if {[regexp {^device (\S+) (\S+)$} $line -> name value]} {
+        dict set parameters $name [measure::Number $value "response: $name"]
+    } elseif {[regexp {^dc (\S+) (\S+)$} $line -> name value]} {
+        dict set levels $name [measure::Number $value "response: dc $name"]
+    } elseif {[regexp {^ac (\S+) (\S+) (\S+)$} $line -> name real imaginary]} {
+        dict set phasors $name [list [measure::Number $real "response: ac $name"] [measure::Number $imaginary "response: ac $name"]]
+    }
+}
+foreach name {in x1 fb v1 x2 vcm v2} {
+    if {![dict exists $levels $name] || ![dict exists $phasors $name]} { error "response: the deck printed no node $name" }
+}
+
+# Complex helpers
+proc complex_sub {a b} { list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}] }
+proc complex_add {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
+proc complex_scale {a k} { list [expr {[lindex $a 0] * $k}] [expr {[lindex $a 1] * $k}] }
+proc complex_abs {a} { expr {hypot([lindex $a 0], [lindex $a 1])} }
+
+# Find the small-signal current from node a to node b through one pair
+# The gates and wells carry no signal, so each device gives gds (vd - vs) minus
+# (gm + gmbs) vs, with its source at the lower end (NMOS) or the higher end (PMOS).
+# The gm term is the common-mode swing acting on the DC voltage across the pair.
+proc pair_current {pair a b} {
+    set current {0 0}
+    foreach device {n p} {
+        foreach part {gm gds gmbs} {
+            if {![dict exists $::parameters ${pair}_${device}_$part]} { error "response: no $part for $pair $device" }
+            set $part [dict get $::parameters ${pair}_${device}_$part]
+        }
+        set high [expr {[dict get $::levels $a] >= [dict get $::levels $b]}]
+        if {$device eq "n"} {
+            lassign [expr {$high ? [list $a $b 1] : [list $b $a -1]}] drain source sign
+        } else {
+            lassign [expr {$high ? [list $b $a -1] : [list $a $b 1]}] drain source sign
+        }
+        set vd [dict get $::phasors $drain]
+        set vs [dict get $::phasors $source]
+        set flow [complex_sub [complex_scale [complex_sub $vd $vs] $gds] [complex_scale $vs [expr {$gm + $gmbs}]]]
+        set current [complex_add $current [complex_scale $flow $sign]]
+    }
+    return $current
+}
+
 # Report the conveyor gains at 10 kHz
+# Z/X current gain is the current out of each Z node over the current of the pair on X.
+set omega [expr {2 * acos(-1) * 1e4}]
+set ix1 [pair_current gb x1 fb]
+set iz1 [complex_add [pair_current ga v1 vcm] [complex_scale [list [expr {-[lindex [dict get $phasors v1] 1]}] [lindex [dict get $phasors v1] 0]] [expr {$omega * $c1}]]]
+set ix2 [pair_current gc x2 vcm]
+set iz2 [complex_scale [list [expr {-[lindex [dict get $phasors v2] 1]}] [lindex [dict get $phasors v2] 0]] [expr {$omega * $c2}]]
+set beta1 [expr {[complex_abs $iz1] / [complex_abs $ix1]}]
+set beta2 [expr {[complex_abs $iz2] / [complex_abs $ix2]}]
 foreach name {alpha1 alpha2 alpha3 beta1 beta2} { measure::report $name [set $name] }
+measure::report gb_dc_across_mv [expr {([dict get $levels x1] - [dict get $levels fb]) * 1e3}]
 
 # Check the cutoff against the conveyor formula
-# C1 and C2 are the MIM capacitors at this corner plus the wire load. The formula's
-# natural frequency and its Q give the -3 dB point that is compared.
+# The formula's natural frequency and its Q give the -3 dB point that is compared.
 set pi [expr {acos(-1)}]
 set gains_product [expr {$alpha1 * $beta1 * $alpha2 * $beta2 * $alpha3}]
 set f0 [expr {sqrt($gains_product) * sqrt($gb * $gc / ($c1 * $c2)) / (2 * $pi)}]
@@ -70,9 +133,13 @@ measure::report formula_f0_error_pct [expr {($f0 / $fc - 1) * 100}]
 measure::report formula_fc_error_pct [expr {($f3 / $fc - 1) * 100}]
 
 # Run one Gb pair alone with the filter's swing across it
+# The first case holds one end at vcm and swings the other by 0.1 V. The second
+# swings both ends by 0.1 V with the small difference that Gb carries in the filter.
 set deck [filter::deck resistor_thd.sp resistor_thd [list CODE $code]]
 set log [filter::run $deck]
-set magnitudes [measure::parse_fourier $log]
-measure::report gb_thd_dbc [measure::thd_dbc $magnitudes]
-measure::report gb_hd2_dbc [expr {20 * log10([lindex $magnitudes 2] / [lindex $magnitudes 1])}]
-measure::report gb_hd3_dbc [expr {20 * log10([lindex $magnitudes 3] / [lindex $magnitudes 1])}]
+foreach {case vector} {gb current gb_common common} {
+    set magnitudes [measure::parse_fourier $log $vector]
+    measure::report ${case}_thd_dbc [measure::thd_dbc $magnitudes]
+    measure::report ${case}_hd2_dbc [expr {20 * log10([lindex $magnitudes 2] / [lindex $magnitudes 1])}]
+    measure::report ${case}_hd3_dbc [expr {20 * log10([lindex $magnitudes 3] / [lindex $magnitudes 1])}]
+}

@@ -9,6 +9,8 @@ xdut in out vcm code0 code1 code2 code3 code4 pd clamp vdd 0 leoc_core
 vpd pd 0 0
 vclamp clamp 0 0
 vin source 0 dc {vdd/2} ac 1
+iprobe1 0 xdut.v1 dc 0 ac 0
+iprobe2 0 xdut.v2 dc 0 ac 0
 
 .control
 set num_threads=1
@@ -26,20 +28,87 @@ let ga = @m.xdut.xga.xmn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xga.xmp.msk
 let gc = @m.xdut.xgc.xmn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xgc.xmp.msky130_fd_pr__pfet_01v8_lvt[gds]
 let v1_offset = v(xdut.v1) - v(vcm)
 let v2_offset = v(xdut.v2) - v(vcm)
-let c1 = @c.xdut.xc1.c1[capacitance] + 20e-15
-let c2 = @c.xdut.xc2.c1[capacitance] + 20e-15
 echo "pair gb $&gb"
 echo "pair ga $&ga"
 echo "pair gc $&gc"
 echo "pair v1_offset $&v1_offset"
 echo "pair v2_offset $&v2_offset"
-echo "pair c1 $&c1"
-echo "pair c2 $&c2"
+let mim1 = @c.xdut.xc1.c1[capacitance]
+let mim2 = @c.xdut.xc2.c1[capacitance]
+echo "pair mim1 $&mim1"
+echo "pair mim2 $&mim2"
+
+* Print the small-signal parameters of each resistor device
+let value = @m.xdut.xcc1.xgb.xmn.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo "device gb_n_gm $&value"
+let value = @m.xdut.xcc1.xgb.xmn.msky130_fd_pr__nfet_01v8_lvt[gds]
+echo "device gb_n_gds $&value"
+let value = @m.xdut.xcc1.xgb.xmn.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+echo "device gb_n_gmbs $&value"
+let value = @m.xdut.xcc1.xgb.xmp.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "device gb_p_gm $&value"
+let value = @m.xdut.xcc1.xgb.xmp.msky130_fd_pr__pfet_01v8_lvt[gds]
+echo "device gb_p_gds $&value"
+let value = @m.xdut.xcc1.xgb.xmp.msky130_fd_pr__pfet_01v8_lvt[gmbs]
+echo "device gb_p_gmbs $&value"
+let value = @m.xdut.xga.xmn.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo "device ga_n_gm $&value"
+let value = @m.xdut.xga.xmn.msky130_fd_pr__nfet_01v8_lvt[gds]
+echo "device ga_n_gds $&value"
+let value = @m.xdut.xga.xmn.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+echo "device ga_n_gmbs $&value"
+let value = @m.xdut.xga.xmp.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "device ga_p_gm $&value"
+let value = @m.xdut.xga.xmp.msky130_fd_pr__pfet_01v8_lvt[gds]
+echo "device ga_p_gds $&value"
+let value = @m.xdut.xga.xmp.msky130_fd_pr__pfet_01v8_lvt[gmbs]
+echo "device ga_p_gmbs $&value"
+let value = @m.xdut.xgc.xmn.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo "device gc_n_gm $&value"
+let value = @m.xdut.xgc.xmn.msky130_fd_pr__nfet_01v8_lvt[gds]
+echo "device gc_n_gds $&value"
+let value = @m.xdut.xgc.xmn.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+echo "device gc_n_gmbs $&value"
+let value = @m.xdut.xgc.xmp.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "device gc_p_gm $&value"
+let value = @m.xdut.xgc.xmp.msky130_fd_pr__pfet_01v8_lvt[gds]
+echo "device gc_p_gds $&value"
+let value = @m.xdut.xgc.xmp.msky130_fd_pr__pfet_01v8_lvt[gmbs]
+echo "device gc_p_gmbs $&value"
+echo "dc in $&v(in)"
+echo "dc x1 $&v(xdut.xcc1.x1)"
+echo "dc fb $&v(xdut.fb)"
+echo "dc v1 $&v(xdut.v1)"
+echo "dc x2 $&v(xdut.x2)"
+echo "dc vcm $&v(vcm)"
+echo "dc v2 $&v(xdut.v2)"
 set gbv = $&gb
 set gav = $&ga
 set gcv = $&gc
+
+* Take C1 and C2 as node capacitances from a current into each node
+* Two frequencies well above the cutoff separate the node's own capacitance from
+* the loop's term, which falls as 1/f.
+alter vin ac = 0
+alter iprobe1 ac = 1
+ac lin 3 1meg 2meg
+let w = 2 * pi * real(frequency)
+let susceptance = imag(1 / v(xdut.v1))
+let c1 = (susceptance[0] * w[0] - susceptance[2] * w[2]) / (w[0] * w[0] - w[2] * w[2])
+echo "pair c1 $&c1"
 set c1v = $&c1
+destroy all
+alter iprobe1 ac = 0
+alter iprobe2 ac = 1
+ac lin 3 1meg 2meg
+let w = 2 * pi * real(frequency)
+let susceptance = imag(1 / v(xdut.v2))
+let c2 = (susceptance[0] * w[0] - susceptance[2] * w[2]) / (w[0] * w[0] - w[2] * w[2])
+echo "pair c2 $&c2"
 set c2v = $&c2
+destroy all
+alter iprobe2 ac = 0
+alter vin ac = 1
 
 * Take the conveyor gains at 10 kHz as node ratios
 ac lin 1 10k 10k
@@ -58,6 +127,27 @@ echo "pair alpha2 $&alpha2"
 echo "pair alpha3 $&alpha3"
 echo "pair beta1 $&beta1"
 echo "pair beta2 $&beta2"
+let re = real(v(in))
+let im = imag(v(in))
+echo "ac in $&re $&im"
+let re = real(v(xdut.xcc1.x1))
+let im = imag(v(xdut.xcc1.x1))
+echo "ac x1 $&re $&im"
+let re = real(v(xdut.fb))
+let im = imag(v(xdut.fb))
+echo "ac fb $&re $&im"
+let re = real(v(xdut.v1))
+let im = imag(v(xdut.v1))
+echo "ac v1 $&re $&im"
+let re = real(v(xdut.x2))
+let im = imag(v(xdut.x2))
+echo "ac x2 $&re $&im"
+let re = real(v(vcm))
+let im = imag(v(vcm))
+echo "ac vcm $&re $&im"
+let re = real(v(xdut.v2))
+let im = imag(v(xdut.v2))
+echo "ac v2 $&re $&im"
 destroy all
 
 ac dec 40 10 10meg
