@@ -21,4 +21,28 @@ With every tap spaced for one ratio and the pair at L = 8 um, ss_cold tuned at c
 False operating point at ss_cold
 --------------------------------
 
-At ss_cold the code search's operating point lands, below about code 22, in a state where v2 sits near 0.3 V and the filter has no passband. A transient from the clamp state at code 18 (clamp released at 20 us) settles instead with v1 9 mV and v2 -26 mV from vcm after 100 us, so the state is an artefact of the DC solution and not of the circuit. The spare codes that the cutoff bench runs at ss_cold (code 23) lie above it. The search should start its operating point from the clamp state.
+At ss_cold and at the crossing ss_cold_lowrc, Newton's operating point fails (gmin and source stepping both fail), and ngspice's transient fallback can settle on a state with no passband. The code search then leaves out every code below 23 at ss_cold, and every code at ss_cold_lowrc, where `signoff sim flow/crossings.toml cutoff --corner ss_cold_lowrc --samples 0` stops with no usable code. The fallback lands on the same state with both wells tied to vcm by 1 Ohm, so the well bias is not its cause.
+
+A transient from the clamp state does not reach it. With the clamp released at 20 us, a deck outside the project (seven 5 mV tones from 10 to 160 kHz, Fourier over 150 to 250 us) gave these cutoffs on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Cutoff from the tones (kHz)
+     - Cutoff from the code search (kHz)
+   * - tt
+     - 11
+     - 98.3
+     - 98.95
+   * - ss_cold
+     - 26
+     - 92.6
+     - 101.5
+   * - ss_cold_lowrc
+     - 12, 14, 15, 16, 18
+     - 89.7, 97.5, 101.7, 105.6, 116.0
+     - none
+
+At ss_cold the settled transient is 9% slower than the search's small-signal run at the same code, with the same bias levels, so the two do not yet agree there. The search should take its operating point from the clamp state, and the difference at ss_cold must be found before its cutoff is trusted.
