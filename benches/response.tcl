@@ -115,7 +115,9 @@ set ix2 [pair_current gc x2 vcm]
 set iz2 [complex_scale [list [expr {-[lindex [dict get $phasors v2] 1]}] [lindex [dict get $phasors v2] 0]] [expr {$omega * $c2}]]
 set beta1 [expr {[complex_abs $iz1] / [complex_abs $ix1]}]
 set beta2 [expr {[complex_abs $iz2] / [complex_abs $ix2]}]
-foreach name {alpha1 alpha2 alpha3 beta1 beta2} { measure::report $name [set $name] }
+if {![dict exists $phasors out]} { error "response: the deck printed no node out" }
+set alpha5 [expr {[complex_abs [dict get $phasors out]] / [complex_abs [dict get $phasors v2]]}]
+foreach name {alpha1 alpha2 alpha3 alpha5 beta1 beta2} { measure::report $name [set $name] }
 measure::report gb_dc_across_mv [expr {([dict get $levels x1] - [dict get $levels fb]) * 1e3}]
 
 # Check the cutoff against the conveyor formula

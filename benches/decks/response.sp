@@ -148,6 +148,9 @@ echo "ac vcm $&re $&im"
 let re = real(v(xdut.v2))
 let im = imag(v(xdut.v2))
 echo "ac v2 $&re $&im"
+let re = real(v(out))
+let im = imag(v(out))
+echo "ac out $&re $&im"
 destroy all
 
 ac dec 40 10 10meg
