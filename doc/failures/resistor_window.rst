@@ -23,26 +23,30 @@ False operating point at ss_cold
 
 At ss_cold and at the crossing ss_cold_lowrc, Newton's operating point fails (gmin and source stepping both fail), and ngspice's transient fallback can settle on a state with no passband. The code search then leaves out every code below 23 at ss_cold, and every code at ss_cold_lowrc, where `signoff sim flow/crossings.toml cutoff --corner ss_cold_lowrc --samples 0` stops with no usable code. The fallback lands on the same state with both wells tied to vcm by 1 Ohm, so the well bias is not its cause.
 
-A transient from the clamp state does not reach it. With the clamp released at 20 us, a deck outside the project (seven 5 mV tones from 10 to 160 kHz, Fourier over 150 to 250 us) gave these cutoffs on the schematic:
+A transient from the clamp state does not reach it. With the clamp released at 20 us, a deck outside the project (seven tones from 10 to 160 kHz, Fourier over 150 to 250 us) gave these cutoffs on the schematic:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Code
-     - Cutoff from the tones (kHz)
-     - Cutoff from the code search (kHz)
+     - Tones of 5 mV (kHz)
+     - Tones of 1 mV (kHz)
+     - Code search (kHz)
    * - tt
      - 11
      - 98.3
+     - not run
      - 98.95
    * - ss_cold
      - 26
      - 92.6
+     - 100.9
      - 101.5
    * - ss_cold_lowrc
-     - 12, 14, 15, 16, 18
-     - 89.7, 97.5, 101.7, 105.6, 116.0
+     - 13, 14, 15, 17
+     - not run, 97.5, 101.7, not run
+     - 94.8, 99.3, 103.2, 112.5
      - none
 
-At ss_cold the settled transient is 9% slower than the search's small-signal run at the same code, with the same bias levels, so the two do not yet agree there. The search should take its operating point from the clamp state, and the difference at ss_cold must be found before its cutoff is trusted.
+With 1 mV tones the transient agrees with the search's small-signal run at ss_cold to 0.5%, so the state that the fallback finds is the only fault there. With 5 mV tones (35 mV peak in all) the cutoff at ss_cold falls by 9%, so the filter is far from linear at that level when cold, which bears on the distortion row. The search should take its operating point from the clamp state.
