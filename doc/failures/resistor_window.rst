@@ -6,7 +6,7 @@ The resistor wells are forward-biased from vcm and the tuning strings are referr
 Four-copy diodes
 ----------------
 
-With four copies of each resistor device as the replica diode and the pair at L = 6 um, the filter tuned to 100.5 kHz at code 9 at tt, but at ss_cold one code stepped fc by 6.9% (code 23), above the 6% row. The diodes ran below threshold at ss_cold and above it at tt, so the same tap stepped G by a different share at each corner. The diode is now two copies, which keeps it about 0.1 V above threshold at every corner.
+With four copies of each resistor device as the replica diode and the pair at L = 6 um, the filter tuned to 100.5 kHz at code 9 at tt, but at ss_cold one code stepped fc by 6.9% (code 23), above the 6% row. A fit of fc against the tap share puts the diode's overdrive at -0.19 of the headroom at ss_cold and +0.05 at tt, so the same tap stepped G by a different share at each corner. Each diode is now two copies, with a smaller spread between the corners.
 
 NMOS diode for the n-well
 -------------------------
@@ -21,7 +21,7 @@ With every tap spaced for one ratio and the pair at L = 8 um, ss_cold tuned at c
 False operating point at ss_cold
 --------------------------------
 
-At ss_cold and at the crossing ss_cold_lowrc, Newton's operating point fails (gmin and source stepping both fail), and ngspice's transient fallback can settle on a state with no passband. The code search then leaves out every code below 23 at ss_cold, and every code at ss_cold_lowrc, where `signoff sim flow/crossings.toml cutoff --corner ss_cold_lowrc --samples 0` stops with no usable code. The fallback lands on the same state with both wells tied to vcm by 1 Ohm, so the well bias is not its cause.
+At ss_cold and at the crossing ss_cold_lowrc, Newton's operating point fails (gmin and source stepping both fail), and ngspice's transient fallback can settle on a state with no passband. The code search then leaves out every code below 21 at ss_cold, and at ss_cold_lowrc every code lacks a passband. There `signoff sim flow/crossings.toml cutoff --corner ss_cold_lowrc --samples 0` picks code 27 at 14.3 kHz and then fails on the spare codes' operating point. The fallback lands on the same state with both wells tied to vcm by 1 Ohm, so the well bias is not its cause.
 
 A transient from the clamp state does not reach it. With the clamp released at 20 us, a deck outside the project (seven tones from 10 to 160 kHz, Fourier over 150 to 250 us) gave these cutoffs on the schematic:
 
