@@ -44,9 +44,9 @@ A transient from the clamp state does not reach it. With the clamp released at 2
      - 100.9
      - 101.5
    * - ss_cold_lowrc
-     - 13, 14, 15, 17
-     - not run, 97.5, 101.7, not run
-     - 94.8, 99.3, 103.2, 112.5
+     - 11, 13, 14, 15, 17
+     - not run, not run, 97.5, 101.7, not run
+     - 87.7, 94.8, 99.3, 103.2, 112.5
      - none
 
 With 1 mV tones the transient agrees with the search's small-signal run at ss_cold to 0.5%, so the state that the fallback finds is the only fault there. With 5 mV tones (35 mV peak in all) the cutoff at ss_cold falls by 9%, so the filter is far from linear at that level when cold, which bears on the distortion row. The search should take its operating point from the clamp state.
