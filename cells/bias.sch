@@ -17,8 +17,11 @@ C {opin.sym} -300 280 0 0 {name=p8 lab=vcn}
 C {opin.sym} -300 320 0 0 {name=p9 lab=vbnd}
 C {opin.sym} -300 360 0 0 {name=p10 lab=vbpd}
 C {opin.sym} -300 400 0 0 {name=p11 lab=vcm_ref}
-C {iopin.sym} -300 440 0 0 {name=p12 lab=vdd}
-C {iopin.sym} -300 480 0 0 {name=p13 lab=vss}
+C {ipin.sym} -300 440 0 0 {name=p12 lab=vcm}
+C {opin.sym} -300 480 0 0 {name=p13 lab=vpw}
+C {opin.sym} -300 520 0 0 {name=p14 lab=vnw}
+C {iopin.sym} -300 560 0 0 {name=p15 lab=vdd}
+C {iopin.sym} -300 600 0 0 {name=p16 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MH W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=vddb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=pd}
@@ -223,57 +226,81 @@ C {lab_pin.sym} 1340 1300 0 0 {name=l132 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1380 1330 0 1 {name=l133 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 1300 0 1 {name=l134 sig_type=std_logic lab=vss}
 T {returns both branches, 0.5 uA} 1300 1360 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1300 0 0 {name=MR1 W=0.42 L=6 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1300 0 0 {name=MR1 W=0.42 L=7 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 1270 0 1 {name=l135 sig_type=std_logic lab=vddb}
 C {lab_pin.sym} 1680 1300 0 0 {name=l136 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 1720 1330 0 1 {name=l137 sig_type=std_logic lab=vcm_ref}
-C {lab_pin.sym} 1720 1300 0 1 {name=l138 sig_type=std_logic lab=vcm_ref}
+C {lab_pin.sym} 1720 1300 0 1 {name=l138 sig_type=std_logic lab=vpw}
 T {resistor replica, balance point of the pair} 1640 1360 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1560 0 0 {name=MR2 W=1 L=6 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1560 0 0 {name=MR2 W=1 L=7 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1590 0 1 {name=l139 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1560 0 0 {name=l140 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 20 1530 0 1 {name=l141 sig_type=std_logic lab=vcm_ref}
-C {lab_pin.sym} 20 1560 0 1 {name=l142 sig_type=std_logic lab=vcm_ref}
+C {lab_pin.sym} 20 1560 0 1 {name=l142 sig_type=std_logic lab=vnw}
 T {resistor replica, balance point of the pair} -60 1620 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 340 1560 0 0 {name=MO1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 1530 0 1 {name=l143 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 320 1560 0 0 {name=l144 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 360 1590 0 1 {name=l145 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 360 1560 0 1 {name=l146 sig_type=std_logic lab=vss}
-T {power-down clamp} 280 1620 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 680 1560 0 0 {name=MO2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 1530 0 1 {name=l147 sig_type=std_logic lab=vfn}
-C {lab_pin.sym} 660 1560 0 0 {name=l148 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 700 1590 0 1 {name=l149 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 1560 0 1 {name=l150 sig_type=std_logic lab=vss}
-T {power-down clamp} 620 1620 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 1560 0 0 {name=MO3 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 1530 0 1 {name=l151 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1000 1560 0 0 {name=l152 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1040 1590 0 1 {name=l153 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1040 1560 0 1 {name=l154 sig_type=std_logic lab=vss}
-T {power-down clamp} 960 1620 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 1560 0 0 {name=MO4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 1590 0 1 {name=l155 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1340 1560 0 0 {name=l156 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 1380 1530 0 1 {name=l157 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1380 1560 0 1 {name=l158 sig_type=std_logic lab=vdd}
-T {power-down clamp} 1300 1620 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 1560 0 0 {name=MO5 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 1590 0 1 {name=l159 sig_type=std_logic lab=vfp}
-C {lab_pin.sym} 1680 1560 0 0 {name=l160 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 1720 1530 0 1 {name=l161 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1720 1560 0 1 {name=l162 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1560 0 0 {name=MW1 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 1590 0 1 {name=l143 sig_type=std_logic lab=vpw}
+C {lab_pin.sym} 320 1560 0 0 {name=l144 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 360 1530 0 1 {name=l145 sig_type=std_logic lab=vddb}
+C {lab_pin.sym} 360 1560 0 1 {name=l146 sig_type=std_logic lab=vdd}
+T {0.25 uA, as MK2} 280 1620 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1560 0 0 {name=MW2 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 700 1530 0 1 {name=l147 sig_type=std_logic lab=vpw}
+C {lab_pin.sym} 660 1560 0 0 {name=l148 sig_type=std_logic lab=vpw}
+C {lab_pin.sym} 700 1590 0 1 {name=l149 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 700 1560 0 1 {name=l150 sig_type=std_logic lab=vcm}
+T {own isolated p-well at vcm, wide for a VGS just under threshold} 620 1620 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 1560 0 0 {name=MW3 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1040 1590 0 1 {name=l151 sig_type=std_logic lab=vnw}
+C {lab_pin.sym} 1000 1560 0 0 {name=l152 sig_type=std_logic lab=vnw}
+C {lab_pin.sym} 1040 1530 0 1 {name=l153 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1040 1560 0 1 {name=l154 sig_type=std_logic lab=vcm}
+T {own n-well at vcm, wide for a VSG just under threshold} 960 1620 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1560 0 0 {name=MW4 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 1530 0 1 {name=l155 sig_type=std_logic lab=vnw}
+C {lab_pin.sym} 1340 1560 0 0 {name=l156 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1380 1590 0 1 {name=l157 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 1560 0 1 {name=l158 sig_type=std_logic lab=vss}
+T {0.25 uA, as MF3} 1300 1620 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1560 0 0 {name=MO1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 1530 0 1 {name=l159 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1680 1560 0 0 {name=l160 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1720 1590 0 1 {name=l161 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 1560 0 1 {name=l162 sig_type=std_logic lab=vss}
 T {power-down clamp} 1640 1620 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=MO6 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1850 0 1 {name=l163 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} -20 1820 0 0 {name=l164 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 20 1790 0 1 {name=l165 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1820 0 1 {name=l166 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1820 0 0 {name=MO2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 1 {name=l163 sig_type=std_logic lab=vfn}
+C {lab_pin.sym} -20 1820 0 0 {name=l164 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 20 1850 0 1 {name=l165 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1820 0 1 {name=l166 sig_type=std_logic lab=vss}
 T {power-down clamp} -60 1880 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 340 1820 0 0 {name=MO7 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 1850 0 1 {name=l167 sig_type=std_logic lab=mb}
-C {lab_pin.sym} 320 1820 0 0 {name=l168 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 360 1790 0 1 {name=l169 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 360 1820 0 1 {name=l170 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 340 1820 0 0 {name=MO3 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 1790 0 1 {name=l167 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 320 1820 0 0 {name=l168 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 360 1850 0 1 {name=l169 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 1820 0 1 {name=l170 sig_type=std_logic lab=vss}
 T {power-down clamp} 280 1880 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 680 1820 0 0 {name=MO4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 1850 0 1 {name=l171 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 660 1820 0 0 {name=l172 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 700 1790 0 1 {name=l173 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 1820 0 1 {name=l174 sig_type=std_logic lab=vdd}
+T {power-down clamp} 620 1880 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 1820 0 0 {name=MO5 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 1850 0 1 {name=l175 sig_type=std_logic lab=vfp}
+C {lab_pin.sym} 1000 1820 0 0 {name=l176 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1040 1790 0 1 {name=l177 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1040 1820 0 1 {name=l178 sig_type=std_logic lab=vdd}
+T {power-down clamp} 960 1880 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 1820 0 0 {name=MO6 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 1850 0 1 {name=l179 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1340 1820 0 0 {name=l180 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1380 1790 0 1 {name=l181 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 1820 0 1 {name=l182 sig_type=std_logic lab=vdd}
+T {power-down clamp} 1300 1880 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1820 0 0 {name=MO7 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 1850 0 1 {name=l183 sig_type=std_logic lab=mb}
+C {lab_pin.sym} 1680 1820 0 0 {name=l184 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1720 1790 0 1 {name=l185 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1720 1820 0 1 {name=l186 sig_type=std_logic lab=vdd}
+T {power-down clamp} 1640 1880 0 0 0.25 0.25 {layer=4}
