@@ -5,6 +5,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval filter {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable target 100e3
+    variable guess ""
 }
 
 # Read a setting that signoff passes to command benches
@@ -24,6 +25,11 @@ proc filter::deck {template name {values {}}} {
     set text [read $channel]
     close $channel
     set map [list @HEADER@ [setting SIGNOFF_HEADER] @NETLIST@ [setting SIGNOFF_NETLIST] @ROOT@ $root]
+    if {[string match *@GUESS@* $text] && ![dict exists $values GUESS]} {
+        variable guess
+        if {$guess eq ""} { error "filter: $template needs the settled starting guess, which filter::search writes" }
+        lappend map @GUESS@ $guess
+    }
     dict for {key value} $values { lappend map @$key@ $value }
     set text [string map $map $text]
     if {[regexp {@[A-Z_]+@} $text token]} { error "filter: $template leaves $token unfilled" }
@@ -60,6 +66,76 @@ proc filter::run {deck {fallback fail}} {
         }
     }
     return $text
+}
+
+# Read the last point of an ASCII raw file as a dict of vectors
+proc filter::raw_last {path} {
+    if {![file readable $path]} { error "filter: no raw file $path" }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set names {}
+    set values {}
+    set section header
+    foreach line $lines {
+        if {$section eq "header"} {
+            if {$line eq "Variables:"} { set section variables }
+        } elseif {$section eq "variables"} {
+            if {$line eq "Values:"} { set section values; continue }
+            lappend names [lindex $line 1]
+        } elseif {[string trim $line] ne ""} {
+            lappend values [lindex $line end]
+        }
+    }
+    set count [llength $names]
+    if {$count == 0 || [llength $values] < $count || [llength $values] % $count} {
+        error "filter: [file tail $path] holds [llength $values] values for $count vectors"
+    }
+    set result {}
+    foreach name $names value [lrange $values end-[expr {$count - 1}] end] {
+        dict set result $name [measure::Number $value "raw value of $name"]
+    }
+    return $result
+}
+
+# Write a starting guess for the filter's operating point
+# Newton's method finds no operating point for the whole filter at the slow,
+# cold corner, and ngspice's transient fallback starts from zero, where v1
+# rises above and v2 falls below the conveyors' Y range and the filter
+# latches with no passband. Woken from power-down with the clamp, as the
+# sequencer does it, the filter settles normally, so the decks start Newton
+# from that settled state. The tuning DAC's nodes follow the code and are
+# left to the solver. The second run holds the input at the settled vcm.
+proc filter::settle_guess {code} {
+    variable guess
+    set folder [setting SIGNOFF_DIR]
+    set level {{vdd/2}}
+    foreach pass {1 2} {
+        set deck [deck settle.sp settle_$pass [list CODE $code LEVEL $level]]
+        run $deck
+        set state [raw_last [file join $folder settle.raw]]
+        if {![dict exists $state v(vcm)]} { error "filter: no vcm in the settled state" }
+        set level [dict get $state v(vcm)]
+    }
+
+    # Check that the filter settled at vcm with out following v2
+    foreach {node reference} [list v(xdut.v1) $level v(xdut.x2) $level v(out) [dict get $state v(xdut.v2)] v(xdut.fb) [dict get $state v(xdut.v2)]] {
+        if {![dict exists $state $node]} { error "filter: no $node in the settled state" }
+        if {abs([dict get $state $node] - $reference) > 0.03} {
+            error "filter: the settled filter has $node at [dict get $state $node] V against $reference V"
+        }
+    }
+
+    set guess [file join $folder nodeset_settled.spice]
+    set channel [open $guess w]
+    puts $channel "* Starting guess from the settled filter at code $code, written by benches/filter.tcl"
+    dict for {name value} $state {
+        if {![string match v(xdut.*) $name] || [string match *#* $name]} { continue }
+        if {[string match v(xdut.xdac.*) $name] || $name in {v(xdut.vgn) v(xdut.vgp)}} { continue }
+        puts $channel ".nodeset $name=$value"
+    }
+    close $channel
+    return $guess
 }
 
 # Run op and AC at each code in one ngspice run, strongest code first
@@ -143,36 +219,43 @@ proc filter::missing_codes {pairs tried} {
 }
 
 # Find the code nearest the target cutoff
-# Two codes predict the crossing, since one code step is a near-constant
+# Three codes predict the crossing, since one code step is a near-constant
 # ratio of G; the search then steps outward from the prediction until the
-# target is bracketed with a measured code beyond each side.
+# target is bracketed with a measured code beyond each side. A start code
+# without a result (no operating point, as at the low codes of the slow,
+# cold corner) is skipped, and where fewer than two remain the search steps
+# outward from the one that does.
 proc filter::search {} {
     variable target
-    set tried {12 20}
+    settle_guess 16
+    set tried {10 20 28}
     set pairs [sweep_codes $tried search_start]
 
-    set start {}
-    if {[dict exists $pairs 12] && [dict exists $pairs 20]} {
-        set ratio [expr {log([dict get $pairs 20] / [dict get $pairs 12]) / 8.0}]
+    set missing {}
+    set valid [lsort -integer [dict keys $pairs]]
+    if {[llength $valid] >= 2} {
+        # Take the two results nearest the target
+        set nearest [lrange [lsort -real -index 1 [lmap code $valid {list $code [expr {abs(log([dict get $pairs $code] / $target))}]}]] 0 1]
+        lassign [lsort -integer [lmap row $nearest {lindex $row 0}]] low high
+        set ratio [expr {log([dict get $pairs $high] / [dict get $pairs $low]) / ($high - $low)}]
         if {$ratio > 0.005} {
-            set predicted [expr {round(12 + log($target / [dict get $pairs 12]) / $ratio)}]
+            set predicted [expr {round($low + log($target / [dict get $pairs $low]) / $ratio)}]
             set predicted [expr {min(31, max(0, $predicted))}]
+            puts "search: codes $low and $high predict code $predicted"
             for {set code [expr {$predicted - 2}]} {$code <= $predicted + 2} {incr code} {
-                if {$code >= 0 && $code <= 31 && $code ni $tried} { lappend start $code }
+                if {$code >= 0 && $code <= 31 && $code ni $tried} { lappend missing $code }
             }
-            puts "search: codes 12 and 20 predict code $predicted"
         }
     }
-    if {![llength $start]} {
-        # No prediction: sweep every code
+    if {![llength $missing]} { set missing [missing_codes $pairs $tried] }
+    if {![llength $valid]} {
+        puts "search: no start code has a result, sweeping every code"
         for {set code 0} {$code < 32} {incr code} {
-            if {$code ni $tried} { lappend start $code }
+            if {$code ni $tried} { lappend missing $code }
         }
-        puts "search: no prediction from codes 12 and 20, sweeping every code"
     }
 
     set pass 0
-    set missing $start
     while {[llength $missing]} {
         incr pass
         if {$pass > 8} { error "filter: the code search did not close in 8 passes" }
@@ -183,6 +266,7 @@ proc filter::search {} {
 
     if {[dict size $pairs] == 0} { error "filter: no code gives a cutoff" }
     set best [measure::best_code $pairs $target]
+    settle_guess $best
     puts "best code $best, cutoff [format %.2f [expr {[dict get $pairs $best] / 1e3}]] kHz, [llength $tried] codes run"
     return [dict create code $best pairs $pairs]
 }

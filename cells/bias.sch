@@ -160,147 +160,159 @@ C {lab_pin.sym} 1680 780 0 0 {name=l88 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1720 810 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 780 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {releases the kick once biased} 1640 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MS4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 1 {name=l91 sig_type=std_logic lab=su}
-C {lab_pin.sym} -20 1040 0 0 {name=l92 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 20 1070 0 1 {name=l93 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1040 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {no kick in power-down} -60 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1040 0 0 {name=MF1 W=15 L=4 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.01933 nrs=0.01933 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 360 1070 0 1 {name=l95 sig_type=std_logic lab=fa}
-C {lab_pin.sym} 320 1040 0 0 {name=l96 sig_type=std_logic lab=fa}
-C {lab_pin.sym} 360 1010 0 1 {name=l97 sig_type=std_logic lab=vddb}
-C {lab_pin.sym} 360 1040 0 1 {name=l98 sig_type=std_logic lab=vddb}
-T {replica of M14 at a quarter} 280 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 1040 0 0 {name=MF2 W=10 L=2 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 700 1070 0 1 {name=l99 sig_type=std_logic lab=vfp}
-C {lab_pin.sym} 660 1040 0 0 {name=l100 sig_type=std_logic lab=vfp}
-C {lab_pin.sym} 700 1010 0 1 {name=l101 sig_type=std_logic lab=fa}
-C {lab_pin.sym} 700 1040 0 1 {name=l102 sig_type=std_logic lab=vddb}
-T {replica of M16} 620 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 1040 0 0 {name=MF3 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 1010 0 1 {name=l103 sig_type=std_logic lab=vfp}
-C {lab_pin.sym} 1000 1040 0 0 {name=l104 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1040 1070 0 1 {name=l105 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1040 1040 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {0.25 uA} 960 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 1040 0 0 {name=MF4 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 1070 0 1 {name=l107 sig_type=std_logic lab=vfn}
-C {lab_pin.sym} 1340 1040 0 0 {name=l108 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1380 1010 0 1 {name=l109 sig_type=std_logic lab=vddb}
-C {lab_pin.sym} 1380 1040 0 1 {name=l110 sig_type=std_logic lab=vdd}
-T {0.25 uA} 1300 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1040 0 0 {name=MF5 W=2.5 L=2 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1720 1010 0 1 {name=l111 sig_type=std_logic lab=vfn}
-C {lab_pin.sym} 1680 1040 0 0 {name=l112 sig_type=std_logic lab=vfn}
-C {lab_pin.sym} 1720 1070 0 1 {name=l113 sig_type=std_logic lab=fb}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MS5 W=0.42 L=15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l91 sig_type=std_logic lab=sm}
+C {lab_pin.sym} -20 1040 0 0 {name=l92 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 1010 0 1 {name=l93 sig_type=std_logic lab=vddb}
+C {lab_pin.sym} 20 1040 0 1 {name=l94 sig_type=std_logic lab=vdd}
+T {holds the kick on while vbn is low, so the zero-current state has no DC solution either} -60 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1040 0 0 {name=MS6 W=0.42 L=15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 1070 0 1 {name=l95 sig_type=std_logic lab=su}
+C {lab_pin.sym} 320 1040 0 0 {name=l96 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 360 1010 0 1 {name=l97 sig_type=std_logic lab=sm}
+C {lab_pin.sym} 360 1040 0 1 {name=l98 sig_type=std_logic lab=vdd}
+T {second of the stack, a weak pull-up that MS3 overrides once biased} 280 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1040 0 0 {name=MS4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 1010 0 1 {name=l99 sig_type=std_logic lab=su}
+C {lab_pin.sym} 660 1040 0 0 {name=l100 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 700 1070 0 1 {name=l101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 1040 0 1 {name=l102 sig_type=std_logic lab=vss}
+T {no kick in power-down} 620 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 1040 0 0 {name=MF1 W=15 L=4 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.01933 nrs=0.01933 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1040 1070 0 1 {name=l103 sig_type=std_logic lab=fa}
+C {lab_pin.sym} 1000 1040 0 0 {name=l104 sig_type=std_logic lab=fa}
+C {lab_pin.sym} 1040 1010 0 1 {name=l105 sig_type=std_logic lab=vddb}
+C {lab_pin.sym} 1040 1040 0 1 {name=l106 sig_type=std_logic lab=vddb}
+T {replica of M14 at a quarter} 960 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1040 0 0 {name=MF2 W=10 L=2 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1380 1070 0 1 {name=l107 sig_type=std_logic lab=vfp}
+C {lab_pin.sym} 1340 1040 0 0 {name=l108 sig_type=std_logic lab=vfp}
+C {lab_pin.sym} 1380 1010 0 1 {name=l109 sig_type=std_logic lab=fa}
+C {lab_pin.sym} 1380 1040 0 1 {name=l110 sig_type=std_logic lab=vddb}
+T {replica of M16} 1300 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1040 0 0 {name=MF3 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 1010 0 1 {name=l111 sig_type=std_logic lab=vfp}
+C {lab_pin.sym} 1680 1040 0 0 {name=l112 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1720 1070 0 1 {name=l113 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 1040 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {replica of M17} 1640 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1300 0 0 {name=MF6 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l115 sig_type=std_logic lab=fb}
-C {lab_pin.sym} -20 1300 0 0 {name=l116 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 20 1330 0 1 {name=l117 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1300 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {replica of M15 at a quarter} -60 1360 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1300 0 0 {name=MK1 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 360 1330 0 1 {name=l119 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 320 1300 0 0 {name=l120 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 360 1270 0 1 {name=l121 sig_type=std_logic lab=vddb}
-C {lab_pin.sym} 360 1300 0 1 {name=l122 sig_type=std_logic lab=vddb}
-T {sits about 0.15 V below the M14 gate level} 280 1360 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 680 1300 0 0 {name=MK2 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 1330 0 1 {name=l123 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 660 1300 0 0 {name=l124 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 700 1270 0 1 {name=l125 sig_type=std_logic lab=vddb}
-C {lab_pin.sym} 700 1300 0 1 {name=l126 sig_type=std_logic lab=vdd}
-T {0.25 uA} 620 1360 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 1300 0 0 {name=MK3 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1040 1270 0 1 {name=l127 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1000 1300 0 0 {name=l128 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1040 1330 0 1 {name=l129 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1040 1300 0 1 {name=l130 sig_type=std_logic lab=vss}
-T {replica of the pair cascodes} 960 1360 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 1300 0 0 {name=MK4 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 1270 0 1 {name=l131 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1340 1300 0 0 {name=l132 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1380 1330 0 1 {name=l133 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1380 1300 0 1 {name=l134 sig_type=std_logic lab=vss}
-T {returns both branches, 0.5 uA} 1300 1360 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1300 0 0 {name=MR1 W=0.42 L=7 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1720 1270 0 1 {name=l135 sig_type=std_logic lab=vddb}
-C {lab_pin.sym} 1680 1300 0 0 {name=l136 sig_type=std_logic lab=vgn}
-C {lab_pin.sym} 1720 1330 0 1 {name=l137 sig_type=std_logic lab=vcm_ref}
-C {lab_pin.sym} 1720 1300 0 1 {name=l138 sig_type=std_logic lab=vpw}
-T {resistor replica, balance point of the pair} 1640 1360 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1560 0 0 {name=MR2 W=1 L=7 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1590 0 1 {name=l139 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 1560 0 0 {name=l140 sig_type=std_logic lab=vgp}
-C {lab_pin.sym} 20 1530 0 1 {name=l141 sig_type=std_logic lab=vcm_ref}
-C {lab_pin.sym} 20 1560 0 1 {name=l142 sig_type=std_logic lab=vnw}
-T {resistor replica, balance point of the pair} -60 1620 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 340 1560 0 0 {name=MW1 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 1590 0 1 {name=l143 sig_type=std_logic lab=vpw}
-C {lab_pin.sym} 320 1560 0 0 {name=l144 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 360 1530 0 1 {name=l145 sig_type=std_logic lab=vddb}
-C {lab_pin.sym} 360 1560 0 1 {name=l146 sig_type=std_logic lab=vdd}
-T {0.25 uA, as MK2} 280 1620 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1560 0 0 {name=MW2 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 700 1530 0 1 {name=l147 sig_type=std_logic lab=vpw}
-C {lab_pin.sym} 660 1560 0 0 {name=l148 sig_type=std_logic lab=vpw}
-C {lab_pin.sym} 700 1590 0 1 {name=l149 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 700 1560 0 1 {name=l150 sig_type=std_logic lab=vcm}
-T {own isolated p-well at vcm, wide for a VGS just under threshold} 620 1620 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 1560 0 0 {name=MW3 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1040 1590 0 1 {name=l151 sig_type=std_logic lab=vnw}
-C {lab_pin.sym} 1000 1560 0 0 {name=l152 sig_type=std_logic lab=vnw}
-C {lab_pin.sym} 1040 1530 0 1 {name=l153 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1040 1560 0 1 {name=l154 sig_type=std_logic lab=vcm}
-T {own n-well at vcm, wide for a VSG just under threshold} 960 1620 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 1560 0 0 {name=MW4 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 1530 0 1 {name=l155 sig_type=std_logic lab=vnw}
-C {lab_pin.sym} 1340 1560 0 0 {name=l156 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1380 1590 0 1 {name=l157 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1380 1560 0 1 {name=l158 sig_type=std_logic lab=vss}
-T {0.25 uA, as MF3} 1300 1620 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1560 0 0 {name=MO1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 1530 0 1 {name=l159 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1680 1560 0 0 {name=l160 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1720 1590 0 1 {name=l161 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1720 1560 0 1 {name=l162 sig_type=std_logic lab=vss}
-T {power-down clamp} 1640 1620 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1820 0 0 {name=MO2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1790 0 1 {name=l163 sig_type=std_logic lab=vfn}
-C {lab_pin.sym} -20 1820 0 0 {name=l164 sig_type=std_logic lab=pd}
+T {0.25 uA} 1640 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MF4 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1330 0 1 {name=l115 sig_type=std_logic lab=vfn}
+C {lab_pin.sym} -20 1300 0 0 {name=l116 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 1270 0 1 {name=l117 sig_type=std_logic lab=vddb}
+C {lab_pin.sym} 20 1300 0 1 {name=l118 sig_type=std_logic lab=vdd}
+T {0.25 uA} -60 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 1300 0 0 {name=MF5 W=2.5 L=2 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 360 1270 0 1 {name=l119 sig_type=std_logic lab=vfn}
+C {lab_pin.sym} 320 1300 0 0 {name=l120 sig_type=std_logic lab=vfn}
+C {lab_pin.sym} 360 1330 0 1 {name=l121 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 360 1300 0 1 {name=l122 sig_type=std_logic lab=vss}
+T {replica of M17} 280 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1300 0 0 {name=MF6 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 700 1270 0 1 {name=l123 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 660 1300 0 0 {name=l124 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 700 1330 0 1 {name=l125 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 1300 0 1 {name=l126 sig_type=std_logic lab=vss}
+T {replica of M15 at a quarter} 620 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 1300 0 0 {name=MK1 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1040 1330 0 1 {name=l127 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1000 1300 0 0 {name=l128 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1040 1270 0 1 {name=l129 sig_type=std_logic lab=vddb}
+C {lab_pin.sym} 1040 1300 0 1 {name=l130 sig_type=std_logic lab=vddb}
+T {sits about 0.15 V below the M14 gate level} 960 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 1300 0 0 {name=MK2 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 1330 0 1 {name=l131 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1340 1300 0 0 {name=l132 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1380 1270 0 1 {name=l133 sig_type=std_logic lab=vddb}
+C {lab_pin.sym} 1380 1300 0 1 {name=l134 sig_type=std_logic lab=vdd}
+T {0.25 uA} 1300 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1300 0 0 {name=MK3 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1720 1270 0 1 {name=l135 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1680 1300 0 0 {name=l136 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1720 1330 0 1 {name=l137 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1720 1300 0 1 {name=l138 sig_type=std_logic lab=vss}
+T {replica of the pair cascodes} 1640 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MK4 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 1 {name=l139 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} -20 1560 0 0 {name=l140 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 1590 0 1 {name=l141 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1560 0 1 {name=l142 sig_type=std_logic lab=vss}
+T {returns both branches, 0.5 uA} -60 1620 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 1560 0 0 {name=MR1 W=0.42 L=10 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 360 1530 0 1 {name=l143 sig_type=std_logic lab=vddb}
+C {lab_pin.sym} 320 1560 0 0 {name=l144 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 360 1590 0 1 {name=l145 sig_type=std_logic lab=vcm_ref}
+C {lab_pin.sym} 360 1560 0 1 {name=l146 sig_type=std_logic lab=vpw}
+T {resistor replica, balance point of the pair} 280 1620 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 1560 0 0 {name=MR2 W=1 L=10 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 700 1590 0 1 {name=l147 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 1560 0 0 {name=l148 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 700 1530 0 1 {name=l149 sig_type=std_logic lab=vcm_ref}
+C {lab_pin.sym} 700 1560 0 1 {name=l150 sig_type=std_logic lab=vnw}
+T {resistor replica, balance point of the pair} 620 1620 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 1560 0 0 {name=MW1 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 1590 0 1 {name=l151 sig_type=std_logic lab=vpw}
+C {lab_pin.sym} 1000 1560 0 0 {name=l152 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1040 1530 0 1 {name=l153 sig_type=std_logic lab=vddb}
+C {lab_pin.sym} 1040 1560 0 1 {name=l154 sig_type=std_logic lab=vdd}
+T {0.25 uA, as MK2} 960 1620 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 1560 0 0 {name=MW2 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1380 1530 0 1 {name=l155 sig_type=std_logic lab=vpw}
+C {lab_pin.sym} 1340 1560 0 0 {name=l156 sig_type=std_logic lab=vpw}
+C {lab_pin.sym} 1380 1590 0 1 {name=l157 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1380 1560 0 1 {name=l158 sig_type=std_logic lab=vcm}
+T {own isolated p-well at vcm, wide for a VGS just under threshold} 1300 1620 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1560 0 0 {name=MW3 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1720 1590 0 1 {name=l159 sig_type=std_logic lab=vnw}
+C {lab_pin.sym} 1680 1560 0 0 {name=l160 sig_type=std_logic lab=vnw}
+C {lab_pin.sym} 1720 1530 0 1 {name=l161 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1720 1560 0 1 {name=l162 sig_type=std_logic lab=vcm}
+T {own n-well at vcm, wide for a VSG just under threshold} 1640 1620 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1820 0 0 {name=MW4 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 1 {name=l163 sig_type=std_logic lab=vnw}
+C {lab_pin.sym} -20 1820 0 0 {name=l164 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 1850 0 1 {name=l165 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1820 0 1 {name=l166 sig_type=std_logic lab=vss}
-T {power-down clamp} -60 1880 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 340 1820 0 0 {name=MO3 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 1790 0 1 {name=l167 sig_type=std_logic lab=vcn}
+T {0.25 uA, as MF3} -60 1880 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 340 1820 0 0 {name=MO1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 1790 0 1 {name=l167 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 320 1820 0 0 {name=l168 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 360 1850 0 1 {name=l169 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 1820 0 1 {name=l170 sig_type=std_logic lab=vss}
 T {power-down clamp} 280 1880 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 680 1820 0 0 {name=MO4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 1850 0 1 {name=l171 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 660 1820 0 0 {name=l172 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 700 1790 0 1 {name=l173 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 700 1820 0 1 {name=l174 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1820 0 0 {name=MO2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 1790 0 1 {name=l171 sig_type=std_logic lab=vfn}
+C {lab_pin.sym} 660 1820 0 0 {name=l172 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 700 1850 0 1 {name=l173 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 1820 0 1 {name=l174 sig_type=std_logic lab=vss}
 T {power-down clamp} 620 1880 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 1820 0 0 {name=MO5 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 1850 0 1 {name=l175 sig_type=std_logic lab=vfp}
-C {lab_pin.sym} 1000 1820 0 0 {name=l176 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 1040 1790 0 1 {name=l177 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1040 1820 0 1 {name=l178 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 1820 0 0 {name=MO3 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 1790 0 1 {name=l175 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1000 1820 0 0 {name=l176 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1040 1850 0 1 {name=l177 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 1820 0 1 {name=l178 sig_type=std_logic lab=vss}
 T {power-down clamp} 960 1880 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 1820 0 0 {name=MO6 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 1850 0 1 {name=l179 sig_type=std_logic lab=vcp}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 1820 0 0 {name=MO4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 1850 0 1 {name=l179 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1340 1820 0 0 {name=l180 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1380 1790 0 1 {name=l181 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 1820 0 1 {name=l182 sig_type=std_logic lab=vdd}
 T {power-down clamp} 1300 1880 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 1820 0 0 {name=MO7 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 1850 0 1 {name=l183 sig_type=std_logic lab=mb}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1820 0 0 {name=MO5 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 1850 0 1 {name=l183 sig_type=std_logic lab=vfp}
 C {lab_pin.sym} 1680 1820 0 0 {name=l184 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1720 1790 0 1 {name=l185 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 1820 0 1 {name=l186 sig_type=std_logic lab=vdd}
 T {power-down clamp} 1640 1880 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2080 0 0 {name=MO6 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2110 0 1 {name=l187 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} -20 2080 0 0 {name=l188 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 20 2050 0 1 {name=l189 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2080 0 1 {name=l190 sig_type=std_logic lab=vdd}
+T {power-down clamp} -60 2140 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 340 2080 0 0 {name=MO7 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 2110 0 1 {name=l191 sig_type=std_logic lab=mb}
+C {lab_pin.sym} 320 2080 0 0 {name=l192 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 360 2050 0 1 {name=l193 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 360 2080 0 1 {name=l194 sig_type=std_logic lab=vdd}
+T {power-down clamp} 280 2140 0 0 0.25 0.25 {layer=4}

@@ -2,6 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/netlist/leoc.spice
+.include @GUESS@
 .param code=31
 .include @ROOT@/benches/decks/common.inc
 
