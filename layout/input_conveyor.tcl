@@ -6,14 +6,14 @@
 # Conveyor nets carry the core's names (y is in, x is x1, z is v1).
 # Each finger is drawn as its own device of W / fingers. M1 to M4 take two
 # fingers for the common centroid and M7 and M8 two for interdigitation; the
-# others keep every finger at 10 um or less (W 40 um as four of 10 um).
+# others keep every finger at 10 um or less (W 60 um as six of 10 um).
 set devices {
     MH   pfet_01v8      10   0.15  2  {vddc pd vdd vdd}
-    M1   nfet_01v8_lvt  10   2     2  {d1 in tail1 vss}
-    M2   nfet_01v8_lvt  10   2     2  {d2 x1 tail1 vss}
-    M3   nfet_01v8_lvt  10   2     2  {a ys tail2 vss}
-    M4   nfet_01v8_lvt  10   2     2  {mirror xs tail2 vss}
-    M5   nfet_01v8      4    4     1  {tail1 vbn vss vss}
+    M1   nfet_01v8_lvt  20   4     2  {d1 in tail1 vss}
+    M2   nfet_01v8_lvt  20   4     2  {d2 x1 tail1 vss}
+    M3   nfet_01v8_lvt  20   4     2  {a ys tail2 vss}
+    M4   nfet_01v8_lvt  20   4     2  {mirror xs tail2 vss}
+    M5   nfet_01v8      5    4     1  {tail1 vbn vss vss}
     M6   nfet_01v8      2    4     1  {tail2 vbn vss vss}
     M23  nfet_01v8_lvt  10   1     2  {a vcn d1 vss}
     M24  nfet_01v8_lvt  10   1     2  {mirror vcn d2 vss}
@@ -21,30 +21,37 @@ set devices {
     M11  nfet_01v8      1    4     1  {ys vbn vss vss}
     M12  nfet_01v8_lvt  4    1     1  {vddc x1 xs vss}
     M13  nfet_01v8      1    4     1  {xs vbn vss vss}
-    M7   pfet_01v8_lvt  8    2     2  {m7 mirror vddc vddc}
-    M8   pfet_01v8_lvt  8    2     2  {a mirror vddc vddc}
-    M9   pfet_01v8_lvt  10   1     2  {mirror vfp m7 vddc}
-    M18  pfet_01v8      4    4     1  {a vbp vddc vddc}
+    M7   pfet_01v8_lvt  20   4     2  {m7 mirror vddc vddc}
+    M8   pfet_01v8_lvt  20   4     2  {a mirror vddc vddc}
+    M9   pfet_01v8_lvt  20   4     2  {mirror vfp m7 vddc}
+    M18  pfet_01v8_lvt  16   4     2  {a vbpd s18 vddc}
+    R18  res_high_po    0.35 200   8  {vddc s18 vss}
     M16  pfet_01v8_lvt  10   2     2  {b vfp a vddc}
     M17  nfet_01v8_lvt  2.5  2     1  {a vfn b vss}
-    M19  nfet_01v8      2    4     1  {b vbn vss vss}
+    M19  nfet_01v8_lvt  4    4     1  {b vbnd s19 vss}
+    R19  res_high_po    0.35 240   8  {s19 vss vss}
     MB   nfet_01v8      0.42 0.15  1  {b pd vss vss}
-    M14  pfet_01v8_lvt  40   2     4  {x1 a vddc vddc}
-    M15  nfet_01v8_lvt  10   2     2  {x1 b vss vss}
-    CA   cap_mim_m3_1   16   16    1  {xa a}
-    RA   res_high_po    0.35 100   4  {x1 xa vss}
-    CB   cap_mim_m3_1   16   16    1  {xb b}
-    RB   res_high_po    0.35 100   4  {x1 xb vss}
-    M21  pfet_01v8_lvt  40   2     4  {zp a vddc vddc}
-    M25  pfet_01v8_lvt  40   2     4  {v1 vcp zp vddc}
-    M26  nfet_01v8_lvt  10   2     2  {v1 vfn zn vss}
-    M22  nfet_01v8_lvt  10   2     2  {zn b vss vss}
+    M14  pfet_01v8_lvt  60   4     6  {x1 a vddc vddc}
+    M15  nfet_01v8_lvt  20   4     2  {x1 b vss vss}
+    CA   cap_mim_m3_1   24   24    1  {xa a}
+    RA   res_high_po    0.35 220   8  {x1 xa vss}
+    CB   cap_mim_m3_1   24   24    1  {xb b}
+    RB   res_high_po    0.35 220   8  {x1 xb vss}
+    MZA  nfet_01v8_lvt  40   1     4  {vddc x1 zs vss}
+    MZS  nfet_01v8      1    4     1  {zs vbn vss vss}
+    MZF  pfet_01v8      1    8     1  {zg vbp vddc vddc}
+    MZD  nfet_01v8_lvt  0.42 12    1  {zg zg zs vss}
+    M21  pfet_01v8_lvt  60   4     6  {zp a vddc vddc}
+    M25  pfet_01v8_lvt  40   4     4  {v1 zs zp vddc}
+    M26  nfet_01v8_lvt  20   4     2  {v1 zg zn vss}
+    M22  nfet_01v8_lvt  20   4     2  {zn b vss vss}
+
     MN   nfet_01v8_lvt  1.4  6     1  {x1 vgn fb vpw}
     MP   pfet_01v8_lvt  4.8  6     1  {x1 vgp fb vnw}
 }
 
 # Ports in the schematic's order
-set ports {in fb v1 vgn vgp vpw vnw pd vbn vbp vfn vfp vcn vcp vdd vss}
+set ports {in fb v1 vgn vgp vpw vnw pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss}
 
 # Placement, bottom first
 # Each name takes the device's next finger, and NAME* is a shorted dummy of
@@ -56,18 +63,19 @@ set array {
 }
 set rows {
     nmos {
-        {own {} {M5 M6 M11 M13 M19 MB M10 M12 M17}}
-        {own {} {M23 M23 M24 M24 M15 M15 M22 M22 M26 M26}}
+        {own {} {M5 M6 M11 M13 MZS M19 MB M10 M12 M17 MZD}}
+        {own {} {M23 M23 M24 M24 M15 M15 M22 M22 M26 M26 MZA MZA MZA MZA}}
     }
     passive {
-        {own {} {CA RA CB RB}}
+        {own {} {CA RA CB RB R18 R19}}
     }
     mirror {
         {nwell vddc {M7* M7 M8 M7 M8 M7* M9 M9}}
-        {own {} {MH MH M18 M16 M16}}
+        {own {} {MH MH M18 M18 M16 M16 MZF}}
     }
     stage {
-        {own {} {M14 M14 M14 M14 M21 M21 M21 M21 M25 M25 M25 M25}}
+        {own {} {M14 M14 M14 M14 M14 M14 M21 M21 M21 M21 M21 M21}}
+        {own {} {M25 M25 M25 M25}}
     }
     resistor {
         {dnwell vdd {MN}}
@@ -82,7 +90,7 @@ set rule {
     strap_m2 0.26  strap_m4 0.4  space_m2 0.16  space_m4 0.3
     track 0.4  pitch 0.9  channel_margin 1.0
     spine 0.4  spine_pitch 1.0
-    jog_below 0.9  bend 1.137
+    jog_below 0.9  bend 0.364
 }
 
 set top input_conveyor
