@@ -1,42 +1,16 @@
 # Phase margin of CC1's follower loop on the drawn core
 
 source [file join [file dirname [file normalize [info script]]] filter.tcl]
+source [file join [file dirname [file normalize [info script]]] probe.tcl]
 
 # Open the loop at every gate on X
-# Extraction renames and splits the devices, so the feedback gates are found
-# by their gate net. A 0 V source with the AC drive joins the sense node to
-# X, which keeps the DC point and X's real load.
-proc open_core {netlist} {
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
-    set text [string map [list "\n+" " "] $text]
-    set start [string first "\n.subckt input_conveyor " $text]
-    set end [string first "\n.ends" $text $start]
-    if {$start < 0 || $end < 0} { error "core_stability: no input_conveyor subcircuit in $netlist" }
-    set lines [split [string range $text [expr {$start + 1}] [expr {$end - 1}]] \n]
-    set ports [lrange [lindex $lines 0] 2 end]
-    set body [join [lrange $lines 1 end] \n]
-    set opened 0
-    set lines {}
-    foreach line [split $body \n] {
-        if {[regexp -nocase {^(x\S+) (\S+) x1 (\S+ \S+ sky130_fd_pr__[np]fet\S*.*)$} $line -> name drain rest]} {
-            set line "$name $drain probe_sense $rest"
-            incr opened
-        }
-        lappend lines $line
-    }
-    if {$opened < 2} { error "core_stability: found $opened gates on x1, expected the direct pair's and the follower's" }
-    puts "core_stability: moved $opened gates from x1 to the sense node"
-    lappend lines "vprobe probe_sense x1 dc 0 ac 1"
-    return ".subckt input_conveyor_probe $ports\n[join $lines \n]\n.ends input_conveyor_probe\n"
-}
-
+# The extracted core is flat, with its fingers renamed, so probe.tcl finds
+# the feedback gates by their net (x1).
 set folder [filter::setting SIGNOFF_DIR]
 set probe [file join $folder core_probe.spice]
 set channel [open $probe w]
 puts $channel "* Opened copy of the drawn core, written by benches/core_stability.tcl"
-puts -nonewline $channel [open_core [filter::setting SIGNOFF_NETLIST]]
+puts -nonewline $channel [open_copy [read_cells [filter::setting SIGNOFF_NETLIST]] input_conveyor x1]
 close $channel
 
 # Step the tuning code over its range
