@@ -72,14 +72,12 @@ set rows {
     mirror {
         {nwell vddc {M7* M7 M8 M7 M8 M7* M9 M9}}
         {own {} {MH MH M18 M18 M16 M16 MZF}}
+        {dnwell vdd {MN}}
+        {own {} {MP}}
     }
     stage {
         {own {} {M14 M14 M14 M14 M14 M14 M21 M21 M21 M21 M21 M21}}
         {own {} {M25 M25 M25 M25}}
-    }
-    resistor {
-        {dnwell vdd {MN}}
-        {own {} {MP}}
     }
 }
 
@@ -218,8 +216,10 @@ proc finger {model w l segments guard dir} {
         }
         res_high_po {
             # Lengthen the segments for the bends
-            # Extraction counts each bend of the snake short by the amount
-            # in the rules, so the drawn length is raised to give L in LVS.
+            # LVS reads an eight-segment snake 2.55 um short of its drawn
+            # length, so each of its seven bends gets the bend rule back. The
+            # shortfall does not scale with the bends (3.41 um for four
+            # segments), so refit the rule if the segment count changes.
             set segment [expr {($l + ($segments - 1) * [dict get $::rule bend]) / $segments}]
             set name [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w $w \
                 l [grid $segment] nx $segments snake 1 guard 1 full_metal 1]
