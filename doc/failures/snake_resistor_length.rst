@@ -12,3 +12,8 @@ Fix
 ---
 
 The layout script lengthens the segments by 1.137 um for each bend (the `bend` rule), so the four segments are drawn 25.85 um long. Magic now extracts L 100 um for both resistors and LVS matches.
+
+Eight segments
+--------------
+
+The redesigned conveyor's snakes (RA and RB at L 220 um, R18 at L 200 um and R19 at L 240 um) are drawn as eight segments each. With the bend rule at 1.137 um, LVS refused the core with every resistor 5.41 um long, because an eight-segment snake is read only 2.55 um short of its drawn length. A separate Magic extraction of snakes alone gave shortfalls of 3.77, 3.51 and 3.25 um for four, six and eight segments, so the loss is not a fixed amount for each bend. The bend rule is now 0.364 um, fitted to eight segments, and LVS matches every resistor. Simulated from the extraction, R18 reads 199.3 um, which is 0.35% short.

@@ -97,11 +97,23 @@ make test
 
 ## Drawn core
 
-The core, input_conveyor (CC1 with Gb), is drawn flat by `layout/input_conveyor.tcl`, which places the kit's own Magic device procedures and draws every wire itself. `make layout` writes `build/layout/input_conveyor.gds`, and `make picture` redraws `doc/input_conveyor.png` from it. Each device's W, L and finger count sit in the table at the top of the script, and the rows below it give the placement, so you can re-size a device or add one there.
+The core, input_conveyor (CC1 with Gb), is drawn flat by `layout/input_conveyor.tcl`, which places the kit's own Magic device procedures and draws every wire itself. `make layout` writes `build/layout/input_conveyor.gds`, and `make picture` redraws `doc/input_conveyor.png` from it. Each device's W, L and finger count sit in the table at the top of the script, and the rows below it give the placement, so you can re-size a device or add one there. Gb's pair (MN and MP) sits apart at the foot of the table. Note that the planted fault `tests/faults/pwell_to_vss.patch` edits MN's line, so it must be refreshed whenever MN or MP is re-sized.
 
 Every finger leaves its terminals on a metal2 strap to the routing channel above its row (the lower row of the M1 to M4 array uses the channel below), where each net has one metal3 track. Nets that reach more than one channel, and every port, get a vertical metal4 spine near the middle of their straps, clear of the MIM capacitors, and the port labels sit at the top of those spines. M1 to M4 form one common-centroid array with dummies and a substrate ring, M7 and M8 are interdigitated in one n-well ring with M9 beside them, Gb's NMOS sits in an isolated p-well over deep n-well on vpw, and its PMOS in an n-well of its own on vnw.
 
 `signoff run signoff/input_conveyor.toml` checks DRC, LVS and extraction and runs `core_stability`, the phase margin of CC1's follower loop on the extracted core, loaded by CC3's X at fb and by C1, Ga and CC2's Y at v1. `signoff extract signoff/input_conveyor.toml input_conveyor` runs the match alone in seconds. In `signoff/leoc.toml` the core is simulated from its extraction in every bench.
+
+The figures below come from one `signoff run signoff/input_conveyor.toml` of this revision, on the extracted core. The margin is the worst of codes 0, 16 and 31, which was code 0 at every corner.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| core_stability.phase_margin_deg | 70.9 | 85.4 | 76.4 |
+| Unity gain at code 0 (MHz) | 2.26 | 2.19 | 1.88 |
+
+| Figure | Value |
+|---|---|
+| input_conveyor.area_um2 | 27298 (151.4 x 180.4 um) |
+| input_conveyor.wiring_fF | 1250 |
 
 ![Drawn core](doc/input_conveyor.png)
 
