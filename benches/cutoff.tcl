@@ -33,26 +33,16 @@ set spares {}
 foreach other [list [expr {$code - 3}] [expr {$code + 3}]] {
     if {$other >= 0 && $other <= 31} { lappend spares $other }
 }
-set lines {}
+set spareFcs [filter::sweep_codes $spares spare]
 foreach other $spares {
-    for {set bit 0} {$bit < 5} {incr bit} {
-        lappend lines "alter vc$bit dc = [expr {(($other >> $bit) & 1) ? [filter::setting SIGNOFF_VDD] : 0}]"
-    }
-    lappend lines "op" "let level = v(vcm)" "alter vin dc = \$&level"
-    lappend lines "ac dec 40 1k 1meg" "wrdata spare_$other vdb(out)" "destroy all"
-}
-if {[llength $lines]} {
-    set deck [filter::deck search.sp spare [list STEPS [join $lines \n]]]
-    filter::run $deck
-    foreach other $spares {
-        set rows [measure::read_columns [file join [file dirname $deck] spare_$other] 2]
-        set side [expr {$other < $code ? "below" : "above"}]
-        if {abs([lindex [measure::column $rows 1] 0]) > 3} { error "cutoff: spare code $other has no passband" }
-        measure::report fc_spare_${side}_khz [expr {[measure::cutoff [measure::column $rows 0] [measure::column $rows 1]] / 1e3}]
-    }
+    if {![dict exists $spareFcs $other]} { error "cutoff: spare code $other has no passband" }
+    set side [expr {$other < $code ? "below" : "above"}]
+    measure::report fc_spare_${side}_khz [expr {[dict get $spareFcs $other] / 1e3}]
 }
 
 # Run the top code and the operating point of the best one
+set top [filter::sweep_codes 31 top]
+if {![dict exists $top 31]} { error "cutoff: the top code has no passband" }
 set deck [filter::deck window.sp window [list CODE $code]]
 set log [filter::run $deck]
 set values {}
@@ -67,8 +57,7 @@ proc window {name} {
 }
 
 # Report the margin of the top code
-set rows [measure::read_columns [file join [file dirname $deck] window_top.txt] 2]
-set top [measure::cutoff [measure::column $rows 0] [measure::column $rows 1]]
+set top [dict get $top 31]
 measure::report fc_top_khz [expr {$top / 1e3}]
 measure::report top_margin_pct [expr {($top / $filter::target - 1.0) * 100.0}]
 

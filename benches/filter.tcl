@@ -6,6 +6,7 @@ namespace eval filter {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable target 100e3
     variable guess ""
+    variable levels {}
 }
 
 # Read a setting that signoff passes to command benches
@@ -25,10 +26,12 @@ proc filter::deck {template name {values {}}} {
     set text [read $channel]
     close $channel
     set map [list @HEADER@ [setting SIGNOFF_HEADER] @NETLIST@ [setting SIGNOFF_NETLIST] @ROOT@ $root]
-    if {[string match *@GUESS@* $text] && ![dict exists $values GUESS]} {
+    if {[string match *@GUESS@* $text]} {
         variable guess
-        if {$guess eq ""} { error "filter: $template needs the settled starting guess, which filter::search writes" }
-        lappend map @GUESS@ $guess
+        variable levels
+        set path [expr {[dict exists $values GUESS] ? [dict get $values GUESS] : $guess}]
+        if {$path eq ""} { error "filter: $template needs the settled starting guess, which filter::search writes" }
+        lappend map @GUESS@ $path @START@ [dict get $levels $path]
     }
     dict for {key value} $values { lappend map @$key@ $value }
     set text [string map $map $text]
@@ -107,11 +110,10 @@ proc filter::raw_last {path} {
 # from that settled state. The tuning DAC's nodes follow the code and are
 # left to the solver. The second run holds the input at the settled vcm.
 proc filter::settle_guess {code} {
-    variable guess
     set folder [setting SIGNOFF_DIR]
     set level {{vdd/2}}
     foreach pass {1 2} {
-        set deck [deck settle.sp settle_$pass [list CODE $code LEVEL $level]]
+        set deck [deck settle.sp settle_${code}_$pass [list CODE $code LEVEL $level]]
         run $deck
         set state [raw_last [file join $folder settle.raw]]
         if {![dict exists $state v(vcm)]} { error "filter: no vcm in the settled state" }
@@ -126,7 +128,9 @@ proc filter::settle_guess {code} {
         }
     }
 
-    set guess [file join $folder nodeset_settled.spice]
+    variable levels
+    set guess [file join $folder nodeset_settled_$code.spice]
+    dict set levels $guess $level
     set channel [open $guess w]
     puts $channel "* Starting guess from the settled filter at code $code, written by benches/filter.tcl"
     dict for {name value} $state {
@@ -142,7 +146,7 @@ proc filter::settle_guess {code} {
 # Each operating point starts from the last one. A code whose operating point
 # needed the transient fallback, whose gain at the sweep's start is more than
 # 3 dB from unity, or that has no cutoff in the sweep is left out.
-proc filter::sweep_codes {codes name} {
+proc filter::sweep_codes {codes name {guess {}}} {
     set steps {}
     foreach code [lsort -integer -decreasing $codes] {
         lappend steps "echo \"search code $code\""
@@ -152,7 +156,9 @@ proc filter::sweep_codes {codes name} {
         lappend steps "op" "let level = v(vcm)" "alter vin dc = \$&level"
         lappend steps "ac dec 40 1k 1meg" "wrdata search_$code vdb(out)" "destroy all"
     }
-    set deck [deck search.sp $name [list STEPS [join $steps \n]]]
+    set values [list STEPS [join $steps \n]]
+    if {$guess ne ""} { lappend values GUESS $guess }
+    set deck [deck search.sp $name $values]
     set log [run $deck allow]
 
     set fallbacks {}
@@ -165,6 +171,12 @@ proc filter::sweep_codes {codes name} {
     set folder [file dirname $deck]
     set pairs {}
     foreach code [lsort -integer $codes] {
+        if {$code in $fallbacks && $guess eq ""} {
+            # Retry the code from its own settled state
+            puts "code $code has no operating point from the shared guess, settling it alone"
+            set pairs [dict merge $pairs [sweep_codes $code ${name}_$code [settle_guess $code]]]
+            continue
+        }
         if {$code in $fallbacks} {
             puts "code $code has no operating point, left out"
             continue
@@ -227,7 +239,7 @@ proc filter::missing_codes {pairs tried} {
 # outward from the one that does.
 proc filter::search {} {
     variable target
-    settle_guess 16
+    variable guess [settle_guess 16]
     set tried {10 20 28}
     set pairs [sweep_codes $tried search_start]
 
@@ -266,7 +278,7 @@ proc filter::search {} {
 
     if {[dict size $pairs] == 0} { error "filter: no code gives a cutoff" }
     set best [measure::best_code $pairs $target]
-    settle_guess $best
+    set guess [settle_guess $best]
     puts "best code $best, cutoff [format %.2f [expr {[dict get $pairs $best] / 1e3}]] kHz, [llength $tried] codes run"
     return [dict create code $best pairs $pairs]
 }

@@ -18,21 +18,21 @@ vc1 code1 0 0
 vc2 code2 0 0
 vc3 code3 0 0
 vc4 code4 0 0
-xbias pd vgn vgp vbn vbp vfn vfp vcn vbnd vbpd vcm_ref vdd 0 bias
-xdac code0 code1 code2 code3 code4 pd vgn vgp vdd 0 tuning_dac
+xbias pd vgn vgp vbn vbp vfn vfp vcn vbnd vbpd vcm_ref vcm vpw vnw vdd 0 bias
+xdac code0 code1 code2 code3 code4 pd vcm vpw vnw vgn vgp vdd 0 tuning_dac
 vcm vcm 0 {vdd/2+0.05}
 vin in 0 {vdd/2+0.05}
 
-* Core with its wells on vcm
-xdut in fb v1 vgn vgp vcm vcm pd vbn vbp vfn vfp vcn vbnd vbpd vdd 0 input_conveyor_probe
+* Core with its wells on the well bias
+xdut in fb v1 vgn vgp vpw vnw pd vbn vbp vfn vfp vcn vbnd vbpd vdd 0 input_conveyor_probe
 
 * Next stage: CC3's X at fb; C1, Ga and CC2's Y at v1
 * CC3's Y and CC2's Z sit on vcm, so the filter's own loop stays open.
 xcc3 vcm fb 0 pd vbn vbp vfn vfp vcn vbnd vbpd vdd 0 conveyor
 xc1 v1 0 sky130_fd_pr__cap_mim_m3_1 w=122 l=122
-xga v1 vcm vgn vgp vcm mos_resistor_q
+xga v1 vcm vgn vgp vpw vnw mos_resistor_q
 xcc2 v1 x2 vcm pd vbn vbp vfn vfp vcn vbnd vbpd vdd 0 conveyor
-xgc x2 vcm vgn vgp vcm vcm mos_resistor
+xgc x2 vcm vgn vgp vpw vnw mos_resistor
 
 .control
 set num_threads=1

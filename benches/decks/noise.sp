@@ -9,7 +9,7 @@
 xdut in out vcm code0 code1 code2 code3 code4 pd clamp vdd 0 leoc_core
 vpd pd 0 0
 vclamp clamp 0 0
-vin source 0 dc {vdd/2} ac 1
+vin source 0 dc @START@ ac 1
 
 .control
 set num_threads=1

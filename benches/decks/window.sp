@@ -1,31 +1,21 @@
-* Leoc resistor window at the top and the best code
+* Leoc resistor window at the best code
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/netlist/leoc.spice
 .include @GUESS@
-.param code=31
+.param code=@CODE@
 .include @ROOT@/benches/decks/common.inc
 
 xdut in out vcm code0 code1 code2 code3 code4 pd clamp vdd 0 leoc_core
 vpd pd 0 0
 vclamp clamp 0 0
-vin source 0 dc {vdd/2} ac 1
+vin source 0 dc @START@ ac 1
 
 .option klu
 .control
 set num_threads=1
 
-* Sweep the top code
-op
-let level = v(vcm)
-alter vin dc = $&level
-ac dec 40 1k 1meg
-wrdata window_top.txt vdb(out)
-destroy all
-
 * Settle the best code
-alterparam code = @CODE@
-reset
 op
 let level = v(vcm)
 alter vin dc = $&level
