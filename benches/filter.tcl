@@ -26,12 +26,20 @@ proc filter::deck {template name {values {}}} {
     set text [read $channel]
     close $channel
     set map [list @HEADER@ [setting SIGNOFF_HEADER] @NETLIST@ [setting SIGNOFF_NETLIST] @ROOT@ $root]
-    if {[string match *@GUESS@* $text]} {
-        variable guess
-        variable levels
-        set path [expr {[dict exists $values GUESS] ? [dict get $values GUESS] : $guess}]
-        if {$path eq ""} { error "filter: $template needs the settled starting guess, which filter::search writes" }
-        lappend map @GUESS@ $path @START@ [dict get $levels $path]
+    variable guess
+    variable levels
+    set path [expr {[dict exists $values GUESS] ? [dict get $values GUESS] : $guess}]
+    if {[string match *@GUESS@* $text] && ![dict exists $values GUESS]} {
+        if {$guess eq ""} { error "filter: $template needs the settled starting guess, which filter::search writes" }
+        lappend map @GUESS@ $guess
+    }
+    if {[string match *@START@* $text]} {
+        if {![dict exists $levels $path]} { error "filter: $template has no settled input level for its guess" }
+        lappend map @START@ [dict get $levels $path]
+    }
+    if {[string match *@GB* $text]} {
+        set devices [gb_devices]
+        lappend map @GBN@ [dict get $devices n] @GBP@ [dict get $devices p]
     }
     dict for {key value} $values { lappend map @$key@ $value }
     set text [string map $map $text]
@@ -41,6 +49,39 @@ proc filter::deck {template name {values {}}} {
     puts -nonewline $channel $text
     close $channel
     return $out
+}
+
+# Find Gb's two devices inside CC1's cell
+# The schematic keeps them in the resistor instance XGB, while the extracted
+# core is flat and its devices are renumbered, so there they are found by
+# their nets: gate on vgn or vgp, channel between x1 and fb.
+proc filter::gb_devices {} {
+    set channel [open [setting SIGNOFF_NETLIST] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase {(?s)\n\.subckt input_conveyor [^\n]*\n(.*?)\n\.ends} "\n$text" -> body]} {
+        error "filter: no input_conveyor subcircuit in the netlist"
+    }
+    set body [string map {"\n+" " "} $body]
+    if {[regexp -nocase -line {^(xgb)\s.*\smos_resistor\s*$} $body -> name]} {
+        return [dict create n xcc1.xgb.xmn p xcc1.xgb.xmp]
+    }
+    set found {}
+    foreach line [split $body \n] {
+        set words [regexp -all -inline {\S+} $line]
+        lassign $words name drain gate source - model
+        if {![string match -nocase x* $name]} { continue }
+        set channel [lsort [list $drain $source]]
+        if {$channel ne {fb x1}} { continue }
+        if {$gate eq "vgn" && $model eq "sky130_fd_pr__nfet_01v8_lvt"} { dict lappend found n xcc1.[string tolower $name] }
+        if {$gate eq "vgp" && $model eq "sky130_fd_pr__pfet_01v8_lvt"} { dict lappend found p xcc1.[string tolower $name] }
+    }
+    foreach kind {n p} {
+        if {![dict exists $found $kind] || [llength [dict get $found $kind]] != 1} {
+            error "filter: found [expr {[dict exists $found $kind] ? [llength [dict get $found $kind]] : 0}] Gb devices of kind $kind in input_conveyor, not one"
+        }
+    }
+    return $found
 }
 
 # Run one ngspice deck and return its log

@@ -24,7 +24,7 @@ op
 print @m.xdut.xgc.xmn.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xgc.xmp.msky130_fd_pr__pfet_01v8_lvt[gds]
 
 * Print each pair's conductance, the offsets and the capacitors
-let gb = @m.xdut.xcc1.xgb.xmn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xcc1.xgb.xmp.msky130_fd_pr__pfet_01v8_lvt[gds]
+let gb = @m.xdut.@GBN@.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.@GBP@.msky130_fd_pr__pfet_01v8_lvt[gds]
 let ga = @m.xdut.xga.xmn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xga.xmp.msky130_fd_pr__pfet_01v8_lvt[gds]
 let gc = @m.xdut.xgc.xmn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xgc.xmp.msky130_fd_pr__pfet_01v8_lvt[gds]
 let v1_offset = v(xdut.v1) - v(vcm)
@@ -40,17 +40,17 @@ echo "pair mim1 $&mim1"
 echo "pair mim2 $&mim2"
 
 * Print the small-signal parameters of each resistor device
-let value = @m.xdut.xcc1.xgb.xmn.msky130_fd_pr__nfet_01v8_lvt[gm]
+let value = @m.xdut.@GBN@.msky130_fd_pr__nfet_01v8_lvt[gm]
 echo "device gb_n_gm $&value"
-let value = @m.xdut.xcc1.xgb.xmn.msky130_fd_pr__nfet_01v8_lvt[gds]
+let value = @m.xdut.@GBN@.msky130_fd_pr__nfet_01v8_lvt[gds]
 echo "device gb_n_gds $&value"
-let value = @m.xdut.xcc1.xgb.xmn.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+let value = @m.xdut.@GBN@.msky130_fd_pr__nfet_01v8_lvt[gmbs]
 echo "device gb_n_gmbs $&value"
-let value = @m.xdut.xcc1.xgb.xmp.msky130_fd_pr__pfet_01v8_lvt[gm]
+let value = @m.xdut.@GBP@.msky130_fd_pr__pfet_01v8_lvt[gm]
 echo "device gb_p_gm $&value"
-let value = @m.xdut.xcc1.xgb.xmp.msky130_fd_pr__pfet_01v8_lvt[gds]
+let value = @m.xdut.@GBP@.msky130_fd_pr__pfet_01v8_lvt[gds]
 echo "device gb_p_gds $&value"
-let value = @m.xdut.xcc1.xgb.xmp.msky130_fd_pr__pfet_01v8_lvt[gmbs]
+let value = @m.xdut.@GBP@.msky130_fd_pr__pfet_01v8_lvt[gmbs]
 echo "device gb_p_gmbs $&value"
 let value = @m.xdut.xga.xmn.msky130_fd_pr__nfet_01v8_lvt[gm]
 echo "device ga_n_gm $&value"

@@ -30,10 +30,10 @@ let gc_a = v(xdut.x2)
 let gc_b = v(vcm)
 let vgn = v(xdut.vgn)
 let vgp = v(xdut.vgp)
-let gb_n = vgn - min(gb_a, gb_b) - @m.xdut.xcc1.xgb.xmn.msky130_fd_pr__nfet_01v8_lvt[vth]
+let gb_n = vgn - min(gb_a, gb_b) - @m.xdut.@GBN@.msky130_fd_pr__nfet_01v8_lvt[vth]
 let ga_n = vgn - min(ga_a, ga_b) - @m.xdut.xga.xmn.msky130_fd_pr__nfet_01v8_lvt[vth]
 let gc_n = vgn - min(gc_a, gc_b) - @m.xdut.xgc.xmn.msky130_fd_pr__nfet_01v8_lvt[vth]
-let gb_p = max(gb_a, gb_b) - vgp - abs(@m.xdut.xcc1.xgb.xmp.msky130_fd_pr__pfet_01v8_lvt[vth])
+let gb_p = max(gb_a, gb_b) - vgp - abs(@m.xdut.@GBP@.msky130_fd_pr__pfet_01v8_lvt[vth])
 let ga_p = max(ga_a, ga_b) - vgp - abs(@m.xdut.xga.xmp.msky130_fd_pr__pfet_01v8_lvt[vth])
 let gc_p = max(gc_a, gc_b) - vgp - abs(@m.xdut.xgc.xmp.msky130_fd_pr__pfet_01v8_lvt[vth])
 echo "window overdrive_gb_n $&gb_n"
@@ -44,7 +44,7 @@ echo "window overdrive_gc_n $&gc_n"
 echo "window overdrive_gc_p $&gc_p"
 
 * Print each pair's PMOS share
-let gb_share = @m.xdut.xcc1.xgb.xmp.msky130_fd_pr__pfet_01v8_lvt[gds] / (@m.xdut.xcc1.xgb.xmp.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xdut.xcc1.xgb.xmn.msky130_fd_pr__nfet_01v8_lvt[gds])
+let gb_share = @m.xdut.@GBP@.msky130_fd_pr__pfet_01v8_lvt[gds] / (@m.xdut.@GBP@.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xdut.@GBN@.msky130_fd_pr__nfet_01v8_lvt[gds])
 let ga_share = @m.xdut.xga.xmp.msky130_fd_pr__pfet_01v8_lvt[gds] / (@m.xdut.xga.xmp.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xdut.xga.xmn.msky130_fd_pr__nfet_01v8_lvt[gds])
 let gc_share = @m.xdut.xgc.xmp.msky130_fd_pr__pfet_01v8_lvt[gds] / (@m.xdut.xgc.xmp.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xdut.xgc.xmn.msky130_fd_pr__nfet_01v8_lvt[gds])
 echo "window pmos_share_gb $&gb_share"
@@ -56,19 +56,19 @@ let pwell = v(xdut.vpw) - v(vcm)
 let nwell = v(vcm) - v(xdut.vnw)
 echo "window pwell_bias $&pwell"
 echo "window nwell_bias $&nwell"
-let jp = @m.xdut.xcc1.xgb.xmn.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xdut.xcc1.xgb.xmn.msky130_fd_pr__nfet_01v8_lvt[ibs]
+let jp = @m.xdut.@GBN@.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xdut.@GBN@.msky130_fd_pr__nfet_01v8_lvt[ibs]
 let jp = jp + @m.xdut.xga.xmn.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xdut.xga.xmn.msky130_fd_pr__nfet_01v8_lvt[ibs]
 let jp = jp + @m.xdut.xgc.xmn.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xdut.xgc.xmn.msky130_fd_pr__nfet_01v8_lvt[ibs]
 let jp = jp + @m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[ibs]
 let jp = jp + @m.xdut.xdac.xmdn0.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xdut.xdac.xmdn0.msky130_fd_pr__nfet_01v8_lvt[ibs]
 let jp = jp + @m.xdut.xdac.xmdn1.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xdut.xdac.xmdn1.msky130_fd_pr__nfet_01v8_lvt[ibs]
-let jn = @m.xdut.xcc1.xgb.xmp.msky130_fd_pr__pfet_01v8_lvt[ibd] + @m.xdut.xcc1.xgb.xmp.msky130_fd_pr__pfet_01v8_lvt[ibs]
+let jn = @m.xdut.@GBP@.msky130_fd_pr__pfet_01v8_lvt[ibd] + @m.xdut.@GBP@.msky130_fd_pr__pfet_01v8_lvt[ibs]
 let jn = jn + @m.xdut.xga.xmp.msky130_fd_pr__pfet_01v8_lvt[ibd] + @m.xdut.xga.xmp.msky130_fd_pr__pfet_01v8_lvt[ibs]
 let jn = jn + @m.xdut.xgc.xmp.msky130_fd_pr__pfet_01v8_lvt[ibd] + @m.xdut.xgc.xmp.msky130_fd_pr__pfet_01v8_lvt[ibs]
 let jn = jn + @m.xdut.xbias.xmr2.msky130_fd_pr__pfet_01v8_lvt[ibd] + @m.xdut.xbias.xmr2.msky130_fd_pr__pfet_01v8_lvt[ibs]
 let jn = jn + @m.xdut.xdac.xmdp0.msky130_fd_pr__pfet_01v8_lvt[ibd] + @m.xdut.xdac.xmdp0.msky130_fd_pr__pfet_01v8_lvt[ibs]
 let jn = jn + @m.xdut.xdac.xmdp1.msky130_fd_pr__pfet_01v8_lvt[ibd] + @m.xdut.xdac.xmdp1.msky130_fd_pr__pfet_01v8_lvt[ibs]
-let jgb = @m.xdut.xcc1.xgb.xmn.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xdut.xcc1.xgb.xmn.msky130_fd_pr__nfet_01v8_lvt[ibs]
+let jgb = @m.xdut.@GBN@.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xdut.@GBN@.msky130_fd_pr__nfet_01v8_lvt[ibs]
 echo "window pwell_junction $&jp"
 echo "window nwell_junction $&jn"
 echo "window gb_nmos_junction $&jgb"
