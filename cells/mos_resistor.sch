@@ -12,15 +12,15 @@ C {ipin.sym} -300 80 0 0 {name=p3 lab=vgn}
 C {ipin.sym} -300 120 0 0 {name=p4 lab=vgp}
 C {iopin.sym} -300 160 0 0 {name=p5 lab=vpw}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=vnw}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN W=1.4 L=10 nf=1 mult=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0.2071 nrs=0.2071 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN W=1.4 L=14 nf=1 mult=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0.2071 nrs=0.2071 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=a}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vpw}
 T {narrow and long, so every corner tunes with three or more codes to spare on each side} -60 60 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 0 0 0 {name=MP W=4.8 L=10 nf=1 mult=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 nrd=0.06042 nrs=0.06042 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 0 0 0 {name=MP W=10 L=14 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 360 30 0 1 {name=l5 sig_type=std_logic lab=a}
 C {lab_pin.sym} 320 0 0 0 {name=l6 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 360 -30 0 1 {name=l7 sig_type=std_logic lab=b}
 C {lab_pin.sym} 360 0 0 1 {name=l8 sig_type=std_logic lab=vnw}
-T {PMOS share of G 30 to 70%} 280 60 0 0 0.25 0.25 {layer=4}
+T {Kp near Kn, so the two halves cancel each other's square-law term} 280 60 0 0 0.25 0.25 {layer=4}

@@ -46,8 +46,8 @@ set devices {
     M26  nfet_01v8_lvt  20   4     2  {v1 zg zn vss}
     M22  nfet_01v8_lvt  20   4     2  {zn b vss vss}
 
-    MN   nfet_01v8_lvt  1.4  10    1  {x1 vgn fb vpw}
-    MP   pfet_01v8_lvt  4.8  10    1  {x1 vgp fb vnw}
+    MN   nfet_01v8_lvt  1.4  14    1  {x1 vgn fb vpw}
+    MP   pfet_01v8_lvt  10   14    1  {x1 vgp fb vnw}
 }
 
 # Ports in the schematic's order
