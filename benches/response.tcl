@@ -50,6 +50,7 @@ measure::report ga_us [expr {$ga * 1e6}]
 measure::report gc_us [expr {$gc * 1e6}]
 measure::report v1_offset_mv [expr {$v1_offset * 1e3}]
 measure::report v2_offset_mv [expr {$v2_offset * 1e3}]
+measure::report integrator_offset_mv [expr {1e3 * max(abs($v1_offset), abs($v2_offset))}]
 
 # Report the node capacitances beside the MIM capacitors
 measure::report c1_pf [expr {$c1 * 1e12}]

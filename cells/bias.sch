@@ -244,7 +244,7 @@ C {lab_pin.sym} 320 1560 0 0 {name=l144 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 360 1590 0 1 {name=l145 sig_type=std_logic lab=vcm_ref}
 C {lab_pin.sym} 360 1560 0 1 {name=l146 sig_type=std_logic lab=vpw}
 T {resistor replica, balance point of the pair} 280 1620 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 1560 0 0 {name=MR2 W=2.1 L=14 nf=1 mult=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 nrd=0.1381 nrs=0.1381 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 1560 0 0 {name=MR2 W=1.9 L=14 nf=1 mult=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 nrd=0.1526 nrs=0.1526 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 700 1590 0 1 {name=l147 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 1560 0 0 {name=l148 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 700 1530 0 1 {name=l149 sig_type=std_logic lab=vcm_ref}

@@ -18,7 +18,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vpw}
 T {narrow and long, so every corner tunes with three or more codes to spare on each side} -60 60 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 0 0 0 {name=MP W=10 L=14 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 0 0 0 {name=MP W=9 L=14 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0.03222 nrs=0.03222 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 360 30 0 1 {name=l5 sig_type=std_logic lab=a}
 C {lab_pin.sym} 320 0 0 0 {name=l6 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 360 -30 0 1 {name=l7 sig_type=std_logic lab=b}

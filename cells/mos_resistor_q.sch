@@ -18,7 +18,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vpw}
 T {below 1.98 because the 1.4 um NMOS in G is weakened by narrow width} -60 60 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 0 0 0 {name=MP W=14.14 L=14 nf=1 mult=1 ad=4.101 as=4.101 pd=28.86 ps=28.86 nrd=0.02051 nrs=0.02051 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 0 0 0 {name=MP W=12.73 L=14 nf=1 mult=1 ad=3.692 as=3.692 pd=26.04 ps=26.04 nrd=0.02278 nrs=0.02278 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 360 30 0 1 {name=l5 sig_type=std_logic lab=a}
 C {lab_pin.sym} 320 0 0 0 {name=l6 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 360 -30 0 1 {name=l7 sig_type=std_logic lab=b}

@@ -47,7 +47,7 @@ set devices {
     M22  nfet_01v8_lvt  20   4     2  {zn b vss vss}
 
     MN   nfet_01v8_lvt  1.4  14    1  {x1 vgn fb vpw}
-    MP   pfet_01v8_lvt  10   14    1  {x1 vgp fb vnw}
+    MP   pfet_01v8_lvt  9    14    1  {x1 vgp fb vnw}
 }
 
 # Ports in the schematic's order

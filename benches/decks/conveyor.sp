@@ -6,6 +6,7 @@
 vy y 0 dc {vdd/2+0.05} ac 1 sin({vdd/2+0.05} 0.1 10k)
 vz z 0 {vdd/2+0.05}
 
+.option klu
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7
 .control
 set num_threads=1

@@ -13,6 +13,7 @@ vin source 0 dc @START@ ac 1
 iprobe1 0 xdut.v1 dc 0 ac 0
 iprobe2 0 xdut.v2 dc 0 ac 0
 
+.option klu
 .control
 set num_threads=1
 
