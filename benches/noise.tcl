@@ -25,7 +25,7 @@ set channel [open [file join [file dirname $deck] contributions.txt] r]
 set text [read $channel]
 close $channel
 set gb [filter::gb_devices]
-set groups [list [dict get $gb n] gb [dict get $gb p] gb xcc1 cc1 xcc2 cc2 xcc3 cc3 xcc4 cc4 xcc5 cc5 xga ga xgc gc xbias bias xdac dac xclamp clamp]
+set groups [list [dict get $gb n] gb [dict get $gb p] gb xcc1 cc1 xcc2 cc2 xcc3 cc3 xcc4 cc4 xcc5 cc5 xcc6 cc6 xga ga xgc gc xbias bias xdac dac xclamp clamp]
 dict for {name value} [measure::noise_groups $text $groups] {
     measure::report ${name}_uvrms [expr {1e6 * $value}]
 }

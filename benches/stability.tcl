@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] filter.tcl]
 source [file join [file dirname [file normalize [info script]]] probe.tcl]
 
 # X net of each conveyor cell
-set xnets {conveyor x output_conveyor x input_conveyor x1}
+set xnets {conveyor x output_conveyor x vcm_buffer x input_conveyor x1}
 
 proc probe_netlist {folder target} {
     set cells [read_cells [filter::setting SIGNOFF_NETLIST]]
@@ -18,7 +18,7 @@ proc probe_netlist {folder target} {
     set core [string map {".subckt leoc_core" ".subckt leoc_probe" ".ends leoc_core" ".ends leoc_probe"} $core]
 
     # Swap the opened copy into the target instance
-    if {![regexp -line "^$target (.*) (conveyor|output_conveyor|input_conveyor)\$" $core -> nodes cell]} {
+    if {![regexp -line "^$target (.*) (conveyor|output_conveyor|vcm_buffer|input_conveyor)\$" $core -> nodes cell]} {
         error "stability: no conveyor instance $target in leoc_core"
     }
     set xnet [dict get $::xnets $cell]
@@ -106,30 +106,11 @@ proc closed_nodes {code} {
     puts $channel "* No opened copy"
     close $channel
 
-    # Step down from the top code, as the code search does, so that each
-    # operating point starts from the one before it
-    # ngspice writes its fallback notes out of order with the echoed lines, so
-    # the stepped run cannot tell which of its operating points fell back.
-    set steps {}
-    for {set step 30} {$step >= $code} {incr step -1} {
-        for {set bit 0} {$bit < 5} {incr bit} {
-            lappend steps "alter vc$bit dc = [expr {(($step >> $bit) & 1) ? [filter::setting SIGNOFF_VDD] : 0}]"
-        }
-        lappend steps op
-    }
-    lappend steps "let level = v(vcm)" "alter vin dc = \$&level" op "print all"
-    set deck [filter::deck stability.sp stability_stepped [list CODE 31 LEVEL {{vdd/2}} PROBE $empty GUESS $empty CORE leoc_core ANALYSIS [join $steps \n] OPTIONS klu]]
-    set log [filter::run $deck allow]
-    set nodes [printed_nodes $log]
-    if {![regexp -line {^vcm = (\S+)$} $log -> ::level] || ![string is double -strict $::level]} {
-        error "stability: no vcm level in [file tail $deck]"
-    }
-    if {[dict size $nodes] < 50} { error "stability: only [dict size $nodes] node voltages in [file tail $deck]" }
-
-    # Confirm the stepped solution as an operating point of its own
-    # Started from it, a single operating point must converge without the fallback.
-    set guess [file join $folder nodeset_closed.spice]
-    nodeset $nodes none {} $guess
+    # Start from the settled wake-up state that the code search wrote
+    # Started from it, the closed filter's operating point must converge
+    # without the fallback.
+    set guess $filter::guess
+    set ::level [dict get $filter::levels $guess]
     set log [solve stability_closed [list CODE $code LEVEL $::level PROBE $empty GUESS $guess CORE leoc_core ANALYSIS "op\nprint all"]]
     set nodes [printed_nodes $log]
     if {[dict size $nodes] < 50} { error "stability: only [dict size $nodes] node voltages in stability_closed.sp" }
@@ -156,7 +137,7 @@ proc nodeset {nodes target children path} {
 set code [dict get [filter::search] code]
 set nodes [closed_nodes $code]
 set margins {}
-foreach target {xcc1 xcc2 xcc3 xcc4 xcc5} {
+foreach target {xcc1 xcc2 xcc3 xcc4 xcc5 xcc6} {
     lassign [probe_netlist [filter::setting SIGNOFF_DIR] $target] probe node sense children
     set guess [file join [filter::setting SIGNOFF_DIR] nodeset_$target.spice]
     nodeset $nodes $target $children $guess

@@ -250,69 +250,83 @@ C {lab_pin.sym} 660 1560 0 0 {name=l148 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 700 1530 0 1 {name=l149 sig_type=std_logic lab=vcm_ref}
 C {lab_pin.sym} 700 1560 0 1 {name=l150 sig_type=std_logic lab=vnw}
 T {resistor replica, balance point of the pair} 620 1620 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 1560 0 0 {name=MW1 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 1590 0 1 {name=l151 sig_type=std_logic lab=vpw}
-C {lab_pin.sym} 1000 1560 0 0 {name=l152 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1040 1530 0 1 {name=l153 sig_type=std_logic lab=vddb}
-C {lab_pin.sym} 1040 1560 0 1 {name=l154 sig_type=std_logic lab=vdd}
-T {0.25 uA, as MK2} 960 1620 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 1560 0 0 {name=MW2 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1380 1530 0 1 {name=l155 sig_type=std_logic lab=vpw}
-C {lab_pin.sym} 1340 1560 0 0 {name=l156 sig_type=std_logic lab=vpw}
-C {lab_pin.sym} 1380 1590 0 1 {name=l157 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1380 1560 0 1 {name=l158 sig_type=std_logic lab=vcm}
-T {own isolated p-well at vcm, wide for a VGS just under threshold} 1300 1620 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1560 0 0 {name=MW3 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1720 1590 0 1 {name=l159 sig_type=std_logic lab=vnw}
-C {lab_pin.sym} 1680 1560 0 0 {name=l160 sig_type=std_logic lab=vnw}
-C {lab_pin.sym} 1720 1530 0 1 {name=l161 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1720 1560 0 1 {name=l162 sig_type=std_logic lab=vcm}
-T {own n-well at vcm, wide for a VSG just under threshold} 1640 1620 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1820 0 0 {name=MW4 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1790 0 1 {name=l163 sig_type=std_logic lab=vnw}
-C {lab_pin.sym} -20 1820 0 0 {name=l164 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 1850 0 1 {name=l165 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1820 0 1 {name=l166 sig_type=std_logic lab=vss}
-T {0.25 uA, as MF3} -60 1880 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 340 1820 0 0 {name=MO1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 1790 0 1 {name=l167 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 320 1820 0 0 {name=l168 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 360 1850 0 1 {name=l169 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 360 1820 0 1 {name=l170 sig_type=std_logic lab=vss}
-T {power-down clamp} 280 1880 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 680 1820 0 0 {name=MO2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 1790 0 1 {name=l171 sig_type=std_logic lab=vfn}
-C {lab_pin.sym} 660 1820 0 0 {name=l172 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 700 1850 0 1 {name=l173 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 1820 0 1 {name=l174 sig_type=std_logic lab=vss}
-T {power-down clamp} 620 1880 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 1820 0 0 {name=MO3 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 1790 0 1 {name=l175 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1000 1820 0 0 {name=l176 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1040 1850 0 1 {name=l177 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1040 1820 0 1 {name=l178 sig_type=std_logic lab=vss}
-T {power-down clamp} 960 1880 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 1820 0 0 {name=MO4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 1850 0 1 {name=l179 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1340 1820 0 0 {name=l180 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 1380 1790 0 1 {name=l181 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1380 1820 0 1 {name=l182 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 1560 0 0 {name=CR model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1020 1530 0 0 {name=l151 sig_type=std_logic lab=vcm_ref}
+C {lab_pin.sym} 1020 1590 0 0 {name=l152 sig_type=std_logic lab=vss}
+T {2 pF holds vcm_ref against the signal that the tuning gates and wells couple into the replica} 960 1620 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 1560 0 0 {name=MW1 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 1590 0 1 {name=l153 sig_type=std_logic lab=pwd}
+C {lab_pin.sym} 1340 1560 0 0 {name=l154 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1380 1530 0 1 {name=l155 sig_type=std_logic lab=vddb}
+C {lab_pin.sym} 1380 1560 0 1 {name=l156 sig_type=std_logic lab=vdd}
+T {0.25 uA, as MK2} 1300 1620 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1560 0 0 {name=MW2 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1720 1530 0 1 {name=l157 sig_type=std_logic lab=pwd}
+C {lab_pin.sym} 1680 1560 0 0 {name=l158 sig_type=std_logic lab=pwd}
+C {lab_pin.sym} 1720 1590 0 1 {name=l159 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1720 1560 0 1 {name=l160 sig_type=std_logic lab=vcm}
+T {own isolated p-well at vcm, wide for a VGS just under threshold} 1640 1620 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/res_high_po.sym} 0 1820 0 0 {name=RWP W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1790 0 0 {name=l161 sig_type=std_logic lab=pwd}
+C {lab_pin.sym} 0 1850 0 0 {name=l162 sig_type=std_logic lab=vpw}
+C {lab_pin.sym} -20 1820 0 0 {name=l163 sig_type=std_logic lab=vss}
+T {500 kOhm filters the well-bias diode's noise} -60 1880 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1820 0 0 {name=MW3 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 360 1850 0 1 {name=l164 sig_type=std_logic lab=nwd}
+C {lab_pin.sym} 320 1820 0 0 {name=l165 sig_type=std_logic lab=nwd}
+C {lab_pin.sym} 360 1790 0 1 {name=l166 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 360 1820 0 1 {name=l167 sig_type=std_logic lab=vcm}
+T {own n-well at vcm, wide for a VSG just under threshold} 280 1880 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/res_high_po.sym} 680 1820 0 0 {name=RWN W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 680 1790 0 0 {name=l168 sig_type=std_logic lab=vnw}
+C {lab_pin.sym} 680 1850 0 0 {name=l169 sig_type=std_logic lab=nwd}
+C {lab_pin.sym} 660 1820 0 0 {name=l170 sig_type=std_logic lab=vss}
+T {500 kOhm, as RWP} 620 1880 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 1820 0 0 {name=MW4 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 1790 0 1 {name=l171 sig_type=std_logic lab=nwd}
+C {lab_pin.sym} 1000 1820 0 0 {name=l172 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1040 1850 0 1 {name=l173 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 1820 0 1 {name=l174 sig_type=std_logic lab=vss}
+T {0.25 uA, as MF3} 960 1880 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1820 0 0 {name=MO1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 1790 0 1 {name=l175 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1340 1820 0 0 {name=l176 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1380 1850 0 1 {name=l177 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 1820 0 1 {name=l178 sig_type=std_logic lab=vss}
 T {power-down clamp} 1300 1880 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 1820 0 0 {name=MO5 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 1850 0 1 {name=l183 sig_type=std_logic lab=vfp}
-C {lab_pin.sym} 1680 1820 0 0 {name=l184 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 1720 1790 0 1 {name=l185 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1720 1820 0 1 {name=l186 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1820 0 0 {name=MO2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 1790 0 1 {name=l179 sig_type=std_logic lab=vfn}
+C {lab_pin.sym} 1680 1820 0 0 {name=l180 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1720 1850 0 1 {name=l181 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 1820 0 1 {name=l182 sig_type=std_logic lab=vss}
 T {power-down clamp} 1640 1880 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2080 0 0 {name=MO6 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2110 0 1 {name=l187 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} -20 2080 0 0 {name=l188 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 20 2050 0 1 {name=l189 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 2080 0 1 {name=l190 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2080 0 0 {name=MO3 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2050 0 1 {name=l183 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} -20 2080 0 0 {name=l184 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 20 2110 0 1 {name=l185 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2080 0 1 {name=l186 sig_type=std_logic lab=vss}
 T {power-down clamp} -60 2140 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 340 2080 0 0 {name=MO7 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 2110 0 1 {name=l191 sig_type=std_logic lab=mb}
-C {lab_pin.sym} 320 2080 0 0 {name=l192 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 360 2050 0 1 {name=l193 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 360 2080 0 1 {name=l194 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 340 2080 0 0 {name=MO4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 2110 0 1 {name=l187 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 320 2080 0 0 {name=l188 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 360 2050 0 1 {name=l189 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 360 2080 0 1 {name=l190 sig_type=std_logic lab=vdd}
 T {power-down clamp} 280 2140 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 680 2080 0 0 {name=MO5 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 2110 0 1 {name=l191 sig_type=std_logic lab=vfp}
+C {lab_pin.sym} 660 2080 0 0 {name=l192 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 700 2050 0 1 {name=l193 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 2080 0 1 {name=l194 sig_type=std_logic lab=vdd}
+T {power-down clamp} 620 2140 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 2080 0 0 {name=MO6 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 2110 0 1 {name=l195 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1000 2080 0 0 {name=l196 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1040 2050 0 1 {name=l197 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1040 2080 0 1 {name=l198 sig_type=std_logic lab=vdd}
+T {power-down clamp} 960 2140 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 2080 0 0 {name=MO7 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 2110 0 1 {name=l199 sig_type=std_logic lab=mb}
+C {lab_pin.sym} 1340 2080 0 0 {name=l200 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1380 2050 0 1 {name=l201 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 2080 0 1 {name=l202 sig_type=std_logic lab=vdd}
+T {power-down clamp} 1300 2140 0 0 0.25 0.25 {layer=4}

@@ -2,8 +2,8 @@
 
 * Analog core with the integrator reset as a pin
 .subckt leoc_core in out vcm code0 code1 code2 code3 code4 pd clamp vdd vss
-xbias pd vgn vgp vbn vbp vfn vfp vcn vbnd vbpd vcm_ref vcm vpw vnw vdd vss bias
-xdac code0 code1 code2 code3 code4 pd vcm vpw vnw vgn vgp vdd vss tuning_dac
+xbias pd vgn vgp vbn vbp vfn vfp vcn vbnd vbpd vcm_ref vref vpw vnw vdd vss bias
+xdac code0 code1 code2 code3 code4 pd vref vpw vnw vgn vgp vdd vss tuning_dac
 
 * First integrator: CC1 with Gb, C1 and Ga
 xcc1 in fb v1 vgn vgp vpw vnw pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss input_conveyor
@@ -22,8 +22,13 @@ xcc3 v2 fb vss pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss conveyor
 * it has no Z branch and its own compensation for the 2 pF pin load
 xcc5 v2 out pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss output_conveyor
 
-* Common-mode return CC4, also the return of the well bias and the DAC diodes
-xcc4 vcm_ref vcm vss pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss conveyor
+* Common-mode return CC4, a follower with a stronger X stage and no Z branch
+xcc4 vcm_ref vcm pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss vcm_buffer
+
+* Reference follower CC6 takes the tuning DAC's threshold diodes and the
+* well-bias diodes off vcm, whose conductance would otherwise double CC4's
+* load and let the signal ride on vcm
+xcc6 vcm_ref vref pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss output_conveyor
 
 xclamp clamp pd v1 v2 out vcm vdd vss clamp
 
@@ -34,6 +39,7 @@ cw_v2 v2 vss 20f
 cw_fb fb vss 15f
 cw_x2 x2 vss 5f
 cw_vcm vcm vss 30f
+cw_vref vref vss 30f
 cw_out out vss 10f
 cw_in in vss 10f
 cw_vgn vgn vss 40f
