@@ -8,7 +8,15 @@ set vcm [expr {$vdd / 2 + 0.05}]
 set code [dict get [filter::search] code]
 measure::report code $code
 set deck [filter::deck conveyor.sp conveyor [list VDD $vdd CODE $code]]
-set log [filter::run $deck]
+# Allow the transient fallback in the Y sweep only
+# Near the rails, where the conveyor no longer follows, some sweep points
+# need it; the standby and rZ operating points before the sweep must not.
+set log [filter::run $deck allow]
+set sweep [string first "sweep of y" $log]
+if {$sweep < 0} { error "conveyor: the log has no Y sweep" }
+if {[string first "Transient op started" [string range $log 0 $sweep]] >= 0} {
+    error "conveyor: a standby operating point needed the transient fallback"
+}
 set folder [file dirname $deck]
 
 # Read one printed value from a section of the log

@@ -36,6 +36,7 @@ print @m.xdut.xm21.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xm22.msky130_fd_pr__
 alter vz dc = $zlevel
 
 * Sweep Y across the supply
+echo "sweep of y"
 save v(x) v(y) i(vsense) @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm6.msky130_fd_pr__nfet_01v8[id]
 dc vy 0 @VDD@ 0.01
 let offset = v(x) - v(y)

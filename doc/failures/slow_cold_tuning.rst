@@ -11,6 +11,6 @@ The string DAC spans a fixed share of vdd, so at 1.62 V its top tap gives each r
 Fix
 ---
 
-Not fixed in the first cut. The rows that miss at ss_cold (cutoff, noise, distortion, stability, the function row and wake-up settling) stay on the pending list with their figures. The fix planned is a wider resistor pair whose gate drive is referred to a threshold replica at vcm instead of to vdd, with the string carrying a current from the beta multiplier. The overdrive then follows the bias resistor, so G follows 1/R of the poly rather than the thresholds and the supply, and a narrow code range with steps well under 6% covers every corner. The noise needs filtered, lower-gm bias lines.
+The resistor wells are forward-biased from diodes at the reference, and the tuning strings run from each rail to a replica diode of the resistor devices whose source sits at that reference, so the top code reaches the rail and the codes cover mainly the spread of K and C (see the note on the resistor window). The battery feed and return are degenerated rather than filtered. With the pair's PMOS at W = 9 um, its NMOS at 1.4 um and both at L = 14 um, the filter tunes at ss_cold with at least 3 spare codes on each side and a step under 6%, and the noise at ss_cold is under the budget of 84 uVrms. The design review table gives the figures of the last run.
 
 The benches were changed so that they report this honestly. The small-signal decks now set the source's DC level from an operating point of vcm and then run without the 1 GOhm and 1 F network used before, which had held the input at the transient fallback's starting value. A deck whose operating point needs the transient fallback fails, and the code search leaves out a code that needs it or that shows no passband.

@@ -1,0 +1,14 @@
+Signal on vcm after the threshold-referred tuning
+=================================================
+
+With the tuning DAC's threshold diodes and the well-bias diodes returning to vcm, the whole-circuit function bench missed at every corner: the gain at 400 kHz was -31.5 dB at tt against -24.1 dB for the ideal response, a 7.4 dB error (`signoff run signoff/leoc.toml`, extracted core). CC4's follower loop had 37.6 degrees of phase margin at ff_hot, with its unity gain at 0.40 MHz against 1.9 MHz for the other conveyors, and the response peaked by 0.76 dB at ss_cold.
+
+Cause
+-----
+
+The diodes' conductance nearly doubled CC4's resistive load, on top of Ga and Gc, and the conveyor's X stage at 1.6 uA has too little transconductance to keep its gain into about 12 kOhm. Replacing CC4 by an ideal follower of vcm_ref restored the response at 400 kHz to -24.3 dB (a deck outside the project, tt). vcm_ref itself carried 0.13 of the signal, because the replica devices MR1 and MR2 take their gates and wells from the tuning and well-bias nodes, into which the resistors' channels couple the signal. A 30 pF capacitor on vcm made it worse: CC4's margin fell to 25.7 degrees and the ripple at 400 kHz rose to -10.2 dB.
+
+Fix
+---
+
+A reference follower CC6 (an output conveyor cell) drives the node vref, which carries the DAC diodes and the well-bias diodes, so vcm keeps only Ga and Gc. CC4 is a cell of its own, vcm_buffer, with a threefold X stage at L = 2 um and no Z branch, which lifts its unity gain to 1.66 MHz with 75 degrees of margin at ff_hot. A 2 pF capacitor holds vcm_ref. The vcm ripple at 400 kHz is now -24.2 dB at tt, but the gain at 400 kHz is still -26.3 dB, so CC4's output impedance at 400 kHz still costs about 2 dB. The function row stays open until the vcm return is stiffer.
