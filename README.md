@@ -1,8 +1,8 @@
 # Leoc
 
-Leoc is a hard-macro baseband channel filter for a low-power IoT receiver on SKY130. It is a second-order Butterworth low-pass filter with a 100 kHz cutoff, built from positive second-generation current conveyors (CCII+), MOS-C resistors and two 30 pF MIM capacitors. Each conveyor's input stage uses two parallel LVT NMOS pairs, one of them driven through NMOS source followers biased by VC, with a single cascode mirror and a class AB X stage whose Z output is a cascoded replica. A 5-bit string DAC tunes the resistors, a beta multiplier biases the macro, and a small sequencer brings it out of power-down with a mid-supply clamp.
+Leoc is a hard-macro baseband channel filter for a low-power IoT receiver on SKY130. It is a second-order Butterworth low-pass filter with a 100 kHz cutoff, built from positive second-generation current conveyors (CCII+), MOS-C resistors and two 30 pF MIM capacitors. Each conveyor's input stage uses two parallel LVT NMOS pairs, one of them driven through NMOS source followers biased by VC, with a single cascode mirror and a class AB X stage whose Z output is a replica with its cascodes driven from followers of X. A 5-bit string DAC, referred to threshold replicas of the resistor devices, tunes the resistors, whose wells are forward-biased. A beta multiplier biases the macro, and a small sequencer brings it out of power-down with a mid-supply clamp. The input conveyor with its resistor Gb is drawn in Magic and simulated from its extraction.
 
-This is a first cut. It meets its main function at the typical corner on the schematic. It does not yet tune to 100 kHz at the slow, cold corner, and the model, the sequencer's own bench and flow, and three of the four planted faults are still to come (see `signoff/pending`).
+The filter tunes to 100 kHz within 3% at every corner with spare codes on both sides, and meets its noise, distortion, stability, current and power-down rows there. Two binding rows are still missed: the whole-circuit function row at tt and ss_cold, because the gain at 400 kHz falls 2 to 6 dB under the ideal response, and the wake-up settling at ss_cold. The model, the sequencer's own bench and flow, two of the four planted faults and the datasheet are still to come (see `signoff/pending`).
 
 ## Block diagram
 
@@ -20,12 +20,15 @@ This is a first cut. It meets its main function at the typical corner on the sch
                    Y┌─────┐X──── out       output follower CC5, 2 pF load
                     │ CC5 │
                     └─────┘
- vcm_ref ─Y┌─────┐X──── vcm                 common-mode return CC4
+ vcm_ref ─Y┌─────┐X──── vcm                 common-mode return CC4, vcm buffer cell
            │ CC4 │
+           └─────┘
+ vcm_ref ─Y┌─────┐X──── vref                reference follower CC6: DAC replica
+           │ CC6 │                          diodes and well-bias diodes
            └─────┘
 ```
 
-CC1 conveys the input onto its X node, so Gb carries Gb·(in − fb) into v1, where C1 and Ga integrate it. CC2 conveys v1 across Gc and integrates Gc·v1 on C2. CC3 returns v2 to Gb, and CC5 buffers v2 to the out pin, so the input's feed-through on Gb never reaches the pin. CC4 holds vcm, to which Ga and Gc return. With C1 = C2 = C and Gb = Gc = G, the filter gives H(0) = 1, ω0 = G/C and Q = G/Ga, so Ga = √2·G sets the Butterworth Q.
+CC1 conveys the input onto its X node, so Gb carries Gb·(in − fb) into v1, where C1 and Ga integrate it. CC2 conveys v1 across Gc and integrates Gc·v1 on C2. CC3 returns v2 to Gb, and CC5 buffers v2 to the out pin, so the input's feed-through on Gb never reaches the pin. CC4 holds vcm, to which Ga and Gc return, and CC6 holds vref, to which the tuning DAC's threshold diodes and the well-bias diodes return, so their conductance stays off vcm. With C1 = C2 = C and Gb = Gc = G, the filter gives H(0) = 1, ω0 = G/C and Q = G/Ga, so Ga = √2·G sets the Butterworth Q.
 
 ## Ports
 
@@ -41,45 +44,47 @@ CC1 conveys the input onto its X node, so Gb carries Gb·(in − fb) into v1, wh
 | clk | digital in | 1 MHz clock for the wake-up count |
 | ready | digital out | high from the 28th rising clk edge after pd falls |
 
-Drive the input from a source referred to ground whose DC level is taken from vcm. The vcm pin carries -22.8 dB of the signal at 400 kHz (response bench of `signoff run signoff/leoc.toml`, schematic, tt), so a driver that follows it at signal frequencies adds that ripple to the input.
+Drive the input from a source referred to ground whose DC level is taken from vcm. The vcm pin carries -24.2 dB of the signal at 400 kHz (response bench, tt), so a driver that follows it at signal frequencies adds that ripple to the input.
 
 ## Results
 
-Every figure below comes from the schematic, simulated by one `signoff run signoff/leoc.toml` of this revision at each corner with the best code that each bench finds for itself. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Entries in bold miss their limit. At ss_cold the stability bench stops because the opened CC3 loop has no operating point, and the tuning step is not measured because the code below the best one has no passband.
+Every figure below comes from the `signoff run signoff/leoc.toml` of one clean-clone CI run of this revision, with the input conveyor drawn and extracted (capacitance only) and every other block as schematic, at each corner with the best code that each bench finds for itself. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Entries in bold miss their limit.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Cutoff at the best code (kHz) | 95 to 105 | 97.6 (code 15) | **62.8** (code 31) | 97.8 (code 4) |
-| DC gain (dB) | ±0.5 | +0.11 | -0.06 | +0.19 |
-| Peaking (dB) | 0.5 or less | 0 | 0 | 0 |
-| Active current (uA) | 45 or less at tt | 33.4 | 24.4 | 43.0 |
-| Power-down current (uA) | 1 or less | 0.076 | 0.038 | 0.204 |
+| Cutoff at the best code (kHz) | 95 to 105 | 99.2 (code 15) | 102.6 (code 20) | 97.9 (code 11) |
+| DC gain (dB) | ±0.5 | +0.03 | +0.02 | +0.06 |
+| Peaking (dB) | 0.5 or less | 0.20 | 0.47 | 0.12 |
+| Active current (uA) | 45 or less at tt | 40.7 | 29.1 | 53.0 |
+| Power-down current (uA) | 1 or less | 0.10 | 0.04 | 0.37 |
 | Ready time (us) | 30 or less | 27.75 | 27.75 | 27.75 |
-| Wake-up settling error (%) | 1 or less | 0.06 | 0.98 | 0.06 |
-| Input noise, 1 to 100 kHz (uVrms) | 120 or less | 111.0 | **224.6** | 112.6 |
-| THD at 10 kHz, 200 mVpp (dBc) | -40 or less | -42.5 | **-33.7** | -41.3 |
-| THD, 5 mismatch samples (dBc) | -40 or less | -43.1 to -40.6 | not run | not run |
-| Function error at 10 and 400 kHz (dB) | 1.5 or less | 0.41 | **5.56** | 0.75 |
-| Follower phase margin (degrees) | 50 or more | 67.6 | **not measured** | 55.4 |
-| Start-up settling (us) | 10 or less | 1.55 | 2.57 | 3.55 |
+| Wake-up settling error (%) | 1 or less | 0.85 | **1.25** | 0.64 |
+| Input noise, 1 to 100 kHz (uVrms) | 120 or less | 80.5 | 61.3 | 98.7 |
+| THD at 10 kHz, 200 mVpp (dBc) | -40 or less | -49.2 | -49.0 | -48.3 |
+| THD, 5 mismatch samples (dBc) | -40 or less | -49.2 to -46.0 | not run | not run |
+| Function error at 10 and 400 kHz (dB) | 1.5 or less | **2.30** | **5.65** | 0.53 |
+| Follower phase margin, worst of six (degrees) | 50 or more | 78.9 | 96.9 | 65.7 |
+| Start-up settling (us) | 10 or less | 2.11 | 2.26 | 1.80 |
 | Model cutoff error (%) | ±3 | **no model yet** | | |
 | Sequencer bench, flow and slack | 0 failures, no violations, slack 0 or more | **not built yet** | | |
-| Offset sigma, 30 samples (mV), stretch | 3 or less | 3.40 | not run | not run |
-| THD at tt (dBc), stretch | -46 or less | -42.5 | | |
-| X stage standby (uA) | 0.88 to 3.52 | 1.76 | 1.40 | 2.23 |
-| Z replica standby (uA) | 0.77 to 3.06 | 1.53 | 1.11 | 2.02 |
-| Z output resistance (MOhm) | 3 or more | 87 | 41 | 142 |
-| Top of the Y range below vdd (V) | 0.25 or less | 0.18 | 0.23 | 0.20 |
-| Loop excess phase at 105 kHz (degrees) | 6 or less | 2.6 | -1.1 | 3.2 |
-| Tuning step beside the best code (%) | 6 or less | **6.9** | **not measured** | **7.4** |
-| Gain at 4 MHz (dB) | -40 or less | -51.1 | -56.8 | -59.6 |
-| Gain at 10 MHz (dB) | -40 or less | -61.5 | -64.2 | -77.4 |
+| Offset sigma, 30 samples (mV), stretch | 3 or less | 1.53 | not run | not run |
+| THD at tt (dBc), stretch | -46 or less | -49.2 | | |
+| X stage standby (uA) | 0.88 to 3.52 | 1.64 | 1.25 | 2.12 |
+| Z replica standby (uA) | 0.77 to 3.06 | 1.62 | 1.21 | 2.10 |
+| Z tracking error (%) | 5 or less | 2.37 | 4.23 | 1.43 |
+| Integrator offset from vcm (mV) | 10 or less | 0.35 | 0.87 | 1.40 |
+| Z output resistance (MOhm) | 3 or more | 382 | 624 | 73 |
+| Top of the Y range below vdd (V) | 0.25 or less | 0.19 | **0.26** | 0.16 |
+| Loop excess phase at 105 kHz (degrees, lead negative) | 6 or less | -1.1 | 4.9 | -3.2 |
+| Tuning step beside the best code (%) | 6 or less | 5.5 | 5.5 | 5.1 |
+| Gain at 4 MHz (dB) | -40 or less | -48.1 | -57.9 | **-38.2** |
+| Gain at 10 MHz (dB) | -40 or less | -69.9 | -69.3 | -68.4 |
 
-The mismatch rows run five (distortion) and thirty (offset) fixed-seed samples at tt. The offset row and the -46 dBc distortion row are stretch rows and gate nothing. The rows below the specification's come from the Design review, which is kept in `doc/`.
+The mismatch rows run five (distortion) and thirty (offset) fixed-seed samples at tt. The offset row and the -46 dBc distortion row are stretch rows and gate nothing. The rows below the specification's come from the design review, which is kept in `doc/`.
 
 ## Using the project
 
-You need the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Yosys with read_slang, tclsh and GNU make. Sign-off uses the `signoff` command, which the project needs but does not contain. Only a last line of `SIGNOFF PASS` from `signoff run` counts as signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+You need the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, Netgen, KLayout, Yosys with read_slang, tclsh and GNU make. Sign-off uses the `signoff` command, which the project needs but does not contain. Only a last line of `SIGNOFF PASS` from `signoff run` counts as signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 Run the whole filter, with the sequencer, at the typical corner:
 
@@ -93,7 +98,25 @@ Pass the measurement tests:
 make test
 ```
 
-`make all` netlists the cells from their schematics, synthesises the sequencer and draws the core into `build/`. `make signoff` runs every bench at every corner (1788 s and 1849 s on 8 cores in the last two clean-clone CI runs), and `.ci/run` does the same from a clean clone after checking the tools. `make crossings` runs the short benches at the crossings of the supply, temperature and process ranges, outside CI.
+`make all` netlists the cells from their schematics, synthesises the sequencer and draws the core into `build/`. `make signoff` runs every bench at every corner, and `.ci/run` does the same from a clean clone after checking the tools, then judges the drawn core with `signoff run signoff/input_conveyor.toml`. `make crossings` runs the short benches at the crossings of the supply, temperature and process ranges, outside CI.
+
+One clean-clone run of `.ci/run` of this revision on 8 cores took 659 s. Of that, `signoff run signoff/input_conveyor.toml` took about 20 s and `signoff run signoff/leoc.toml` about 10 minutes, 548 s in its benches and 99 s in the planted Z cascode fault. The benches run side by side, so their times overlap. At one corner in that run they took:
+
+| Bench | Seconds |
+|---|---|
+| wakeup | 340 to 384 |
+| supply | 349 to 369 |
+| function | 197 to 215 |
+| conveyor | 62 to 95 |
+| response | 45 to 47 |
+| cutoff | 42 to 44 |
+| distortion, each sample | 38 to 52 |
+| noise | 38 |
+| stability | 36 to 37 |
+| startup | 20 to 21 |
+| offset, each sample | about 1 |
+
+A whole `signoff run signoff/leoc.toml` of the revision before, outside a clean clone, took 593 s. Only one clean-clone run was timed.
 
 ## Drawn core
 
@@ -103,17 +126,17 @@ Every finger leaves its terminals on a metal2 strap to the routing channel above
 
 `signoff run signoff/input_conveyor.toml` checks DRC, LVS and extraction and runs `core_stability`, the phase margin of CC1's follower loop on the extracted core, loaded by CC3's X at fb and by C1, Ga and CC2's Y at v1. `signoff extract signoff/input_conveyor.toml input_conveyor` runs the match alone in seconds. In `signoff/leoc.toml` the core is simulated from its extraction in every bench.
 
-The figures below come from one `signoff run signoff/input_conveyor.toml` of this revision, on the extracted core. The margin is the worst of codes 0, 16 and 31, which was code 0 at every corner.
+The figures below come from the `signoff run signoff/input_conveyor.toml` of the clean-clone CI run of this revision, on the extracted core. The margin is the worst of codes 0, 16 and 31, which was code 0 at every corner.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| core_stability.phase_margin_deg | 70.9 | 85.4 | 76.4 |
-| Unity gain at code 0 (MHz) | 2.26 | 2.19 | 1.88 |
+| core_stability.phase_margin_deg | 75.9 | 95.5 | 62.4 |
+| Unity gain at code 0 (MHz) | 1.90 | 1.50 | 2.07 |
 
 | Figure | Value |
 |---|---|
 | input_conveyor.area_um2 | 27298 (151.4 x 180.4 um) |
-| input_conveyor.wiring_fF | 1250 |
+| input_conveyor.wiring_fF | 1301 |
 
 ![Drawn core](doc/input_conveyor.png)
 
