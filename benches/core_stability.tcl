@@ -32,41 +32,17 @@ filter::run $deck
 # Read the margin at unity gain for each code
 set margins {}
 foreach code $codes {
-    set rows [measure::read_columns [file join $folder loop_$code.txt] 4]
-    set freqs {}
-    set gains {}
-    set phases {}
-    set offset 0.0
-    set previous {}
-    foreach row $rows {
-        lassign $row frequency real - imag
-        set phase [expr {atan2($imag, $real) * 180 / acos(-1)}]
-        if {$previous ne ""} {
-            while {$phase + $offset - $previous > 180} { set offset [expr {$offset - 360}] }
-            while {$phase + $offset - $previous < -180} { set offset [expr {$offset + 360}] }
-        }
-        set previous [expr {$phase + $offset}]
-        lappend freqs $frequency
-        lappend gains [expr {10 * log10($real * $real + $imag * $imag)}]
-        lappend phases $previous
-    }
+    lassign [loop_bode [file join $folder loop_$code.txt]] freqs gains phases
     if {[lindex $gains 0] < 20} {
         error "core_stability: loop gain at code $code is [format %.1f [lindex $gains 0]] dB at [lindex $freqs 0] Hz"
     }
-    # Refer the phase to a quarter below crossover
+
+    # Read the margin near crossover
     # At ss_cold and the upper codes the loop gain is negative at 10 Hz (its
     # phase reads -180 deg), so the phase is taken near crossover, as the
     # filter's stability bench does, and the low-frequency phase is printed.
-    set unity [measure::crossing $freqs $gains 0 fall]
-    set reference [measure::value_at $freqs $phases [expr {max([lindex $freqs 0], $unity / 4)}]]
-    set turns [expr {floor($reference / 360.0) + 1}]
-    set phases [lmap phase $phases { expr {$phase - 360.0 * $turns} }]
-    set reference [expr {$reference - 360.0 * $turns}]
-    if {$reference < -180} {
-        error "core_stability: loop phase at code $code is [format %.0f $reference] deg a quarter below crossover"
-    }
+    lassign [loop_margin $freqs $gains $phases "core_stability: code $code"] unity margin phases
     measure::report low_phase_deg_$code [expr {[lindex $phases 0]}]
-    set margin [expr {180 + [measure::value_at $freqs $phases $unity]}]
     puts "code $code: unity gain at [format %.2f [expr {$unity / 1e6}]] MHz, margin [format %.1f $margin] deg"
     measure::report unity_mhz_$code [expr {$unity / 1e6}]
     lappend margins $margin

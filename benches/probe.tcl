@@ -1,4 +1,4 @@
-# Netlist reading and loop opening for the stability bench
+# Netlist reading, loop opening and loop reading for the stability benches
 
 # Read every subcircuit of a netlist into a dictionary
 # Continuation lines are joined first, and the first definition of a name wins.
@@ -99,3 +99,46 @@ proc open_copy {cells cell xnet} {
     lappend lines "vprobe probe_sense $xnet dc 0 ac 1"
     return ".subckt ${cell}_probe [join $ports]\n[join $lines \n]\n.ends ${cell}_probe\n"
 }
+
+# Read a loop gain written as real and imaginary parts
+# Returns the frequencies, the gains in dB and the phases in degrees,
+# unwrapped from the first point.
+proc loop_bode {path} {
+    set rows [measure::read_columns $path 4]
+    set freqs {}
+    set gains {}
+    set phases {}
+    set offset 0.0
+    set previous {}
+    foreach row $rows {
+        lassign $row frequency real - imag
+        set phase [expr {atan2($imag, $real) * 180 / acos(-1)}]
+        if {$previous ne ""} {
+            while {$phase + $offset - $previous > 180} { set offset [expr {$offset - 360}] }
+            while {$phase + $offset - $previous < -180} { set offset [expr {$offset + 360}] }
+        }
+        set previous [expr {$phase + $offset}]
+        lappend freqs $frequency
+        lappend gains [expr {10 * log10($real * $real + $imag * $imag)}]
+        lappend phases $previous
+    }
+    return [list $freqs $gains $phases]
+}
+
+# Find the unity-gain frequency and the phase margin of a loop
+# The phase is referred to its value a quarter below crossover, which must
+# lie within half a turn of zero, so the margin does not depend on how the
+# low-frequency phase unwrapped. Returns the unity frequency, the margin and
+# the phases so referred.
+proc loop_margin {freqs gains phases what} {
+    set unity [measure::crossing $freqs $gains 0 fall]
+    set reference [measure::value_at $freqs $phases [expr {max([lindex $freqs 0], $unity / 4)}]]
+    set turns [expr {floor($reference / 360.0) + 1}]
+    set phases [lmap phase $phases { expr {$phase - 360.0 * $turns} }]
+    set reference [expr {$reference - 360.0 * $turns}]
+    if {$reference < -180} {
+        error "$what: loop phase is [format %.0f $reference] deg a quarter below crossover"
+    }
+    return [list $unity [expr {180 + [measure::value_at $freqs $phases $unity]}] $phases]
+}
+

@@ -144,44 +144,17 @@ foreach target {xcc1 xcc2 xcc3 xcc4 xcc5 xcc6} {
     set analysis [join [list "op" "print all" "ac dec 20 0.1 100meg" "let loop = -v($node) / v($sense)" "wrdata loop.txt real(loop) imag(loop)"] \n]
     solve stability_$target [list CODE $code LEVEL $::level PROBE $probe GUESS $guess CORE leoc_probe ANALYSIS $analysis] $nodes
     set deck [file join [filter::setting SIGNOFF_DIR] stability_$target.sp]
-    set rows [measure::read_columns [file join [file dirname $deck] loop.txt] 4]
-
-    # Unwrap the loop phase from its low-frequency value
-    set freqs {}
-    set gains {}
-    set phases {}
-    set offset 0.0
-    set previous {}
-    foreach row $rows {
-        lassign $row frequency real - imag
-        set phase [expr {atan2($imag, $real) * 180 / acos(-1)}]
-        if {$previous ne ""} {
-            while {$phase + $offset - $previous > 180} { set offset [expr {$offset - 360}] }
-            while {$phase + $offset - $previous < -180} { set offset [expr {$offset + 360}] }
-        }
-        set previous [expr {$phase + $offset}]
-        lappend freqs $frequency
-        lappend gains [expr {10 * log10($real * $real + $imag * $imag)}]
-        lappend phases $previous
-    }
+    lassign [loop_bode [file join [file dirname $deck] loop.txt]] freqs gains phases
 
     # Keep the points above 300 kHz
     # The filter's own loop closes around CC2 and CC3 through their Y inputs and
     # dominates below the passband edge, so only the follower's own crossover
-    # region is read, and its phase is referred to a quarter of that frequency.
+    # region is read.
     set high [lmap frequency $freqs gain $gains phase $phases { expr {$frequency >= 300e3 ? [list $frequency $gain $phase] : [continue]} }]
     set freqs [lmap row $high { lindex $row 0 }]
     set gains [lmap row $high { lindex $row 1 }]
     set phases [lmap row $high { lindex $row 2 }]
-    set unity [measure::crossing $freqs $gains 0 fall]
-    set reference [measure::value_at $freqs $phases [expr {max([lindex $freqs 0], $unity / 4)}]]
-    set turns [expr {floor($reference / 360.0) + 1}]
-    set phases [lmap phase $phases { expr {$phase - 360.0 * $turns} }]
-    set reference [expr {$reference - 360.0 * $turns}]
-    if {$reference < -180} {
-        error "stability: $target loop phase is [format %.0f $reference] deg a quarter below crossover"
-    }
-    set margin [expr {180 + [measure::value_at $freqs $phases $unity]}]
+    lassign [loop_margin $freqs $gains $phases "stability: $target"] unity margin
     set name [string range $target 1 end]
     puts "$name: unity gain at [format %.2f [expr {$unity / 1e6}]] MHz, margin [format %.1f $margin] deg"
     measure::report ${name}_unity_mhz [expr {$unity / 1e6}]
