@@ -102,7 +102,7 @@ The plan revised after the first cut was reviewed again, by hand calculation and
      - Blocks cutoff
      - The wells are forward-biased from LVT diodes at the reference node vref, and each tuning string runs from a rail to a replica diode of the resistor device whose source sits at vref, so the top code reaches the rail. The vcm_ref replica takes the same well bias. The pair is a 1.4/14 um NMOS beside a 9/14 um PMOS.
      - Cutoff bench at every corner (rows cutoff and tuning_step), printing the spare codes, each device's overdrive, the top code's margin and the wells' junction current.
-     - Best codes 15, 20 and 11 at 99.2, 102.6 and 97.9 kHz, steps 5.5%, 5.5% and 5.1%, at least 11 spare codes on each side. Lowest overdrive 0.33, 0.27 and 0.37 V. The top code gives 156 kHz at ss_cold, 56% over 100 kHz. Well bias 0.46 V (p-well) and 0.59 V (n-well) at ss_cold, 0.32 and 0.21 V at ff_hot, where the p-well draws 20.3 nA, 4.8 nA of it in Gb's NMOS. The crossing ss_cold_lowrc tuned at 101.5 kHz with a 4.0% step in a cutoff run before the pair reached its present size, and has not been run since.
+     - Best codes 15, 20 and 11 at 99.2, 102.6 and 97.9 kHz, steps 5.5%, 5.5% and 5.1%, at least 11 spare codes on each side. Lowest overdrive 0.33, 0.27 and 0.37 V. The top code gives 156 kHz at ss_cold, 56% over 100 kHz. Well bias 0.46 V (p-well) and 0.59 V (n-well) at ss_cold, 0.32 and 0.21 V at ff_hot, where the p-well draws 20.3 nA, 4.8 nA of it in Gb's NMOS. At the crossing ss_cold_lowrc (`make crossings`) it tunes at code 14 to 100.0 kHz with a 4.6% step and 0.23 V of overdrive.
    * - T2
      - Holding the Z replica's drains at the X voltage leaves its cascodes no headroom, and fixed cascode gates leave a standby error that offsets v1.
      - Blocks cutoff and THD at ss_cold
@@ -151,7 +151,7 @@ The response bench checks the cutoff against the block figures. It prints G of G
 Crossings
 ---------
 
-`make crossings` runs the conveyor, cutoff, response, stability and distortion benches on the schematic at the crossings of the specification's ranges, outside CI and without the mismatch samples. The results of its last run are below. Every row that is met at the three sign-off corners is also met at the crossings, except where the table says otherwise.
+`make crossings` runs the conveyor, cutoff, response, stability and distortion benches at the crossings of the specification's ranges, outside CI and without the mismatch samples. Its last run, on the present circuit with the input conveyor extracted, gave the figures below. The three sign-off corners agree with the table above.
 
 .. list-table::
    :header-rows: 1
@@ -159,44 +159,50 @@ Crossings
    * - Crossing
      - Best code, fc
      - Step
+     - Peaking
      - THD
      - PMOS share
      - Phase margin
-     - Loop excess
+     - Loop excess, Y range top
    * - ss, 1.62 V, -40 C, low R and C (ss_cold_lowrc)
-     - no code has a passband
+     - 14, 100.0 kHz
+     - 4.6%
+     - 0.09 dB
+     - -52.2 dBc
+     - 49.5%
      - not measured
      - not measured
-     - not measured
-     - not measured
-     - no operating point
    * - ff, 1.62 V, 85 C (ff_hot_lowvdd)
-     - 14, 102.5 kHz
-     - 5.4%
-     - -43.2 dBc
-     - 46.5%
-     - 68.7 degrees
-     - 2.8 degrees
+     - 20, 98.5 kHz
+     - 5.3%
+     - 0.27 dB
+     - -46.4 dBc
+     - 53.6%
+     - 79.1 degrees
+     - 0.4 degrees, 0.15 V
    * - sf, 1.8 V, 27 C
-     - 20, 98.9 kHz
-     - 6.5%
-     - -46.0 dBc
-     - 49.8%
-     - 70.6 degrees
-     - 2.3 degrees
+     - 16, 102.3 kHz
+     - 5.6%
+     - 0.22 dB
+     - -45.8 dBc
+     - 55.6%
+     - 79.9 degrees
+     - 0.0 degrees, 0.30 V
    * - fs, 1.8 V, 27 C
-     - 10, 98.1 kHz
-     - 8.2%
-     - -38.6 dBc
-     - 42.3%
-     - 66.9 degrees
-     - 2.9 degrees
+     - 15, 100.7 kHz
+     - 5.5%
+     - 0.29 dB
+     - -53.2 dBc
+     - 48.9%
+     - 84.7 degrees
+     - -1.3 degrees, 0.13 V
    * - ff, 1.98 V, 85 C, high R and C (ff_hot_highrc)
-     - 7, 97.8 kHz
-     - 8.3%
-     - -43.7 dBc
-     - 46.6%
-     - 72.4 degrees
-     - 7.2 degrees
+     - 17, 102.6 kHz
+     - 6.0%
+     - 0.58 dB
+     - -46.9 dBc
+     - 54.3%
+     - 80.9 degrees
+     - 4.1 degrees, 0.18 V
 
-Three crossings miss. At ss_cold_lowrc the filter has no working code, as at ss_cold (S3). At fs the THD is -38.6 dBc, because the slow PMOS half of each resistor pair carries only 42% of G and the NMOS half's even-order term is no longer cancelled. At ff_hot_highrc the four conveyor transfers sum to 7.2 degrees of lag at 105 kHz, although the filter still shows no peaking there. These stay open with the crossings entry of the pending list.
+Three crossings miss. At ss_cold_lowrc the stability bench finds no operating point for an opened loop with any solver setting, and the conveyor bench's standby operating point needs the transient fallback, so neither is measured there. At sf the top of the Y range is 0.30 V below vdd, over the 0.25 V row. At ff_hot_highrc one code steps fc by 6.02%, just over 6%, and the response peaks by 0.58 dB, over 0.5 dB. These stay open with the crossings entry of the pending list.
