@@ -138,7 +138,7 @@ The plan revised after the first cut was reviewed again, by hand calculation and
      - Blocks function, peaking and CC4's stability
      - A reference follower CC6 drives the diodes from vref, CC4 is a vcm buffer cell with a threefold X stage, and 2 pF holds vcm_ref.
      - Function, response and stability benches.
-     - CC4 has 87 degrees of margin or more, and the worst loop is CC5 at ff_hot with 65.7 degrees. Peaking 0.20, 0.47 and 0.12 dB. The function row still misses at tt (2.30 dB) and ss_cold (5.65 dB), with the gain at 400 kHz 2.2 to 5.6 dB under the ideal response. Not fixed.
+     - CC4 has 87 degrees of margin or more, and the worst loop is CC5 at ff_hot with 65.7 degrees. Peaking 0.20, 0.47 and 0.12 dB. The function row still misses at tt (2.30 dB) and ss_cold (5.65 dB), with the gain at 400 kHz 2.2 to 5.6 dB under the ideal response. An ideal vcm follower recovers only 0.5 dB of it at tt, so the rest lies in the loop's other transfers. Not fixed.
    * - S6
      - An NMOS-heavy resistor pair leaves its square-law term, so THD is -37.7 dBc at ss_cold.
      - Blocks distortion

@@ -11,4 +11,4 @@ The diodes' conductance nearly doubled CC4's resistive load, on top of Ga and Gc
 Fix
 ---
 
-A reference follower CC6 (an output conveyor cell) drives the node vref, which carries the DAC diodes and the well-bias diodes, so vcm keeps only Ga and Gc. CC4 is a cell of its own, vcm_buffer, with a threefold X stage at L = 2 um and no Z branch, which lifts its unity gain to 1.66 MHz with 75 degrees of margin at ff_hot. A 2 pF capacitor holds vcm_ref. The vcm ripple at 400 kHz is now -24.2 dB at tt, but the gain at 400 kHz is still -26.3 dB, so CC4's output impedance at 400 kHz still costs about 2 dB. The function row stays open until the vcm return is stiffer.
+A reference follower CC6 (an output conveyor cell) drives the node vref, which carries the DAC diodes and the well-bias diodes, so vcm keeps only Ga and Gc. CC4 is a cell of its own, vcm_buffer, with a threefold X stage at L = 2 um and no Z branch, which lifts its unity gain to 1.66 MHz with 75 degrees of margin at ff_hot. A 2 pF capacitor holds vcm_ref. The vcm ripple at 400 kHz is now -24.2 dB at tt, but the gain at 400 kHz is still -26.3 dB. With an ideal follower of vcm_ref in place of the present CC4 it is -25.8 dB, and with CC4's unity gain raised to 6.8 MHz -26.1 dB (decks outside the project, tt), so the vcm return now costs only about 0.5 dB. Most of the remaining error comes from elsewhere in the loop, most likely the enlarged conveyors' own poles, and the function row stays open.
