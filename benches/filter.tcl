@@ -184,8 +184,9 @@ proc filter::settle_guess {code} {
 }
 
 # Run op and AC at each code in one ngspice run, strongest code first
-# Each operating point starts from the last one. A code whose operating point
-# needed the transient fallback, whose gain at the sweep's start is more than
+# Each operating point starts from the settled guess. A code whose operating
+# point needed the transient fallback is settled on its own and run again,
+# and one that still needs it, whose gain at the sweep's start is more than
 # 3 dB from unity, or that has no cutoff in the sweep is left out.
 proc filter::sweep_codes {codes name {guess {}}} {
     set steps {}
@@ -202,6 +203,7 @@ proc filter::sweep_codes {codes name {guess {}}} {
     set deck [deck search.sp $name $values]
     set log [run $deck allow]
 
+    # Mark the codes that fell back
     set fallbacks {}
     set code ""
     foreach line [split $log \n] {

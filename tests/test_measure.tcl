@@ -676,6 +676,48 @@ case open_copy_errors {
     fails {flatten $cells broken} "*gives 1 nodes to wrapper*" "wrong port count"
 }
 
+# Settled state and Gb devices
+
+case raw_last_reads_last_point {
+    set state [filter::raw_last [file join $caseDir settle_raw.txt]]
+    near [dict get $state time] 6e-5 1e-12 "time of the last point"
+    near [dict get $state v(vcm)] 0.91 1e-12 "vcm at the last point"
+    near [dict get $state v(xdut.v1)] 0.905 1e-12 "v1 at the last point"
+}
+
+case raw_last_errors {
+    set path [file join [file dirname $caseDir] build raw_cut.txt]
+    file mkdir [file dirname $path]
+    set channel [open [file join $caseDir settle_raw.txt] r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set channel [open $path w]
+    puts $channel [join [lrange $lines 0 end-1] \n]
+    close $channel
+    fails {filter::raw_last $path} "*values for 3 vectors*" "a point cut short"
+    fails {filter::raw_last [file join $caseDir no_such_raw.txt]} "*no raw file*" "missing file"
+    fails {filter::raw_last [file join $caseDir wrdata_single_row.txt]} "*values for 0 vectors*" "not a raw file"
+}
+
+case gb_devices_by_nets {
+    set ::env(SIGNOFF_NETLIST) [file join $caseDir gb_flat.spice]
+    set devices [filter::gb_devices]
+    same [dict get $devices n] xcc1.x71 "NMOS of the flat core"
+    same [dict get $devices p] xcc1.x72 "PMOS of the flat core, on a continued line"
+    set ::env(SIGNOFF_NETLIST) [file join $caseDir gb_hierarchy.spice]
+    set devices [filter::gb_devices]
+    same [dict get $devices n] xcc1.xgb.xmn "NMOS of the schematic"
+    same [dict get $devices p] xcc1.xgb.xmp "PMOS of the schematic"
+}
+
+case gb_devices_errors {
+    set ::env(SIGNOFF_NETLIST) [file join $caseDir gb_missing.spice]
+    fails {filter::gb_devices} "*0 Gb devices of kind p*" "missing PMOS"
+    set ::env(SIGNOFF_NETLIST) [file join $caseDir wrdata_single_row.txt]
+    fails {filter::gb_devices} "*no input_conveyor subcircuit*" "not a netlist"
+    unset ::env(SIGNOFF_NETLIST)
+}
+
 # Summary
 
 foreach name $knownMisses {
