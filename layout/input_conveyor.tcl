@@ -417,35 +417,25 @@ proc place_row {groups y channel} {
                 }
                 set ytop [expr {max($ytop, [row_top])}]
             }
-            nwell - psub {
-                set clear [dict get $rule ring_clear]
-                set x0 [expr {$x + 0.4}]
+            nwell - psub - dnwell {
+                # Ring the group: a tap ring, or a deep n-well with its own ring
+                if {$kind eq "dnwell"} {
+                    lassign [list 1.5 [dict get $rule dnwell_clear] 1 [dict get $rule gap_dnwell] 1.5] margin clear deep after above
+                } else {
+                    lassign [list 0.4 [dict get $rule ring_clear] 0 [dict get $rule gap_p] 0.5] margin clear deep after above
+                }
+                set x0 [expr {$x + $margin}]
                 set x [expr {$x0 + $clear}]
-                set yb [expr {$y + 0.4 + $clear}]
+                set yb [expr {$y + $margin + $clear}]
                 foreach item $items {
-                    set right [place $item $x $yb 0 up $channel]
+                    set right [place $item $x $yb $deep up $channel]
                     set x [expr {$right + [dict get $rule gap_n]}]
                 }
                 set x1 [expr {$x - [dict get $rule gap_n] + $clear}]
                 set y1 [expr {[row_top] + $clear}]
-                tap_ring $kind $net [list $x0 [expr {$y + 0.4}] $x1 $y1] $channel up
-                set x [expr {$x1 + 0.4 + [dict get $rule gap_p]}]
-                set ytop [expr {max($ytop, $y1 + 0.5)}]
-            }
-            dnwell {
-                set clear [dict get $rule dnwell_clear]
-                set x0 [expr {$x + 1.5}]
-                set x [expr {$x0 + $clear}]
-                set yb [expr {$y + 1.5 + $clear}]
-                foreach item $items {
-                    set right [place $item $x $yb 1 up $channel]
-                    set x [expr {$right + [dict get $rule gap_n]}]
-                }
-                set x1 [expr {$x - [dict get $rule gap_n] + $clear}]
-                set y1 [expr {[row_top] + $clear}]
-                tap_ring dnwell $net [list $x0 [expr {$y + 1.5}] $x1 $y1] $channel up
-                set x [expr {$x1 + 1.5 + [dict get $rule gap_dnwell]}]
-                set ytop [expr {max($ytop, $y1 + 1.5)}]
+                tap_ring $kind $net [list $x0 [expr {$y + $margin}] $x1 $y1] $channel up
+                set x [expr {$x1 + $margin + $after}]
+                set ytop [expr {max($ytop, $y1 + $above)}]
             }
         }
         set x [expr {$x + [dict get $rule gap_group]}]
