@@ -28,7 +28,7 @@ The filter tunes to 100 kHz within 3% at every corner with spare codes on both s
            └─────┘
 ```
 
-CC1 conveys the input onto its X node, so Gb carries Gb·(in − fb) into v1, where C1 and Ga integrate it. CC2 conveys v1 across Gc and integrates Gc·v1 on C2. CC3 returns v2 to Gb, and CC5 buffers v2 to the out pin, so the input's feed-through on Gb never reaches the pin. CC4 holds vcm, to which Ga and Gc return, and CC6 holds vref, to which the tuning DAC's threshold diodes and the well-bias diodes return, so their conductance stays off vcm. With C1 = C2 = C and Gb = Gc = G, the filter gives H(0) = 1, ω0 = G/C and Q = G/Ga, so Ga = √2·G sets the Butterworth Q.
+CC1 conveys the input onto its X node, so Gb carries Gb·(in − fb) into v1, where C1 and Ga integrate it. CC2 conveys v1 across Gc and integrates Gc·v1 on C2. CC3 returns v2 to Gb, and CC5 buffers v2 to the out pin, so the input's feed-through on Gb never reaches the pin. CC4 holds vcm, to which Ga and Gc return, and CC6 holds vref, to which the tuning DAC's threshold diodes and the well-bias diodes return, so their conductance stays off vcm. With C1 = C2 = C and Gb = Gc = G, the filter gives H(0) = 1, ω0 = G/C and Q = G/Ga, so Ga = √2·G sets the Butterworth Q. Ga is drawn 15% above that, which holds Q near 0.7 against the conveyors' lag.
 
 ## Ports
 
