@@ -80,7 +80,7 @@ The plan for Leoc was reviewed before design work by reading and hand calculatio
      - Cutoff, response, noise, distortion, stability and function benches at ss_cold.
      - fc 62.8 kHz at code 31, function error 5.56 dB, THD -33.7 dBc, noise 224.6 uVrms; stability not measured. Listed as pending.
 
-The vcm pin is a DC reference for the driving stage. Its ripple at 400 kHz was -22.8 dB at tt in the first cut and is -24.2 dB now (response bench, extracted core), so a driver that follows vcm at signal frequencies would add that ripple to the input. The benches drive the input from a ground-referred source whose DC level is taken from vcm.
+The vcm pin is a DC reference for the driving stage. Its ripple at 400 kHz was -22.8 dB at tt in the first cut and is -23.7 dB now (response bench, extracted core), so a driver that follows vcm at signal frequencies would add that ripple to the input. The benches drive the input from a ground-referred source whose DC level is taken from vcm.
 
 Second round
 ------------
@@ -102,19 +102,19 @@ The plan revised after the first cut was reviewed again, by hand calculation and
      - Blocks cutoff
      - The wells are forward-biased from LVT diodes at the reference node vref, and each tuning string runs from a rail to a replica diode of the resistor device whose source sits at vref, so the top code reaches the rail. The vcm_ref replica takes the same well bias. The pair is a 1.4/14 um NMOS beside a 9/14 um PMOS.
      - Cutoff bench at every corner (rows cutoff and tuning_step), printing the spare codes, each device's overdrive, the top code's margin and the wells' junction current.
-     - Best codes 15, 20 and 11 at 99.2, 102.6 and 97.9 kHz, steps 5.5%, 5.5% and 5.1%, at least 11 spare codes on each side. Lowest overdrive 0.33, 0.27 and 0.37 V. The top code gives 156 kHz at ss_cold, 56% over 100 kHz. Well bias 0.46 V (p-well) and 0.59 V (n-well) at ss_cold, 0.32 and 0.21 V at ff_hot, where the p-well draws 20.3 nA, 4.8 nA of it in Gb's NMOS. At the crossing ss_cold_lowrc (`make crossings`) it tunes at code 14 to 100.0 kHz with a 4.6% step and 0.23 V of overdrive.
+     - Best codes 18, 22 and 14 at 102.0, 98.5 and 100.0 kHz, with at least 9 spare codes on each side. Steps 6.2%, 4.5% and 5.7%, so the tuning_step row misses at tt, where the string's taps step G by more than elsewhere. Lowest overdrive 0.37, 0.29 and 0.41 V. The top code gives 142 kHz at ss_cold, 42% over 100 kHz. Well bias 0.46 V (p-well) and 0.59 V (n-well) at ss_cold, 0.32 and 0.21 V at ff_hot, where the p-well draws 20.9 nA, 4.7 nA of it in Gb's NMOS. At the crossing ss_cold_lowrc (`make crossings`) it tunes at code 14 to 100.0 kHz with a 4.6% step and 0.23 V of overdrive.
    * - T2
      - Holding the Z replica's drains at the X voltage leaves its cascodes no headroom, and fixed cascode gates leave a standby error that offsets v1.
      - Blocks cutoff and THD at ss_cold
      - Followers of X drive the Z cascode gates, and the X and Z devices are at L = 4 um.
      - Conveyor bench (rows z_tracking, 5% or less, and z_resistance); response bench (row integrator_offset, 10 mV or less).
-     - Z tracks X within 2.4%, 4.2% and 1.4%. rZ 382, 624 and 73 MOhm. The DC offsets of v1 and v2 from vcm are 0.35, 0.87 and 1.40 mV at most.
+     - Z tracks X within 2.4%, 4.2% and 1.4%. rZ 381, 624 and 73 MOhm. The DC offsets of v1 and v2 from vcm are 0.36, 0.71 and 1.90 mV at most.
    * - T3
      - A bypassed RC filter on the bias lines slews too slowly for the start-up row.
      - Blocks startup and wake-up settling
      - No filter. M18 and M19 are LVT devices over res_high_po degeneration (gm18/gm_pair 0.17), and the pairs, mirrors, X and Z devices have W·L of 80 um2 or more.
      - Noise bench with each block's share; startup and wakeup benches print vbp, vbn and the degenerated lines' settling.
-     - Input noise 80.5, 61.3 and 98.7 uVrms against 120 (the 84 uVrms target is missed at ff_hot, where CC2 and the bias lines give most). Bias start-up within 2.1, 2.3 and 1.8 us; at ss_cold every bias line settles within 2.8 us of pd falling.
+     - Input noise 78.0, 63.1 and 94.7 uVrms against 120 (the 84 uVrms target is missed at ff_hot, where CC2 and the bias lines give most). Bias start-up within 2.1, 2.2 and 1.8 us. At ss_cold every bias line settles within 2.8 us of pd falling.
    * - T4
      - Without the conveyors' phase, the model misses the cutoff by 3 to 4%.
      - Blocks model_agreement
@@ -132,21 +132,21 @@ The plan revised after the first cut was reviewed again, by hand calculation and
      - Blocks every small-signal bench at ss_cold
      - The bias gets a static start-up path, every filter deck starts from the settled state of a wake-up transient, and the response and conveyor decks use KLU.
      - Every small-signal bench at ss_cold.
-     - Every bench solves at ss_cold. An overload that takes v1 above or v2 below the Y range could latch the real filter, which stays listed as a known limit.
+     - Every bench solves at every corner, and wake-up settles within 0.26%, 0.39% and 0.21%. An overload that takes v1 above or v2 below the Y range could latch the real filter, which stays listed as a known limit.
    * - S5
      - The DAC and well-bias diodes on vcm nearly double CC4's load, so vcm carries the signal and the response falls off above the passband.
      - Blocks function, peaking and CC4's stability
      - A reference follower CC6 drives the diodes from vref, CC4 is a vcm buffer cell with a threefold X stage, and 2 pF holds vcm_ref.
      - Function, response and stability benches.
-     - CC4 has 87 degrees of margin or more, and the worst loop is CC5 at ff_hot with 65.7 degrees. Peaking 0.20, 0.47 and 0.12 dB. The function row still misses at tt (2.30 dB) and ss_cold (5.65 dB), with the gain at 400 kHz 2.2 to 5.6 dB under the ideal response. An ideal vcm follower recovers only 0.5 dB of it at tt, so the rest lies in the loop's other transfers. Not fixed.
+     - CC4 has 87 degrees of margin or more, and the worst loop is CC5 at ff_hot with 65.8 degrees. An ideal vcm follower then recovered only 0.5 dB of the 2.2 dB error at 400 kHz at tt, and most of the rest was the Q that the conveyors' lag adds, so Ga is drawn 15% above sqrt(2) times Gb. Peaking 0, 0.02 and 0 dB, and the function row 0.92, 5.16 and 0.78 dB. At ss_cold the gain at 400 kHz stays about 5 dB under the ideal response, set by the conveyors' bandwidth. Not fixed at ss_cold.
    * - S6
      - An NMOS-heavy resistor pair leaves its square-law term, so THD is -37.7 dBc at ss_cold.
      - Blocks distortion
      - The PMOS is widened to W = 9 um, which cancels the term best in a sweep of 4.8 to 12.5 um.
      - Distortion bench, with 5 mismatch samples at tt.
-     - THD -49.2, -49.0 and -48.3 dBc. The stretch row of -46 dBc at tt is met.
+     - THD -48.2, -48.0 and -47.8 dBc, and -48.4 to -45.8 dBc over the 5 mismatch samples. The stretch row of -46 dBc at tt is met.
 
-The response bench checks the cutoff against the block figures. It prints G of Ga, Gb and Gc at the operating point (24.6, 17.4 and 17.4 uS at tt), the node capacitances of v1 and v2 (31.0 and 30.6 pF), each conveyor's X/Y gain (within 0.4% of 1) and Z/X current gain (1.07 and 1.00 from the devices' small-signal parameters), and forms omega0 and Q from them. The cutoff that follows is 2.5% under the measured one at tt, 6.9% under at ss_cold and 2.1% over at ff_hot, so the 5% agreement is not yet shown at ss_cold.
+The response bench checks the cutoff against the block figures. It prints G of Ga, Gb and Gc at the operating point (32.6, 20.0 and 20.0 uS at tt), the node capacitances of v1 and v2 (31.1 and 30.5 pF), each conveyor's X/Y gain (within 0.4% of 1) and Z/X current gain (1.06 and 1.00 from the devices' small-signal parameters), and forms omega0 and Q from them. The cutoff that follows is 7.6% under the measured one at tt, 12.6% under at ss_cold and 2.8% under at ff_hot, so the 5% agreement is shown only at ff_hot. The conveyors' phase, which the formula leaves out, raises Q, and Ga's 15% margin now offsets it in the filter but not in the formula.
 
 Crossings
 ---------

@@ -2,7 +2,7 @@
 
 Leoc is a hard-macro baseband channel filter for a low-power IoT receiver on SKY130. It is a second-order Butterworth low-pass filter with a 100 kHz cutoff, built from positive second-generation current conveyors (CCII+), MOS-C resistors and two 30 pF MIM capacitors. Each conveyor's input stage uses two parallel LVT NMOS pairs, one of them driven through NMOS source followers biased by VC, with a single cascode mirror and a class AB X stage whose Z output is a replica with its cascodes driven from followers of X. A 5-bit string DAC, referred to threshold replicas of the resistor devices, tunes the resistors, whose wells are forward-biased. A beta multiplier biases the macro, and a small sequencer brings it out of power-down with a mid-supply clamp. The input conveyor with its resistor Gb is drawn in Magic and simulated from its extraction.
 
-The filter tunes to 100 kHz within 3% at every corner with spare codes on both sides, and meets its noise, distortion, stability, current and power-down rows there. Two binding rows are still missed: the whole-circuit function row at tt and ss_cold, because the gain at 400 kHz falls 2 to 6 dB under the ideal response, and the wake-up settling at ss_cold. The model, the sequencer's own bench and flow, two of the four planted faults and the datasheet are still to come (see `signoff/pending`).
+The filter tunes to 100 kHz within 3% at every corner with spare codes on both sides, and meets its noise, distortion, stability, wake-up, current and power-down rows there, and its main function at tt and ff_hot. One binding row is still missed: the whole-circuit function row at ss_cold, where the gain at 400 kHz falls about 5 dB under the ideal response. Four rows of the design review miss narrowly (see Results). The model, the sequencer's own bench and flow, two of the four planted faults and the datasheet are still to come (see `signoff/pending`).
 
 ## Block diagram
 
@@ -44,7 +44,7 @@ CC1 conveys the input onto its X node, so Gb carries Gb·(in − fb) into v1, wh
 | clk | digital in | 1 MHz clock for the wake-up count |
 | ready | digital out | high from the 28th rising clk edge after pd falls |
 
-Drive the input from a source referred to ground whose DC level is taken from vcm. The vcm pin carries -24.2 dB of the signal at 400 kHz (response bench, tt), so a driver that follows it at signal frequencies adds that ripple to the input.
+Drive the input from a source referred to ground whose DC level is taken from vcm. The vcm pin carries -23.7 dB of the signal at 400 kHz (response bench of the clean-clone run, tt), so a driver that follows it at signal frequencies adds that ripple to the input.
 
 ## Results
 
@@ -52,33 +52,33 @@ Every figure below comes from the `signoff run signoff/leoc.toml` of one clean-c
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Cutoff at the best code (kHz) | 95 to 105 | 99.2 (code 15) | 102.6 (code 20) | 97.9 (code 11) |
+| Cutoff at the best code (kHz) | 95 to 105 | 102.0 (code 18) | 98.5 (code 22) | 100.0 (code 14) |
 | DC gain (dB) | ±0.5 | +0.03 | +0.02 | +0.06 |
-| Peaking (dB) | 0.5 or less | 0.20 | 0.47 | 0.12 |
-| Active current (uA) | 45 or less at tt | 40.7 | 29.1 | 53.0 |
+| Peaking (dB) | 0.5 or less | 0 | 0.02 | 0 |
+| Active current (uA) | 45 or less at tt | 40.8 | 29.1 | 53.0 |
 | Power-down current (uA) | 1 or less | 0.10 | 0.04 | 0.37 |
 | Ready time (us) | 30 or less | 27.75 | 27.75 | 27.75 |
-| Wake-up settling error (%) | 1 or less | 0.85 | **1.25** | 0.64 |
-| Input noise, 1 to 100 kHz (uVrms) | 120 or less | 80.5 | 61.3 | 98.7 |
-| THD at 10 kHz, 200 mVpp (dBc) | -40 or less | -49.2 | -49.0 | -48.3 |
-| THD, 5 mismatch samples (dBc) | -40 or less | -49.2 to -46.0 | not run | not run |
-| Function error at 10 and 400 kHz (dB) | 1.5 or less | **2.30** | **5.65** | 0.53 |
-| Follower phase margin, worst of six (degrees) | 50 or more | 78.9 | 96.9 | 65.7 |
-| Start-up settling (us) | 10 or less | 2.11 | 2.26 | 1.80 |
+| Wake-up settling error (%) | 1 or less | 0.26 | 0.39 | 0.21 |
+| Input noise, 1 to 100 kHz (uVrms) | 120 or less | 78.0 | 63.1 | 94.7 |
+| THD at 10 kHz, 200 mVpp (dBc) | -40 or less | -48.2 | -48.0 | -47.8 |
+| THD, 5 mismatch samples (dBc) | -40 or less | -48.4 to -45.8 | not run | not run |
+| Function error at 10 and 400 kHz (dB) | 1.5 or less | 0.92 | **5.16** | 0.78 |
+| Follower phase margin, worst of six (degrees) | 50 or more | 79.2 | 94.4 | 65.8 |
+| Start-up settling (us) | 10 or less | 2.12 | 2.25 | 1.80 |
 | Model cutoff error (%) | ±3 | **no model yet** | | |
 | Sequencer bench, flow and slack | 0 failures, no violations, slack 0 or more | **not built yet** | | |
 | Offset sigma, 30 samples (mV), stretch | 3 or less | 1.53 | not run | not run |
-| THD at tt (dBc), stretch | -46 or less | -49.2 | | |
+| THD at tt (dBc), stretch | -46 or less | -48.2 | | |
 | X stage standby (uA) | 0.88 to 3.52 | 1.64 | 1.25 | 2.12 |
 | Z replica standby (uA) | 0.77 to 3.06 | 1.62 | 1.21 | 2.10 |
-| Z tracking error (%) | 5 or less | 2.37 | 4.23 | 1.43 |
-| Integrator offset from vcm (mV) | 10 or less | 0.35 | 0.87 | 1.40 |
-| Z output resistance (MOhm) | 3 or more | 382 | 624 | 73 |
-| Top of the Y range below vdd (V) | 0.25 or less | 0.19 | **0.26** | 0.16 |
-| Loop excess phase at 105 kHz (degrees, lead negative) | 6 or less | -1.1 | 4.9 | -3.2 |
-| Tuning step beside the best code (%) | 6 or less | 5.5 | 5.5 | 5.1 |
-| Gain at 4 MHz (dB) | -40 or less | -48.1 | -57.9 | **-38.2** |
-| Gain at 10 MHz (dB) | -40 or less | -69.9 | -69.3 | -68.4 |
+| Z tracking error (%) | 5 or less | 2.37 | 4.22 | 1.43 |
+| Integrator offset from vcm (mV) | 10 or less | 0.36 | 0.71 | 1.90 |
+| Z output resistance (MOhm) | 3 or more | 381 | 624 | 73 |
+| Top of the Y range below vdd (V) | 0.25 or less | 0.20 | **0.26** | 0.17 |
+| Loop excess phase at 105 kHz (degrees, lead negative) | 6 or less | 1.0 | **6.1** | -1.5 |
+| Tuning step beside the best code (%) | 6 or less | **6.2** | 4.5 | 5.7 |
+| Gain at 4 MHz (dB) | -40 or less | -48.1 | -57.9 | **-38.6** |
+| Gain at 10 MHz (dB) | -40 or less | -69.5 | -69.3 | -68.3 |
 
 The mismatch rows run five (distortion) and thirty (offset) fixed-seed samples at tt. The offset row and the -46 dBc distortion row are stretch rows and gate nothing. The rows below the specification's come from the design review, which is kept in `doc/`.
 
@@ -100,23 +100,23 @@ make test
 
 `make all` netlists the cells from their schematics, synthesises the sequencer and draws the core into `build/`. `make signoff` runs every bench at every corner, and `.ci/run` does the same from a clean clone after checking the tools, then judges the drawn core with `signoff run signoff/input_conveyor.toml`. `make crossings` runs the short benches at the crossings of the supply, temperature and process ranges, outside CI.
 
-One clean-clone run of `.ci/run` of this revision on 8 cores took 659 s. Of that, `signoff run signoff/input_conveyor.toml` took about 20 s and `signoff run signoff/leoc.toml` about 10 minutes, 548 s in its benches and 99 s in the planted Z cascode fault. The benches run side by side, so their times overlap. At one corner in that run they took:
+A clean-clone run of `.ci/run` of this revision on 8 cores took 795 s. Of that, `signoff run signoff/input_conveyor.toml` took about 20 s and `signoff run signoff/leoc.toml` about 13 minutes, 658 s in its benches and 125 s in the planted Z cascode fault. The benches run side by side, so their times overlap. At one corner in that run they took:
 
 | Bench | Seconds |
 |---|---|
-| wakeup | 340 to 384 |
-| supply | 349 to 369 |
-| function | 197 to 215 |
-| conveyor | 62 to 95 |
-| response | 45 to 47 |
-| cutoff | 42 to 44 |
-| distortion, each sample | 38 to 52 |
-| noise | 38 |
-| stability | 36 to 37 |
-| startup | 20 to 21 |
+| wakeup | 434 to 477 |
+| supply | 395 to 438 |
+| function | 252 to 274 |
+| conveyor | 81 to 99 |
+| response | 50 to 55 |
+| cutoff | 43 to 54 |
+| distortion, each sample | 42 to 56 |
+| noise | 45 to 48 |
+| stability | 44 to 46 |
+| startup | 25 to 27 |
 | offset, each sample | about 1 |
 
-A whole `signoff run signoff/leoc.toml` of the revision before, outside a clean clone, took 593 s. Only one clean-clone run was timed.
+A clean-clone run of an earlier revision of this work, before Ga was drawn 15% larger and with the same benches, took 659 s. Two clean-clone runs of this exact revision have not been timed.
 
 ## Drawn core
 
@@ -130,8 +130,8 @@ The figures below come from the `signoff run signoff/input_conveyor.toml` of the
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| core_stability.phase_margin_deg | 75.9 | 95.5 | 62.4 |
-| Unity gain at code 0 (MHz) | 1.90 | 1.50 | 2.07 |
+| core_stability.phase_margin_deg | 75.6 | 95.5 | 62.1 |
+| Unity gain at code 0 (MHz) | 1.91 | 1.50 | 2.08 |
 
 | Figure | Value |
 |---|---|
