@@ -126,7 +126,7 @@ The plan revised after the first cut was reviewed again, by hand calculation and
      - CI time
      - The code search runs three codes, predicts the crossing and steps outward until fc is bracketed (7 or 8 codes). The clock's edges are finely stepped only while a flop can change state and in the supply bench's averaging windows. The tones start after ready.
      - Timed sign-off and CI runs.
-     - At tt the function bench took 3.8 min (about 16 before), wake-up 5.5 min (14) and supply 3.6 min (8). One whole `signoff run signoff/leoc.toml` took 9 min 53 s on 8 cores. The README gives the clean-clone CI time.
+     - At tt, run alone, the function bench took 3.8 min (about 16 before), wake-up 5.5 min (14) and supply 3.6 min (8). The whole `.ci/run` of a clean clone took 795 s and 826 s in two runs of the present circuits, and 659 s for an earlier revision, on 8 cores. The README gives each bench's time.
    * - S4
      - The filter's operating point at ss_cold: Newton's method fails, and the transient fallback starts from 0 V, where v1 and v2 leave the Y range and the filter latches.
      - Blocks every small-signal bench at ss_cold
@@ -151,7 +151,7 @@ The response bench checks the cutoff against the block figures. It prints G of G
 Crossings
 ---------
 
-`make crossings` runs the conveyor, cutoff, response, stability and distortion benches at the crossings of the specification's ranges, outside CI and without the mismatch samples. Its last run, on the present circuit with the input conveyor extracted, gave the figures below. The three sign-off corners agree with the table above.
+`make crossings` runs the conveyor, cutoff, response, stability and distortion benches at the crossings of the specification's ranges, outside CI and without the mismatch samples. Its last run, with the input conveyor extracted, was made before Ga was drawn 15% above sqrt(2) times Gb, on a circuit otherwise as now, and gave the figures below. It has not been run since that change.
 
 .. list-table::
    :header-rows: 1

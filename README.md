@@ -116,7 +116,7 @@ A clean-clone run of `.ci/run` of this revision on 8 cores took 795 s. Of that, 
 | startup | 25 to 27 |
 | offset, each sample | about 1 |
 
-A clean-clone run of an earlier revision of this work, before Ga was drawn 15% larger and with the same benches, took 659 s. Two clean-clone runs of this exact revision have not been timed.
+A second clean-clone run, of this revision with the planted Z cascode fault moved from M26 to M25, took 826 s, 96 s of it in that fault. A run of an earlier revision, before Ga was drawn 15% larger, took 659 s.
 
 ## Drawn core
 
