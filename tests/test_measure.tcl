@@ -718,6 +718,232 @@ case gb_devices_errors {
     unset ::env(SIGNOFF_NETLIST)
 }
 
+# Second-order model
+
+source [file join $root benches biquad.tcl]
+
+# Give a gain with one pole, or with one zero where the corner is negative,
+# and an optional delay
+proc blockGain {gain corner f {delay 0}} {
+    set angle [expr {-2 * acos(-1) * $f * $delay}]
+    set gain [biquad::complex [expr {$gain * cos($angle)}] [expr {$gain * sin($angle)}]]
+    if {$corner < 0} { return [biquad::mul $gain [biquad::complex 1 [expr {-$f / $corner}]]] }
+    biquad::div $gain [biquad::complex 1 [expr {$f / $corner}]]
+}
+
+# Give a resistance in series with an inductance
+proc blockImpedance {resistance inductance f} {
+    biquad::complex $resistance [expr {2 * acos(-1) * $f * $inductance}]
+}
+
+proc negate {a} { biquad::mul {-1 0} $a }
+
+# Solve complex linear equations by elimination with pivoting
+proc solveLinear {matrix vector} {
+    set size [llength $vector]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {[biquad::magnitude [lindex $matrix $row $column]] > [biquad::magnitude [lindex $matrix $pivot $column]]} { set pivot $row }
+        }
+        set held [lindex $matrix $column]
+        lset matrix $column [lindex $matrix $pivot]
+        lset matrix $pivot $held
+        set held [lindex $vector $column]
+        lset vector $column [lindex $vector $pivot]
+        lset vector $pivot $held
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [biquad::div [lindex $matrix $row $column] [lindex $matrix $column $column]]
+            for {set k $column} {$k < $size} {incr k} {
+                lset matrix $row $k [biquad::sub [lindex $matrix $row $k] [biquad::mul $factor [lindex $matrix $column $k]]]
+            }
+            lset vector $row [biquad::sub [lindex $vector $row] [biquad::mul $factor [lindex $vector $column]]]
+        }
+    }
+    set result [lrepeat $size {0 0}]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [biquad::sub $sum [biquad::mul [lindex $matrix $row $k] [lindex $result $k]]]
+        }
+        lset result $row [biquad::div $sum [lindex $matrix $row $row]]
+    }
+    return $result
+}
+
+# Solve the filter's node equations for one drive at one frequency
+# The drive gives the input voltage and the currents into fb and x2. The
+# unknowns are x1, fb, v1, x2, v2, vcm and out.
+proc filterNodes {blocks f drive} {
+    dict with blocks {}
+    lassign $drive input intoFb intoX2
+    set omega [expr {2 * acos(-1) * $f}]
+    foreach name {alpha1 alpha2 alpha3 alpha5 beta1 beta2} {
+        set $name [blockGain {*}[dict get $blocks $name] $f]
+    }
+    foreach name {zx1 zx2 zx3 zcm} {
+        set $name [blockImpedance {*}[dict get $blocks $name] $f]
+    }
+    set zero {0 0}
+    set one {1 0}
+    set gbz1 [biquad::mul [biquad::complex $gb] $zx1]
+    set gbz3 [biquad::mul [biquad::complex $gb] $zx3]
+    set gcz2 [biquad::mul [biquad::complex $gc] $zx2]
+    set gaz [biquad::mul [biquad::complex $ga] $zcm]
+    set gcz [biquad::mul [biquad::complex $gc] $zcm]
+    set matrix [list \
+        [list [biquad::add $one $gbz1] [negate $gbz1] $zero $zero $zero $zero $zero] \
+        [list [negate $gbz3] [biquad::add $one $gbz3] $zero $zero [negate $alpha3] $zero $zero] \
+        [list [negate [biquad::mul $beta1 [biquad::complex $gb]]] [biquad::mul $beta1 [biquad::complex $gb]] \
+            [biquad::complex $ga [expr {$omega * $c1}]] $zero $zero [biquad::complex [expr {-$ga}]] $zero] \
+        [list $zero $zero [negate $alpha2] [biquad::add $one $gcz2] $zero [negate $gcz2] $zero] \
+        [list $zero $zero $zero [negate [biquad::mul $beta2 [biquad::complex $gc]]] [biquad::complex 0 [expr {$omega * $c2}]] \
+            [biquad::mul $beta2 [biquad::complex $gc]] $zero] \
+        [list $zero $zero [negate $gaz] [negate $gcz] $zero [biquad::add $one [biquad::add $gaz $gcz]] $zero] \
+        [list $zero $zero $zero $zero [negate $alpha5] $zero $one]]
+    set vector [list [biquad::mul $alpha1 [biquad::complex $input]] [biquad::mul $zx3 [biquad::complex $intoFb]] \
+        $zero [biquad::mul $zx2 [biquad::complex $intoX2]] $zero $zero $zero]
+    set nodes [solveLinear $matrix $vector]
+    return [dict create in [biquad::complex $input] x1 [lindex $nodes 0] fb [lindex $nodes 1] v1 [lindex $nodes 2] \
+        x2 [lindex $nodes 3] v2 [lindex $nodes 4] vcm [lindex $nodes 5] out [lindex $nodes 6]]
+}
+
+# Sweep the three runs of the response deck on a filter with known blocks
+proc filterSweeps {blocks freqs} {
+    set sweeps {}
+    foreach {run drive} {input {0.999 0 0} fb {0 1 0} x2 {0 0 1}} {
+        set sweep [dict create freqs $freqs]
+        foreach f $freqs {
+            dict for {node value} [filterNodes $blocks $f $drive] { dict lappend sweep $node $value }
+        }
+        dict set sweeps $run $sweep
+    }
+    return $sweeps
+}
+
+# Find the -3 dB point of the known filter by bisection
+proc filterCutoff {blocks} {
+    set reference [biquad::magnitude [dict get [filterNodes $blocks 10 {1 0 0}] out]]
+    set low 1e4
+    set high 1e6
+    for {set step 0} {$step < 80} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[biquad::magnitude [dict get [filterNodes $blocks $middle {1 0 0}] out]] > $reference / sqrt(2)} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+# Butterworth blocks at 100 kHz with ideal conveyors
+# Each X output keeps 1 Ohm, since the current runs cannot split a gain from
+# an impedance that does not respond to them.
+set idealConductance [expr {2 * acos(-1) * 100e3 * 30e-12}]
+set idealBlocks [dict create gb $idealConductance gc $idealConductance ga [expr {sqrt(2) * $idealConductance}] \
+    c1 30e-12 c2 30e-12 alpha1 {1 1e15} alpha2 {1 1e15} alpha3 {1 1e15} alpha5 {1 1e15} beta1 {1 1e15} beta2 {1 1e15} \
+    zx1 {1 0} zx2 {1 0} zx3 {1 0} zcm {0 0}]
+set modelGrid [logGrid 10 10e6 40]
+
+case biquad_butterworth {
+    set sweeps [filterSweeps $::idealBlocks $::modelGrid]
+    set model [biquad::predict $sweeps $::idealBlocks]
+    near [dict get $model fc] 100e3 0.001 "cutoff"
+    near [dict get $model f0] 100e3 0.001 "natural frequency"
+    near [dict get $model q] [expr {sqrt(0.5)}] 0.001 "Q"
+}
+
+case biquad_recovers_blocks {
+    # Lagging followers, a Z lead, inductive X outputs and a vcm return
+    set blocks [dict merge $::idealBlocks [dict create alpha1 {0.998 2e6} alpha2 {0.997 1.5e6} alpha3 {0.996 1.2e6} \
+        alpha5 {0.99 1e6} beta1 {1.05 -1e6} beta2 {0.98 -2e6} zx1 {150 3e-3} zx2 {200 3.5e-3} zx3 {220 4e-3} zcm {1500 4e-3}]]
+    set sweeps [filterSweeps $blocks $::modelGrid]
+    set f [lindex $::modelGrid 160]
+    set terms [biquad::terms $sweeps $blocks $f]
+    foreach name {alpha1 alpha2 alpha3 alpha5 beta1 beta2} {
+        set expected [blockGain {*}[dict get $blocks $name] $f]
+        near [biquad::magnitude [dict get $terms $name]] [biquad::magnitude $expected] 1e-6 "magnitude of $name"
+        within [biquad::lag_deg [dict get $terms $name]] [biquad::lag_deg $expected] 1e-4 "lag of $name"
+    }
+    foreach name {zx1 zx2 zx3 zcm} {
+        set expected [blockImpedance {*}[dict get $blocks $name] $f]
+        near [lindex [dict get $terms $name] 0] [lindex $expected 0] 1e-5 "resistance of $name"
+        near [lindex [dict get $terms $name] 1] [lindex $expected 1] 1e-5 "reactance of $name"
+    }
+    near [lindex [dict get $terms source] 0] 0.999 1e-9 "source share"
+
+    # Predict the cutoff of the known filter
+    set model [biquad::predict $sweeps $blocks]
+    near [dict get $model fc] [filterCutoff $blocks] 0.002 "predicted cutoff"
+}
+
+case biquad_effect_signs {
+    # A lag in CC3 raises Q and the cutoff
+    set blocks [dict merge $::idealBlocks [dict create alpha3 {1 0.5e6}]]
+    set model [biquad::predict [filterSweeps $blocks $::modelGrid] $blocks]
+    if {[dict get $model q] <= 0.72} { error "a lag in CC3 gives Q [dict get $model q]" }
+    near [dict get $model fc] [filterCutoff $blocks] 0.002 "cutoff with CC3's lag"
+
+    # Leaving out the only effect gives the ideal filter back
+    set blocks [dict merge $::idealBlocks [dict create zcm {3000 5e-3}]]
+    set sweeps [filterSweeps $blocks $::modelGrid]
+    set with [dict get [biquad::predict $sweeps $blocks] fc]
+    near $with [filterCutoff $blocks] 0.002 "cutoff with vcm's return"
+    if {abs($with / 100e3 - 1) < 0.02} { error "vcm's return moves the cutoff only to $with" }
+    near [dict get [biquad::predict $sweeps $blocks {biquad::leave_out vcm}] fc] 100e3 0.001 "vcm left out"
+    near [dict get [biquad::predict $sweeps $blocks {biquad::leave_out cc3_impedance}] fc] $with 1e-4 "another effect left out"
+
+    # A group leaves out each of its members
+    set blocks [dict merge $::idealBlocks [dict create alpha2 {1 1e15 100e-9} beta2 {1 1e15 -150e-9} zx1 {300 3e-3} zx3 {300 3e-3}]]
+    set sweeps [filterSweeps $blocks $::modelGrid]
+    near [dict get [biquad::predict $sweeps $blocks {biquad::leave_out x_impedance}] fc] \
+        [filterCutoff [dict merge $blocks [dict create zx1 {0 0} zx2 {0 0} zx3 {0 0}]]] 0.002 "X impedances left out"
+    near [dict get [biquad::predict $sweeps $blocks {biquad::leave_out phase}] fc] \
+        [filterCutoff [dict merge $blocks [dict create alpha2 {1 1e15} beta2 {1 1e15}]]] 0.002 "phases left out"
+}
+
+case biquad_read_phasors {
+    set path [file join [file dirname $caseDir] build phasors_input.txt]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    foreach f {1e3 2e3 4e3} {
+        set line {}
+        foreach node $biquad::nodes {
+            lappend line $f [expr {$f / 1e3}] $f [expr {-$f / 1e4}]
+        }
+        puts $channel [join $line " "]
+    }
+    close $channel
+    set sweep [biquad::read_phasors $path]
+    same [dict get $sweep freqs] {1000.0 2000.0 4000.0} "frequencies"
+    same [lindex [dict get $sweep vcm] 2] {4.0 -0.4} "last vcm phasor"
+    set middle [biquad::phasor_at $sweep out [expr {sqrt(2) * 2e3}]]
+    near [lindex $middle 0] 3.0 1e-9 "real part halfway in log frequency"
+    near [lindex $middle 1] -0.3 1e-9 "imaginary part halfway in log frequency"
+}
+
+case biquad_errors {
+    set sweeps [filterSweeps $::idealBlocks $::modelGrid]
+    fails {biquad::terms $sweeps $::idealBlocks 20e6} "*outside the range*" "frequency beyond the sweep"
+    fails {biquad::terms $sweeps [dict remove $::idealBlocks c2] 1e5} "*no c2*" "missing capacitance"
+    fails {biquad::terms [dict remove $sweeps x2] $::idealBlocks 1e5} "*no x2 run*" "missing run"
+    fails {biquad::phasor_at [dict get $sweeps input] v3 1e5} "*no node v3*" "missing node"
+    dict set sweeps fb [dict get $sweeps input]
+    fails {biquad::terms $sweeps $::idealBlocks 1e5} "*do not separate*" "a run repeated"
+    fails {biquad::leave_out q {}} "*no effect named q*" "unknown effect"
+    fails {biquad::read_phasors [file join $caseDir wrdata_rc_vdb_vp.txt]} "*columns*" "four columns"
+    set path [file join [file dirname $caseDir] build phasors_nan.txt]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    foreach value {1.0 nan} {
+        puts $channel [join [lrepeat [expr {4 * [llength $biquad::nodes]}] $value] " "]
+    }
+    close $channel
+    fails {biquad::read_phasors $path} "*not a number*" "nan"
+    fails {biquad::read_phasors [file join $caseDir no_such.txt]} "*no such file*" "missing file"
+}
+
 # Summary
 
 foreach name $knownMisses {
