@@ -1,6 +1,7 @@
 # DC gain and peaking at the best code
 
 source [file join [file dirname [file normalize [info script]]] filter.tcl]
+source [file join [file dirname [file normalize [info script]]] biquad.tcl]
 
 set code [dict get [filter::search] code]
 set deck [filter::deck response.sp response [list CODE $code]]
@@ -76,12 +77,6 @@ foreach name {in x1 fb v1 x2 vcm v2} {
     if {![dict exists $levels $name] || ![dict exists $phasors $name]} { error "response: the deck printed no node $name" }
 }
 
-# Complex helpers
-proc complex_sub {a b} { list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}] }
-proc complex_add {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
-proc complex_scale {a k} { list [expr {[lindex $a 0] * $k}] [expr {[lindex $a 1] * $k}] }
-proc complex_abs {a} { expr {hypot([lindex $a 0], [lindex $a 1])} }
-
 # Find the small-signal current from node a to node b through one pair
 # The gates and wells carry no signal, so each device gives gds (vd - vs) minus
 # (gm + gmbs) vs, with its source at the lower end (NMOS) or the higher end (PMOS).
@@ -101,8 +96,8 @@ proc pair_current {pair a b} {
         }
         set vd [dict get $::phasors $drain]
         set vs [dict get $::phasors $source]
-        set flow [complex_sub [complex_scale [complex_sub $vd $vs] $gds] [complex_scale $vs [expr {$gm + $gmbs}]]]
-        set current [complex_add $current [complex_scale $flow $sign]]
+        set flow [biquad::sub [biquad::mul [biquad::sub $vd $vs] [biquad::complex $gds]] [biquad::mul $vs [biquad::complex [expr {$gm + $gmbs}]]]]
+        set current [biquad::add $current [biquad::mul $flow [biquad::complex $sign]]]
     }
     return $current
 }
@@ -111,29 +106,56 @@ proc pair_current {pair a b} {
 # Z/X current gain is the current out of each Z node over the current of the pair on X.
 set omega [expr {2 * acos(-1) * 1e4}]
 set ix1 [pair_current gb x1 fb]
-set iz1 [complex_add [pair_current ga v1 vcm] [complex_scale [list [expr {-[lindex [dict get $phasors v1] 1]}] [lindex [dict get $phasors v1] 0]] [expr {$omega * $c1}]]]
+set iz1 [biquad::add [pair_current ga v1 vcm] [biquad::mul [dict get $phasors v1] [biquad::complex 0 [expr {$omega * $c1}]]]]
 set ix2 [pair_current gc x2 vcm]
-set iz2 [complex_scale [list [expr {-[lindex [dict get $phasors v2] 1]}] [lindex [dict get $phasors v2] 0]] [expr {$omega * $c2}]]
-set beta1 [expr {[complex_abs $iz1] / [complex_abs $ix1]}]
-set beta2 [expr {[complex_abs $iz2] / [complex_abs $ix2]}]
+set iz2 [biquad::mul [dict get $phasors v2] [biquad::complex 0 [expr {$omega * $c2}]]]
+set beta1 [expr {[biquad::magnitude $iz1] / [biquad::magnitude $ix1]}]
+set beta2 [expr {[biquad::magnitude $iz2] / [biquad::magnitude $ix2]}]
 if {![dict exists $phasors out]} { error "response: the deck printed no node out" }
-set alpha5 [expr {[complex_abs [dict get $phasors out]] / [complex_abs [dict get $phasors v2]]}]
+set alpha5 [expr {[biquad::magnitude [dict get $phasors out]] / [biquad::magnitude [dict get $phasors v2]]}]
 foreach name {alpha1 alpha2 alpha3 alpha5 beta1 beta2} { measure::report $name [set $name] }
 measure::report gb_dc_across_mv [expr {([dict get $levels x1] - [dict get $levels fb]) * 1e3}]
 
-# Check the cutoff against the conveyor formula
-# The formula's natural frequency and its Q give the -3 dB point that is compared.
+# Check the cutoff against the real-gain formula
+# Its natural frequency and Q, from the gains at 10 kHz, give the -3 dB point.
 set pi [expr {acos(-1)}]
 set gains_product [expr {$alpha1 * $beta1 * $alpha2 * $beta2 * $alpha3}]
 set f0 [expr {sqrt($gains_product) * sqrt($gb * $gc / ($c1 * $c2)) / (2 * $pi)}]
 set q [expr {2 * $pi * $f0 * $c1 / $ga}]
 set shape [expr {1 - 1 / (2 * $q * $q)}]
 set f3 [expr {$f0 * sqrt($shape + sqrt($shape * $shape + 1))}]
-measure::report formula_f0_khz [expr {$f0 / 1e3}]
-measure::report formula_q $q
-measure::report formula_fc_khz [expr {$f3 / 1e3}]
-measure::report formula_f0_error_pct [expr {($f0 / $fc - 1) * 100}]
-measure::report formula_fc_error_pct [expr {($f3 / $fc - 1) * 100}]
+measure::report real_formula_f0_khz [expr {$f0 / 1e3}]
+measure::report real_formula_q $q
+measure::report real_formula_fc_khz [expr {$f3 / 1e3}]
+measure::report real_formula_fc_error_pct [expr {($f3 / $fc - 1) * 100}]
+
+# Predict the cutoff from the complex block terms
+puts "solving the second-order model from the node phasors"
+set constants [dict create gb $gb ga $ga gc $gc c1 $c1 c2 $c2]
+set sweeps [biquad::read_runs [file dirname $deck]]
+set model [biquad::predict $sweeps $constants]
+set predicted [dict get $model fc]
+measure::report formula_f0_khz [expr {[dict get $model f0] / 1e3}]
+measure::report formula_q [dict get $model q]
+measure::report formula_fc_khz [expr {$predicted / 1e3}]
+measure::report formula_fc_error_pct [expr {($predicted / $fc - 1) * 100}]
+
+# Report the terms at the predicted cutoff
+set terms [dict get $model terms]
+foreach name {alpha1 alpha2 alpha3 alpha5 beta1 beta2} {
+    measure::report formula_$name [biquad::magnitude [dict get $terms $name]]
+    measure::report formula_${name}_lag_deg [biquad::lag_deg [dict get $terms $name]]
+}
+foreach number {1 2 3} {
+    measure::report formula_cc${number}_x_kohm [expr {[biquad::magnitude [dict get $terms zx$number]] / 1e3}]
+}
+measure::report formula_vcm_share_db [expr {20 * log10([biquad::magnitude [dict get $model kappa]])}]
+
+# Report how far each effect moves the predicted cutoff
+foreach effect {x_lag z_phase phase magnitude vcm x_impedance cc1_impedance cc2_impedance cc3_impedance output} {
+    set without [dict get [biquad::predict $sweeps $constants [list biquad::leave_out $effect]] fc]
+    measure::report formula_shift_${effect}_pct [expr {($predicted / $without - 1) * 100}]
+}
 
 # Run one Gb pair alone with the filter's swing across it
 # The first case holds one end at vcm and swings the other by 0.1 V. The second

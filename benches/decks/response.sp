@@ -12,6 +12,8 @@ vclamp clamp 0 0
 vin source 0 dc @START@ ac 1
 iprobe1 0 xdut.v1 dc 0 ac 0
 iprobe2 0 xdut.v2 dc 0 ac 0
+iprobe3 0 xdut.fb dc 0 ac 0
+iprobe4 0 xdut.x2 dc 0 ac 0
 
 .option klu
 .control
@@ -155,9 +157,27 @@ let im = imag(v(out))
 echo "ac out $&re $&im"
 destroy all
 
+* Sweep the node phasors with a current into fb, then into x2
+* Each of these runs and the input's own give two equations at every
+* frequency, which split a follower's X/Y gain from its X output impedance.
+alter vin ac = 0
+alter iprobe3 ac = 1
+ac dec 40 10 10meg
+wrdata phasors_fb.txt real(v(in)) imag(v(in)) real(v(xdut.xcc1.x1)) imag(v(xdut.xcc1.x1)) real(v(xdut.fb)) imag(v(xdut.fb)) real(v(xdut.v1)) imag(v(xdut.v1)) real(v(xdut.x2)) imag(v(xdut.x2)) real(v(xdut.v2)) imag(v(xdut.v2)) real(v(vcm)) imag(v(vcm)) real(v(out)) imag(v(out))
+destroy all
+alter iprobe3 ac = 0
+alter iprobe4 ac = 1
+ac dec 40 10 10meg
+wrdata phasors_x2.txt real(v(in)) imag(v(in)) real(v(xdut.xcc1.x1)) imag(v(xdut.xcc1.x1)) real(v(xdut.fb)) imag(v(xdut.fb)) real(v(xdut.v1)) imag(v(xdut.v1)) real(v(xdut.x2)) imag(v(xdut.x2)) real(v(xdut.v2)) imag(v(xdut.v2)) real(v(vcm)) imag(v(vcm)) real(v(out)) imag(v(out))
+destroy all
+alter iprobe4 ac = 0
+alter vin ac = 1
+
+* Sweep the response and the node phasors from the input
 ac dec 40 10 10meg
 let gain = vdb(out)
 wrdata response.txt gain
+wrdata phasors_input.txt real(v(in)) imag(v(in)) real(v(xdut.xcc1.x1)) imag(v(xdut.xcc1.x1)) real(v(xdut.fb)) imag(v(xdut.fb)) real(v(xdut.v1)) imag(v(xdut.v1)) real(v(xdut.x2)) imag(v(xdut.x2)) real(v(xdut.v2)) imag(v(xdut.v2)) real(v(vcm)) imag(v(vcm)) real(v(out)) imag(v(out))
 let ripple = vdb(vcm)
 wrdata ripple.txt ripple
 .endc
