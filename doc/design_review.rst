@@ -146,7 +146,95 @@ The plan revised after the first cut was reviewed again, by hand calculation and
      - Distortion bench, with 5 mismatch samples at tt.
      - THD -48.2, -48.0 and -47.8 dBc, and -48.4 to -45.8 dBc over the 5 mismatch samples. The stretch row of -46 dBc at tt is met.
 
-The response bench checks the cutoff against the block figures. It prints G of Ga, Gb and Gc at the operating point (32.6, 20.0 and 20.0 uS at tt), the node capacitances of v1 and v2 (31.1 and 30.5 pF), each conveyor's X/Y gain (within 0.4% of 1) and Z/X current gain (1.06 and 1.00 from the devices' small-signal parameters), and forms omega0 and Q from them. The cutoff that follows is 7.6% under the measured one at tt, 12.6% under at ss_cold and 2.8% under at ff_hot, so the 5% agreement is shown only at ff_hot. The conveyors' phase, which the formula leaves out, raises Q, and Ga's 15% margin now offsets it in the filter but not in the formula.
+The response bench checks the cutoff against the block figures at the best code. It prints G of Ga, Gb and Gc at the operating point (32.6, 20.0 and 20.0 uS at tt), the node capacitances of v1 and v2 (31.1 and 30.5 pF) and each conveyor's gains, and forms the -3 dB frequency in two ways. The real-gain formula takes the X/Y and Z/X gains at 10 kHz as real numbers (within 0.4% of 1, and 1.06 and 1.00) and misses the measured cutoff by 7.6% at tt, 12.6% at ss_cold and 2.8% at ff_hot, all under.
+
+The second-order model takes every term as a complex number at the cutoff that it predicts, and repeats the prediction until that frequency settles. Its terms are the X/Y gain and X output impedance of CC1, CC2 and CC3, which two further AC runs (a current into fb, then into x2) separate from each other, the Z/X current gains from the node equations of v1 and v2, vcm's impedance to the currents that Ga and Gc return, and CC5's gain. The X impedances load Gb and Gc, vcm takes a share of v1 that weakens both Ga and CC2's drive of Gc, and the denominator of the resulting second-order transfer gives f0 and Q. Because every term comes from the filter's own nodes in the same run, the model reproduces the response at the frequency where it takes its terms. Its agreement shows that its equations leave out no path, and it is not an independent prediction from separate block runs.
+
+Each figure below comes from `signoff sim signoff/leoc.toml response --corner C`, with the input conveyor extracted and every other block as schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Best code, measured fc (fc_khz)
+     - 18, 102.04 kHz
+     - 22, 98.48 kHz
+     - 14, 99.95 kHz
+   * - Model fc (formula_fc_khz)
+     - 101.99 kHz
+     - 98.41 kHz
+     - 99.95 kHz
+   * - Model error (formula_fc_error_pct)
+     - -0.06%
+     - -0.07%
+     - -0.002%
+   * - Model f0 and Q (formula_f0_khz, formula_q)
+     - 103.7 kHz, 0.779
+     - 98.2 kHz, 0.818
+     - 103.2 kHz, 0.754
+   * - Real-gain formula error (real_formula_fc_error_pct)
+     - -7.57%
+     - -12.56%
+     - -2.80%
+   * - X/Y lag of CC1, CC2, CC3 at the model's fc
+     - 3.8, 3.6, 3.6 degrees
+     - 5.3, 5.1, 5.0 degrees
+     - 2.9, 2.8, 2.8 degrees
+   * - Z/X lag of CC1, CC2 (a lead is negative)
+     - -4.7, -7.5 degrees
+     - -5.2, -7.8 degrees
+     - -4.5, -7.3 degrees
+   * - X output impedance of CC1, CC2, CC3
+     - 2.25, 2.29, 2.33 kOhm
+     - 3.10, 3.18, 3.18 kOhm
+     - 1.74, 1.75, 1.78 kOhm
+   * - vcm over v1 (formula_vcm_share_db)
+     - -16.8 dB
+     - -16.3 dB
+     - -16.5 dB
+
+The bench also leaves each effect out in turn, sets it to its ideal value, and prints how far the model's cutoff moves because of it (formula_shift_EFFECT_pct, positive where the effect raises fc).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Effect
+     - tt
+     - ss_cold
+     - ff_hot
+   * - X/Y lags of CC1 to CC3 (x_lag)
+     - +10.6%
+     - +14.3%
+     - +8.7%
+   * - Z/X phases of CC1 and CC2 (z_phase)
+     - -11.9%
+     - -10.2%
+     - -13.1%
+   * - Both together (phase)
+     - -5.0%
+     - -1.7%
+     - -7.3%
+   * - X/Y and Z/X magnitudes (magnitude)
+     - +5.5%
+     - +1.2%
+     - +8.2%
+   * - vcm's share (vcm)
+     - +7.4%
+     - +9.0%
+     - +6.7%
+   * - X output impedances of CC1 to CC3 (x_impedance)
+     - +7.9%
+     - +10.0%
+     - +5.0%
+   * - CC5's gain (output)
+     - -0.6%
+     - -1.6%
+     - -0.3%
+
+The conveyors' phases are the largest single terms, but the X/Y lags raise fc while the Z/X current gains lead by 5 to 8 degrees at 100 kHz and lower it, so together they move fc by only -1.7 to -7.3%. Of the effects that do not cancel, the X output impedances (1.6 to 2.8% for each conveyor) and vcm's share matter most, and both raise fc by 5 to 10%. These two and the phases are what the real-gain formula left out.
 
 Crossings
 ---------

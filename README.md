@@ -80,6 +80,8 @@ Every figure below comes from the `signoff run signoff/leoc.toml` of one clean-c
 | Gain at 4 MHz (dB) | -40 or less | -48.1 | -57.9 | **-38.6** |
 | Gain at 10 MHz (dB) | -40 or less | -69.5 | -69.3 | -68.3 |
 
+The response bench also forms the cutoff from the block figures with a second-order model whose conveyor, X impedance and vcm terms are complex. It agrees with the measured cutoff within 0.07% at tt, ss_cold and ff_hot (`signoff sim signoff/leoc.toml response` at each corner, input conveyor extracted), where the real-gain formula beside it misses by 7.6%, 12.6% and 2.8%. The design review gives its terms and how far each one moves fc.
+
 Two planted circuit faults put a Z cascode gate on a wrong bias line: the push cascode M25 on vbpd, which the Z tracking row catches, and the pull cascode M26 on vfn, which it does not catch yet and which stands on the pending list. The mismatch rows run five (distortion) and thirty (offset) fixed-seed samples at tt. The offset row and the -46 dBc distortion row are stretch rows and gate nothing. The rows below the specification's come from the design review, which is kept in `doc/`.
 
 ## Using the project
