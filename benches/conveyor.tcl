@@ -7,7 +7,34 @@ set vcm [expr {$vdd / 2 + 0.05}]
 # Load X with Gc at the code that tunes the filter
 set code [dict get [filter::search] code]
 measure::report code $code
-set deck [filter::deck conveyor.sp conveyor [list VDD $vdd CODE $code]]
+
+# Start Newton from CC2 and the bias as they settled in the filter
+# From scratch the standby operating points converge only at some codes.
+proc block_guess {settled} {
+    set lines [list "* Starting guess for the conveyor bench from CC2 in [file tail $settled], written by benches/conveyor.tcl"]
+    set channel [open $settled r]
+    foreach line [split [read $channel] \n] {
+        if {![regexp {^\.nodeset v\(xdut\.(\S+)\)=(\S+)$} $line -> node value]} { continue }
+        if {[regexp {^xcc2\.(.+)$} $node -> inner]} {
+            lappend lines ".nodeset v(xdut.$inner)=$value"
+        } elseif {[regexp {^xbias\.(.+)$} $node -> inner]} {
+            lappend lines ".nodeset v(xbias.$inner)=$value"
+        } elseif {$node in {vbn vbp vfn vfp vcn vbnd vbpd vcm_ref vpw vnw}} {
+            lappend lines ".nodeset v($node)=$value"
+        } elseif {$node eq "x2"} {
+            lappend lines ".nodeset v(x)=$value"
+        }
+    }
+    close $channel
+    if {[llength $lines] < 20} { error "conveyor: the settled guess [file tail $settled] holds no CC2" }
+    set path [file join [filter::setting SIGNOFF_DIR] nodeset_conveyor.spice]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+set guess [block_guess $filter::guess]
+set deck [filter::deck conveyor.sp conveyor [list VDD $vdd CODE $code GUESS $guess]]
 # Allow the transient fallback in the Y sweep only
 # Near the rails, where the conveyor no longer follows, some sweep points
 # need it; the standby and rZ operating points before the sweep must not.

@@ -23,11 +23,33 @@ foreach code $codes {
     for {set bit 0} {$bit < 5} {incr bit} {
         lappend steps "alter vc$bit dc = [expr {(($code >> $bit) & 1) ? $vdd : 0}]"
     }
-    lappend steps "ac dec 40 10 1g" "let loop = -v(xdut.x1) / v(xdut.probe_sense)" \
+    lappend steps "op" "echo \"state of code $code\"" "print v(xdut.x1) v(in) v(v1) v(vcm)" \
+        "ac dec 40 10 1g" "let loop = -v(xdut.x1) / v(xdut.probe_sense)" \
         "wrdata loop_$code.txt real(loop) imag(loop)" "destroy all"
 }
 set deck [filter::deck core_stability.sp core_stability [list PROBE $probe STEPS [join $steps \n]]]
-filter::run $deck
+
+# Accept the transient fallback, then check the state it found
+# From scratch Newton's method converges at some codes only through ngspice's
+# transient operating point. The core holds no latch, so that state is valid
+# when X follows in and v1 sits at vcm.
+set log [filter::run $deck allow]
+foreach code $codes {
+    set start [string first "state of code $code" $log]
+    if {$start < 0} { error "core_stability: no state printed for code $code" }
+    set state {}
+    foreach name {v(xdut.x1) v(in) v(v1) v(vcm)} {
+        set pattern "[string map {. \\. ( \\( ) \\)} $name] = (\\S+)"
+        if {![regexp $pattern [string range $log $start end] -> value] || ![string is double -strict $value]} {
+            error "core_stability: no $name in the state of code $code"
+        }
+        dict set state $name $value
+    }
+    set follow [expr {abs([dict get $state v(xdut.x1)] - [dict get $state v(in)])}]
+    set offset [expr {abs([dict get $state v(v1)] - [dict get $state v(vcm)])}]
+    puts "code $code: X [format %.1f [expr {$follow * 1e3}]] mV from in, v1 [format %.1f [expr {$offset * 1e3}]] mV from vcm"
+    if {$follow > 0.01 || $offset > 0.05} { error "core_stability: the operating point of code $code is not the working one" }
+}
 
 # Read the margin at unity gain for each code
 set margins {}

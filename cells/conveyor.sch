@@ -37,12 +37,12 @@ C {lab_pin.sym} 660 0 0 0 {name=l10 sig_type=std_logic lab=x}
 C {lab_pin.sym} 700 30 0 1 {name=l11 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 700 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {direct pair, W.L 80 um2 for offset and flicker} 620 60 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=M5 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=M5 W=7 L=4 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.04143 nrs=0.04143 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 1 {name=l13 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 1000 0 0 0 {name=l14 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1040 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {direct tail, 2.5 bias units, 1.25 uA for loop gain at 105 kHz} 960 60 0 0 0.25 0.25 {layer=4}
+T {direct tail, 3.5 bias units, 1.75 uA, because the shifted pair is off at vcm when cold} 960 60 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 0 0 0 {name=M23 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -30 0 1 {name=l17 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1340 0 0 0 {name=l18 sig_type=std_logic lab=vcn}
@@ -155,42 +155,42 @@ C {lab_pin.sym} 1340 780 0 0 {name=l88 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1380 810 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 780 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {holds the pull-down gates off in power-down} 1300 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 780 0 0 {name=M14 W=60 L=4 nf=1 mult=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 780 0 0 {name=M14 W=65 L=2.5 nf=1 mult=1 ad=18.85 as=18.85 pd=130.6 ps=130.6 nrd=0.004462 nrs=0.004462 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 810 0 1 {name=l91 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1680 780 0 0 {name=l92 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1720 750 0 1 {name=l93 sig_type=std_logic lab=vddc}
 C {lab_pin.sym} 1720 780 0 1 {name=l94 sig_type=std_logic lab=vddc}
-T {X push, L 4 um so the Z replica tracks it, W for the top of the Y range} 1640 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=M15 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {X push, W/L 26 pushes Gc's current at the top of the Y range; L 2.5 um keeps node a fast} 1640 840 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=M15 W=17 L=4.8 nf=1 mult=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 nrd=0.01706 nrs=0.01706 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l95 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 1040 0 0 {name=l96 sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 1070 0 1 {name=l97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1040 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {X pull, L 4 um so the Z replica tracks it} -60 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 1040 0 0 {name=CA model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+T {X pull, W/L cut as far as M14's was raised, so the standby stays at the battery's set point} -60 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 1040 0 0 {name=CA model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 340 1010 0 0 {name=l99 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 340 1070 0 0 {name=l100 sig_type=std_logic lab=a}
 T {Miller, push path} 280 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/res_high_po.sym} 680 1040 0 0 {name=RA W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 680 1040 0 0 {name=RA W=0.35 L=140 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 680 1010 0 0 {name=l101 sig_type=std_logic lab=x}
 C {lab_pin.sym} 680 1070 0 0 {name=l102 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 660 1040 0 0 {name=l103 sig_type=std_logic lab=vss}
-T {moves the Miller zero into the left half-plane} 620 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 1040 0 0 {name=CB model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+T {moves the Miller zero into the left half-plane; longer gives a pole pair near 5 MHz at ff_hot} 620 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 1040 0 0 {name=CB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1020 1010 0 0 {name=l104 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1020 1070 0 0 {name=l105 sig_type=std_logic lab=b}
 T {Miller, pull path} 960 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/res_high_po.sym} 1360 1040 0 0 {name=RB W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1360 1040 0 0 {name=RB W=0.35 L=140 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1360 1010 0 0 {name=l106 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1360 1070 0 0 {name=l107 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1340 1040 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {moves the Miller zero into the left half-plane} 1300 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1040 0 0 {name=MZA W=40 L=1 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {as RA} 1300 1100 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1040 0 0 {name=MZA W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 1010 0 1 {name=l109 sig_type=std_logic lab=vddc}
 C {lab_pin.sym} 1680 1040 0 0 {name=l110 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1720 1070 0 1 {name=l111 sig_type=std_logic lab=zs}
 C {lab_pin.sym} 1720 1040 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {follower of X, 0.1 uA, sets the push cascode gate one VGS below X} 1640 1100 0 0 0.25 0.25 {layer=4}
+T {follower of X, 0.25 uA, sets the push cascode gate one VGS below X} 1640 1100 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MZS W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l113 sig_type=std_logic lab=zs}
 C {lab_pin.sym} -20 1300 0 0 {name=l114 sig_type=std_logic lab=vbn}
@@ -208,26 +208,26 @@ C {lab_pin.sym} 700 1270 0 1 {name=l121 sig_type=std_logic lab=zg}
 C {lab_pin.sym} 660 1300 0 0 {name=l122 sig_type=std_logic lab=zg}
 C {lab_pin.sym} 700 1330 0 1 {name=l123 sig_type=std_logic lab=zs}
 C {lab_pin.sym} 700 1300 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {narrow diode lifts the pull cascode gate, so zn sits 0.17 to 0.31 V below X} 620 1360 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 1300 0 0 {name=M21 W=60 L=4 nf=1 mult=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {narrow diode lifts the pull cascode gate, so zn sits about 0.3 V below X} 620 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 1300 0 0 {name=M21 W=65 L=2.5 nf=1 mult=1 ad=18.85 as=18.85 pd=130.6 ps=130.6 nrd=0.004462 nrs=0.004462 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1040 1330 0 1 {name=l125 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 1000 1300 0 0 {name=l126 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1040 1270 0 1 {name=l127 sig_type=std_logic lab=vddc}
 C {lab_pin.sym} 1040 1300 0 1 {name=l128 sig_type=std_logic lab=vddc}
 T {Z replica of M14} 960 1360 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1300 0 0 {name=M25 W=40 L=4 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1300 0 0 {name=M25 W=160 L=2 nf=1 mult=1 ad=46.4 as=46.4 pd=320.6 ps=320.6 nrd=0.001812 nrs=0.001812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 1330 0 1 {name=l129 sig_type=std_logic lab=z}
 C {lab_pin.sym} 1340 1300 0 0 {name=l130 sig_type=std_logic lab=zs}
 C {lab_pin.sym} 1380 1270 0 1 {name=l131 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 1380 1300 0 1 {name=l132 sig_type=std_logic lab=vddc}
-T {Z cascode, its VSG sets zp 0.18 to 0.35 V above X} 1300 1360 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1300 0 0 {name=M26 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Z cascode, wide for a small VSG, so zp sits about 0.25 V above X and M21 sees nearly M14's VDS} 1300 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1300 0 0 {name=M26 W=80 L=2 nf=1 mult=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 1270 0 1 {name=l133 sig_type=std_logic lab=z}
 C {lab_pin.sym} 1680 1300 0 0 {name=l134 sig_type=std_logic lab=zg}
 C {lab_pin.sym} 1720 1330 0 1 {name=l135 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 1720 1300 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {Z cascode, W.L 80 um2 for flicker} 1640 1360 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1560 0 0 {name=M22 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Z cascode, wide for a small VGS, so zn sits near M15's VDS} 1640 1360 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1560 0 0 {name=M22 W=17 L=4.8 nf=1 mult=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 nrd=0.01706 nrs=0.01706 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l137 sig_type=std_logic lab=zn}
 C {lab_pin.sym} -20 1560 0 0 {name=l138 sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 1590 0 1 {name=l139 sig_type=std_logic lab=vss}

@@ -24,18 +24,18 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {regular-VT header, cuts LVT leakage in power-down} -60 60 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 0 0 0 {name=M1 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 0 0 0 {name=M1 W=40 L=2 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 1 {name=l5 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 320 0 0 0 {name=l6 sig_type=std_logic lab=y}
 C {lab_pin.sym} 360 30 0 1 {name=l7 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 360 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {direct pair, W.L 80 um2 for offset and flicker} 280 60 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 0 0 0 {name=M2 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {direct pair, W.L 80 um2 for flicker at half the conveyor length, for speed} 280 60 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 0 0 0 {name=M2 W=40 L=2 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 1 {name=l9 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 660 0 0 0 {name=l10 sig_type=std_logic lab=x}
 C {lab_pin.sym} 700 30 0 1 {name=l11 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 700 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {direct pair, W.L 80 um2 for offset and flicker} 620 60 0 0 0.25 0.25 {layer=4}
+T {direct pair, W.L 80 um2 for flicker at half the conveyor length, for speed} 620 60 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=M5 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 1 {name=l13 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 1000 0 0 0 {name=l14 sig_type=std_logic lab=vbn}
@@ -78,13 +78,13 @@ C {lab_pin.sym} 1000 260 0 0 {name=l38 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1040 290 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 260 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {follower sink, half a bias unit, 0.25 uA} 960 320 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 260 0 0 {name=M3 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 260 0 0 {name=M3 W=40 L=2 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 230 0 1 {name=l41 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1340 260 0 0 {name=l42 sig_type=std_logic lab=ys}
 C {lab_pin.sym} 1380 290 0 1 {name=l43 sig_type=std_logic lab=tail2}
 C {lab_pin.sym} 1380 260 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {shifted pair, matched to the direct pair} 1300 320 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 260 0 0 {name=M4 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 260 0 0 {name=M4 W=40 L=2 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 230 0 1 {name=l45 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1680 260 0 0 {name=l46 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 1720 290 0 1 {name=l47 sig_type=std_logic lab=tail2}
@@ -96,24 +96,24 @@ C {lab_pin.sym} -20 520 0 0 {name=l50 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 550 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 520 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {shifted tail, one bias unit, 0.5 uA} -60 580 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 520 0 0 {name=M7 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 520 0 0 {name=M7 W=40 L=2 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 360 550 0 1 {name=l53 sig_type=std_logic lab=m7}
 C {lab_pin.sym} 320 520 0 0 {name=l54 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 360 490 0 1 {name=l55 sig_type=std_logic lab=vddc}
 C {lab_pin.sym} 360 520 0 1 {name=l56 sig_type=std_logic lab=vddc}
-T {mirror, W.L 80 um2 for offset and flicker} 280 580 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 520 0 0 {name=M9 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror, W.L 80 um2 for flicker, L 2 um for a fast mirror pole} 280 580 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 520 0 0 {name=M9 W=40 L=2 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 700 550 0 1 {name=l57 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 660 520 0 0 {name=l58 sig_type=std_logic lab=vfp}
 C {lab_pin.sym} 700 490 0 1 {name=l59 sig_type=std_logic lab=m7}
 C {lab_pin.sym} 700 520 0 1 {name=l60 sig_type=std_logic lab=vddc}
 T {mirror cascode, holds M7 drain at the M8 level} 620 580 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 520 0 0 {name=M8 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 520 0 0 {name=M8 W=40 L=2 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1040 550 0 1 {name=l61 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1000 520 0 0 {name=l62 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1040 490 0 1 {name=l63 sig_type=std_logic lab=vddc}
 C {lab_pin.sym} 1040 520 0 1 {name=l64 sig_type=std_logic lab=vddc}
-T {mirror, W.L 80 um2 for offset and flicker} 960 580 0 0 0.25 0.25 {layer=4}
+T {mirror, W.L 80 um2 for flicker, L 2 um for a fast mirror pole} 960 580 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 520 0 0 {name=M18 W=16 L=4 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 550 0 1 {name=l65 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1340 520 0 0 {name=l66 sig_type=std_logic lab=vbpd}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 1340 780 0 0 {name=l88 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1380 810 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 780 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {holds the pull-down gates off in power-down} 1300 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 780 0 0 {name=M14 W=60 L=4 nf=1 mult=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 780 0 0 {name=M14 W=35 L=2.3 nf=1 mult=1 ad=10.15 as=10.15 pd=70.58 ps=70.58 nrd=0.008286 nrs=0.008286 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 810 0 1 {name=l91 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1680 780 0 0 {name=l92 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1720 750 0 1 {name=l93 sig_type=std_logic lab=vddc}
@@ -166,16 +166,16 @@ C {lab_pin.sym} -20 1040 0 0 {name=l96 sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 1070 0 1 {name=l97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1040 0 1 {name=l98 sig_type=std_logic lab=vss}
 T {X pull, L 4 um as in the core conveyor} -60 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 1040 0 0 {name=CA model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 1040 0 0 {name=CA model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 340 1010 0 0 {name=l99 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 340 1070 0 0 {name=l100 sig_type=std_logic lab=a}
-T {Miller, push path; 1.6x the core conveyor so the loop crosses near 1.5 MHz, below the poles that the 2 pF pin load sets} 280 1100 0 0 0.25 0.25 {layer=4}
+T {Miller, push path; 1.2x the core conveyor, since the pin's series resistor keeps the 2 pF load off the loop above 4 MHz} 280 1100 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/res_high_po.sym} 680 1040 0 0 {name=RA W=0.35 L=140 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 680 1010 0 0 {name=l101 sig_type=std_logic lab=x}
 C {lab_pin.sym} 680 1070 0 0 {name=l102 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 660 1040 0 0 {name=l103 sig_type=std_logic lab=vss}
 T {moves the Miller zero into the left half-plane} 620 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 1040 0 0 {name=CB model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 1040 0 0 {name=CB model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1020 1010 0 0 {name=l104 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1020 1070 0 0 {name=l105 sig_type=std_logic lab=b}
 T {Miller, pull path; sized with CA} 960 1100 0 0 0.25 0.25 {layer=4}

@@ -166,16 +166,16 @@ C {lab_pin.sym} -20 1040 0 0 {name=l96 sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 1070 0 1 {name=l97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1040 0 1 {name=l98 sig_type=std_logic lab=vss}
 T {X pull, three times the conveyor standby, as M14} -60 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 1040 0 0 {name=CA model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 1040 0 0 {name=CA model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 340 1010 0 0 {name=l99 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 340 1070 0 0 {name=l100 sig_type=std_logic lab=a}
-T {Miller, push path; the resistive load on vcm keeps the output pole high} 280 1100 0 0 0.25 0.25 {layer=4}
+T {Miller, push path; the resistive load on vcm keeps the output pole high, and a fast loop keeps the signal off vcm} 280 1100 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/res_high_po.sym} 680 1040 0 0 {name=RA W=0.35 L=140 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 680 1010 0 0 {name=l101 sig_type=std_logic lab=x}
 C {lab_pin.sym} 680 1070 0 0 {name=l102 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 660 1040 0 0 {name=l103 sig_type=std_logic lab=vss}
 T {moves the Miller zero into the left half-plane} 620 1100 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 1040 0 0 {name=CB model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 1040 0 0 {name=CB model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1020 1010 0 0 {name=l104 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1020 1070 0 0 {name=l105 sig_type=std_logic lab=b}
 T {Miller, pull path; sized with CA} 960 1100 0 0 0.25 0.25 {layer=4}

@@ -6,14 +6,14 @@
 # Conveyor nets carry the core's names (y is in, x is x1, z is v1).
 # Each finger is drawn as its own device of W / fingers. M1 to M4 take two
 # fingers for the common centroid and M7 and M8 two for interdigitation; the
-# others keep every finger at 10 um or less (W 60 um as six of 10 um).
+# others keep every finger at 10 um or less (W 65 um as ten of 6.5 um).
 set devices {
     MH   pfet_01v8      10   0.15  2  {vddc pd vdd vdd}
     M1   nfet_01v8_lvt  20   4     2  {d1 in tail1 vss}
     M2   nfet_01v8_lvt  20   4     2  {d2 x1 tail1 vss}
     M3   nfet_01v8_lvt  20   4     2  {a ys tail2 vss}
     M4   nfet_01v8_lvt  20   4     2  {mirror xs tail2 vss}
-    M5   nfet_01v8      5    4     1  {tail1 vbn vss vss}
+    M5   nfet_01v8      7    4     1  {tail1 vbn vss vss}
     M6   nfet_01v8      2    4     1  {tail2 vbn vss vss}
     M23  nfet_01v8_lvt  10   1     2  {a vcn d1 vss}
     M24  nfet_01v8_lvt  10   1     2  {mirror vcn d2 vss}
@@ -31,20 +31,20 @@ set devices {
     M19  nfet_01v8_lvt  4    4     1  {b vbnd s19 vss}
     R19  res_high_po    0.35 240   8  {s19 vss vss}
     MB   nfet_01v8      0.42 0.15  1  {b pd vss vss}
-    M14  pfet_01v8_lvt  60   4     6  {x1 a vddc vddc}
-    M15  nfet_01v8_lvt  20   4     2  {x1 b vss vss}
-    CA   cap_mim_m3_1   24   24    1  {xa a}
-    RA   res_high_po    0.35 220   8  {x1 xa vss}
-    CB   cap_mim_m3_1   24   24    1  {xb b}
-    RB   res_high_po    0.35 220   8  {x1 xb vss}
-    MZA  nfet_01v8_lvt  40   1     4  {vddc x1 zs vss}
+    M14  pfet_01v8_lvt  65   2.5   10 {x1 a vddc vddc}
+    M15  nfet_01v8_lvt  17   4.8   2  {x1 b vss vss}
+    CA   cap_mim_m3_1   20   20    1  {xa a}
+    RA   res_high_po    0.35 140   8  {x1 xa vss}
+    CB   cap_mim_m3_1   20   20    1  {xb b}
+    RB   res_high_po    0.35 140   8  {x1 xb vss}
+    MZA  nfet_01v8_lvt  10   1     1  {vddc x1 zs vss}
     MZS  nfet_01v8      1    4     1  {zs vbn vss vss}
     MZF  pfet_01v8      1    8     1  {zg vbp vddc vddc}
     MZD  nfet_01v8_lvt  0.42 12    1  {zg zg zs vss}
-    M21  pfet_01v8_lvt  60   4     6  {zp a vddc vddc}
-    M25  pfet_01v8_lvt  40   4     4  {v1 zs zp vddc}
-    M26  nfet_01v8_lvt  20   4     2  {v1 zg zn vss}
-    M22  nfet_01v8_lvt  20   4     2  {zn b vss vss}
+    M21  pfet_01v8_lvt  65   2.5   10 {zp a vddc vddc}
+    M25  pfet_01v8_lvt  160  2     16 {v1 zs zp vddc}
+    M26  nfet_01v8_lvt  80   2     8  {v1 zg zn vss}
+    M22  nfet_01v8_lvt  17   4.8   2  {zn b vss vss}
 
     MN   nfet_01v8_lvt  1.4  14    1  {x1 vgn fb vpw}
     MP   pfet_01v8_lvt  9    14    1  {x1 vgp fb vnw}
@@ -64,7 +64,7 @@ set array {
 set rows {
     nmos {
         {own {} {M5 M6 M11 M13 MZS M19 MB M10 M12 M17 MZD}}
-        {own {} {M23 M23 M24 M24 M15 M15 M22 M22 M26 M26 MZA MZA MZA MZA}}
+        {own {} {M23 M23 M24 M24 M15 M15 M22 M22 M26 M26 M26 M26 M26 M26 M26 M26 MZA}}
     }
     passive {
         {own {} {CA RA CB RB R18 R19}}
@@ -76,8 +76,8 @@ set rows {
         {own {} {MP}}
     }
     stage {
-        {own {} {M14 M14 M14 M14 M14 M14 M21 M21 M21 M21 M21 M21}}
-        {own {} {M25 M25 M25 M25}}
+        {own {} {M14 M14 M14 M14 M14 M14 M14 M14 M14 M14 M21 M21 M21 M21 M21 M21 M21 M21 M21 M21}}
+        {own {} {M25 M25 M25 M25 M25 M25 M25 M25 M25 M25 M25 M25 M25 M25 M25 M25}}
     }
 }
 

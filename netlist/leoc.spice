@@ -20,7 +20,12 @@ xcc3 v2 fb vss pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss conveyor
 
 * Output follower CC5 keeps the input's feed-through on Gb off the pin;
 * it has no Z branch and its own compensation for the 2 pF pin load
-xcc5 v2 out pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss output_conveyor
+xcc5 v2 out_drive pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss output_conveyor
+
+* Pin series resistor, 20 kOhm
+* It takes the 2 pF pin load off CC5's loop above 4 MHz and rolls off the
+* follower loops' peaking near 5 MHz; at 400 kHz it costs 0.01 dB.
+xrout out_drive out vss sky130_fd_pr__res_high_po w=0.35 l=19
 
 * Common-mode return CC4, a follower with a stronger X stage and no Z branch
 xcc4 vcm_ref vcm pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss vcm_buffer
@@ -41,6 +46,7 @@ cw_x2 x2 vss 5f
 cw_vcm vcm vss 30f
 cw_vref vref vss 30f
 cw_out out vss 10f
+cw_out_drive out_drive vss 5f
 cw_in in vss 10f
 cw_vgn vgn vss 40f
 cw_vgp vgp vss 40f

@@ -3,6 +3,7 @@
 .include @NETLIST@
 .param code=@CODE@
 .include @ROOT@/benches/decks/block.inc
+.include @GUESS@
 vy y 0 dc {vdd/2+0.05} ac 1 sin({vdd/2+0.05} 0.1 10k)
 vz z 0 {vdd/2+0.05}
 
