@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] filter.tcl]
 source [file join [file dirname [file normalize [info script]]] probe.tcl]
 
 # X net of each conveyor cell
-set xnets {conveyor x output_conveyor x vcm_buffer x input_conveyor x1}
+set xnets {conveyor x feedback_conveyor x output_conveyor x vcm_buffer x input_conveyor x1}
 
 proc probe_netlist {folder target} {
     set cells [read_cells [filter::setting SIGNOFF_NETLIST]]
@@ -18,7 +18,7 @@ proc probe_netlist {folder target} {
     set core [string map {".subckt leoc_core" ".subckt leoc_probe" ".ends leoc_core" ".ends leoc_probe"} $core]
 
     # Swap the opened copy into the target instance
-    if {![regexp -line "^$target (.*) (conveyor|output_conveyor|vcm_buffer|input_conveyor)\$" $core -> nodes cell]} {
+    if {![regexp -line "^$target (.*) (conveyor|feedback_conveyor|output_conveyor|vcm_buffer|input_conveyor)\$" $core -> nodes cell]} {
         error "stability: no conveyor instance $target in leoc_core"
     }
     set xnet [dict get $::xnets $cell]

@@ -16,7 +16,9 @@ xgc x2 vcm vgn vgp vpw vnw mos_resistor
 xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 
 * Feedback follower CC3 drives Gb only
-xcc3 v2 fb vss pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss conveyor
+* It has no Z branch, whose replica devices on nodes a and b gave its loop a
+* resonance near 4.5 MHz that reached the pin through CC3's input devices.
+xcc3 v2 fb pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss feedback_conveyor
 
 * Output follower CC5 keeps the input's feed-through on Gb off the pin;
 * it has no Z branch and its own compensation for the 2 pF pin load
