@@ -155,13 +155,13 @@ C {lab_pin.sym} 1340 780 0 0 {name=l88 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1380 810 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 780 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {holds the pull-down gates off in power-down} 1300 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 780 0 0 {name=M14 W=65 L=2.5 nf=1 mult=1 ad=18.85 as=18.85 pd=130.6 ps=130.6 nrd=0.004462 nrs=0.004462 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 780 0 0 {name=M14 W=75 L=2.5 nf=1 mult=1 ad=21.75 as=21.75 pd=150.6 ps=150.6 nrd=0.003867 nrs=0.003867 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 810 0 1 {name=l91 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1680 780 0 0 {name=l92 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1720 750 0 1 {name=l93 sig_type=std_logic lab=vddc}
 C {lab_pin.sym} 1720 780 0 1 {name=l94 sig_type=std_logic lab=vddc}
-T {X push, W/L 26 pushes Gc's current at the top of the Y range; L 2.5 um keeps node a fast} 1640 840 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=M15 W=17 L=4.8 nf=1 mult=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 nrd=0.01706 nrs=0.01706 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {X push, W/L 30 pushes Gc's current at the top of the Y range; L 2.5 um keeps node a fast} 1640 840 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=M15 W=16 L=5.1 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l95 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 1040 0 0 {name=l96 sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 1070 0 1 {name=l97 sig_type=std_logic lab=vss}
@@ -209,7 +209,7 @@ C {lab_pin.sym} 660 1300 0 0 {name=l122 sig_type=std_logic lab=zg}
 C {lab_pin.sym} 700 1330 0 1 {name=l123 sig_type=std_logic lab=zs}
 C {lab_pin.sym} 700 1300 0 1 {name=l124 sig_type=std_logic lab=vss}
 T {narrow diode lifts the pull cascode gate, so zn sits about 0.3 V below X} 620 1360 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 1300 0 0 {name=M21 W=65 L=2.5 nf=1 mult=1 ad=18.85 as=18.85 pd=130.6 ps=130.6 nrd=0.004462 nrs=0.004462 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 1300 0 0 {name=M21 W=75 L=2.5 nf=1 mult=1 ad=21.75 as=21.75 pd=150.6 ps=150.6 nrd=0.003867 nrs=0.003867 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1040 1330 0 1 {name=l125 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 1000 1300 0 0 {name=l126 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1040 1270 0 1 {name=l127 sig_type=std_logic lab=vddc}
@@ -227,7 +227,7 @@ C {lab_pin.sym} 1680 1300 0 0 {name=l134 sig_type=std_logic lab=zg}
 C {lab_pin.sym} 1720 1330 0 1 {name=l135 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 1720 1300 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {Z cascode, wide for a small VGS, so zn sits near M15's VDS} 1640 1360 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1560 0 0 {name=M22 W=17 L=4.8 nf=1 mult=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 nrd=0.01706 nrs=0.01706 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1560 0 0 {name=M22 W=16 L=5.1 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l137 sig_type=std_logic lab=zn}
 C {lab_pin.sym} -20 1560 0 0 {name=l138 sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 1590 0 1 {name=l139 sig_type=std_logic lab=vss}

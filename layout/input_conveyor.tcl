@@ -6,7 +6,7 @@
 # Conveyor nets carry the core's names (y is in, x is x1, z is v1).
 # Each finger is drawn as its own device of W / fingers. M1 to M4 take two
 # fingers for the common centroid and M7 and M8 two for interdigitation; the
-# others keep every finger at 10 um or less (W 65 um as ten of 6.5 um).
+# others keep every finger at 10 um or less (W 75 um as ten of 7.5 um).
 set devices {
     MH   pfet_01v8      10   0.15  2  {vddc pd vdd vdd}
     M1   nfet_01v8_lvt  20   4     2  {d1 in tail1 vss}
@@ -31,8 +31,8 @@ set devices {
     M19  nfet_01v8_lvt  4    4     1  {b vbnd s19 vss}
     R19  res_high_po    0.35 240   8  {s19 vss vss}
     MB   nfet_01v8      0.42 0.15  1  {b pd vss vss}
-    M14  pfet_01v8_lvt  65   2.5   10 {x1 a vddc vddc}
-    M15  nfet_01v8_lvt  17   4.8   2  {x1 b vss vss}
+    M14  pfet_01v8_lvt  75   2.5   10 {x1 a vddc vddc}
+    M15  nfet_01v8_lvt  16   5.1   2  {x1 b vss vss}
     CA   cap_mim_m3_1   20   20    1  {xa a}
     RA   res_high_po    0.35 140   8  {x1 xa vss}
     CB   cap_mim_m3_1   20   20    1  {xb b}
@@ -41,10 +41,10 @@ set devices {
     MZS  nfet_01v8      1    4     1  {zs vbn vss vss}
     MZF  pfet_01v8      1    8     1  {zg vbp vddc vddc}
     MZD  nfet_01v8_lvt  0.42 12    1  {zg zg zs vss}
-    M21  pfet_01v8_lvt  65   2.5   10 {zp a vddc vddc}
+    M21  pfet_01v8_lvt  75   2.5   10 {zp a vddc vddc}
     M25  pfet_01v8_lvt  160  2     16 {v1 zs zp vddc}
     M26  nfet_01v8_lvt  80   2     8  {v1 zg zn vss}
-    M22  nfet_01v8_lvt  17   4.8   2  {zn b vss vss}
+    M22  nfet_01v8_lvt  16   5.1   2  {zn b vss vss}
 
     MN   nfet_01v8_lvt  1.4  14    1  {x1 vgn fb vpw}
     MP   pfet_01v8_lvt  9    14    1  {x1 vgp fb vnw}

@@ -10,14 +10,14 @@ The filter tunes to 100 kHz within 3% at every corner with spare codes on both s
  in ─Y┌─────┐X── Gb ──┬── fb               code[4:0] ─> tuning_dac ─> vgn, vgp
       │ CC1 │         │                    pd ───────> bias, dac, conveyors, clamp
       └──Z──┘        X┌┴────┐              clk, pd ──> sequencer ─> clamp, ready
-         │ v1         │ CC3 │ feedback follower
+         │ v1         │ CC3 │ feedback follower, no Z branch
          ├─ C1 ─ vss  └──Y──┘
          ├─ Ga ─ vcm     │
        Y┌┴────┐X─ Gc ─ vcm
         │ CC2 │          │
         └──Z──┘──── v2 ──┴── C2 ─ vss
                     │
-                   Y┌─────┐X──── out       output follower CC5, 2 pF load
+                   Y┌─────┐X── 20k ── out  output follower CC5, 2 pF load
                     │ CC5 │
                     └─────┘
  vcm_ref ─Y┌─────┐X──── vcm                 common-mode return CC4, vcm buffer cell
@@ -28,7 +28,7 @@ The filter tunes to 100 kHz within 3% at every corner with spare codes on both s
            └─────┘
 ```
 
-CC1 conveys the input onto its X node, so Gb carries Gb·(in − fb) into v1, where C1 and Ga integrate it. CC2 conveys v1 across Gc and integrates Gc·v1 on C2. CC3 returns v2 to Gb, and CC5 buffers v2 to the out pin, so the input's feed-through on Gb never reaches the pin. CC4 holds vcm, to which Ga and Gc return, and CC6 holds vref, to which the tuning DAC's threshold diodes and the well-bias diodes return, so their conductance stays off vcm. With C1 = C2 = C and Gb = Gc = G, the filter gives H(0) = 1, ω0 = G/C and Q = G/Ga, so Ga = √2·G sets the Butterworth Q. Ga is drawn 15% above that, which holds Q near 0.7 against the conveyors' lag.
+CC1 conveys the input onto its X node, so Gb carries Gb·(in − fb) into v1, where C1 and Ga integrate it. CC2 conveys v1 across Gc and integrates Gc·v1 on C2. CC3 returns v2 to Gb, and CC5 buffers v2 to the out pin through a 20 kOhm resistor, so the input's feed-through on Gb never reaches the pin and the 2 pF load stays off CC5's loop above 4 MHz. CC4 holds vcm, to which Ga and Gc return, and CC6 holds vref, to which the tuning DAC's threshold diodes and the well-bias diodes return, so their conductance stays off vcm. With C1 = C2 = C and Gb = Gc = G, the filter gives H(0) = 1, ω0 = G/C and Q = G/Ga, so Ga = √2·G sets the Butterworth Q. Ga is drawn 15% above that, which holds Q near 0.7 against the conveyors' lag.
 
 ## Ports
 
@@ -37,7 +37,7 @@ CC1 conveys the input onto its X node, so Gb carries Gb·(in − fb) into v1, wh
 | vdd, vss | supply | 1.62 to 1.98 V |
 | vdd_logic | supply | sequencer supply, joined to vdd at integration |
 | in | analog in | signal about the vcm level |
-| out | analog out | CC5's X node, for a load of 2 pF |
+| out | analog out | CC5's X node through 20 kOhm, for a load of 2 pF; no DC load |
 | vcm | analog out | DC reference for the driving stage, 1 pF load |
 | code[4:0] | digital in | tuning code, static in operation, code 31 gives the most conductance |
 | pd | digital in | power-down, active high |
