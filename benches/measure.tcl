@@ -557,6 +557,53 @@ proc measure::settling_time {times values final tolerance_pct start} {
     return [expr {$last - $start}]
 }
 
+# Time after start at which values last leave the band -band to +band
+# The end of the last excursion is interpolated, so a sample step does not
+# round the recovery time up.
+proc measure::recovery_time {times values band start} {
+    lassign [Grid $times $values recovery_time times values] times values
+    set band [Number $band "recovery_time: band"]
+    set start [Number $start "recovery_time: start"]
+    if {$band <= 0} { error "recovery_time: band must be above 0, got $band" }
+    InRange $times $start recovery_time start
+
+    # Find the last sample outside the band
+    set last -1
+    set index 0
+    foreach t $times value $values {
+        if {$t >= $start && abs($value) > $band} { set last $index }
+        incr index
+    }
+    if {$last < 0} { return 0.0 }
+    if {$last == [llength $times] - 1} {
+        error "recovery_time: still outside +/-$band at the end, [lindex $values end] at [lindex $times end]"
+    }
+
+    # Interpolate its return into the band
+    set value0 [lindex $values $last]
+    set value1 [lindex $values $last+1]
+    set edge [expr {$value0 > 0 ? $band : -$band}]
+    set t [Between $value0 [lindex $times $last] $value1 [lindex $times $last+1] $edge]
+    return [expr {max(0.0, $t - $start)}]
+}
+
+# Lowest and highest sample from one time to another
+proc measure::extremes {times values from to} {
+    lassign [Grid $times $values extremes times values] times values
+    set from [Number $from "extremes: start"]
+    set to [Number $to "extremes: end"]
+    if {$from >= $to} { error "extremes: start $from is not before end $to" }
+    set low ""
+    set high ""
+    foreach t $times value $values {
+        if {$t < $from || $t > $to} { continue }
+        if {$low eq "" || $value < $low} { set low $value }
+        if {$high eq "" || $value > $high} { set high $value }
+    }
+    if {$low eq ""} { error "extremes: no sample from $from to $to" }
+    return [list $low $high]
+}
+
 # Add up device noise totals by block
 # text holds ngspice's noise2 vectors, one "name = value" a line, and groups
 # pairs an instance path under xdut with a block name. Each device total is

@@ -571,6 +571,46 @@ case settling_time_band {
     fails {measure::settling_time $times $values 0.0 5 0} "*band*empty*" "zero final"
 }
 
+case recovery_time_band {
+    # 10 exp(-t/tau) enters +/-0.1 after tau ln 100, rising or falling
+    set tau 1e-6
+    set times {}
+    set falling {}
+    set rising {}
+    for {set index 0} {$index <= 2000} {incr index} {
+        set t [expr {$index * 10e-9}]
+        lappend times $t
+        lappend falling [expr {10.0 * exp(-$t / $tau)}]
+        lappend rising [expr {-10.0 * exp(-$t / $tau)}]
+    }
+    near [measure::recovery_time $times $falling 0.1 0] [expr {$tau * log(100)}] 0.001 "from above"
+    near [measure::recovery_time $times $rising 0.1 0] [expr {$tau * log(100)}] 0.001 "from below"
+    near [measure::recovery_time $times $falling 0.1 2e-6] [expr {$tau * log(100) - 2e-6}] 0.001 "later start"
+    within [measure::recovery_time $times $falling 0.1 10e-6] 0.0 1e-12 "already inside"
+    fails {measure::recovery_time $times $falling 1e-9 0} "*still outside*" "never recovers"
+    fails {measure::recovery_time $times $falling 0 0} "*band must be above 0*" "empty band"
+    fails {measure::recovery_time $times $falling 0.1 30e-6} "*outside the range*" "start after the record"
+    fails {measure::recovery_time {0 2 1} {1 0 0} 0.1 0} "*increasing*" "unsorted times"
+}
+
+case recovery_time_sign_change {
+    # A step from +1 to -0.2 crosses +0.4 halfway, and its mirror image crosses -0.4
+    within [measure::recovery_time {0 1 2 3} {1 1 -0.2 -0.2} 0.4 0] 1.5 1e-12 "crossing from above"
+    within [measure::recovery_time {0 1 2 3} {-1 -1 0.2 0.2} 0.4 0] 1.5 1e-12 "crossing from below"
+    fails {measure::recovery_time {0 1 2 3} {1 1 -0.5 -0.5} 0.4 0} "*still outside*" "overshoot past the band"
+}
+
+case extremes_window {
+    set times {0 1 2 3 4}
+    same [measure::extremes $times {9 3 -2 5 -9} 1 3] {-2.0 5.0} "window inside the record"
+    same [measure::extremes $times {-9 5 -2 3 9} 1 3] {-2.0 5.0} "values in the other order"
+    same [measure::extremes $times {9 3 -2 5 -9} 0 4] {-9.0 9.0} "whole record"
+    fails {measure::extremes $times {9 3 -2 5 -9} 1.2 1.8} "*no sample*" "window between samples"
+    fails {measure::extremes $times {9 3 -2 5 -9} 3 1} "*not before*" "reversed window"
+    fails {measure::extremes $times {9 3 -2 nan -9} 1 3} "*not a number*" "garbled value"
+    fails {measure::extremes $times {9 3 -2} 1 3} "*points*" "short column"
+}
+
 case noise_groups_sum {
     # Devices of one block add in squares: 3 and 4 uV give 5 uV
     set text [readFile [file join $root tests cases noise_totals.txt]]

@@ -1,0 +1,73 @@
+# Recovery from an input overload to each rail
+
+source [file join [file dirname [file normalize [info script]]] filter.tcl]
+
+set code [dict get [filter::search] code]
+set vdd [filter::setting SIGNOFF_VDD]
+set level [filter::level $code]
+
+# Overload timing
+# The macro is ready 30 us after pd falls at 2 us, so the overload starts
+# at 40 us. The run goes on for 80 us after it ends, which leaves room to
+# see a recovery slower than the 50 us row before the bench gives up.
+set rise 40e-6
+set edge 100e-9
+set hold 20e-6
+set highFrom [expr {$rise + $edge}]
+set highTo [expr {$highFrom + $hold}]
+set lowFrom [expr {$highTo + $edge}]
+set lowTo [expr {$lowFrom + $hold}]
+set end [expr {$lowTo + $edge}]
+set stop [expr {$end + 80e-6}]
+set band 2e-3
+
+# Drive the source to vdd and vss about the tone source at the settled level
+puts "overload: code $code, level [format %.4f $level] V, in at vdd from [expr {$rise * 1e6}] us and at vss until [format %.1f [expr {$end * 1e6}]] us"
+set times [list RISE $rise HIGH_FROM $highFrom HIGH_TO $highTo LOW_FROM $lowFrom LOW_TO $lowTo END $end STOP $stop]
+set values [list CODE $code LEVEL $level HIGH [expr {$vdd - $level}] LOW [expr {-$level}]]
+foreach {key value} $times { lappend values $key [format %.4gu [expr {$value * 1e6}]] }
+lappend values CLOCK [filter::clock clock 0.25e-6 $stop {1e-6 33e-6}]
+set deck [filter::deck overload.sp overload $values]
+set log [filter::run $deck]
+if {![regexp {ready_at\s+=\s+(\S+)} $log -> readyAt]} { error "overload: ready never rose" }
+if {$readyAt > $rise} { error "overload: ready rose at [expr {$readyAt * 1e6}] us, after the overload began" }
+
+set rows [measure::read_columns [file join [file dirname $deck] overload.txt] 16]
+set time [measure::column $rows 0]
+set difference [measure::column $rows 1]
+set reference [measure::column $rows 11]
+set input [measure::column $rows 13]
+
+# Check that both macros agree before the overload and that it reached each rail
+lassign [measure::extremes $time $difference 32e-6 $rise] low high
+if {max(abs($low), abs($high)) > 0.1e-3} {
+    error "overload: the two macros differ by [format %.3g [expr {max(abs($low), abs($high)) * 1e3}]] mV before the overload"
+}
+lassign [measure::extremes $time $input $highFrom $highTo] low high
+if {$low < 0.98 * $vdd} { error "overload: in fell to $low V while driven to vdd" }
+lassign [measure::extremes $time $input $lowFrom $lowTo] low high
+if {$high > 0.02 * $vdd} { error "overload: in rose to $high V while driven to vss" }
+
+# Check that the reference follows the tone
+lassign [measure::extremes $time $reference [expr {$end + 20e-6}] $stop] low high
+if {$high - $low < 0.05} { error "overload: the reference out swings [format %.1f [expr {($high - $low) * 1e3}]] mV, not the tone" }
+
+# Report the excursion of each integrator node during the overload
+foreach {column node} {3 v1 5 v2 7 fb 9 x2} {
+    lassign [measure::extremes $time [measure::column $rows $column] $rise $end] low high
+    puts "overload: $node from [format %.3f $low] to [format %.3f $high] V"
+    measure::report ${node}_low_v $low
+    measure::report ${node}_high_v $high
+}
+lassign [measure::extremes $time [measure::column $rows 15] $rise $stop] low high
+puts "overload: vcm from [format %.4f $low] to [format %.4f $high] V"
+
+# Time out's return to within the band of the reference
+if {[catch {measure::recovery_time $time $difference $band $end} recovery]} {
+    set last [lindex $difference end]
+    error "overload: out is still [format %.1f [expr {$last * 1e3}]] mV from the reference [format %.0f [expr {($stop - $end) * 1e6}]] us after the overload, so the filter did not recover"
+}
+puts "overload: out within [expr {$band * 1e3}] mV of the reference [format %.2f [expr {$recovery * 1e6}]] us after the overload"
+measure::report recovery_us [expr {$recovery * 1e6}]
+measure::report level_v $level
+measure::report code $code
