@@ -7,10 +7,10 @@ set vdd [filter::setting SIGNOFF_VDD]
 set level [filter::level $code]
 
 # Overload timing
-# The macro is ready 30 us after pd falls at 2 us, so the overload starts
-# at 40 us. The run goes on for 80 us after it ends, which leaves room to
-# see a recovery slower than the 50 us row before the bench gives up.
-set rise 40e-6
+# Ready rises at most 29 us after pd falls at 2 us, so the overload starts
+# at 33 us. The run goes on for 60 us after it ends, which shows a recovery
+# slower than the 50 us row before the bench gives up.
+set rise 33e-6
 set edge 100e-9
 set hold 20e-6
 set highFrom [expr {$rise + $edge}]
@@ -18,11 +18,11 @@ set highTo [expr {$highFrom + $hold}]
 set lowFrom [expr {$highTo + $edge}]
 set lowTo [expr {$lowFrom + $hold}]
 set end [expr {$lowTo + $edge}]
-set stop [expr {$end + 80e-6}]
+set stop [expr {$end + 60e-6}]
 set band 2e-3
 
 # Drive the source to vdd and vss about the tone source at the settled level
-puts "overload: code $code, level [format %.4f $level] V, in at vdd from [expr {$rise * 1e6}] us and at vss until [format %.1f [expr {$end * 1e6}]] us"
+puts "overload: code $code, level [format %.4f $level] V, in at vdd from [format %.1f [expr {$rise * 1e6}]] us and at vss until [format %.1f [expr {$end * 1e6}]] us"
 set times [list RISE $rise HIGH_FROM $highFrom HIGH_TO $highTo LOW_FROM $lowFrom LOW_TO $lowTo END $end STOP $stop]
 set values [list CODE $code LEVEL $level HIGH [expr {$vdd - $level}] LOW [expr {-$level}]]
 foreach {key value} $times { lappend values $key [format %.4gu [expr {$value * 1e6}]] }
@@ -39,7 +39,7 @@ set reference [measure::column $rows 11]
 set input [measure::column $rows 13]
 
 # Check that both macros agree before the overload and that it reached each rail
-lassign [measure::extremes $time $difference 32e-6 $rise] low high
+lassign [measure::extremes $time $difference [expr {$rise - 2e-6}] $rise] low high
 if {max(abs($low), abs($high)) > 0.1e-3} {
     error "overload: the two macros differ by [format %.3g [expr {max(abs($low), abs($high)) * 1e3}]] mV before the overload"
 }
@@ -52,9 +52,10 @@ if {$high > 0.02 * $vdd} { error "overload: in rose to $high V while driven to v
 lassign [measure::extremes $time $reference [expr {$end + 20e-6}] $stop] low high
 if {$high - $low < 0.05} { error "overload: the reference out swings [format %.1f [expr {($high - $low) * 1e3}]] mV, not the tone" }
 
-# Report the excursion of each integrator node during the overload
+# Report each node's excursion from the overload's start to the end of the run
+# v1 peaks a few us after in returns to the level, so the recovery is included.
 foreach {column node} {3 v1 5 v2 7 fb 9 x2} {
-    lassign [measure::extremes $time [measure::column $rows $column] $rise $end] low high
+    lassign [measure::extremes $time [measure::column $rows $column] $rise $stop] low high
     puts "overload: $node from [format %.3f $low] to [format %.3f $high] V"
     measure::report ${node}_low_v $low
     measure::report ${node}_high_v $high
@@ -64,6 +65,7 @@ puts "overload: vcm from [format %.4f $low] to [format %.4f $high] V"
 
 # Time out's return to within the band of the reference
 if {[catch {measure::recovery_time $time $difference $band $end} recovery]} {
+    if {![string match "*still outside*" $recovery]} { error $recovery }
     set last [lindex $difference end]
     error "overload: out is still [format %.1f [expr {$last * 1e3}]] mV from the reference [format %.0f [expr {($stop - $end) * 1e6}]] us after the overload, so the filter did not recover"
 }
