@@ -131,8 +131,8 @@ The plan revised after the first cut was reviewed again, by hand calculation and
      - The filter's operating point at ss_cold: Newton's method fails, and the transient fallback starts from 0 V, where v1 and v2 leave the Y range and the filter latches.
      - Blocks every small-signal bench at ss_cold
      - The bias gets a static start-up path, every filter deck starts from the settled state of a wake-up transient, and the response and conveyor decks use KLU.
-     - Every small-signal bench at ss_cold.
-     - Every bench solves at every corner, and wake-up settles within 0.26%, 0.39% and 0.21%. An overload that takes v1 above or v2 below the Y range could latch the real filter, which stays listed as a known limit.
+     - Every small-signal bench at ss_cold, and the overload bench at every corner (row overload_recovery, 50 us or less).
+     - Every bench solves at every corner, and wake-up settles within 0.26%, 0.39% and 0.21%. With in driven to vdd and then to vss for 20 us each, out returns within 2 mV of an undisturbed macro in 12.0, 14.9 and 10.9 us (`signoff sim signoff/leoc.toml overload --schematic`), and the core forced into the latched state at ss_cold returns to vcm, so the filter does not latch. The note on the latched operating point gives the runs.
    * - S5
      - The DAC and well-bias diodes on vcm nearly double CC4's load, so vcm carries the signal and the response falls off above the passband.
      - Blocks function, peaking and CC4's stability

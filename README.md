@@ -80,6 +80,8 @@ Every figure below comes from the `signoff run signoff/leoc.toml` of one clean-c
 | Gain at 4 MHz (dB) | -40 or less | -48.1 | -57.9 | **-38.6** |
 | Gain at 10 MHz (dB) | -40 or less | -69.5 | -69.3 | -68.3 |
 
+The overload row was added after that run. It drives in to vdd and then to vss for 20 us each and times out's return to within 2 mV of an undisturbed copy of the macro. On the schematic (`signoff sim signoff/leoc.toml overload --schematic`) out returns in 12.0 us at tt, 14.9 us at ss_cold and 10.9 us at ff_hot, against 50 us, so the filter recovers from an overload by itself. The bench simulates two whole macros through wake-up, and its deck took 532 to 735 s at one corner, run two at a time.
+
 Two planted circuit faults put a Z cascode gate on a wrong bias line: the push cascode M25 on vbpd, which the Z tracking row catches, and the pull cascode M26 on vfn, which it does not catch yet and which stands on the pending list. The mismatch rows run five (distortion) and thirty (offset) fixed-seed samples at tt. The offset row and the -46 dBc distortion row are stretch rows and gate nothing. The rows below the specification's come from the design review, which is kept in `doc/`.
 
 ## Using the project
