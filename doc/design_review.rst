@@ -85,7 +85,7 @@ The vcm pin is a DC reference for the driving stage. Its ripple at 400 kHz was -
 Second round
 ------------
 
-The plan revised after the first cut was reviewed again, by hand calculation and single-device runs, and gave findings T1 to T5. The work on them added cases S4 to S6. Unless a row says otherwise, each figure below comes from one `signoff run signoff/leoc.toml` of the present circuit, with the input conveyor drawn and extracted (capacitance only) and every other block as schematic, at tt, ss_cold and ff_hot in that order.
+The plan revised after the first cut was reviewed again, by hand calculation and single-device runs, and gave findings T1 to T5. The work on them added cases S4 to S8. Unless a row says otherwise, each figure below comes from one `signoff run signoff/leoc.toml` of the present circuit, with the input conveyor drawn and extracted (capacitance only) and every other block as schematic, at tt, ss_cold and ff_hot in that order.
 
 .. list-table::
    :header-rows: 1
@@ -102,19 +102,19 @@ The plan revised after the first cut was reviewed again, by hand calculation and
      - Blocks cutoff
      - The wells are forward-biased from LVT diodes at the reference node vref, and each tuning string runs from a rail to a replica diode of the resistor device whose source sits at vref, so the top code reaches the rail. The vcm_ref replica takes the same well bias. The pair is a 1.4/14 um NMOS beside a 9/14 um PMOS.
      - Cutoff bench at every corner (rows cutoff and tuning_step), printing the spare codes, each device's overdrive, the top code's margin and the wells' junction current.
-     - Best codes 18, 22 and 14 at 102.0, 98.5 and 100.0 kHz, with at least 9 spare codes on each side. Steps 6.2%, 4.5% and 5.7%, so the tuning_step row misses at tt, where the string's taps step G by more than elsewhere. Lowest overdrive 0.37, 0.29 and 0.41 V. The top code gives 142 kHz at ss_cold, 42% over 100 kHz. Well bias 0.46 V (p-well) and 0.59 V (n-well) at ss_cold, 0.32 and 0.21 V at ff_hot, where the p-well draws 20.9 nA, 4.7 nA of it in Gb's NMOS. At the crossing ss_cold_lowrc (`make crossings`) it tunes at code 14 to 100.0 kHz with a 4.6% step and 0.23 V of overdrive.
+     - Best codes 16, 23 and 9 at 101.1, 99.2 and 99.5 kHz, with at least 8 spare codes on each side. Steps 3.4%, 3.8% and 2.9% after the taps were respaced for one ratio (the note on the tuning step). Lowest overdrive 0.38, 0.31 and 0.43 V. The top code gives 134 kHz at ss_cold, 34% over 100 kHz. Well bias 0.46 V (p-well) and 0.59 V (n-well) at ss_cold, 0.32 and 0.21 V at ff_hot, where the p-well draws 21.0 nA. At the five crossings (`make crossings`) every code search lands within 1.6% of 100 kHz with a step of 3.8% or less.
    * - T2
      - Holding the Z replica's drains at the X voltage leaves its cascodes no headroom, and fixed cascode gates leave a standby error that offsets v1.
      - Blocks cutoff and THD at ss_cold
-     - Followers of X drive the Z cascode gates, and the X and Z devices are at L = 4 um.
+     - Followers of X drive the Z cascode gates. M14 and M21 are W 75 um, L 2.5 um, M15 and M22 W 16 um, L 5.1 um, and the wide cascodes M25 (160/2) and M26 (80/2) keep the replica's drains about 0.25 V from X at ss_cold.
      - Conveyor bench (rows z_tracking, 5% or less, and z_resistance); response bench (row integrator_offset, 10 mV or less).
-     - Z tracks X within 2.4%, 4.2% and 1.4%. rZ 381, 624 and 73 MOhm. The DC offsets of v1 and v2 from vcm are 0.36, 0.71 and 1.90 mV at most.
+     - Z tracks X within 1.9%, 4.1% and 1.0%. rZ 58.8, 226.7 and 11.0 MOhm. The DC offsets of v1 and v2 from vcm are 0.70, 1.49 and 2.09 mV at most. The conveyor bench starts from the filter's settled state (the note on the standby operating point).
    * - T3
      - A bypassed RC filter on the bias lines slews too slowly for the start-up row.
      - Blocks startup and wake-up settling
      - No filter. M18 and M19 are LVT devices over res_high_po degeneration (gm18/gm_pair 0.17), and the pairs, mirrors, X and Z devices have W·L of 80 um2 or more.
      - Noise bench with each block's share; startup and wakeup benches print vbp, vbn and the degenerated lines' settling.
-     - Input noise 78.0, 63.1 and 94.7 uVrms against 120 (the 84 uVrms target is missed at ff_hot, where CC2 and the bias lines give most). Bias start-up within 2.1, 2.2 and 1.8 us. At ss_cold every bias line settles within 2.8 us of pd falling.
+     - Input noise 72.6, 55.5 and 91.2 uVrms against 120 (the 84 uVrms target is missed at ff_hot, where CC2 gives 64.6 uVrms and CC1 39.7). Bias start-up within 2.5, 6.9 and 1.8 us, the slowest line at ss_cold being vbnd. In the wake-up bench every bias line settles within 2.6 us of pd falling at ss_cold.
    * - T4
      - Without the conveyors' phase, the model misses the cutoff by 3 to 4%.
      - Blocks model_agreement
@@ -126,7 +126,7 @@ The plan revised after the first cut was reviewed again, by hand calculation and
      - CI time
      - The code search runs three codes, predicts the crossing and steps outward until fc is bracketed (7 or 8 codes). The clock's edges are finely stepped only while a flop can change state and in the supply bench's averaging windows. The tones start after ready.
      - Timed sign-off and CI runs.
-     - At tt, run alone, the function bench took 3.8 min (about 16 before), wake-up 5.5 min (14) and supply 3.6 min (8). The whole `.ci/run` of a clean clone took 795 s and 826 s in two runs of the present circuits, and 659 s for an earlier revision, on 8 cores. The README gives each bench's time.
+     - At tt, run alone, the function bench took 3.8 min (about 16 before), wake-up 5.5 min (14) and supply 3.6 min (8). The README gives each bench's time and the whole `.ci/run` of a clean clone.
    * - S4
      - The filter's operating point at ss_cold: Newton's method fails, and the transient fallback starts from 0 V, where v1 and v2 leave the Y range and the filter latches.
      - Blocks every small-signal bench at ss_cold
@@ -136,65 +136,67 @@ The plan revised after the first cut was reviewed again, by hand calculation and
    * - S5
      - The DAC and well-bias diodes on vcm nearly double CC4's load, so vcm carries the signal and the response falls off above the passband.
      - Blocks function, peaking and CC4's stability
-     - A reference follower CC6 drives the diodes from vref, CC4 is a vcm buffer cell with a threefold X stage, and 2 pF holds vcm_ref.
+     - A reference follower CC6 drives the diodes from vref, CC4 is a vcm buffer cell with a threefold X stage and 16 um Miller capacitors, and 2 pF holds vcm_ref.
      - Function, response and stability benches.
-     - CC4 has 87 degrees of margin or more, and the worst loop is CC5 at ff_hot with 65.8 degrees. An ideal vcm follower then recovered only 0.5 dB of the 2.2 dB error at 400 kHz at tt, and most of the rest was the Q that the conveyors' lag adds, so Ga is drawn 15% above sqrt(2) times Gb. Peaking 0, 0.02 and 0 dB, and the function row 0.92, 5.16 and 0.78 dB. At ss_cold the gain at 400 kHz stays about 5 dB under the ideal response, set by the conveyors' bandwidth. Not fixed at ss_cold.
+     - CC4 has 64.8 degrees of margin or more. Peaking 0 dB at every corner, and the function row 0.37, 0.91 and 0.94 dB after the followers were made faster (S7). vcm carries -23.0, -22.0 and -23.1 dB of the input at 400 kHz.
    * - S6
      - An NMOS-heavy resistor pair leaves its square-law term, so THD is -37.7 dBc at ss_cold.
      - Blocks distortion
      - The PMOS is widened to W = 9 um, which cancels the term best in a sweep of 4.8 to 12.5 um.
      - Distortion bench, with 5 mismatch samples at tt.
-     - THD -48.2, -48.0 and -47.8 dBc, and -48.4 to -45.8 dBc over the 5 mismatch samples. The stretch row of -46 dBc at tt is met.
-
-The response bench checks the cutoff against the block figures at the best code. It prints G of Ga, Gb and Gc at the operating point (32.6, 20.0 and 20.0 uS at tt), the node capacitances of v1 and v2 (31.1 and 30.5 pF) and each conveyor's gains, and forms the -3 dB frequency in two ways. The real-gain formula takes the X/Y and Z/X gains at 10 kHz as real numbers (within 0.4% of 1, and 1.06 and 1.00) and misses the measured cutoff by 7.6% at tt, 12.6% at ss_cold and 2.8% at ff_hot, all under.
-
-The second-order model takes every term as a complex number at the cutoff that it predicts, and repeats the prediction until that frequency settles. Its terms are the X/Y gain and X output impedance of CC1, CC2 and CC3, which two further AC runs (a current into fb, then into x2) separate from each other, the Z/X current gains from the node equations of v1 and v2, vcm's impedance to the currents that Ga and Gc return, and CC5's gain. The X impedances load Gb and Gc, vcm takes a share of v1 that weakens both Ga and CC2's drive of Gc, and the denominator of the resulting second-order transfer gives f0 and Q. Because every term comes from the filter's own nodes in the same run, the model reproduces the response at the frequency where it takes its terms. Its agreement shows that its equations leave out no path, and it is not an independent prediction from separate block runs.
-
-Each figure below comes from `signoff sim signoff/leoc.toml response --corner C`, with the input conveyor extracted and every other block as schematic.
-
-.. list-table::
-   :header-rows: 1
-
+     - THD -48.7, -48.1 and -45.4 dBc, and -48.7 to -47.7 dBc over the 5 mismatch samples. The stretch row of -46 dBc at tt is met.
    * - Figure
      - tt
      - ss_cold
      - ff_hot
    * - Best code, measured fc (fc_khz)
-     - 18, 102.04 kHz
-     - 22, 98.48 kHz
-     - 14, 99.95 kHz
+     - 16, 101.15 kHz
+     - 23, 99.19 kHz
+     - 9, 99.48 kHz
    * - Model fc (formula_fc_khz)
-     - 101.99 kHz
-     - 98.41 kHz
-     - 99.95 kHz
+     - 101.11 kHz
+     - 99.14 kHz
+     - 99.46 kHz
    * - Model error (formula_fc_error_pct)
-     - -0.06%
-     - -0.07%
-     - -0.002%
+     - -0.04%
+     - -0.05%
+     - -0.02%
    * - Model f0 and Q (formula_f0_khz, formula_q)
-     - 103.7 kHz, 0.779
-     - 98.2 kHz, 0.818
-     - 103.2 kHz, 0.754
+     - 108.5 kHz, 0.746
+     - 108.3 kHz, 0.736
+     - 107.1 kHz, 0.734
    * - Real-gain formula error (real_formula_fc_error_pct)
-     - -7.57%
-     - -12.56%
-     - -2.80%
+     - -4.37%
+     - -8.58%
+     - -0.04%
    * - X/Y lag of CC1, CC2, CC3 at the model's fc
-     - 3.8, 3.6, 3.6 degrees
-     - 5.3, 5.1, 5.0 degrees
-     - 2.9, 2.8, 2.8 degrees
+     - 2.0, 1.9, 1.9 degrees
+     - 2.7, 2.5, 2.5 degrees
+     - 1.6, 1.5, 1.5 degrees
    * - Z/X lag of CC1, CC2 (a lead is negative)
-     - -4.7, -7.5 degrees
-     - -5.2, -7.8 degrees
-     - -4.5, -7.3 degrees
+     - -3.0, -5.2 degrees
+     - -3.3, -4.9 degrees
+     - -2.9, -5.6 degrees
    * - X output impedance of CC1, CC2, CC3
-     - 2.25, 2.29, 2.33 kOhm
-     - 3.10, 3.18, 3.18 kOhm
-     - 1.74, 1.75, 1.78 kOhm
+     - 1.08, 1.12, 0.85 kOhm
+     - 1.56, 1.68, 1.30 kOhm
+     - 0.80, 0.81, 0.61 kOhm
    * - vcm over v1 (formula_vcm_share_db)
-     - -16.8 dB
-     - -16.3 dB
-     - -16.5 dB
+     - -16.7 dB
+     - -18.8 dB
+     - -16.2 dB
+   * - S7
+     - The followers are slow when cold: at ss_cold the gain at 400 kHz is 5.2 dB under the ideal response with fc at 98.5 kHz, because node a carries 4 pF of X and Z gates, the shifted pair is off at vcm, and CC5 and CC4 lag.
+     - Blocks function at ss_cold
+     - Lighter X stage, 20 um Miller capacitors with RA at L 140 um, a 1.75 uA direct tail, a faster CC5 behind a 20 kOhm pin resistor, faster CC4, and CC3 as a cell without the Z branch (the note on the slow response when cold).
+     - Function, response and stability benches at every corner; `make crossings`.
+     - Function row 0.37, 0.91 and 0.94 dB. Gain at 4 MHz -48.1, -56.4 and -45.6 dB. Worst follower margin 72.4, 80.3 and 64.6 degrees, and 64.6 degrees or more at the five crossings. Active current 41.6 uA at tt.
+   * - S8
+     - From scratch, Newton's method finds the conveyor's standby and the drawn core's operating point only through the transient fallback at some codes at ss_cold.
+     - Blocks the conveyor and core_stability benches
+     - The conveyor bench starts from CC2 and the bias as they settled in the filter. core_stability accepts the fallback and checks that X follows in and v1 sits at vcm.
+     - Conveyor bench at every corner and crossing; `signoff run signoff/input_conveyor.toml`.
+     - Both benches give a value at every corner and crossing. core_stability 71.6, 85.8 and 57.0 degrees on the extracted core.
 
 The bench also leaves each effect out in turn, sets it to its ideal value, and prints how far the model's cutoff moves because of it (formula_shift_EFFECT_pct, positive where the effect raises fc).
 
@@ -206,35 +208,35 @@ The bench also leaves each effect out in turn, sets it to its ideal value, and p
      - ss_cold
      - ff_hot
    * - X/Y lags of CC1 to CC3 (x_lag)
-     - +10.6%
-     - +14.3%
-     - +8.7%
+     - +6.1%
+     - +8.5%
+     - +4.8%
    * - Z/X phases of CC1 and CC2 (z_phase)
-     - -11.9%
-     - -10.2%
-     - -13.1%
+     - -10.4%
+     - -10.7%
+     - -11.1%
    * - Both together (phase)
-     - -5.0%
-     - -1.7%
+     - -5.6%
+     - -4.1%
      - -7.3%
    * - X/Y and Z/X magnitudes (magnitude)
-     - +5.5%
-     - +1.2%
-     - +8.2%
+     - +3.6%
+     - -1.1%
+     - +5.8%
    * - vcm's share (vcm)
-     - +7.4%
-     - +9.0%
-     - +6.7%
+     - +7.8%
+     - +7.6%
+     - +7.3%
    * - X output impedances of CC1 to CC3 (x_impedance)
-     - +7.9%
-     - +10.0%
-     - +5.0%
+     - +4.5%
+     - +8.0%
+     - +2.0%
    * - CC5's gain (output)
+     - -0.2%
      - -0.6%
-     - -1.6%
-     - -0.3%
+     - -0.1%
 
-The conveyors' phases are the largest single terms, but the X/Y lags raise fc while the Z/X current gains lead by 5 to 8 degrees at 100 kHz and lower it, so together they move fc by only -1.7 to -7.3%. Of the effects that do not cancel, the X output impedances (1.6 to 2.8% for each conveyor) and vcm's share matter most, and both raise fc by 5 to 10%. These two and the phases are what the real-gain formula left out.
+The conveyors' phases are the largest single terms, but the X/Y lags raise fc while the Z/X current gains lead by 3 to 6 degrees at 100 kHz and lower it, so together they move fc by -4.1 to -7.3%. Of the effects that do not cancel, vcm's share and the X output impedances (0.4 to 2.9% for each conveyor) matter most, and both raise fc by 2 to 8%. These two and the phases are what the real-gain formula left out.
 
 Crossings
 ---------
