@@ -241,7 +241,7 @@ The conveyors' phases are the largest single terms, but the X/Y lags raise fc wh
 Crossings
 ---------
 
-`make crossings` runs the conveyor, cutoff, response, stability and distortion benches at the crossings of the specification's ranges, outside CI and without the mismatch samples. Its last run, with the input conveyor extracted, was made before Ga was drawn 15% above sqrt(2) times Gb, on a circuit otherwise as now, and gave the figures below. It has not been run since that change.
+`make crossings` runs the conveyor, cutoff, response, stability and distortion benches at the crossings of the specification's ranges, outside CI and without the mismatch samples. Its last run, on the present circuit with the input conveyor extracted, took 6.6 minutes and met every row at every crossing. It gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -254,45 +254,51 @@ Crossings
      - PMOS share
      - Phase margin
      - Loop excess, Y range top
+     - Gain at 4 MHz
    * - ss, 1.62 V, -40 C, low R and C (ss_cold_lowrc)
-     - 14, 100.0 kHz
-     - 4.6%
-     - 0.09 dB
-     - -52.2 dBc
-     - 49.5%
-     - not measured
-     - not measured
+     - 16, 100.9 kHz
+     - 2.9%
+     - 0 dB
+     - -50.5 dBc
+     - 50.8%
+     - 71.5 degrees
+     - -1.7 degrees, 0.17 V
+     - -51.0 dB
    * - ff, 1.62 V, 85 C (ff_hot_lowvdd)
-     - 20, 98.5 kHz
-     - 5.3%
-     - 0.27 dB
-     - -46.4 dBc
-     - 53.6%
-     - 79.1 degrees
-     - 0.4 degrees, 0.15 V
+     - 24, 98.8 kHz
+     - 3.3%
+     - 0 dB
+     - -45.4 dBc
+     - 54.5%
+     - 71.6 degrees
+     - -0.8 degrees, 0.11 V
+     - -42.2 dB
    * - sf, 1.8 V, 27 C
-     - 16, 102.3 kHz
-     - 5.6%
-     - 0.22 dB
-     - -45.8 dBc
-     - 55.6%
-     - 79.9 degrees
-     - 0.0 degrees, 0.30 V
+     - 16, 99.4 kHz
+     - 3.4%
+     - 0 dB
+     - -45.2 dBc
+     - 56.2%
+     - 72.3 degrees
+     - -0.4 degrees, 0.24 V
+     - -50.6 dB
    * - fs, 1.8 V, 27 C
-     - 15, 100.7 kHz
-     - 5.5%
-     - 0.29 dB
-     - -53.2 dBc
-     - 48.9%
-     - 84.7 degrees
-     - -1.3 degrees, 0.13 V
+     - 15, 99.8 kHz
+     - 3.3%
+     - 0 dB
+     - -48.1 dBc
+     - 49.9%
+     - 73.6 degrees
+     - -2.1 degrees, 0.10 V
+     - -45.4 dB
    * - ff, 1.98 V, 85 C, high R and C (ff_hot_highrc)
-     - 17, 102.6 kHz
-     - 6.0%
-     - 0.58 dB
-     - -46.9 dBc
-     - 54.3%
-     - 80.9 degrees
-     - 4.1 degrees, 0.18 V
+     - 17, 100.6 kHz
+     - 3.8%
+     - 0 dB
+     - -45.8 dBc
+     - 55.1%
+     - 77.6 degrees
+     - 0.9 degrees, 0.13 V
+     - -43.1 dB
 
-Three crossings miss. At ss_cold_lowrc the stability bench finds no operating point for an opened loop with any solver setting, and the conveyor bench's standby operating point needs the transient fallback, so neither is measured there. At sf the top of the Y range is 0.30 V below vdd, over the 0.25 V row. At ff_hot_highrc one code steps fc by 6.02%, just over 6%, and the response peaks by 0.58 dB, over 0.5 dB. These stay open with the crossings entry of the pending list.
+The run before it, on the circuit with M14 at W 65 um, found the top of the Y range 0.26 V below vdd at sf, over the 0.25 V row, and M14 and M21 were widened to W 75 um with M15 and M22 narrowed to hold the standby. The run before Ga was drawn 15% larger found no operating point for the opened loops or the conveyor's standby at ss_cold_lowrc, 0.30 V at the top of the Y range at sf, and a 6.02% step and 0.58 dB of peaking at ff_hot_highrc. The settled starting guess, the faster followers and the respaced taps closed those.

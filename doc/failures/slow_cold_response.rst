@@ -23,4 +23,4 @@ Fix
 
 The conveyor's Miller capacitors are 20 um square with RA at L 140 um, and its direct tail carries 1.75 uA (3.5 bias units), which makes up for the shifted pair at vcm when cold. M14 and M21 are W 65 um, L 2.5 um, for Gc's current at the top of the Y range, with M15 and M22 at W 17 um, L 4.8 um, so the standby stays at the battery's set point. CC5 has its pairs and mirror at L 2 um, its X push at W 35 um, L 2.3 um and 22 um Miller capacitors, and it drives the pin through a 20 kOhm res_high_po, which keeps the 2 pF load off its loop above 4 MHz and rolls off the hump. CC4's Miller capacitors are 16 um square, which halves vcm's share of the error at 400 kHz.
 
-With these sizes the first full sign-off run met the function row at every corner, but gave -40.9 dB at 4 MHz at ff_hot, with a peak of -34.1 dB at 4.5 MHz. An ideal follower in place of CC3 brought the peak down to -42.6 dB in a probe deck, and no other block came close. CC3 drives fb, where Gb's current from CC1 meets it, and its idle Z branch put M21 and M22 on nodes a and b. CC3 is now a cell of its own (feedback_conveyor) without the Z branch and with RA at L 100 um, which gives -48.9 dB at 4 MHz at ff_hot and saves 1.9 uA at tt. The design review table gives the figures of the last run.
+With these sizes the first full sign-off run met the function row at every corner, but gave -40.9 dB at 4 MHz at ff_hot, with a peak of -34.1 dB at 4.5 MHz. An ideal follower in place of CC3 brought the peak down to -42.6 dB in a probe deck, and no other block came close. CC3 drives fb, where Gb's current from CC1 meets it, and its idle Z branch put M21 and M22 on nodes a and b. CC3 is now a cell of its own (feedback_conveyor) without the Z branch and with RA at L 100 um, which gave -48.9 dB at 4 MHz at ff_hot in a response run and saves 1.9 uA at tt. The design review table gives the figures of the last run.
