@@ -79,11 +79,11 @@ Every figure below comes from one `signoff run signoff/leoc.toml` of this revisi
 | Tuning step beside the best code (%) | 6 or less | 3.4 | 3.8 | 2.9 |
 | Gain at 4 MHz (dB) | -40 or less | -48.1 | -56.4 | -45.6 |
 | Gain at 10 MHz (dB) | -40 or less | -63.3 | -65.8 | -58.1 |
-| Overload recovery (us) | 50 or less | @OVTT@ | @OVSS@ | @OVFF@ |
+| Overload recovery (us) | 50 or less | 10.2 | 11.6 | 9.2 |
 
 The response bench also forms the cutoff from the block figures with a second-order model whose conveyor, X impedance and vcm terms are complex. It agrees with the measured cutoff within 0.05% at tt, ss_cold and ff_hot (response bench of the run above), where the real-gain formula beside it misses by 4.4%, 8.6% and 0.04%. The design review gives its terms and how far each one moves fc.
 
-The overload row was added after that run. It drives in to vdd and then to vss for 20 us each and times out's return to within 2 mV of an undisturbed copy of the macro. On the schematic (`signoff sim signoff/leoc.toml overload --schematic`) out returns in 12.0 us at tt, 14.9 us at ss_cold and 10.9 us at ff_hot, against 50 us, so the filter recovers from an overload by itself. The bench simulates two whole macros through wake-up, and its deck took 532 to 735 s at one corner, run two at a time.
+The overload bench drives in to vdd and then to vss for 20 us each, with 100 ns edges, and times out's return to within 2 mV of an undisturbed copy of the macro that carries the same 10 kHz tone. The filter recovers by itself at every corner. The note on the latched operating point gives the probe runs that show why.
 
 Two planted circuit faults put a Z cascode gate on a wrong bias line: the push cascode M25 on vbpd, which the Z tracking row catches, and the pull cascode M26 on vfn, which it does not catch yet and which stands on the pending list. The mismatch rows run five (distortion) and thirty (offset) fixed-seed samples at tt. The offset row and the -46 dBc distortion row are stretch rows and gate nothing. The rows below the specification's come from the design review, which is kept in `doc/`.
 
@@ -105,23 +105,22 @@ make test
 
 `make all` netlists the cells from their schematics, synthesises the sequencer and draws the core into `build/`. `make signoff` runs every bench at every corner, and `.ci/run` does the same from a clean clone after checking the tools, then judges the drawn core with `signoff run signoff/input_conveyor.toml`. `make crossings` runs the short benches at the crossings of the supply, temperature and process ranges, outside CI.
 
-A clean-clone run of `.ci/run` of this revision on 8 cores took 795 s. Of that, `signoff run signoff/input_conveyor.toml` took about 20 s and `signoff run signoff/leoc.toml` about 13 minutes, 658 s in its benches and 125 s in the planted Z cascode fault. The benches run side by side, so their times overlap. At one corner in that run they took:
+A clean-clone run of `.ci/run` of this revision on 8 cores took 1395 s, with two light helper processes sharing the machine for part of it. Of that, `signoff run signoff/input_conveyor.toml` took about 30 s and `signoff run signoff/leoc.toml` about 23 minutes, 1287 s in its benches and 79 s in the planted Z cascode faults. The benches run side by side, so their times overlap and the overload bench sets the total. At one corner in that run they took:
 
 | Bench | Seconds |
 |---|---|
-| wakeup | 434 to 477 |
-| supply | 395 to 438 |
-| function | 252 to 274 |
-| conveyor | 81 to 99 |
-| response | 50 to 55 |
-| cutoff | 43 to 54 |
-| distortion, each sample | 42 to 56 |
-| noise | 45 to 48 |
-| stability | 44 to 46 |
-| startup | 25 to 27 |
+| overload | 654 to 703 |
+| wakeup | 467 to 475 |
+| supply | 422 to 441 |
+| function | 275 to 292 |
+| conveyor | 55 to 66 |
+| response | 59 to 61 |
+| cutoff | 56 to 58 |
+| distortion, each sample | 43 to 55 |
+| noise | 40 to 48 |
+| stability | 42 to 44 |
+| startup | 24 to 27 |
 | offset, each sample | about 1 |
-
-A second clean-clone run, of this revision with the planted Z cascode fault moved from M26 to M25, took 826 s, 96 s of it in that fault. A run of an earlier revision, before Ga was drawn 15% larger, took 659 s.
 
 ## Drawn core
 
