@@ -126,13 +126,13 @@ The plan revised after the first cut was reviewed again, by hand calculation and
      - CI time
      - The code search runs three codes, predicts the crossing and steps outward until fc is bracketed (7 or 8 codes). The clock's edges are finely stepped only while a flop can change state and in the supply bench's averaging windows. The tones start after ready.
      - Timed sign-off and CI runs.
-     - At tt, run alone, the function bench took 3.8 min (about 16 before), wake-up 5.5 min (14) and supply 3.6 min (8). The README gives each bench's time and the whole `.ci/run` of a clean clone.
+     - At tt, run alone, the function bench took 3.8 min (about 16 before), wake-up 5.5 min (14) and supply 3.6 min (8). Two clean-clone runs of `.ci/run` of the present circuits took 1395 s and 1413 s on 8 cores, the overload bench (about 11 minutes a corner, two whole macros) setting the total. The README gives each bench's time.
    * - S4
      - The filter's operating point at ss_cold: Newton's method fails, and the transient fallback starts from 0 V, where v1 and v2 leave the Y range and the filter latches.
      - Blocks every small-signal bench at ss_cold
      - The bias gets a static start-up path, every filter deck starts from the settled state of a wake-up transient, and the response and conveyor decks use KLU.
      - Every small-signal bench at ss_cold, and the overload bench at every corner (row overload_recovery, 50 us or less).
-     - Every bench solves at every corner, and wake-up settles within 0.26%, 0.39% and 0.21%. With in driven to vdd and then to vss for 20 us each, out returns within 2 mV of an undisturbed macro in 12.0, 14.9 and 10.9 us (`signoff sim signoff/leoc.toml overload --schematic`), and the core forced into the latched state at ss_cold returns to vcm, so the filter does not latch. The note on the latched operating point gives the runs.
+     - Every bench solves at every corner, and wake-up settles within 0.11%, 0.05% and 0.12%. With in driven to vdd and then to vss for 20 us each, out returns within 2 mV of an undisturbed macro in 10.2, 11.6 and 9.2 us (extracted core), and the core forced into the latched state at ss_cold returns to vcm, so the filter does not latch. The note on the latched operating point gives the runs.
    * - S5
      - The DAC and well-bias diodes on vcm nearly double CC4's load, so vcm carries the signal and the response falls off above the passband.
      - Blocks function, peaking and CC4's stability

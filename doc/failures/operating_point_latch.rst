@@ -18,7 +18,7 @@ The latched state was then taken to be real for the circuit, so that an overload
 Overload
 --------
 
-The overload bench wakes the macro at its best code, drives in through the 1 kOhm source to vdd for 20 us and then to vss for 20 us with 100 ns edges, and returns it to the settled level with a 50 mV tone at 10 kHz. A second macro in the same deck gets the tone alone, and out must come back within 2 mV of that macro's out. The figures below come from `signoff sim signoff/leoc.toml overload --schematic` at each corner.
+The overload bench wakes the macro at its best code, drives in through the 1 kOhm source to vdd for 20 us and then to vss for 20 us with 100 ns edges, and returns it to the settled level with a 50 mV tone at 10 kHz. A second macro in the same deck gets the tone alone, and out must come back within 2 mV of that macro's out. The figures below come from `signoff sim signoff/leoc.toml overload --schematic` at each corner, on the circuit before the followers were made faster. On the present circuit, with the input conveyor extracted, the clean-clone sign-off run gives 10.2, 11.6 and 9.2 us at tt, ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1

@@ -105,21 +105,21 @@ make test
 
 `make all` netlists the cells from their schematics, synthesises the sequencer and draws the core into `build/`. `make signoff` runs every bench at every corner, and `.ci/run` does the same from a clean clone after checking the tools, then judges the drawn core with `signoff run signoff/input_conveyor.toml`. `make crossings` runs the short benches at the crossings of the supply, temperature and process ranges, outside CI.
 
-A clean-clone run of `.ci/run` of this revision on 8 cores took 1395 s, with two light helper processes sharing the machine for part of it. Of that, `signoff run signoff/input_conveyor.toml` took about 30 s and `signoff run signoff/leoc.toml` about 23 minutes, 1287 s in its benches and 79 s in the planted Z cascode faults. The benches run side by side, so their times overlap and the overload bench sets the total. At one corner in that run they took:
+Two clean-clone runs of `.ci/run` of this revision on 8 cores took 1395 s and 1413 s, the first with two light helper processes sharing the machine for part of it, and gave the same figures. Of that, `signoff run signoff/input_conveyor.toml` took about 30 s and `signoff run signoff/leoc.toml` about 23 minutes, 1287 s and 1298 s in its benches and 79 s and 80 s in the planted Z cascode faults. The benches run side by side, so their times overlap and the overload bench sets the total. At one corner in those runs they took:
 
 | Bench | Seconds |
 |---|---|
 | overload | 654 to 703 |
-| wakeup | 467 to 475 |
-| supply | 422 to 441 |
-| function | 275 to 292 |
+| wakeup | 467 to 517 |
+| supply | 422 to 501 |
+| function | 270 to 302 |
 | conveyor | 55 to 66 |
-| response | 59 to 61 |
-| cutoff | 56 to 58 |
-| distortion, each sample | 43 to 55 |
-| noise | 40 to 48 |
-| stability | 42 to 44 |
-| startup | 24 to 27 |
+| response | 54 to 61 |
+| cutoff | 47 to 58 |
+| distortion, each sample | 41 to 56 |
+| noise | 40 to 49 |
+| stability | 41 to 51 |
+| startup | 22 to 27 |
 | offset, each sample | about 1 |
 
 ## Drawn core
