@@ -46,20 +46,9 @@ if {[string first "Transient op started" [string range $log 0 $sweep]] >= 0} {
 }
 set folder [file dirname $deck]
 
-# Read one printed value from a section of the log
-proc printed {log section name} {
-    set start [string first $section $log]
-    if {$start < 0} { error "conveyor: no \"$section\" section in the log" }
-    set text [string range $log $start end]
-    set pattern "[string map {. \\. [ \\[ ] \\] ( \\( ) \\)} $name] = (\\S+)"
-    if {![regexp $pattern $text -> value] || ![string is double -strict $value]} {
-        error "conveyor: no $name after \"$section\" in the log"
-    }
-    return $value
-}
 proc current {log section device} {
     set model [dict get {xm14 pfet xm21 pfet xm15 nfet xm22 nfet} $device]
-    return [expr {1e6 * abs([printed $log $section "@m.xdut.$device.msky130_fd_pr__${model}_01v8_lvt\[id\]"])}]
+    return [expr {1e6 * abs([measure::printed $log $section "@m.xdut.$device.msky130_fd_pr__${model}_01v8_lvt\[id\]"])}]
 }
 
 # Report the X and Z standby with z held at x
@@ -75,23 +64,23 @@ foreach side {push pull} {
     lappend errors [expr {abs($error)}]
 }
 measure::report z_tracking_error_pct [measure::worst $errors max]
-set x [printed $log $section v(x)]
-measure::report zp_above_x_v [expr {[printed $log $section v(xdut.zp)] - $x}]
-measure::report zn_below_x_v [expr {$x - [printed $log $section v(xdut.zn)]}]
-measure::report supply_ua [expr {1e6 * abs([printed $log $section "@m.xdut.xmh.msky130_fd_pr__pfet_01v8\[id\]"])}]
+set x [measure::printed $log $section v(x)]
+measure::report zp_above_x_v [expr {[measure::printed $log $section v(xdut.zp)] - $x}]
+measure::report zn_below_x_v [expr {$x - [measure::printed $log $section v(xdut.zn)]}]
+measure::report supply_ua [expr {1e6 * abs([measure::printed $log $section "@m.xdut.xmh.msky130_fd_pr__pfet_01v8\[id\]"])}]
 
 # Compare the degenerated feed with the direct pair
-set feed [expr {abs([printed $log $section "@m.xdut.xm18.msky130_fd_pr__pfet_01v8_lvt\[id\]"])}]
-set drop [expr {[printed $log $section v(xdut.vddc)] - [printed $log $section v(xdut.s18)]}]
-set gm [printed $log $section "@m.xdut.xm18.msky130_fd_pr__pfet_01v8_lvt\[gm\]"]
+set feed [expr {abs([measure::printed $log $section "@m.xdut.xm18.msky130_fd_pr__pfet_01v8_lvt\[id\]"])}]
+set drop [expr {[measure::printed $log $section v(xdut.vddc)] - [measure::printed $log $section v(xdut.s18)]}]
+set gm [measure::printed $log $section "@m.xdut.xm18.msky130_fd_pr__pfet_01v8_lvt\[gm\]"]
 set effective [expr {$gm / (1 + $gm * $drop / $feed)}]
-measure::report feed_gm_ratio [expr {$effective / [printed $log $section "@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt\[gm\]"]}]
+measure::report feed_gm_ratio [expr {$effective / [measure::printed $log $section "@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt\[gm\]"]}]
 
 # Report Z 0.1 V above and below x, and rZ from the two
 foreach {section label} {"standby above x" high "standby below x" low} {
     measure::report z_push_${label}_ua [current $log $section xm21]
     measure::report z_pull_${label}_ua [current $log $section xm22]
-    set zcurrent($label) [printed $log $section i(vz)]
+    set zcurrent($label) [measure::printed $log $section i(vz)]
 }
 set slope [expr {($zcurrent(high) - $zcurrent(low)) / 0.2}]
 if {$slope == 0} { error "conveyor: the Z current does not move with z" }

@@ -35,15 +35,9 @@ set deck [filter::deck core_stability.sp core_stability [list PROBE $probe STEPS
 # when X follows in and v1 sits at vcm.
 set log [filter::run $deck allow]
 foreach code $codes {
-    set start [string first "state of code $code" $log]
-    if {$start < 0} { error "core_stability: no state printed for code $code" }
     set state {}
     foreach name {v(xdut.x1) v(in) v(v1) v(vcm)} {
-        set pattern "[string map {. \\. ( \\( ) \\)} $name] = (\\S+)"
-        if {![regexp $pattern [string range $log $start end] -> value] || ![string is double -strict $value]} {
-            error "core_stability: no $name in the state of code $code"
-        }
-        dict set state $name $value
+        dict set state $name [measure::printed $log "state of code $code" $name]
     }
     set follow [expr {abs([dict get $state v(xdut.x1)] - [dict get $state v(in)])}]
     set offset [expr {abs([dict get $state v(v1)] - [dict get $state v(vcm)])}]

@@ -604,6 +604,18 @@ proc measure::extremes {times values from to} {
     return [list $low $high]
 }
 
+# Read one value that ngspice printed as "name = value" after a marker line
+proc measure::printed {log section name} {
+    set start [string first $section $log]
+    if {$start < 0} { error "printed: no \"$section\" section in the log" }
+    set text [string range $log $start end]
+    set pattern "[string map {. \\. [ \\[ ] \\] ( \\( ) \\)} $name] = (\\S+)"
+    if {![regexp $pattern $text -> value] || ![IsNumber $value]} {
+        error "printed: no number for $name after \"$section\" in the log"
+    }
+    return $value
+}
+
 # Add up device noise totals by block
 # text holds ngspice's noise2 vectors, one "name = value" a line, and groups
 # pairs an instance path under xdut with a block name. Each device total is

@@ -571,6 +571,16 @@ case settling_time_band {
     fails {measure::settling_time $times $values 0.0 5 0} "*band*empty*" "zero final"
 }
 
+case printed_value {
+    set log "standby at x\nv(x) = 8.59e-01\n@m.xdut.xm14.msky130_fd_pr__pfet_01v8_lvt\[id\] = -1.40e-06\nstandby above x\nv(x) = 9.00e-01\n"
+    within [measure::printed $log "standby at x" v(x)] 0.859 1e-12 "first section"
+    within [measure::printed $log "standby above x" v(x)] 0.9 1e-12 "second section"
+    within [measure::printed $log "standby at x" {@m.xdut.xm14.msky130_fd_pr__pfet_01v8_lvt[id]}] -1.4e-6 1e-18 "bracketed name"
+    fails {measure::printed $log "standby below x" v(x)} "*no \"standby below x\" section*" "missing section"
+    fails {measure::printed $log "standby above x" v(z)} "*no number for v(z)*" "missing name"
+    fails {measure::printed "state\nv(x) = nan\n" state v(x)} "*no number for v(x)*" "not a number"
+}
+
 case recovery_time_band {
     # 10 exp(-t/tau) enters +/-0.1 after tau ln 100, rising or falling
     set tau 1e-6
