@@ -2,7 +2,7 @@
 
 Leoc is a hard-macro baseband channel filter for a low-power IoT receiver on SKY130. It is a second-order Butterworth low-pass filter with a 100 kHz cutoff, built from positive second-generation current conveyors (CCII+), MOS-C resistors and two 30 pF MIM capacitors. Each conveyor's input stage uses two parallel LVT NMOS pairs, one of them driven through NMOS source followers biased by VC, with a single cascode mirror and a class AB X stage whose Z output is a replica with its cascodes driven from followers of X. A 5-bit string DAC, referred to threshold replicas of the resistor devices, tunes the resistors, whose wells are forward-biased. A beta multiplier biases the macro, and a small sequencer brings it out of power-down with a mid-supply clamp. The input conveyor with its resistor Gb is drawn in Magic and simulated from its extraction.
 
-The filter tunes to 100 kHz within 1% at every corner with at least 8 spare codes on each side, and meets every binding row of the specification at tt, ss_cold and ff_hot with the input conveyor drawn and extracted, among them its main function (gain error 0.94 dB at most against 1.5 dB). The rows that the design review added are met as well. The model, the sequencer's own bench and flow, two of the four planted faults and the datasheet are still to come, and one planted circuit fault is a listed miss (see `signoff/pending`).
+The filter tunes to 100 kHz within 1% at every corner with at least 8 spare codes on each side, and meets every binding row of the specification at tt, ss_cold and ff_hot with the input conveyor drawn and extracted, among them its main function (gain error 0.94 dB at most against 1.5 dB). These figures come from the clean-clone sign-off runs given under Results. The rows that the design review added are met as well. The model, the sequencer's own bench and flow, two of the four planted faults, the redrawn leaf schematics and the datasheet are still to come, and one planted circuit fault is a listed miss (see `signoff/pending`).
 
 ## Block diagram
 
@@ -130,7 +130,7 @@ Every finger leaves its terminals on a metal2 strap to the routing channel above
 
 `signoff run signoff/input_conveyor.toml` checks DRC, LVS and extraction and runs `core_stability`, the phase margin of CC1's follower loop on the extracted core, loaded by CC3's X at fb and by C1, Ga and CC2's Y at v1. `signoff extract signoff/input_conveyor.toml input_conveyor` runs the match alone in seconds. In `signoff/leoc.toml` the core is simulated from its extraction in every bench.
 
-The figures below come from one `signoff run signoff/input_conveyor.toml` of this revision, on the extracted core. The margin is the worst of codes 0, 16 and 31, which was code 0 at every corner. The 57.0 degrees at ff_hot is met against the 50 degree row but under the 60 degree design target, at a code that ff_hot does not use (its best code is 9).
+The figures below come from the `signoff run signoff/input_conveyor.toml` of the clean-clone runs of this revision, on the extracted core. The margin is the worst of codes 0, 16 and 31, which was code 0 at every corner. The 57.0 degrees at ff_hot is met against the 50 degree row but under the 60 degree design target, at a code that ff_hot does not use (its best code is 9).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
