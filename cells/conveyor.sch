@@ -190,7 +190,7 @@ C {lab_pin.sym} 1720 1010 0 1 {name=l109 sig_type=std_logic lab=vddc}
 C {lab_pin.sym} 1680 1040 0 0 {name=l110 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1720 1070 0 1 {name=l111 sig_type=std_logic lab=zs}
 C {lab_pin.sym} 1720 1040 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {follower of X, 0.25 uA, sets the push cascode gate one VGS below X} 1640 1100 0 0 0.25 0.25 {layer=4}
+T {follower of X, about 0.1 uA (the sink's 0.25 uA less the diode feed), sets the push cascode gate one VGS below X} 1640 1100 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MZS W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l113 sig_type=std_logic lab=zs}
 C {lab_pin.sym} -20 1300 0 0 {name=l114 sig_type=std_logic lab=vbn}

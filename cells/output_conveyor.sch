@@ -159,13 +159,13 @@ C {lab_pin.sym} 1720 810 0 1 {name=l91 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1680 780 0 0 {name=l92 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1720 750 0 1 {name=l93 sig_type=std_logic lab=vddc}
 C {lab_pin.sym} 1720 780 0 1 {name=l94 sig_type=std_logic lab=vddc}
-T {X push, as in the core conveyor} 1640 840 0 0 0.25 0.25 {layer=4}
+T {X push, W/L 15 at W.L 80 um2, a light gate for a fast node a} 1640 840 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=M15 W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l95 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 1040 0 0 {name=l96 sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 1070 0 1 {name=l97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1040 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {X pull, L 4 um as in the core conveyor} -60 1100 0 0 0.25 0.25 {layer=4}
+T {X pull, W.L 80 um2, with M14 sets the standby from the battery} -60 1100 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 340 1040 0 0 {name=CA model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 340 1010 0 0 {name=l99 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 340 1070 0 0 {name=l100 sig_type=std_logic lab=a}
