@@ -2,7 +2,7 @@
 
 Leoc is a hard-macro baseband channel filter for a low-power IoT receiver on SKY130. It is a second-order Butterworth low-pass filter with a 100 kHz cutoff, built from positive second-generation current conveyors (CCII+), MOS-C resistors and two 30 pF MIM capacitors. Each conveyor's input stage uses two parallel LVT NMOS pairs, one of them driven through NMOS source followers biased by VC, with a single cascode mirror and a class AB X stage whose Z output is a replica with its cascodes driven from followers of X. A 5-bit string DAC, referred to threshold replicas of the resistor devices, tunes the resistors, whose wells are forward-biased. A beta multiplier biases the macro, and a small sequencer brings it out of power-down with a mid-supply clamp. The input conveyor with its resistor Gb is drawn in Magic and simulated from its extraction.
 
-The filter tunes to 100 kHz within 1% at every corner with at least 8 spare codes on each side, and meets every binding row of the specification at tt, ss_cold and ff_hot with the input conveyor drawn and extracted, among them its main function (gain error 0.94 dB at most against 1.5 dB). The rows that the design review added are met as well. The model, the sequencer's own bench and flow, two of the four planted faults and the datasheet are still to come, and one planted circuit fault is a listed miss (see `signoff/pending`).
+The filter tunes to 100 kHz within 1% at every corner with at least 8 spare codes on each side, and meets every binding row of the specification at tt, ss_cold and ff_hot with the input conveyor drawn and extracted, among them its main function (gain error 0.94 dB at most against 1.5 dB). The rows that the design review added are met as well. The model, the sequencer's flow, the planted fault that moves a model figure and the datasheet are still to come, and one planted circuit fault is a listed miss (see `signoff/pending`).
 
 ## Block diagram
 
@@ -66,7 +66,8 @@ Every figure below comes from one `signoff run signoff/leoc.toml` of this revisi
 | Follower phase margin, worst of six (degrees) | 50 or more | 72.4 | 80.3 | 64.6 |
 | Start-up settling (us) | 10 or less | 2.53 | 6.85 | 1.83 |
 | Model cutoff error (%) | ±3 | **no model yet** | | |
-| Sequencer bench, flow and slack | 0 failures, no violations, slack 0 or more | **not built yet** | | |
+| Sequencer bench failures (RTL in Icarus, tt only) | 0 | 0 | | |
+| Sequencer flow and slack | no violations, slack 0 or more | **not built yet** | | |
 | Offset sigma, 30 samples (mV), stretch | 3 or less | 1.33 | not run | not run |
 | THD at tt (dBc), stretch | -46 or less | -48.7 | | |
 | X stage standby (uA) | 0.88 to 3.52 | 1.69 | 1.14 | 2.39 |
@@ -85,11 +86,13 @@ The response bench also forms the cutoff from the block figures with a second-or
 
 The overload row was added after that run. It drives in to vdd and then to vss for 20 us each and times out's return to within 2 mV of an undisturbed copy of the macro. On the schematic (`signoff sim signoff/leoc.toml overload --schematic`) out returns in 12.0 us at tt, 14.9 us at ss_cold and 10.9 us at ff_hot, against 50 us, so the filter recovers from an overload by itself. The bench simulates two whole macros through wake-up, and its deck took 532 to 735 s at one corner, run two at a time.
 
+The sequencer bench row was also added after that run. Its figure comes from `signoff sim signoff/leoc.toml sequencer` of this revision, and the section on the sequencer below describes the bench.
+
 Two planted circuit faults put a Z cascode gate on a wrong bias line: the push cascode M25 on vbpd, which the Z tracking row catches, and the pull cascode M26 on vfn, which it does not catch yet and which stands on the pending list. The mismatch rows run five (distortion) and thirty (offset) fixed-seed samples at tt. The offset row and the -46 dBc distortion row are stretch rows and gate nothing. The rows below the specification's come from the design review, which is kept in `doc/`.
 
 ## Using the project
 
-You need the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, Netgen, KLayout, Yosys with read_slang, tclsh and GNU make. Sign-off uses the `signoff` command, which the project needs but does not contain. Only a last line of `SIGNOFF PASS` from `signoff run` counts as signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+You need the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Icarus Verilog (iverilog and vvp), tclsh and GNU make. Sign-off uses the `signoff` command, which the project needs but does not contain. Only a last line of `SIGNOFF PASS` from `signoff run` counts as signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 Run the whole filter, with the sequencer, at the typical corner:
 
@@ -145,6 +148,35 @@ The figures below come from one `signoff run signoff/input_conveyor.toml` of thi
 
 ![Drawn core](doc/input_conveyor.png)
 
+## Sequencer verification
+
+The sequencer's RTL is checked in Icarus by two testbenches in `benches/sequencer/`, which the command bench `sequencer` (`benches/sequencer.tcl`) compiles with `iverilog -g2012` and runs. You can run it with `signoff sim signoff/leoc.toml sequencer`, or alone with `tclsh benches/sequencer.tcl`, which works in `build/sequencer_bench`. It takes about a second. The bench prints sequencer.failures, the sum of both testbenches' failures. When iverilog or vvp is missing, a testbench does not compile, or a testbench prints no closing line, it prints no figure and exits with an error, so the row fails. `.ci/run` installs Debian's iverilog package where Icarus is missing. The testbenches give the same results under that package's Icarus 12 as under the Icarus 13 of this machine.
+
+`sequencer_tb` counts the rising clk edges from each release of pd, an edge at the instant of the release included. Clamp must fall on edge 14 and ready must rise on edge 28. A release that lands on a rising edge or less than 1 ns before it may lose that edge to the synchroniser, so there both outputs may come one edge later, but never one without the other. From its fixed seed it runs these trials:
+
+| Trials | Release or pulse |
+|---|---|
+| 100 | release every 10 ns across the 1 us period |
+| 32 | release 0 to 10 ns either side of each clock edge |
+| 48 | pulses from 1 ps to 100 us, landing after ready, before clamp and between clamp and ready |
+| 37 | pulses shorter than a clock phase or a period, across edges 1, 2, 3, 14 and 28 |
+| 121 | pd raised again at every edge from 1 to 30, on the edge, 1 ps either side and half a period after |
+| 400 | random pulse lengths from 1 ps to 10 us, random phases and random stops |
+| 3 | the first release, and a stay of 200 edges after ready with the release after it |
+
+In every trial both outputs must take their power-down values (clamp 1, ready 0) 1 ps after pd rises and hold them while pd is high. The counter's gated clock must not rise in power-down or after ready, the count must stay at zero in power-down and hold after ready, and neither output may be unknown after the first pd.
+
+`reset_tb` starts six copies of the sequencer and first checks that every register is unknown. It then raises pd at 1 ns and holds it for 100 us, with the clock stopped low, stopped high, running with either level as pd rises, running and then stopped, and stopped and then started. Every output change, clock edge and 10 ns sample must show clamp at 1 and ready at 0.
+
+| Testbench | Checks | Failures |
+|---|---|---|
+| sequencer_tb | 741 trials, 372 of them reaching ready | 0 |
+| reset_tb | 60596 samples in six cases | 0 |
+
+Both lines come from `signoff sim signoff/leoc.toml sequencer` of this revision. No release in that run lost its first edge, because Icarus takes a release and an edge at the same instant in that order.
+
+The planted fault `tests/faults/ready_early.patch` compares ready one count low, so ready rises on edge 27. The bench finds 388 failures with it, in a `signoff run --only faults` of a configuration that held only the sequencer bench and this fault.
+
 ## Tree
 
 | Folder | Contents |
@@ -155,6 +187,7 @@ The figures below come from one `signoff run signoff/input_conveyor.toml` of thi
 | `rtl/` | the wake-up sequencer in SystemVerilog |
 | `flow/` | the sequencer's synthesis and SPICE conversion, and the crossing corners |
 | `benches/` | ngspice deck templates and the Tcl benches that fill, run and measure them |
+| `benches/sequencer/` | the sequencer's self-checking testbench and reset test in SystemVerilog, run in Icarus |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement procedures, with their inputs in `tests/cases/` |
 | `doc/` | the design review table and one note for each design failure |
