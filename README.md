@@ -152,17 +152,17 @@ The figures below come from one `signoff run signoff/input_conveyor.toml` of thi
 
 The sequencer's RTL is checked in Icarus by two testbenches in `benches/sequencer/`, which the command bench `sequencer` (`benches/sequencer.tcl`) compiles with `iverilog -g2012` and runs. You can run it with `signoff sim signoff/leoc.toml sequencer`, or alone with `tclsh benches/sequencer.tcl`, which works in `build/sequencer_bench`. It takes about a second. The bench prints sequencer.failures, the sum of both testbenches' failures. When iverilog or vvp is missing, a testbench does not compile, or a testbench prints no closing line, it prints no figure and exits with an error, so the row fails. `.ci/run` installs Debian's iverilog package where Icarus is missing. The testbenches give the same results under that package's Icarus 12 as under the Icarus 13 of this machine.
 
-`sequencer_tb` counts the rising clk edges from each release of pd, an edge at the instant of the release included. Clamp must fall on edge 14 and ready must rise on edge 28. A release that lands on a rising edge or less than 1 ns before it may lose that edge to the synchroniser, so there both outputs may come one edge later, but never one without the other. From its fixed seed it runs these trials:
+`sequencer_tb` counts the rising clk edges from each release of pd, an edge at the instant of the release included. Clamp must fall on edge 14 and ready must rise on edge 28. A release that lands on a rising edge or 1 ns or less before it may lose that edge to the synchroniser, so there both outputs may come one edge later, but never one without the other. From its fixed seed it runs these trials:
 
 | Trials | Release or pulse |
 |---|---|
 | 100 | release every 10 ns across the 1 us period |
 | 32 | release 0 to 10 ns either side of each clock edge |
 | 48 | pulses from 1 ps to 100 us, landing after ready, before clamp and between clamp and ready |
-| 37 | pulses shorter than a clock phase or a period, across edges 1, 2, 3, 14 and 28 |
+| 37 | pulses from 1 ps to 999 ns, most of them across edge 1, 2, 3, 14 or 28 |
 | 121 | pd raised again at every edge from 1 to 30, on the edge, 1 ps either side and half a period after |
 | 400 | random pulse lengths from 1 ps to 10 us, random phases and random stops |
-| 3 | the first release, and a stay of 200 edges after ready with the release after it |
+| 3 | the first release, and a stay until edge 200 with the release after it |
 
 In every trial both outputs must take their power-down values (clamp 1, ready 0) 1 ps after pd rises and hold them while pd is high. The counter's gated clock must not rise in power-down or after ready, the count must stay at zero in power-down and hold after ready, and neither output may be unknown after the first pd.
 
@@ -173,7 +173,7 @@ In every trial both outputs must take their power-down values (clamp 1, ready 0)
 | sequencer_tb | 741 trials, 372 of them reaching ready | 0 |
 | reset_tb | 60596 samples in six cases | 0 |
 
-Both lines come from `signoff sim signoff/leoc.toml sequencer` of this revision. No release in that run lost its first edge, because Icarus takes a release and an edge at the same instant in that order.
+Both lines come from `signoff sim signoff/leoc.toml sequencer` of this revision. No release in that run lost its first edge, because Icarus applied every release that fell on an edge before that edge.
 
 The planted fault `tests/faults/ready_early.patch` compares ready one count low, so ready rises on edge 27. The bench finds 388 failures with it, in a `signoff run --only faults` of a configuration that held only the sequencer bench and this fault.
 
