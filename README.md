@@ -2,7 +2,7 @@
 
 Leoc is a hard-macro baseband channel filter for a low-power IoT receiver on SKY130. It is a second-order Butterworth low-pass filter with a 100 kHz cutoff, built from positive second-generation current conveyors (CCII+), MOS-C resistors and two 30 pF MIM capacitors. Each conveyor's input stage uses two parallel LVT NMOS pairs, one of them driven through NMOS source followers biased by VC, with a single cascode mirror and a class AB X stage whose Z output is a replica with its cascodes driven from followers of X. A 5-bit string DAC, referred to threshold replicas of the resistor devices, tunes the resistors, whose wells are forward-biased. A beta multiplier biases the macro, and a small sequencer brings it out of power-down with a mid-supply clamp. The input conveyor with its resistor Gb is drawn in Magic and simulated from its extraction.
 
-The filter tunes to 100 kHz within 1% at every corner with at least 8 spare codes on each side, and meets every binding row of the specification at tt, ss_cold and ff_hot with the input conveyor drawn and extracted, among them its main function (gain error 0.94 dB at most against 1.5 dB). The rows that the design review added are met as well. The model, the sequencer's own bench and flow, two of the four planted faults and the datasheet are still to come, and one planted circuit fault is a listed miss (see `signoff/pending`).
+The filter tunes to 100 kHz within 1% at every corner with at least 8 spare codes on each side, and meets every binding row of the specification at tt, ss_cold and ff_hot with the input conveyor drawn and extracted, among them its main function (gain error 0.94 dB at most against 1.5 dB). The rows that the design review added are met as well. The sequencer is placed and routed by the stock OpenROAD flow with no violation and no negative slack. The model, the sequencer's own bench, two of the four planted faults and the datasheet are still to come, and one planted circuit fault is a listed miss (see `signoff/pending`).
 
 ## Block diagram
 
@@ -66,7 +66,8 @@ Every figure below comes from one `signoff run signoff/leoc.toml` of this revisi
 | Follower phase margin, worst of six (degrees) | 50 or more | 72.4 | 80.3 | 64.6 |
 | Start-up settling (us) | 10 or less | 2.53 | 6.85 | 1.83 |
 | Model cutoff error (%) | ±3 | **no model yet** | | |
-| Sequencer bench, flow and slack | 0 failures, no violations, slack 0 or more | **not built yet** | | |
+| Sequencer bench failures | 0 | **not built yet** | | |
+| Sequencer flow violations, setup and hold slack (ns) | 0, 0 or more, 0 or more | 0, 9.69, 0.219 (from `signoff sim`, see Sequencer flow) | | |
 | Offset sigma, 30 samples (mV), stretch | 3 or less | 1.33 | not run | not run |
 | THD at tt (dBc), stretch | -46 or less | -48.7 | | |
 | X stage standby (uA) | 0.88 to 3.52 | 1.69 | 1.14 | 2.39 |
@@ -89,7 +90,7 @@ Two planted circuit faults put a Z cascode gate on a wrong bias line: the push c
 
 ## Using the project
 
-You need the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, Netgen, KLayout, Yosys with read_slang, tclsh and GNU make. Sign-off uses the `signoff` command, which the project needs but does not contain. Only a last line of `SIGNOFF PASS` from `signoff run` counts as signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+You need the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, Netgen, KLayout, Yosys with read_slang, OpenROAD with the stock OpenROAD flow (ORFS) under `$FLOW_HOME`, tclsh and GNU make. Sign-off uses the `signoff` command, which the project needs but does not contain. Only a last line of `SIGNOFF PASS` from `signoff run` counts as signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 Run the whole filter, with the sequencer, at the typical corner:
 
@@ -123,6 +124,44 @@ A clean-clone run of `.ci/run` of this revision on 8 cores took 795 s. Of that, 
 
 A second clean-clone run, of this revision with the planted Z cascode fault moved from M26 to M25, took 826 s, 96 s of it in that fault. A run of an earlier revision, before Ga was drawn 15% larger, took 659 s.
 
+## Sequencer flow
+
+The sequencer is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd, driven by `flow/sequencer_flow.tcl`. Its settings sit in `flow/sequencer/config.mk` and its constraints in `flow/sequencer/constraint.sdc`. Run it alone with
+
+```
+tclsh flow/sequencer_flow.tcl
+```
+
+or as the command bench `sequencer_flow` with `signoff sim signoff/leoc.toml sequencer_flow`. It needs `$FLOW_HOME` (the flow's `flow` folder), `$PDK_ROOT`, make, Yosys, OpenROAD and KLayout, and it stops with a plain message when one is missing or a step fails. Every run empties `build/sequencer_flow` first and writes nothing into the tree or `$FLOW_HOME`.
+
+The script runs the flow's synth, floorplan, place, cts, route, finish and drc targets on one thread. The KLayout DRC uses a run-time copy of the stock deck that asks for one thread instead of four. The routed design is then timed once for each corner with only that corner's Liberty loaded, the SDC above, propagated clocks and the parasitics that OpenRCX extracted from the routed layout. The flow repairs both corners in one session, with hold repaired to 0.2 ns.
+
+| Corner | Liberty view | Use |
+|---|---|---|
+| slow | ss_n40C_1v60 | setup, flops slowest at -40 C in ss |
+| fast | ff_n40C_1v95 | hold, flops fastest at -40 C in ff |
+
+The kit has no view at 1.62 V or 1.98 V. The slow view at 1.60 V lies just below the supply range and the fast view at 1.95 V just inside it, which leaves the fast corner's hold slack slightly optimistic.
+
+The clock is 1 MHz with 0.25 ns of uncertainty, the inputs have 1.2 ns edges, each output drives 50 fF with a 200 ns output delay, and every delay is derated by 5% (early 0.95, late 1.05). The pd input is asynchronous, so its paths to the set and reset pins and on through clamp and ready are bounded to 10 ns. This bound gives the worst setup slack. The clocked paths have about 496 ns.
+
+Yosys maps the clock gate to a latch (sky130_fd_sc_hd__dlxtn_1) and an AND gate (sky130_fd_sc_hd__and2_1), not to the kit's clock-gate cell. OpenSTA times the latch's input from pd_sync and ready and checks the AND as a clock gate. The timing script finds every latch in the routed netlist and fails when there is none or when a setup or hold path into or out of one is missing.
+
+The script prints the figures below. `drc_violations` is the sum of the router's violations, the antenna violations and the KLayout DRC items. Each slack is the worst of both corners unless a corner is named. The values come from `signoff sim signoff/leoc.toml sequencer_flow` of this revision.
+
+| Figure | Value |
+|---|---|
+| sequencer_flow.drc_violations | 0 |
+| sequencer_flow.setup_slack_ns | 9.69 (fast, on pd's bound) |
+| sequencer_flow.hold_slack_ns | 0.219 (fast) |
+| setup_slack_slow_ns, hold_slack_slow_ns | 9.82, 1.24 |
+| setup_slack_fast_ns, hold_slack_fast_ns | 9.69, 0.219 |
+| latch_setup_slack_ns, latch_hold_slack_ns | 496.48, 0.416 |
+
+The script took 99 s and 101 s on one thread in its last two runs, 40 s and 44 s of it in routing. The design has nine flip-flops, one latch and 336 cells with fill, in 813 um2 of cells without fill on a 60 x 60 um die. The flow's LVS was not run, because it fails as installed, and the routed layout is not simulated. The analog benches simulate `build/sequencer/sequencer.spice`, which `flow/synth_sequencer.tcl` synthesises at the typical corner.
+
+Yosys's `write_spice` cannot replace `flow/verilog_to_spice.tcl` with the kit's cell pin order. It orders each instance's nodes by the ports that Yosys knows for the cell, which are the Liberty's signal pins or the kit's Verilog ports (Q, CLK, D, RESET_B, VPWR, VGND, VPB, VNB for dfrtp_1), not the SPICE order (CLK, D, RESET_B, VGND, VNB, VPB, VPWR, Q), and it leaves the supply pins on unconnected nodes. This was tried with Yosys 0.69 on `build/sequencer/sequencer.v`.
+
 ## Drawn core
 
 The core, input_conveyor (CC1 with Gb), is drawn flat by `layout/input_conveyor.tcl`, which places the kit's own Magic device procedures and draws every wire itself. `make layout` writes `build/layout/input_conveyor.gds`, and `make picture` redraws `doc/input_conveyor.png` from it. Each device's W, L and finger count sit in the table at the top of the script, and the rows below it give the placement, so you can re-size a device or add one there. Gb's pair (MN and MP) sits apart at the foot of the table. Note that the planted fault `tests/faults/pwell_to_vss.patch` edits MN's line, so it must be refreshed whenever MN or MP is re-sized.
@@ -153,7 +192,7 @@ The figures below come from one `signoff run signoff/input_conveyor.toml` of thi
 | `netlist/` | the hand-written top level, `leoc.spice` |
 | `layout/` | the Magic script that draws the core, and its picture script |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
-| `flow/` | the sequencer's synthesis and SPICE conversion, and the crossing corners |
+| `flow/` | the sequencer's synthesis and SPICE conversion, its place-and-route script with the flow settings in `flow/sequencer/`, and the crossing corners |
 | `benches/` | ngspice deck templates and the Tcl benches that fill, run and measure them |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement procedures, with their inputs in `tests/cases/` |
