@@ -12,7 +12,7 @@ SEQUENCER := $(BUILD)/sequencer/sequencer.spice
 
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists sequencer layout picture schematics test tt signoff crossings clean
+.PHONY: all netlists sequencer layout picture schematics compare test tt signoff crossings clean
 
 all: netlists sequencer layout
 
@@ -23,6 +23,11 @@ sequencer: $(SEQUENCER)
 # Redraw the schematics from their descriptions
 schematics:
 	for cell in $(CELLS); do tclsh cells/draw.tcl cells/$$cell.cell || exit 1; done
+
+# Compare every leaf's netlist with the one at an earlier revision
+compare:
+	@test -n "$(REVISION)" || { echo "compare: give REVISION, for example make compare REVISION=main"; exit 1; }
+	tclsh flow/compare_netlists.tcl $(REVISION) $(CELLS)
 
 # Netlist one cell, keeping only its own subcircuit
 # Children are listed as cells of their own, so their copies are dropped here.
