@@ -51,12 +51,28 @@ proc netlist {side cell} {
     return $out/$cell.spice
 }
 
+# Read a subcircuit's port line
+proc subckt_line {path cell} {
+    set handle [open $path]
+    while {[gets $handle line] >= 0} {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+            close $handle
+            return [regsub -all {\s+} [string trim $line] " "]
+        }
+    }
+    close $handle
+    error "$path has no subcircuit $cell"
+}
+
 # Compare each cell
 set failures 0
 foreach cell $cells {
     if {[catch {
         set old [netlist old $cell]
         set new [netlist new $cell]
+        if {[subckt_line $old $cell] ne [subckt_line $new $cell]} {
+            error "the port order differs from $revision"
+        }
     } message]} {
         puts "compare: $cell: $message"
         incr failures
