@@ -57,11 +57,17 @@ proc filter::deck {template name {values {}}} {
 # their nets: gate on vgn or vgp, channel between x1 and fb.
 proc filter::gb_devices {} {
     set channel [open [setting SIGNOFF_NETLIST] r]
-    set text [read $channel]
+    set text [string tolower [read $channel]]
     close $channel
-    if {![regexp -nocase {(?s)\n\.subckt input_conveyor [^\n]*\n(.*?)\n\.ends} "\n$text" -> body]} {
-        error "filter: no input_conveyor subcircuit in the netlist"
-    }
+
+    # Cut the body out by position, because a non-greedy regexp over the
+    # whole netlist takes Tcl about 10 s
+    set start [string first "\n.subckt input_conveyor " "\n$text"]
+    if {$start < 0} { error "filter: no input_conveyor subcircuit in the netlist" }
+    set start [string first \n $text $start]
+    set end [string first "\n.ends" $text $start]
+    if {$start < 0 || $end < 0} { error "filter: the input_conveyor subcircuit has no end" }
+    set body [string range $text [expr {$start + 1}] [expr {$end - 1}]]
     set body [string map {"\n+" " "} $body]
     if {[regexp -nocase -line {^(xgb)\s.*\smos_resistor\s*$} $body -> name]} {
         return [dict create n xcc1.xgb.xmn p xcc1.xgb.xmp]
