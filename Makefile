@@ -12,9 +12,9 @@ SEQUENCER := $(BUILD)/sequencer/sequencer.spice
 
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists sequencer layout picture schematics compare test tt signoff crossings clean
+.PHONY: all netlists sequencer layout model picture schematics compare test tt signoff crossings model-codes model-noise clean
 
-all: netlists sequencer layout
+all: netlists sequencer layout model
 
 netlists: $(NETLISTS)
 
@@ -59,6 +59,16 @@ picture: doc/input_conveyor.png
 doc/input_conveyor.png: $(LAYOUT) layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT) $@
 
+# Compile the Verilog-A model for ngspice
+MODEL := $(BUILD)/model/leoc.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/leoc.va
+	@mkdir -p $(BUILD)/model
+	openvaf $< -o $@
+	@test -s $@ || { echo "openvaf wrote no $@"; exit 1; }
+
 $(BUILD)/sequencer/sequencer.v: rtl/sequencer.sv flow/synth_sequencer.tcl
 	@mkdir -p $(BUILD)/sequencer
 	TMPDIR=/tmp yosys -q -c flow/synth_sequencer.tcl -l $(BUILD)/sequencer/yosys.log
@@ -87,6 +97,16 @@ crossings: all
 		signoff sim flow/crossings.toml $$bench --samples 0 > $(BUILD)/crossings/$$bench.log 2>&1 || status=1; \
 		cat $(BUILD)/crossings/$$bench.log; \
 	done; exit $$status
+
+# The model's response at every code and its noise spectrum, at the typical
+# corner and outside CI; the logs are kept in build/model
+model-codes: all
+	signoff sim model/records.toml model_codes --corner tt --out $(BUILD)/signoff/model_codes > $(BUILD)/model/codes.log 2>&1; \
+		status=$$?; cat $(BUILD)/model/codes.log; exit $$status
+
+model-noise: all
+	signoff sim model/records.toml model_noise --corner tt --out $(BUILD)/signoff/model_noise > $(BUILD)/model/noise.log 2>&1; \
+		status=$$?; cat $(BUILD)/model/noise.log; exit $$status
 
 clean:
 	rm -rf $(BUILD)
