@@ -2,7 +2,7 @@
 
 Leoc is a hard-macro baseband channel filter for a low-power IoT receiver on SKY130. It is a second-order Butterworth low-pass filter with a 100 kHz cutoff, built from positive second-generation current conveyors (CCII+), MOS-C resistors and two 30 pF MIM capacitors. Each conveyor's input stage uses two parallel LVT NMOS pairs, one of them driven through NMOS source followers biased by VC, with a single cascode mirror and a class AB X stage whose Z output is a replica with its cascodes driven from followers of X. A 5-bit string DAC, referred to threshold replicas of the resistor devices, tunes the resistors, whose wells are forward-biased. A beta multiplier biases the macro, and a small sequencer brings it out of power-down with a mid-supply clamp. The input conveyor with its resistor Gb is drawn in Magic and simulated from its extraction.
 
-The filter tunes to 100 kHz within 1% at every corner with at least 8 spare codes on each side, and meets every binding row of the specification at tt, ss_cold and ff_hot with the input conveyor drawn and extracted, among them its main function (gain error 0.94 dB at most against 1.5 dB). These figures come from the clean-clone sign-off runs given under Results. The rows that the design review added are met as well. The sequencer is placed and routed by the stock OpenROAD flow with no violation and no negative slack. The model, the planted fault that moves a model figure, the redrawn leaf schematics and the datasheet are still to come, and one planted circuit fault is a listed miss (see `signoff/pending`).
+The filter tunes to 100 kHz within 1% at every corner with at least 8 spare codes on each side, and meets every binding row of the specification at tt, ss_cold and ff_hot with the input conveyor drawn and extracted, among them its main function (gain error 0.94 dB at most against 1.5 dB). These figures come from the clean-clone sign-off runs given under Results. The rows that the design review added are met as well. The sequencer is placed and routed by the stock OpenROAD flow with no violation and no negative slack. A Verilog-A model, fitted to block runs at each corner, meets the transistors' cutoff within 0.5%. The redrawn leaf schematics and the datasheet are still to come, and one planted circuit fault is a listed miss (see `signoff/pending`).
 
 ## Block diagram
 
@@ -65,7 +65,7 @@ Every figure below comes from one `signoff run signoff/leoc.toml` of this revisi
 | Function error at 10 and 400 kHz (dB) | 1.5 or less | 0.37 | 0.91 | 0.94 |
 | Follower phase margin, worst of six (degrees) | 50 or more | 72.4 | 80.3 | 64.6 |
 | Start-up settling (us) | 10 or less | 2.53 | 6.85 | 1.83 |
-| Model cutoff error (%) | ±3 | **no model yet** | | |
+| Model cutoff error (%) | ±3 | -0.27 (from `signoff sim`, see Model) | -0.42 | +0.31 |
 | Sequencer bench failures (RTL in Icarus, tt only) | 0 | 0 | | |
 | Sequencer flow violations, setup and hold slack (ns) | 0, 0 or more, 0 or more | 0, 9.69, 0.219 (from `signoff sim`, see Sequencer flow) | | |
 | Offset sigma, 30 samples (mV), stretch | 3 or less | 1.33 | not run | not run |
@@ -84,15 +84,30 @@ Every figure below comes from one `signoff run signoff/leoc.toml` of this revisi
 
 The response bench also forms the cutoff from the block figures with a second-order model whose conveyor, X impedance and vcm terms are complex. It agrees with the measured cutoff within 0.05% at tt, ss_cold and ff_hot (response bench of the run above), where the real-gain formula beside it misses by 4.4%, 8.6% and 0.04%. The design review gives its terms and how far each one moves fc.
 
+## Model
+
+`model/leoc.va` models the filter in Verilog-A for ngspice, and `make all` compiles it with OpenVAF. The model bench (`benches/model.tcl`) finds the best code, fits every parameter of the model to block runs of the transistor core at that code, and prints the model's cutoff error against the transistors' with the model's Q, DC gain, noise and power-down current beside theirs. `doc/model.rst` describes the model, its parameters and its block runs. The figures below come from `signoff sim signoff/leoc.toml model` of this revision at each corner, not from the clean-clone run.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Cutoff, model and transistors (kHz) | 100.87, 101.15 | 98.77, 99.19 | 99.79, 99.48 |
+| model.cutoff_error_pct (limit ±3) | -0.27 | -0.42 | +0.31 |
+| Error with the conveyors' lags and leads turned off (%) | +0.39 | -0.87 | +1.81 |
+| Q, model and transistors | 0.667, 0.677 | 0.654, 0.662 | 0.666, 0.670 |
+| DC gain, model and transistors (dB) | 0.038, 0.038 | 0.035, 0.035 | 0.049, 0.049 |
+| Bench time (s) | 44 | 52 | 47 |
+
+The ss_cold and ff_hot runs ran side by side. `make model-codes` records the model's response at every code at tt, and `make model-noise` its noise spectrum. `doc/model.rst` gives their last runs.
+
 The overload bench drives in to vdd and then to vss for 20 us each, with 100 ns edges, and times out's return to within 2 mV of an undisturbed copy of the macro that carries the same 10 kHz tone. The filter recovers by itself at every corner. The note on the latched operating point gives the probe runs that show why.
 
 The sequencer bench row was also added after that run. Its figure comes from `signoff sim signoff/leoc.toml sequencer` of this revision, and the section on the sequencer below describes the bench.
 
-Two planted circuit faults put a Z cascode gate on a wrong bias line: the push cascode M25 on vbpd, which the Z tracking row catches, and the pull cascode M26 on vfn, which it does not catch yet and which stands on the pending list. The mismatch rows run five (distortion) and thirty (offset) fixed-seed samples at tt. The offset row and the -46 dBc distortion row are stretch rows and gate nothing. The rows below the specification's come from the design review, which is kept in `doc/`.
+Two planted circuit faults put a Z cascode gate on a wrong bias line: the push cascode M25 on vbpd, which the Z tracking row catches, and the pull cascode M26 on vfn, which it does not catch yet and which stands on the pending list. A third, `tests/faults/ga_at_gb_width.patch`, draws Ga at Gb's width. It raises the model's Q at tt from 0.667 to 1.034 (model bench on the patched circuit), and the peaking row catches it with 1.51 to 1.72 dB at the three corners, in a `signoff run --only faults` of a configuration that held only the response bench and this fault. The mismatch rows run five (distortion) and thirty (offset) fixed-seed samples at tt. The offset row and the -46 dBc distortion row are stretch rows and gate nothing. The rows below the specification's come from the design review, which is kept in `doc/`.
 
 ## Using the project
 
-You need the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Icarus Verilog (iverilog and vvp), OpenROAD with the stock OpenROAD flow (ORFS) under `$FLOW_HOME`, tclsh and GNU make. Sign-off uses the `signoff` command, which the project needs but does not contain. Only a last line of `SIGNOFF PASS` from `signoff run` counts as signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+You need the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, OpenVAF, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Icarus Verilog (iverilog and vvp), OpenROAD with the stock OpenROAD flow (ORFS) under `$FLOW_HOME`, tclsh and GNU make. Sign-off uses the `signoff` command, which the project needs but does not contain. Only a last line of `SIGNOFF PASS` from `signoff run` counts as signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 Run the whole filter, with the sequencer, at the typical corner:
 
@@ -106,7 +121,7 @@ Pass the measurement tests:
 make test
 ```
 
-`make all` netlists the cells from their schematics, synthesises the sequencer and draws the core into `build/`. `make signoff` runs every bench at every corner, and `.ci/run` does the same from a clean clone after checking the tools, then judges the drawn core with `signoff run signoff/input_conveyor.toml`. `make crossings` runs the short benches at the crossings of the supply, temperature and process ranges, outside CI.
+`make all` netlists the cells from their schematics, synthesises the sequencer, draws the core and compiles the model into `build/`. `make signoff` runs every bench at every corner, and `.ci/run` does the same from a clean clone after checking the tools, then judges the drawn core with `signoff run signoff/input_conveyor.toml`. `make crossings` runs the short benches at the crossings of the supply, temperature and process ranges, outside CI.
 
 Two clean-clone runs of `.ci/run` of this revision on 8 cores took 1395 s and 1413 s, the first with two light helper processes sharing the machine for part of it, and gave the same figures. Of that, `signoff run signoff/input_conveyor.toml` took about 30 s and `signoff run signoff/leoc.toml` about 23 minutes, 1287 s and 1298 s in its benches and 79 s and 80 s in the planted Z cascode faults. The benches run side by side, so their times overlap and the overload bench sets the total. At one corner in those runs they took:
 
@@ -124,6 +139,8 @@ Two clean-clone runs of `.ci/run` of this revision on 8 cores took 1395 s and 14
 | stability | 41 to 51 |
 | startup | 22 to 27 |
 | offset, each sample | about 1 |
+
+The model bench and the Ga fault were added after those runs, so no CI run has timed them yet. The model bench takes 44 to 52 s a corner in `signoff sim`, and the fault reruns the response bench at the three corners, which took 97 s on two cores in a `signoff run --only faults`. The response, noise and cutoff benches now find Gb's devices in the netlist in milliseconds instead of about 11 s at each corner.
 
 ## Sequencer flow
 
@@ -220,6 +237,7 @@ The planted fault `tests/faults/ready_early.patch` compares ready one count low,
 |---|---|
 | `cells/` | xschem leaf cells, each drawn from its `.cell` description by `cells/draw.tcl` |
 | `netlist/` | the hand-written top level, `leoc.spice` |
+| `model/` | the Verilog-A model and the configuration of its records |
 | `layout/` | the Magic script that draws the core, and its picture script |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
 | `flow/` | the sequencer's synthesis and SPICE conversion, its place-and-route script with the flow settings in `flow/sequencer/`, and the crossing corners |
@@ -227,6 +245,6 @@ The planted fault `tests/faults/ready_early.patch` compares ready one count low,
 | `benches/sequencer/` | the sequencer's self-checking testbench and reset test in SystemVerilog, run in Icarus |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement procedures, with their inputs in `tests/cases/` |
-| `doc/` | the design review table and one note for each design failure |
+| `doc/` | the design review table, the model's guide and one note for each design failure |
 
 The schematics under `cells/` are written by `cells/draw.tcl` from the `.cell` files beside them (`make schematics`), so edit the description and redraw rather than editing the `.sch` file.
