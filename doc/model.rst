@@ -184,11 +184,11 @@ The model bench prints model.cutoff_error_pct, the model's cutoff against the tr
      - 0.011, 0.011
      - 0.279, 0.279
    * - Bench time (s)
+     - 42
      - 44
-     - 52
-     - 47
+     - 41
 
-The lags and the leads each move the cutoff by 4 to 8%, in opposite directions, so the error with both turned off stays under 2%. Either one alone breaks the 3% row. The noise and the power-down current agree by construction, because the model takes them from the same runs. The bench times are those of `signoff sim` with one ngspice thread, ss_cold and ff_hot running side by side.
+The lags and the leads each move the cutoff by 4 to 8%, in opposite directions, so the error with both turned off stays under 2%. Either one alone breaks the 3% row. The noise and the power-down current agree by construction, because the model takes them from the same runs. The bench times are those of `signoff sim` with one ngspice thread, tt and ss_cold running side by side.
 
 Records
 -------

@@ -95,9 +95,9 @@ The response bench also forms the cutoff from the block figures with a second-or
 | Error with the conveyors' lags and leads turned off (%) | +0.39 | -0.87 | +1.81 |
 | Q, model and transistors | 0.667, 0.677 | 0.654, 0.662 | 0.666, 0.670 |
 | DC gain, model and transistors (dB) | 0.038, 0.038 | 0.035, 0.035 | 0.049, 0.049 |
-| Bench time (s) | 44 | 52 | 47 |
+| Bench time (s) | 42 | 44 | 41 |
 
-The ss_cold and ff_hot runs ran side by side. `make model-codes` records the model's response at every code at tt, and `make model-noise` its noise spectrum. `doc/model.rst` gives their last runs.
+The tt and ss_cold runs ran side by side. `make model-codes` records the model's response at every code at tt, and `make model-noise` its noise spectrum. `doc/model.rst` gives their last runs.
 
 The overload bench drives in to vdd and then to vss for 20 us each, with 100 ns edges, and times out's return to within 2 mV of an undisturbed copy of the macro that carries the same 10 kHz tone. The filter recovers by itself at every corner. The note on the latched operating point gives the probe runs that show why.
 
@@ -140,7 +140,7 @@ Two clean-clone runs of `.ci/run` of this revision on 8 cores took 1395 s and 14
 | startup | 22 to 27 |
 | offset, each sample | about 1 |
 
-The model bench and the Ga fault were added after those runs, so no CI run has timed them yet. The model bench takes 44 to 52 s a corner in `signoff sim`, and the fault reruns the response bench at the three corners, which took 97 s on two cores in a `signoff run --only faults`. The response, noise and cutoff benches now find Gb's devices in the netlist in milliseconds instead of about 11 s at each corner.
+The model bench and the Ga fault were added after those runs, so no CI run has timed them yet. The model bench takes 41 to 44 s a corner in `signoff sim`, and the fault reruns the response bench at the three corners, which took 97 s on two cores in a `signoff run --only faults`. The response, noise and cutoff benches now find Gb's devices in the netlist in milliseconds instead of about 11 s at each corner.
 
 ## Sequencer flow
 
