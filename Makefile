@@ -12,7 +12,7 @@ SEQUENCER := $(BUILD)/sequencer/sequencer.spice
 
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists sequencer layout picture schematics compare test tt signoff crossings clean
+.PHONY: all netlists sequencer layout picture schematics compare test tt signoff crossings records figures clean
 
 all: netlists sequencer layout
 
@@ -87,6 +87,34 @@ crossings: all
 		signoff sim flow/crossings.toml $$bench --samples 0 > $(BUILD)/crossings/$$bench.log 2>&1 || status=1; \
 		cat $(BUILD)/crossings/$$bench.log; \
 	done; exit $$status
+
+# Long records outside CI: the tuning table at three corners and THD
+# against amplitude at tt, kept in build/records
+RECORD_CORNERS := tt ss_cold ff_hot
+
+records: all
+	@mkdir -p $(BUILD)/records
+	@status=0; for corner in $(RECORD_CORNERS); do \
+		echo "records: tuning at $$corner"; \
+		signoff sim flow/records.toml tuning --corner $$corner --out $(BUILD)/records/tuning_$$corner > $(BUILD)/records/tuning_$$corner.log 2>&1 || status=1; \
+		tail -n 2 $(BUILD)/records/tuning_$$corner.log; \
+	done; \
+	echo "records: amplitude at tt"; \
+	signoff sim flow/records.toml amplitude --corner tt --out $(BUILD)/records/amplitude_tt > $(BUILD)/records/amplitude_tt.log 2>&1 || status=1; \
+	tail -n 2 $(BUILD)/records/amplitude_tt.log; exit $$status
+
+# Datasheet plots and tables from a whole sign-off run and the records
+# The plots are committed in doc/, the tables are written to build/figures.
+VENV := $(BUILD)/venv
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q matplotlib
+
+figures: $(VENV)/bin/python
+	@test -f $(BUILD)/signoff/leoc/report.json || { echo "figures: run make signoff first"; exit 1; }
+	$(VENV)/bin/python doc/figures.py $(BUILD)/signoff/leoc $(BUILD)/records $(BUILD)/figures
+	cp $(BUILD)/figures/*.png doc/
 
 clean:
 	rm -rf $(BUILD)

@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] filter.tcl]
 
 set code [dict get [filter::search] code]
-set deck [filter::deck distortion.sp distortion [list CODE $code LEVEL [filter::level $code]]]
+set deck [filter::deck distortion.sp distortion [list CODE $code LEVEL [filter::level $code] AMPLITUDE 0.1]]
 set log [filter::run $deck]
 
 set magnitudes [measure::parse_fourier $log]

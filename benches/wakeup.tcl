@@ -7,6 +7,7 @@ set vdd [filter::setting SIGNOFF_VDD]
 set level [filter::level $code]
 set readyTimes {}
 set errors {}
+set glitches {}
 
 # Release pd at two clock phases
 foreach phase {0.25 0.75} {
@@ -30,10 +31,18 @@ foreach phase {0.25 0.75} {
         set lineSettle [measure::settling_time $times $drive [lindex $drive end] 1 $fall]
         measure::report ${line}_settling_us_phase[expr {round($phase * 100)}] [expr {$lineSettle * 1e6}]
     }
+    # Report out's excursion beyond its start and final levels before ready
+    set start [measure::value_at $times $out $fall]
+    lassign [measure::extremes $times $out $fall $rise] low high
+    set glitch [expr {max(0.0, $high - max($start, $final), min($start, $final) - $low)}]
+    measure::report glitch_mv_phase[expr {round($phase * 100)}] [expr {$glitch * 1e3}]
+    lappend glitches [expr {$glitch * 1e3}]
+
     lappend readyTimes [expr {($rise - $fall) * 1e6}]
     lappend errors $error
 }
 
 measure::report ready_us [measure::worst $readyTimes max]
 measure::report settling_error_pct [measure::worst $errors max]
+measure::report glitch_mv [measure::worst $glitches max]
 measure::report code $code

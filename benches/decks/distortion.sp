@@ -9,7 +9,7 @@
 xdut in out vcm code0 code1 code2 code3 code4 pd clamp vdd 0 leoc_core
 vpd pd 0 0
 vclamp clamp 0 0
-vin source 0 dc @LEVEL@ sin(@LEVEL@ 0.1 10k)
+vin source 0 dc @LEVEL@ sin(@LEVEL@ @AMPLITUDE@ 10k)
 
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7
 .control
