@@ -48,7 +48,7 @@ the left half-plane, longer
 gives a pole pair near
 5 MHz at ff_hot} 1160 -325 0 0 0.2 0.2 {layer=4}
 T {as RA} 1160 -215 0 0 0.2 0.2 {layer=4}
-T {Miller, pull path} 1160 -145 0 0 0.2 0.2 {layer=4}
+T {Miller, pull path} 1185 -145 0 0 0.2 0.2 {layer=4}
 T {X push, W/L 30 pushes Gc's current at the top
 of the Y range, L 2.5 um keeps node a fast} 1090 -450 0 0 0.2 0.2 {layer=4}
 T {X pull, W/L cut as far as M14's was raised, so
