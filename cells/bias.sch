@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {Beta-multiplier bias with start-up and replica references} -1800 -340 0 0 0.6 0.6 {}
-T {Power-down switch and clamps} -1700 -240 0 0 0.3 0.3 {}
-T {Start-up} -150 -240 0 0 0.3 0.3 {}
-T {Beta multiplier} 1180 -240 0 0 0.3 0.3 {}
-T {Degenerated lines} 2050 -240 0 0 0.3 0.3 {}
-T {Follower references} 2580 -240 0 0 0.3 0.3 {}
-T {Cascode reference} 3060 -240 0 0 0.3 0.3 {}
-T {Well bias} 3540 -240 0 0 0.3 0.3 {}
-T {vcm_ref replica} 4200 -240 0 0 0.3 0.3 {}
+T {Beta-multiplier bias with start-up and replica references} -1800 -320 0 0 0.6 0.6 {}
+T {Power-down switch and clamps} -1700 -220 0 0 0.3 0.3 {}
+T {Start-up} -60 -80 0 0 0.3 0.3 {}
+T {Beta multiplier} 1180 -80 0 0 0.3 0.3 {}
+T {Degenerated lines} 2050 -80 0 0 0.3 0.3 {}
+T {Follower references} 2580 -80 0 0 0.3 0.3 {}
+T {Cascode reference} 3060 -80 0 0 0.3 0.3 {}
+T {Well bias} 3540 -80 0 0 0.3 0.3 {}
+T {vcm_ref replica} 4200 -80 0 0 0.3 0.3 {}
 T {pd inverter,
 minimum} -1570 108 0 0 0.2 0.2 {layer=4}
 T {Power-down clamps, all minimum size. Each pulls
