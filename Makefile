@@ -20,9 +20,9 @@ netlists: $(NETLISTS)
 
 sequencer: $(SEQUENCER)
 
-# Redraw the schematics from their descriptions
+# Rewrite the tuning DAC's schematic, the only generated one
 schematics:
-	for cell in $(CELLS); do tclsh cells/draw.tcl cells/$$cell.cell || exit 1; done
+	tclsh cells/tuning_dac.tcl
 
 # Compare every leaf's netlist with the one at an earlier revision
 compare:

@@ -218,15 +218,17 @@ The planted fault `tests/faults/ready_early.patch` compares ready one count low,
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf cells, each drawn from its `.cell` description by `cells/draw.tcl` |
+| `cells/` | xschem leaf schematics and their symbols, and the script that writes the tuning DAC's schematic |
 | `netlist/` | the hand-written top level, `leoc.spice` |
 | `layout/` | the Magic script that draws the core, and its picture script |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
-| `flow/` | the sequencer's synthesis and SPICE conversion, its place-and-route script with the flow settings in `flow/sequencer/`, and the crossing corners |
+| `flow/` | the sequencer's synthesis and SPICE conversion, its place-and-route script with the flow settings in `flow/sequencer/`, the crossing corners, the long records and the netlist comparison |
 | `benches/` | ngspice deck templates and the Tcl benches that fill, run and measure them |
 | `benches/sequencer/` | the sequencer's self-checking testbench and reset test in SystemVerilog, run in Icarus |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement procedures, with their inputs in `tests/cases/` |
 | `doc/` | the design review table and one note for each design failure |
 
-The schematics under `cells/` are written by `cells/draw.tcl` from the `.cell` files beside them (`make schematics`), so edit the description and redraw rather than editing the `.sch` file.
+The schematics under `cells/` are the source of the leaf cells. Open one with `xschem --rcfile cells/xschemrc cells/NAME.sch`. Every device carries its sizing note beside it. The tuning DAC's schematic is the exception, because its two strings and switch trees are regular. It is written by `cells/tuning_dac.tcl` (`make schematics`), which computes each string segment's length from the tap ratio, so change the script and rerun it rather than editing that `.sch` file.
+
+`make compare REVISION=R` netlists every leaf at revision R and in the working tree and compares each pair in Netgen with the kit's setup, which also checks that the port order is unchanged. The schematics were redrawn by hand from a grid of devices that a writer script produced, and `make compare REVISION=bbfeb21` (the last revision with that writer) reports that every one of the ten cells matches.
