@@ -64,6 +64,27 @@ proc subckt_line {path cell} {
     error "$path has no subcircuit $cell"
 }
 
+# List the named nets of a subcircuit
+# xschem names an unlabelled net netN, and such names are left out.
+proc net_names {path cell} {
+    set text [regsub -all {\n\+} [read [set handle [open $path]]][close $handle] " "]
+    set names {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} { continue }
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} { set inside [expr {[lindex $words 1] eq $cell}]; continue }
+        if {$keyword eq ".ends"} { set inside 0; continue }
+        if {!$inside} { continue }
+        set nodes [lmap word [lrange $words 1 end] { if {[string first = $word] >= 0} continue; set word }]
+        foreach node [lrange $nodes 0 end-1] {
+            if {![regexp {^net\d+$} $node]} { dict set names $node 1 }
+        }
+    }
+    return [dict keys $names]
+}
+
 # Compare each cell
 set failures 0
 foreach cell $cells {
@@ -72,6 +93,11 @@ foreach cell $cells {
         set new [netlist new $cell]
         if {[subckt_line $old $cell] ne [subckt_line $new $cell]} {
             error "the port order differs from $revision"
+        }
+        set kept [net_names $new $cell]
+        set lost [lmap name [net_names $old $cell] { if {$name in $kept} continue; set name }]
+        if {[llength $lost]} {
+            error "these nets lost their names, which benches may probe: [lsort $lost]"
         }
     } message]} {
         puts "compare: $cell: $message"
