@@ -89,3 +89,4 @@ C {lab_pin.sym} -320 290 1 0 {name=l27 lab=vgn}
 C {lab_pin.sym} -400 290 1 0 {name=l28 lab=vpw}
 T {CC1: the filter input conveyor, conveys in onto x1} 20 -120 0 0 0.2 0.2 {layer=4}
 T {Gb: carries Gb (in - out) into CC1} -470 100 0 0 0.2 0.2 {layer=4}
+C {lab_wire.sym} -160 40 0 0 {name=l31 lab=x1}
