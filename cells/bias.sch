@@ -483,3 +483,10 @@ C {lab_pin.sym} 3900 170 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3900 480 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4460 80 0 1 {name=l35 sig_type=std_logic lab=vpw}
 C {lab_pin.sym} 4460 580 0 1 {name=l36 sig_type=std_logic lab=vnw}
+C {lab_wire.sym} -100 190 0 0 {name=l37 sig_type=std_logic lab=sm}
+C {lab_wire.sym} 1280 660 0 0 {name=l38 sig_type=std_logic lab=rs}
+C {lab_wire.sym} 2100 660 0 0 {name=l39 sig_type=std_logic lab=sad}
+C {lab_wire.sym} 2400 210 0 0 {name=l40 sig_type=std_logic lab=spd}
+C {lab_wire.sym} 2400 660 0 0 {name=l41 sig_type=std_logic lab=sqd}
+C {lab_wire.sym} 2640 210 0 0 {name=l42 sig_type=std_logic lab=fa}
+C {lab_wire.sym} 2880 470 0 0 {name=l43 sig_type=std_logic lab=fb}

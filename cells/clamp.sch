@@ -208,3 +208,19 @@ C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=MKEEPN5 W=0.5 L=20 nf=1 mult=
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1280 0 0 {name=MKEEPN6 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1360 0 0 {name=MKEEPN7 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1440 0 0 {name=MKEEPSN W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 1420 100 0 0 {name=l14 sig_type=std_logic lab=keeper_top}
+C {lab_wire.sym} 1420 180 0 0 {name=l15 sig_type=std_logic lab=keeper_p1}
+C {lab_wire.sym} 1420 260 0 0 {name=l16 sig_type=std_logic lab=keeper_p2}
+C {lab_wire.sym} 1420 340 0 0 {name=l17 sig_type=std_logic lab=keeper_p3}
+C {lab_wire.sym} 1420 420 0 0 {name=l18 sig_type=std_logic lab=keeper_p4}
+C {lab_wire.sym} 1420 500 0 0 {name=l19 sig_type=std_logic lab=keeper_p5}
+C {lab_wire.sym} 1420 580 0 0 {name=l20 sig_type=std_logic lab=keeper_p6}
+C {lab_wire.sym} 1420 660 0 0 {name=l21 sig_type=std_logic lab=keeper_p7}
+C {lab_wire.sym} 1420 840 0 0 {name=l22 sig_type=std_logic lab=keeper_n1}
+C {lab_wire.sym} 1420 920 0 0 {name=l23 sig_type=std_logic lab=keeper_n2}
+C {lab_wire.sym} 1420 1000 0 0 {name=l24 sig_type=std_logic lab=keeper_n3}
+C {lab_wire.sym} 1420 1080 0 0 {name=l25 sig_type=std_logic lab=keeper_n4}
+C {lab_wire.sym} 1420 1160 0 0 {name=l26 sig_type=std_logic lab=keeper_n5}
+C {lab_wire.sym} 1420 1240 0 0 {name=l27 sig_type=std_logic lab=keeper_n6}
+C {lab_wire.sym} 1420 1320 0 0 {name=l28 sig_type=std_logic lab=keeper_n7}
+C {lab_wire.sym} 1420 1400 0 0 {name=l29 sig_type=std_logic lab=keeper_bottom}

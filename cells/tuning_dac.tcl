@@ -250,6 +250,9 @@ foreach {prefix model width side body sense} $trees {
             set y [expr {($upper + $lower) / 2}]
             set next [expr {$level == 4 ? $output_x : [lindex $level_x [expr {$level + 1}]]}]
             wire [expr {$x + 140}] $y $next $y
+            # Pair N of level L drives node N of level L + 1, and the last pair the root
+            set name [expr {$level == 4 ? "${side}_root" : "${side}_[expr {$level + 1}]_$node"}]
+            label [expr {$x + 140}] $y $name 1 lab_wire
             dict set outputs $node $y
         }
         set pairs {}
