@@ -152,22 +152,82 @@ def distortion(records, out):
 
 
 # Write the tuning table
-def tuning(records, out):
+def tuning(run, records, out):
     table = {}
+    best = {}
     for corner in CORNERS:
         table[corner] = printed(os.path.join(records, f"tuning_{corner}"), "tuning", corner)
+        best[corner] = int(printed(run, "cutoff", corner)["code"])
     lines = ["| Code | " + " | ".join(f"fc at {corner} (kHz)" for corner in CORNERS) + " |",
              "|---|" + "---|" * len(CORNERS)]
     for code in range(32):
         cells = []
         for corner in CORNERS:
             value = table[corner].get(f"fc_{code}_khz")
-            cells.append("none" if value is None else f"{value:.1f}")
+            text = "none" if value is None else f"{value:.1f}"
+            cells.append(f"**{text}**" if code == best[corner] else text)
         lines.append(f"| {code} | " + " | ".join(cells) + " |")
     path = os.path.join(out, "tuning_table.md")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"figures: wrote {path}")
+
+
+# Write a table of printed figures at the three corners
+def figure_table(run, out, name, entries):
+    lines = []
+    for label, bench, figure, scale, digits in entries:
+        cells = []
+        for corner in CORNERS:
+            figures = printed(run, bench, corner)
+            if figure not in figures:
+                fail(f"the {bench} bench printed no {figure} at {corner}")
+            cells.append(f"{figures[figure] * scale:.{digits}f}")
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    path = os.path.join(out, name)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print(f"figures: wrote {path}")
+
+
+def tables(run, out):
+    figure_table(run, out, "wakeup_table.md", [
+        ("Ready after pd falls (us)", "wakeup", "ready_us", 1, 2),
+        ("Out's error at ready, 100 mV step (%)", "wakeup", "settling_error_pct", 1, 3),
+        ("Out's glitch before ready (mV)", "wakeup", "glitch_mv", 1, 0),
+        ("Bias within 5% after pd falls or a supply ramp (us)", "startup", "settling_us", 1, 2),
+    ])
+    figure_table(run, out, "range_table.md", [
+        ("Y/X range, bottom (V)", "conveyor", "range_low_v", 1, 2),
+        ("Y/X range, top (V)", "conveyor", "range_high_v", 1, 2),
+        ("Top of the range below vdd (V)", "conveyor", "range_top_margin_v", 1, 2),
+        ("vcm's share of in at 400 kHz (dB)", "response", "vcm_400k_db", 1, 1),
+        ("Gain at 400 kHz (dB)", "response", "gain_400k_db", 1, 1),
+        ("Gain at 1 MHz (dB)", "response", "gain_1000k_db", 1, 1),
+    ])
+    figure_table(run, out, "model_table.md", [
+        ("Best code", "model", "code", 1, 0),
+        ("Cutoff, model (kHz)", "model", "fc_khz", 1, 2),
+        ("Cutoff, transistors (kHz)", "model", "transistor_fc_khz", 1, 2),
+        ("model.cutoff_error_pct (limit -3 to 3)", "model", "cutoff_error_pct", 1, 2),
+        ("Error with the phase sections off (%)", "model", "cutoff_error_without_phase_pct", 1, 2),
+        ("Q, model", "model", "q", 1, 3),
+        ("Q, transistors", "model", "transistor_q", 1, 3),
+        ("DC gain, model (dB)", "model", "dc_gain_db", 1, 3),
+        ("Input noise 1 to 100 kHz, model (uVrms)", "model", "input_uvrms", 1, 1),
+        ("Power-down current of the core, model (uA)", "model", "powerdown_ua", 1, 3),
+    ])
+
+
+# Name the netlist behind a bench's figures
+def netlist(bench):
+    names = {
+        "model": "model against transistors",
+        "sequencer": "RTL in Icarus",
+        "sequencer_flow": "routed sequencer",
+        "offset": "conveyor schematic",
+    }
+    return names.get(bench, "transistors, CC1 extracted")
 
 
 # Write the table of rows
@@ -178,32 +238,34 @@ def rows(run, out):
             specs += tomllib.load(handle).get("spec", [])
     found = {}
     for row in values(run):
-        found.setdefault(row["row"], {})[row["where"]] = row
+        corner = row["where"].split(",")[0].split(" sample")[0]
+        found.setdefault(row["row"], {}).setdefault(corner, []).append(float(row["value"]))
     lines = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | Margin | Netlist |",
              "|---|---|---|---|---|---|---|---|"]
     for spec in specs:
         name = spec["name"]
-        limit = " to ".join(str(spec[key]) for key in ("min", "max") if key in spec)
-        if "min" in spec and "max" not in spec:
+        if "min" in spec and "max" in spec:
+            limit = f"{spec['min']} to {spec['max']}"
+        elif "min" in spec:
             limit = f"{spec['min']} or more"
-        if "max" in spec and "min" not in spec:
+        else:
             limit = f"{spec['max']} or less"
-        cells, margins, netlists = [], [], set()
+        cells, margins = [], []
         for corner in CORNERS:
-            row = found.get(name, {}).get(corner)
-            if row is None:
+            taken = found.get(name, {}).get(corner, [])
+            if not taken:
                 cells.append("")
                 continue
-            value = float(row["value"])
-            cells.append(f"{value:.4g}")
-            netlists.add(row["netlist"])
+            low, high = min(taken), max(taken)
+            cells.append(f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}")
             if "min" in spec:
-                margins.append(value - spec["min"])
+                margins.append(low - spec["min"])
             if "max" in spec:
-                margins.append(spec["max"] - value)
-        margin = f"{min(margins):.3g}" if margins else ""
+                margins.append(spec["max"] - high)
+        if not margins:
+            fail(f"the run has no figure for row {name}")
         lines.append(f"| {name} | {limit} | {spec.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {margin} | {', '.join(sorted(netlists))} |")
+                     + f" | {min(margins):.3g} | {netlist(spec['figure'].split('.')[0])} |")
     path = os.path.join(out, "rows_table.md")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -219,7 +281,8 @@ def main():
     noise(run, out)
     wakeup(run, out)
     distortion(records, out)
-    tuning(records, out)
+    tuning(run, records, out)
+    tables(run, out)
     rows(run, out)
 
 

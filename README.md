@@ -2,7 +2,7 @@
 
 Leoc is a hard-macro baseband channel filter for a low-power IoT receiver on SKY130. It is a second-order Butterworth low-pass filter with a 100 kHz cutoff, built from positive second-generation current conveyors (CCII+), MOS-C resistors and two 30 pF MIM capacitors. Each conveyor's input stage uses two parallel LVT NMOS pairs, one of them driven through NMOS source followers biased by VC, with a single cascode mirror and a class AB X stage whose Z output is a replica with its cascodes driven from followers of X. A 5-bit string DAC, referred to threshold replicas of the resistor devices, tunes the resistors, whose wells are forward-biased. A beta multiplier biases the macro, and a small sequencer brings it out of power-down with a mid-supply clamp. The input conveyor with its resistor Gb is drawn in Magic and simulated from its extraction.
 
-The filter tunes to 100 kHz within 1% at every corner with at least 8 spare codes on each side, and meets every binding row of the specification at tt, ss_cold and ff_hot with the input conveyor drawn and extracted, among them its main function (gain error 0.94 dB at most against 1.5 dB). These figures come from the clean-clone sign-off runs given under Results. The rows that the design review added are met as well. The sequencer is placed and routed by the stock OpenROAD flow with no violation and no negative slack. A Verilog-A model, fitted to block runs at each corner, meets the transistors' cutoff within 0.5%. The redrawn leaf schematics and the datasheet are still to come, and one planted circuit fault is a listed miss (see `signoff/pending`).
+The filter tunes to 100 kHz within 1% at every corner with at least 8 spare codes on each side, and meets every binding row of the specification at tt, ss_cold and ff_hot with the input conveyor drawn and extracted, among them its main function (gain error 0.94 dB at most against 1.5 dB). The rows that the design review added are met as well. The sequencer passes its self-checking bench and reset test in Icarus and is placed and routed by the stock OpenROAD flow with no violation and no negative slack. A Verilog-A model, fitted to block runs at each corner, meets the transistors' cutoff within 0.5%. Three of the four planted faults are caught, and the fourth, a second Z cascode slip, is a listed miss. Only the master-slave tuning loop, which is later work, remains on the pending list with that miss. The datasheet, `doc/datasheet.md`, is the user guide, with every row, the tuning table and the main curves.
 
 ## Block diagram
 
@@ -48,7 +48,7 @@ Drive the input from a source referred to ground whose DC level is taken from vc
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/leoc.toml` of this revision, with the input conveyor drawn and extracted (capacitance only) and every other block as schematic, at each corner with the best code that each bench finds for itself. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). A clean-clone run of `.ci/run` of the same revision gave the same figures.
+Every figure below comes from the `signoff run signoff/leoc.toml` of a clean-clone `.ci/run` of this revision, with the input conveyor drawn and extracted (capacitance only) and every other block as schematic, at each corner with the best code that each bench finds for itself. The model row is the model bench of the same run, and the sequencer rows come from its RTL bench in Icarus and its routed layout. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -61,14 +61,14 @@ Every figure below comes from one `signoff run signoff/leoc.toml` of this revisi
 | Wake-up settling error (%) | 1 or less | 0.11 | 0.05 | 0.12 |
 | Input noise, 1 to 100 kHz (uVrms) | 120 or less | 72.6 | 55.5 | 91.2 |
 | THD at 10 kHz, 200 mVpp (dBc) | -40 or less | -48.7 | -48.1 | -45.4 |
-| THD, 5 mismatch samples (dBc) | -40 or less | -48.7 to -47.7 | not run | not run |
+| THD, 5 mismatch samples (dBc) | -40 or less | -48.8 to -48.0 | not run | not run |
 | Function error at 10 and 400 kHz (dB) | 1.5 or less | 0.37 | 0.91 | 0.94 |
 | Follower phase margin, worst of six (degrees) | 50 or more | 72.4 | 80.3 | 64.6 |
 | Start-up settling (us) | 10 or less | 2.53 | 6.85 | 1.83 |
 | Model cutoff error (%) | ±3 | -0.27 (from `signoff sim`, see Model) | -0.42 | +0.31 |
 | Sequencer bench failures (RTL in Icarus, tt only) | 0 | 0 | | |
-| Sequencer flow violations, setup and hold slack (ns) | 0, 0 or more, 0 or more | 0, 9.69, 0.219 (from `signoff sim`, see Sequencer flow) | | |
-| Offset sigma, 30 samples (mV), stretch | 3 or less | 1.33 | not run | not run |
+| Sequencer flow violations, setup and hold slack (ns) | 0, 0 or more, 0 or more | 0, 9.69, 0.219 (see Sequencer flow) | | |
+| Offset sigma, 30 samples (mV), stretch | 3 or less | 1.27 | not run | not run |
 | THD at tt (dBc), stretch | -46 or less | -48.7 | | |
 | X stage standby (uA) | 0.88 to 3.52 | 1.69 | 1.14 | 2.39 |
 | Z replica standby (uA) | 0.77 to 3.06 | 1.66 | 1.09 | 2.38 |
@@ -86,7 +86,7 @@ The response bench also forms the cutoff from the block figures with a second-or
 
 ## Model
 
-`model/leoc.va` models the filter in Verilog-A for ngspice, and `make all` compiles it with OpenVAF. The model bench (`benches/model.tcl`) finds the best code, fits every parameter of the model to block runs of the transistor core at that code, and prints the model's cutoff error against the transistors' with the model's Q, DC gain, noise and power-down current beside theirs. `doc/model.rst` describes the model, its parameters and its block runs. The figures below come from `signoff sim signoff/leoc.toml model` of this revision at each corner, not from the clean-clone run.
+`model/leoc.va` models the filter in Verilog-A for ngspice, and `make all` compiles it with OpenVAF. The model bench (`benches/model.tcl`) finds the best code, fits every parameter of the model to block runs of the transistor core at that code, and prints the model's cutoff error against the transistors' with the model's Q, DC gain, noise and power-down current beside theirs. `doc/model.rst` describes the model, its parameters and its block runs. The figures below come from the model bench of the clean-clone run above.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -95,15 +95,12 @@ The response bench also forms the cutoff from the block figures with a second-or
 | Error with the conveyors' lags and leads turned off (%) | +0.39 | -0.87 | +1.81 |
 | Q, model and transistors | 0.667, 0.677 | 0.654, 0.662 | 0.666, 0.670 |
 | DC gain, model and transistors (dB) | 0.038, 0.038 | 0.035, 0.035 | 0.049, 0.049 |
-| Bench time (s) | 42 | 44 | 41 |
 
-The tt and ss_cold runs ran side by side. `make model-codes` records the model's response at every code at tt, and `make model-noise` its noise spectrum. `doc/model.rst` gives their last runs.
+`make model-codes` records the model's response at every code at tt, and `make model-noise` its noise spectrum. `doc/model.rst` gives their last runs.
 
 The overload bench drives in to vdd and then to vss for 20 us each, with 100 ns edges, and times out's return to within 2 mV of an undisturbed copy of the macro that carries the same 10 kHz tone. The filter recovers by itself at every corner. The note on the latched operating point gives the probe runs that show why.
 
-The sequencer bench row was also added after that run. Its figure comes from `signoff sim signoff/leoc.toml sequencer` of this revision, and the section on the sequencer below describes the bench.
-
-Two planted circuit faults put a Z cascode gate on a wrong bias line: the push cascode M25 on vbpd, which the Z tracking row catches, and the pull cascode M26 on vfn, which it does not catch yet and which stands on the pending list. A third, `tests/faults/ga_at_gb_width.patch`, draws Ga at Gb's width. It raises the model's Q at tt from 0.667 to 1.034 (model bench on the patched circuit), and the peaking row catches it with 1.51 to 1.72 dB at the three corners, in a `signoff run --only faults` of a configuration that held only the response bench and this fault. The mismatch rows run five (distortion) and thirty (offset) fixed-seed samples at tt. The offset row and the -46 dBc distortion row are stretch rows and gate nothing. The rows below the specification's come from the design review, which is kept in `doc/`.
+Two planted circuit faults put a Z cascode gate on a wrong bias line: the push cascode M25 on vbpd, which the Z tracking row catches, and the pull cascode M26 on vfn, which it does not catch yet and which stands on the pending list. A third, `tests/faults/ga_at_gb_width.patch`, draws Ga at Gb's width. It raises the model's Q at tt from 0.667 to 1.034 (model bench on the patched circuit), and the peaking row catches it with 1.51 to 1.72 dB at the three corners. The push cascode fault gives a Z tracking error of 7.8 to 11.4%. Both figures come from the faults check of the clean-clone run above. The mismatch rows run five (distortion) and thirty (offset) fixed-seed samples at tt. The mismatch draws follow the devices' order in the netlists, so the redrawn schematics gave new samples (offset sigma 1.27 mV, was 1.33 mV). The offset row and the -46 dBc distortion row are stretch rows and gate nothing. The rows below the specification's come from the design review, which is kept in `doc/`.
 
 ## Using the project
 
@@ -123,24 +120,36 @@ make test
 
 `make all` netlists the cells from their schematics, synthesises the sequencer, draws the core and compiles the model into `build/`. `make signoff` runs every bench at every corner, and `.ci/run` does the same from a clean clone after checking the tools, then judges the drawn core with `signoff run signoff/input_conveyor.toml`. `make crossings` runs the short benches at the crossings of the supply, temperature and process ranges, outside CI.
 
-Two clean-clone runs of `.ci/run` of this revision on 8 cores took 1395 s and 1413 s, the first with two light helper processes sharing the machine for part of it, and gave the same figures. Of that, `signoff run signoff/input_conveyor.toml` took about 30 s and `signoff run signoff/leoc.toml` about 23 minutes, 1287 s and 1298 s in its benches and 79 s and 80 s in the planted Z cascode faults. The benches run side by side, so their times overlap and the overload bench sets the total. At one corner in those runs they took:
+Records too long for CI are make targets, and their results are given where they are used:
+
+| Target | What it records | Where the results are |
+|---|---|---|
+| `make records` | the cutoff at every code at tt, ss_cold and ff_hot, and THD against amplitude at tt, on transistors | the datasheet's tuning table and THD plot |
+| `make model-codes` | the model's cutoff at every code at tt | `doc/model.rst` |
+| `make model-noise` | the model's noise spectrum at tt | `doc/model.rst` |
+| `make figures` | the datasheet's plots and tables, from a whole `make signoff` (or `.ci/run`) and `make records` | `doc/*.png`, and the tables in `build/figures` |
+| `make compare REVISION=R` | every leaf's netlist against revision R, in Netgen | printed |
+
+`make figures` installs matplotlib into a virtual environment in `build/venv`, which is the only Python package the project needs.
+
+A clean-clone run of `.ci/run` of this revision's circuits and benches took 1532 s on 8 cores, with three other simulations sharing the machine for about 10 minutes of it. Of that, `signoff run signoff/input_conveyor.toml` took about 40 s and `signoff run signoff/leoc.toml` 1390 s in its benches and 113 s in its four planted faults. The benches run side by side, so their times overlap and the slowest set the total. At one corner in that run they took:
 
 | Bench | Seconds |
 |---|---|
-| overload | 654 to 703 |
-| wakeup | 467 to 517 |
-| supply | 422 to 501 |
-| function | 270 to 302 |
-| conveyor | 55 to 66 |
-| response | 54 to 61 |
-| cutoff | 47 to 58 |
-| distortion, each sample | 41 to 56 |
-| noise | 40 to 49 |
-| stability | 41 to 51 |
-| startup | 22 to 27 |
+| overload | 625 to 656 |
+| wakeup | 600 to 628 |
+| supply | 573 to 585 |
+| function | 271 to 329 |
+| sequencer_flow (once) | 91 |
+| conveyor | 54 to 82 |
+| distortion, each sample | 61 to 77 |
+| stability | 51 to 78 |
+| noise | 46 to 50 |
+| response | 44 to 47 |
+| model | 40 to 42 |
+| cutoff | 39 to 40 |
+| startup | about 27 |
 | offset, each sample | about 1 |
-
-The model bench and the Ga fault were added after those runs, so no CI run has timed them yet. The model bench takes 41 to 44 s a corner in `signoff sim`, and the fault reruns the response bench at the three corners, which took 97 s on two cores in a `signoff run --only faults`. The response, noise and cutoff benches now find Gb's devices in the netlist in milliseconds instead of about 11 s at each corner.
 
 ## Sequencer flow
 
@@ -229,7 +238,7 @@ In every trial both outputs must take their power-down values (clamp 1, ready 0)
 
 Both lines come from `signoff sim signoff/leoc.toml sequencer` of this revision. No release in that run lost its first edge, because Icarus applied every release that fell on an edge before that edge.
 
-The planted fault `tests/faults/ready_early.patch` compares ready one count low, so ready rises on edge 27. The bench finds 388 failures with it, in a `signoff run --only faults` of a configuration that held only the sequencer bench and this fault.
+The planted fault `tests/faults/ready_early.patch` compares ready one count low, so ready rises on edge 27. The bench finds 388 failures with it (faults check of the clean-clone run under Results).
 
 ## Tree
 
@@ -245,8 +254,8 @@ The planted fault `tests/faults/ready_early.patch` compares ready one count low,
 | `benches/sequencer/` | the sequencer's self-checking testbench and reset test in SystemVerilog, run in Icarus |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement procedures, with their inputs in `tests/cases/` |
-| `doc/` | the design review table, the model's guide and one note for each design failure |
+| `doc/` | the datasheet with its plots and the script that makes them, the model guide, the design review table and one note for each design failure |
 
-The schematics under `cells/` are the source of the leaf cells. Open one with `xschem --rcfile cells/xschemrc cells/NAME.sch`. Every device carries its sizing note beside it. The tuning DAC's schematic is the exception, because its two strings and switch trees are regular. It is written by `cells/tuning_dac.tcl` (`make schematics`), which computes each string segment's length from the tap ratio, so change the script and rerun it rather than editing that `.sch` file.
+The schematics under `cells/` are the source of the leaf cells. Open one with `xschem --rcfile cells/xschemrc cells/NAME.sch`. Every device, or group of like devices, carries its sizing note beside it. The tuning DAC's schematic is the exception, because its two strings and switch trees are regular. It is written by `cells/tuning_dac.tcl` (`make schematics`), which computes each string segment's length from the tap ratio, so change the script and rerun it rather than editing that `.sch` file.
 
-`make compare REVISION=R` netlists every leaf at revision R and in the working tree and compares each pair in Netgen with the kit's setup, which also checks that the port order is unchanged. The schematics were redrawn by hand from a grid of devices that a writer script produced, and `make compare REVISION=bbfeb21` (the last revision with that writer) reports that every one of the ten cells matches.
+`make compare REVISION=R` netlists every leaf at revision R and in the working tree and compares each pair in Netgen with the kit's setup, which also checks that the port order is unchanged. The schematics were redrawn from a grid of devices that a writer script produced, and `make compare REVISION=bbfeb21` (the last revision with that writer) reports that every one of the ten cells matches.

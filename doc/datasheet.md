@@ -1,0 +1,222 @@
+# Leoc datasheet
+
+Leoc is a second-order Butterworth low-pass filter for the baseband of a low-power IoT receiver, delivered as a hard macro on SKY130. Its cutoff is 100 kHz, set by a 5-bit tuning code, and it draws 41.6 uA at 1.8 V and 27 C. A power-down pin cuts it to well under 1 uA, and after pd is released a small sequencer brings the filter up and raises ready within 30 us.
+
+The filter is built from positive second-generation current conveyors (CCII+), MOS-C resistors and two 30 pF MIM capacitors. Each conveyor's input stage uses two parallel LVT NMOS pairs, one driven through NMOS source followers, so its Y/X range reaches close to both rails with a single cascode mirror. Its X stage is a class AB push-pull, and its Z output is a matched replica of it. The resistors are complementary LVT pairs whose gates are driven from a 5-bit string DAC referred to threshold replicas of the same devices.
+
+Every figure in this datasheet names its run. "Transistors, CC1 extracted" means the whole macro in ngspice with the input conveyor drawn in Magic and extracted (capacitance only) and every other block from its schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+
+## Block diagram
+
+```
+ in ─Y┌─────┐X── Gb ──┬── fb               code[4:0] ─> tuning_dac ─> vgn, vgp
+      │ CC1 │         │                    pd ───────> bias, dac, conveyors, clamp
+      └──Z──┘        X┌┴────┐              clk, pd ──> sequencer ─> clamp, ready
+         │ v1         │ CC3 │
+         ├─ C1 ─ vss  └──Y──┘
+         ├─ Ga ─ vcm     │
+       Y┌┴────┐X─ Gc ─ vcm
+        │ CC2 │          │
+        └──Z──┘──── v2 ──┴── C2 ─ vss
+                    │
+                   Y┌─────┐X── 20k ── out
+                    │ CC5 │
+                    └─────┘
+ vcm_ref ─Y┌─────┐X──── vcm       vcm_ref ─Y┌─────┐X──── vref
+           │ CC4 │                          │ CC6 │
+           └─────┘                          └─────┘
+```
+
+CC1 conveys the input onto its X node, so Gb carries Gb(in - fb) into v1, where C1 and Ga integrate it. CC2 conveys v1 across Gc and integrates Gc v1 on C2. CC3 returns v2 to Gb, and CC5 buffers v2 to the out pin through a 20 kOhm resistor. With C1 = C2 = C and Gb = Gc = G, the filter gives a DC gain of 1, w0 = G/C and Q = G/Ga, so Ga = sqrt(2) G sets the Butterworth Q. Ga is drawn 15% above that, which holds Q near 0.7 against the conveyors' lag. CC4 holds vcm, to which Ga and Gc return, and CC6 holds vref for the DAC's threshold replicas and the well-bias diodes.
+
+## Pins
+
+| Pin | Direction | Use |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| vdd_logic | supply | sequencer supply, joined to vdd at integration |
+| in | analog in | signal about the vcm level |
+| out | analog out | CC5 through 20 kOhm, for a load of 2 pF and no DC load |
+| vcm | analog out | DC reference for the driving stage, 1 pF load |
+| code[4:0] | digital in | tuning code, static in operation, code 31 gives the highest cutoff |
+| pd | digital in | power-down, active high |
+| clk | digital in | 1 MHz clock for the wake-up count |
+| ready | digital out | high from the 28th rising clk edge after pd falls |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply vdd | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| Clock | 1 MHz, needed only during wake-up |
+| Input source | 1 kOhm, DC level taken from vcm |
+| Load on out | 2 pF |
+| Load on vcm | 1 pF |
+| Signal level | 200 mVpp at out for the THD row |
+
+The benches drive in through 1 kOhm and clk through 100 Ohm, and load out with 2 pF and vcm with 1 pF. Drive the input from a source whose DC level follows vcm. The vcm pin carries part of the signal at high frequency (see Signal range below), so a driver that follows vcm at signal frequencies adds that share to the input.
+
+## Using the macro
+
+Hold pd high while the supply comes up. In power-down the bias, the DAC strings and every conveyor are off, out and both integrators are tied to vcm, and a keeper holds vcm near mid-supply. To start the filter, run clk and release pd. The sequencer counts rising clk edges from the release: it releases the integrators at edge 14 and raises ready at edge 28. Use out only once ready is high. Raising pd again at any time returns the macro to power-down at once, and clamp and ready follow pd without waiting for the clock.
+
+Set the code for the part's corner from the tuning table below. The code is static. A master-slave loop that would set it against the clock is later work, so today the code must come from a trim or a table kept by the system.
+
+## Electrical characteristics
+
+The table below is written by `doc/figures.py` from the report of a clean-clone `.ci/run` (`signoff run signoff/leoc.toml`) of this revision. Each row's name is that of the specification's locked limits or of the design review's rows, and its margin is the distance to the nearer limit at the worst corner, in the row's unit. Rows without a corner (the model's agreement excepted) were judged once: the sequencer bench runs its RTL in Icarus, and the flow times its own slow and fast corners. The best codes were 16 at tt, 23 at ss_cold and 9 at ff_hot.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Margin | Netlist |
+|---|---|---|---|---|---|---|---|
+| cutoff | 95 to 105 | kHz | 101.1 | 99.19 | 99.48 | 3.85 | transistors, CC1 extracted |
+| dc_gain | -0.5 to 0.5 | dB | 0.03832 | 0.03513 | 0.04885 | 0.451 | transistors, CC1 extracted |
+| peaking | 0.5 or less | dB | 0 | 0 | 0 | 0.5 | transistors, CC1 extracted |
+| active_current | 45 or less | uA | 41.62 |  |  | 3.38 | transistors, CC1 extracted |
+| powerdown_current | 1 or less | uA | 0.1013 | 0.03807 | 0.3758 | 0.624 | transistors, CC1 extracted |
+| ready_time | 30 or less | us | 27.75 | 27.75 | 27.75 | 2.25 | transistors, CC1 extracted |
+| wakeup_settling | 1 or less | % | 0.1127 | 0.05441 | 0.1152 | 0.885 | transistors, CC1 extracted |
+| noise | 120 or less | uVrms | 72.61 | 55.48 | 91.24 | 28.8 | transistors, CC1 extracted |
+| distortion | -40 or less | dBc | -48.69 | -48.07 | -45.41 | 5.41 | transistors, CC1 extracted |
+| distortion_mismatch | -40 or less | dBc | -48.76 to -47.97 |  |  | 7.97 | transistors, CC1 extracted |
+| function_typical | 1.5 or less | dB | 0.3658 |  |  | 1.13 | transistors, CC1 extracted |
+| function | 1.5 or less | dB | 0.3658 | 0.9066 | 0.9429 | 0.557 | transistors, CC1 extracted |
+| stability | 50 or more | deg | 72.44 | 80.29 | 64.59 | 14.6 | transistors, CC1 extracted |
+| startup | 10 or less | us | 2.535 | 6.85 | 1.833 | 3.15 | transistors, CC1 extracted |
+| model_agreement | -3 to 3 | % | -0.2744 | -0.4199 | 0.3078 | 2.58 | model against transistors |
+| sequencer_bench | 0 or less |  | 0 |  |  | 0 | RTL in Icarus |
+| sequencer_routing | 0 or less |  | 0 |  |  | 0 | routed sequencer |
+| sequencer_setup | 0 or more | ns | 9.69 |  |  | 9.69 | routed sequencer |
+| sequencer_hold | 0 or more | ns | 0.219 |  |  | 0.219 | routed sequencer |
+| offset_sigma | 3 or less | mV | 1.274 |  |  | 1.73 | conveyor schematic |
+| distortion_typical | -46 or less | dBc | -48.69 |  |  | 2.69 | transistors, CC1 extracted |
+| x_standby | 0.88 to 3.52 | uA | 1.686 | 1.139 | 2.389 | 0.259 | transistors, CC1 extracted |
+| z_standby | 0.77 to 3.06 | uA | 1.659 | 1.092 | 2.377 | 0.322 | transistors, CC1 extracted |
+| z_tracking | 5 or less | % | 1.856 | 4.072 | 1.027 | 0.928 | transistors, CC1 extracted |
+| integrator_offset | 10 or less | mV | 0.6986 | 1.489 | 2.088 | 7.91 | transistors, CC1 extracted |
+| z_resistance | 3 or more | MOhm | 58.79 | 226.7 | 10.97 | 7.97 | transistors, CC1 extracted |
+| y_range_top | 0.25 or less | V | 0.14 | 0.21 | 0.12 | 0.04 | transistors, CC1 extracted |
+| loop_excess_phase | 6 or less | deg | -0.857 | 1.864 | -2.818 | 4.14 | transistors, CC1 extracted |
+| tuning_step | 6 or less | % | 3.436 | 3.765 | 2.947 | 2.24 | transistors, CC1 extracted |
+| stopband_4mhz | -40 or less | dB | -48.07 | -56.39 | -45.57 | 5.57 | transistors, CC1 extracted |
+| stopband_10mhz | -40 or less | dB | -63.3 | -65.79 | -58.15 | 18.1 | transistors, CC1 extracted |
+| overload_recovery | 50 or less | us | 10.22 | 11.64 | 9.241 | 38.4 | transistors, CC1 extracted |
+
+The rows from x_standby down come from the design review and bound the conveyors' internal figures. The offset and -46 dBc distortion rows are stretch rows of the specification. The mismatch rows run at tt only, five samples for distortion and thirty for offset, with fixed seeds.
+
+## Typical curves
+
+![Response at the three corners](response.png)
+
+The response at each corner's best code (response bench of the run above). Above 2 MHz the conveyors' own poles and the coupling through the resistors' gate and well lines leave a bump, whose peak is -46.0 dB at 4.5 MHz at tt, -55.4 dB at 3.2 MHz at ss_cold and -38.7 dB at 5.0 MHz at ff_hot. The stopband rows hold it under -40 dB at 4 and 10 MHz, but at ff_hot it rises 1.3 dB above that level near 5 MHz.
+
+![Input-referred noise](noise.png)
+
+The input-referred noise density from 1 to 100 kHz at each corner's best code (noise bench of the run above, from .noise). The model's spectrum over a wider band is given in the model guide.
+
+![Distortion against amplitude](thd.png)
+
+THD at 10 kHz against the output amplitude at tt, code 16 (`make records`, amplitude record). HD2 dominates: at 200 mVpp it is -48.7 dBc against -74.3 dBc for HD3 (distortion bench, tt).
+
+![Wake-up](wakeup.png)
+
+The wake-up at tt with the input held 100 mV above vcm, pd released at 2 us and the clock's rising edges at 2.75 us and every 1 us after (wake-up bench of the run above, second clock phase).
+
+## Wake-up timing
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Ready after pd falls (us) | 27.75 | 27.75 | 27.75 |
+| Out's error at ready, 100 mV step (%) | 0.113 | 0.054 | 0.115 |
+| Out's glitch before ready (mV) | 576 | 265 | 1001 |
+| Bias within 5% after pd falls or a supply ramp (us) | 2.53 | 6.85 | 1.83 |
+
+The figures come from the wake-up and startup benches of the run above, the worst of two clock phases. The glitch is out's largest excursion beyond its levels at pd falling and at the end of the run, between pd falling and ready rising. Out swings well away from vcm for about 1 us after pd falls, because vcm itself is pulled down while CC4 and the bias lines start. It has settled long before ready. Ignore out until ready is high.
+
+## Tuning
+
+Each code moves the cutoff by about 3.5%, so the best code lands within 2% of 100 kHz at every corner. The table gives the cutoff of every code at each corner (`make records`, tuning record, transistors, CC1 extracted). Bold marks each corner's best code.
+
+| Code | fc at tt (kHz) | fc at ss_cold (kHz) | fc at ff_hot (kHz) |
+|---|---|---|---|
+| 0 | 63.1 | 48.7 | 77.8 |
+| 1 | 64.7 | 49.9 | 79.8 |
+| 2 | 66.5 | 51.2 | 81.8 |
+| 3 | 68.2 | 52.5 | 84.1 |
+| 4 | 70.1 | 53.9 | 86.3 |
+| 5 | 72.1 | 55.4 | 88.8 |
+| 6 | 74.2 | 56.9 | 91.2 |
+| 7 | 76.3 | 58.5 | 93.9 |
+| 8 | 78.6 | 60.2 | 96.6 |
+| 9 | 81.0 | 62.0 | **99.5** |
+| 10 | 83.5 | 63.9 | 102.4 |
+| 11 | 86.0 | 65.9 | 105.6 |
+| 12 | 88.8 | 67.9 | 108.8 |
+| 13 | 91.6 | 70.1 | 112.4 |
+| 14 | 94.7 | 72.4 | 115.9 |
+| 15 | 97.8 | 74.8 | 119.8 |
+| 16 | **101.1** | 77.3 | 123.6 |
+| 17 | 104.6 | 80.0 | 127.8 |
+| 18 | 108.2 | 82.8 | 132.2 |
+| 19 | 112.2 | 85.8 | 136.7 |
+| 20 | 116.1 | 88.9 | 141.5 |
+| 21 | 120.3 | 92.1 | 146.4 |
+| 22 | 124.8 | 95.6 | 151.7 |
+| 23 | 129.3 | **99.2** | 157.1 |
+| 24 | 134.2 | 102.9 | 162.7 |
+| 25 | 139.2 | 106.9 | 168.6 |
+| 26 | 144.4 | 111.0 | 174.6 |
+| 27 | 149.9 | 115.3 | 180.8 |
+| 28 | 155.3 | 119.8 | 187.2 |
+| 29 | 160.9 | 124.3 | 193.4 |
+| 30 | 166.7 | 128.9 | 199.9 |
+| 31 | 172.3 | 133.7 | 206.0 |
+
+## Signal range
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Y/X range, bottom (V) | 0.31 | 0.38 | 0.15 |
+| Y/X range, top (V) | 1.66 | 1.41 | 1.86 |
+| Top of the range below vdd (V) | 0.14 | 0.21 | 0.12 |
+| vcm's share of in at 400 kHz (dB) | -23.0 | -22.0 | -23.1 |
+| Gain at 400 kHz (dB) | -23.7 | -25.1 | -23.2 |
+| Gain at 1 MHz (dB) | -39.6 | -43.9 | -36.3 |
+
+The figures come from the conveyor and response benches of the run above. The Y/X range is where the conveyor's X follows its Y within 10 mV (conveyor bench, CC2's cell with the filter's bias). vcm's share of the signal at 400 kHz is the gain from in to vcm (response bench).
+
+## Area
+
+The drawn core, CC1 with Gb, measures 229.2 x 180.4 um (41,343 um2) in `layout/input_conveyor.tcl`, checked by DRC and LVS in `signoff run signoff/input_conveyor.toml`. The rest of the macro is not drawn yet. `tclsh flow/area.tcl` sums the drawn area of every device from the netlists: 46,789 um2, of which the two MIM capacitors take 29,768 um2 and CC1 with Gb 2,981 um2. The drawn core spends 13.9 times its device area on matching, wells and wiring. At that ratio for the other blocks, with the capacitors counted at their own area, the macro would take about 0.27 mm2. This is an estimate, not a layout.
+
+The sequencer is routed by the stock OpenROAD flow in 813 um2 of cells on a 60 x 60 um die.
+
+![Drawn core](input_conveyor.png)
+
+## Model
+
+`model/leoc.va` is a Verilog-A model of the filter for ngspice, compiled by OpenVAF. Its parameters come from block runs of the transistor core at one corner and code, and the model bench prints them with the model's cutoff against the transistors'. The table comes from the model bench of the run above, at each corner's best code. The model's noise and power-down current are fitted from the same transistor runs they are compared with, so only the cutoff and Q test it. The model guide (`doc/model.rst`) gives its pins, equations, parameters and records.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Best code | 16 | 23 | 9 |
+| Cutoff, model (kHz) | 100.87 | 98.77 | 99.79 |
+| Cutoff, transistors (kHz) | 101.15 | 99.19 | 99.48 |
+| model.cutoff_error_pct (limit -3 to 3) | -0.27 | -0.42 | 0.31 |
+| Error with the phase sections off (%) | 0.39 | -0.87 | 1.81 |
+| Q, model | 0.667 | 0.654 | 0.666 |
+| Q, transistors | 0.677 | 0.662 | 0.670 |
+| DC gain, model (dB) | 0.038 | 0.035 | 0.049 |
+| Input noise 1 to 100 kHz, model (uVrms) | 72.6 | 55.5 | 91.2 |
+| Power-down current of the core, model (uA) | 0.065 | 0.011 | 0.279 |
+
+## Known limits
+
+- The tuning code is static and must be set from outside. The master-slave tuning loop is later work.
+- The stopband rises to -38.7 dB near 5 MHz at ff_hot, between the 4 MHz and 10 MHz rows.
+- Out and vcm glitch by up to 1 V for about 1 us after pd falls (see Wake-up timing). The note on the output glitch gives the cause and the attempt to remove it.
+- CC1's follower loop on the drawn core has 57.0 degrees of phase margin at ff_hot at code 0, met against the 50 degree row but below the 60 degree design target. The best code at ff_hot is 9.
+- The noise figures come from .noise at the operating point. ngspice has no periodic noise analysis, so the clock and switch noise of a running sequencer are not included. The clock is idle after ready.
+- Only CC1 with Gb is drawn. Every other block is simulated from its schematic with junction areas and estimated wire loads.
+- The sequencer's routed layout is not simulated. The analog benches use its synthesised netlist, and the flow's LVS is not run.
+- The planted fault that moves the conveyor's Z pull cascode onto vfn is not caught by the Z tracking row (3.6 to 4.0% against 5%). It stays listed as a miss.
