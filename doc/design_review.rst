@@ -120,7 +120,7 @@ The plan revised after the first cut was reviewed again, by hand calculation and
      - Blocks model_agreement
      - A first-order section for each X/Y and Z/X transfer, with its gain at 1 kHz and its phase at 100 kHz, from block runs of the core with its loop cut at both Z outputs. The model also needed each X output impedance, the X node current that each Z output copies, CC4's output impedance and the coupling of in, v1 and v2 into vcm_ref (the note on the model fitted to conveyor gains alone).
      - Model bench at every corner (row model_agreement, within 3%), printing the error with the lags, the leads and both turned off.
-     - Cutoff error -0.27%, -0.42% and +0.31% (`signoff sim signoff/leoc.toml model` at each corner, extracted core). Without the X/Y lags the model misses by -5.7%, -7.6% and -4.0%, without the Z/X leads by +5.7%, +6.1% and +6.0%, and without both by +0.4%, -0.9% and +1.8%. The lags and leads cancel, so the model must hold each of them, not only their sum. At tt, `make model-codes` gives -0.25% to -0.85% at every code.
+     - Cutoff error -0.27%, -0.42% and +0.31% (model bench of the clean-clone run given in the README, extracted core). Without the X/Y lags the model misses by -5.7%, -7.6% and -4.0%, without the Z/X leads by +5.7%, +6.1% and +6.0%, and without both by +0.4%, -0.9% and +1.8%. The lags and leads cancel, so the model must hold each of them, not only their sum. At tt, `make model-codes` gives -0.25% to -0.85% at every code.
    * - T5
      - The whole-circuit transients take most of sign-off, and nine benches search all 32 codes.
      - CI time

@@ -48,7 +48,7 @@ Drive the input from a source referred to ground whose DC level is taken from vc
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/leoc.toml` of a clean-clone `.ci/run` of this revision, with the input conveyor drawn and extracted (capacitance only) and every other block as schematic, at each corner with the best code that each bench finds for itself. The model row is the model bench of the same run, and the sequencer rows come from its RTL bench in Icarus and its routed layout. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+Every figure below comes from the `signoff run signoff/leoc.toml` of the clean-clone `.ci/run` runs given under Using the project, with the input conveyor drawn and extracted (capacitance only) and every other block as schematic, at each corner with the best code that each bench finds for itself. The model row is the model bench of the same run, and the sequencer rows come from its RTL bench in Icarus and its routed layout. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -132,23 +132,24 @@ Records too long for CI are make targets, and their results are given where they
 
 `make figures` installs matplotlib into a virtual environment in `build/venv`, which is the only Python package the project needs.
 
-A clean-clone run of `.ci/run` of this revision's circuits and benches took 1532 s on 8 cores, with three other simulations sharing the machine for about 10 minutes of it. Of that, `signoff run signoff/input_conveyor.toml` took about 40 s and `signoff run signoff/leoc.toml` 1390 s in its benches and 113 s in its four planted faults. The benches run side by side, so their times overlap and the slowest set the total. At one corner in that run they took:
+Two clean-clone runs of `.ci/run` on 8 cores, of revisions 91864b4 and d768d24, which have this revision's circuits and benches and differ from it only in documents, gave the same figures. The second took 1315 s with nothing else running, the first 1532 s with other simulations sharing the machine. Of that, `signoff run signoff/input_conveyor.toml` took about 35 s and `signoff run signoff/leoc.toml` 1156 s in its benches and 132 s in its four planted faults. The benches run side by side, so their times overlap and the slowest set the total. At one corner in that run they took:
 
 | Bench | Seconds |
 |---|---|
-| overload | 625 to 656 |
-| wakeup | 600 to 628 |
-| supply | 573 to 585 |
-| function | 271 to 329 |
-| sequencer_flow (once) | 91 |
-| conveyor | 54 to 82 |
-| distortion, each sample | 61 to 77 |
-| stability | 51 to 78 |
-| noise | 46 to 50 |
-| response | 44 to 47 |
-| model | 40 to 42 |
-| cutoff | 39 to 40 |
-| startup | about 27 |
+| overload | 562 to 575 |
+| wakeup | 444 to 449 |
+| supply | 399 to 436 |
+| function | 250 to 283 |
+| sequencer_flow (once) | 83 |
+| conveyor | 51 to 77 |
+| distortion, each sample | 38 to 54 |
+| stability | 47 to 50 |
+| response | 39 to 42 |
+| model | 37 to 41 |
+| noise | 32 to 38 |
+| cutoff | 36 to 37 |
+| startup | 27 to 28 |
+| sequencer (once) | about 1 |
 | offset, each sample | about 1 |
 
 ## Sequencer flow
@@ -197,7 +198,7 @@ Every finger leaves its terminals on a metal2 strap to the routing channel above
 
 `signoff run signoff/input_conveyor.toml` checks DRC, LVS and extraction and runs `core_stability`, the phase margin of CC1's follower loop on the extracted core, loaded by CC3's X at fb and by C1, Ga and CC2's Y at v1. `signoff extract signoff/input_conveyor.toml input_conveyor` runs the match alone in seconds. In `signoff/leoc.toml` the core is simulated from its extraction in every bench.
 
-The figures below come from the `signoff run signoff/input_conveyor.toml` of the clean-clone runs of this revision, on the extracted core. The margin is the worst of codes 0, 16 and 31, which was code 0 at every corner. The 57.0 degrees at ff_hot is met against the 50 degree row but under the 60 degree design target, at a code that ff_hot does not use (its best code is 9).
+The figures below come from the `signoff run signoff/input_conveyor.toml` of the clean-clone runs given under Using the project, on the extracted core. The margin is the worst of codes 0, 16 and 31, which was code 0 at every corner. The 57.0 degrees at ff_hot is met against the 50 degree row but under the 60 degree design target, at a code that ff_hot does not use (its best code is 9).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -65,7 +65,7 @@ Set the code for the part's corner from the tuning table below. The code is stat
 
 ## Electrical characteristics
 
-The table below is written by `doc/figures.py` from the report of a clean-clone `.ci/run` (`signoff run signoff/leoc.toml`) of this revision. Each row's name is that of the specification's locked limits or of the design review's rows, and its margin is the distance to the nearer limit at the worst corner, in the row's unit. Rows without a corner (the model's agreement excepted) were judged once: the sequencer bench runs its RTL in Icarus, and the flow times its own slow and fast corners. The best codes were 16 at tt, 23 at ss_cold and 9 at ff_hot.
+The table below is written by `doc/figures.py` from the report of a clean-clone `.ci/run` (`signoff run signoff/leoc.toml`) of revision d768d24, which has the circuits and benches of this revision. A second clean-clone run gave the same figures. Each row's name is that of the specification's locked limits or of the design review's rows, and its margin is the distance to the nearer limit at the worst corner, in the row's unit. Rows without a corner (the model's agreement excepted) were judged once: the sequencer bench runs its RTL in Icarus, and the flow times its own slow and fast corners. The best codes were 16 at tt, 23 at ss_cold and 9 at ff_hot.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Margin | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -102,6 +102,8 @@ The table below is written by `doc/figures.py` from the report of a clean-clone 
 | stopband_10mhz | -40 or less | dB | -63.3 | -65.79 | -58.15 | 18.1 | transistors, CC1 extracted |
 | overload_recovery | 50 or less | us | 10.22 | 11.64 | 9.241 | 38.4 | transistors, CC1 extracted |
 
+The drawn core has one row of its own, core_stability (CC1's follower loop on the extracted core, loaded by its next stage, 50 degrees or more), judged by `signoff run signoff/input_conveyor.toml` in the same run with DRC and LVS: 71.6 degrees at tt, 85.8 at ss_cold and 57.0 at ff_hot, the worst of codes 0, 16 and 31.
+
 The rows from x_standby down come from the design review and bound the conveyors' internal figures. The offset and -46 dBc distortion rows are stretch rows of the specification. The mismatch rows run at tt only, five samples for distortion and thirty for offset, with fixed seeds.
 
 ## Typical curves
@@ -116,7 +118,7 @@ The input-referred noise density from 1 to 100 kHz at each corner's best code (n
 
 ![Distortion against amplitude](thd.png)
 
-THD at 10 kHz against the output amplitude at tt, code 16 (`make records`, amplitude record). HD2 dominates: at 200 mVpp it is -48.7 dBc against -74.3 dBc for HD3 (distortion bench, tt).
+THD at 10 kHz against the output amplitude at tt, code 16 (`make records` of revision 91864b4, which has the same circuits, amplitude record). HD2 dominates: at 200 mVpp it is -48.7 dBc against -74.3 dBc for HD3 (distortion bench, tt).
 
 ![Wake-up](wakeup.png)
 
@@ -135,7 +137,7 @@ The figures come from the wake-up and startup benches of the run above, the wors
 
 ## Tuning
 
-Each code moves the cutoff by about 3.5%, so the best code lands within 2% of 100 kHz at every corner. The table gives the cutoff of every code at each corner (`make records`, tuning record, transistors, CC1 extracted). Bold marks each corner's best code.
+Each code moves the cutoff by about 3.5%, so the best code lands within 2% of 100 kHz at every corner. The table gives the cutoff of every code at each corner (`make records` of revision 91864b4, which has the same circuits, tuning record, transistors, CC1 extracted). Bold marks each corner's best code.
 
 | Code | fc at tt (kHz) | fc at ss_cold (kHz) | fc at ff_hot (kHz) |
 |---|---|---|---|
@@ -215,7 +217,7 @@ The sequencer is routed by the stock OpenROAD flow in 813 um2 of cells on a 60 x
 - The tuning code is static and must be set from outside. The master-slave tuning loop is later work.
 - The stopband rises to -38.7 dB near 5 MHz at ff_hot, between the 4 MHz and 10 MHz rows.
 - Out and vcm glitch by up to 1 V for about 1 us after pd falls (see Wake-up timing). The note on the output glitch gives the cause and the attempt to remove it.
-- CC1's follower loop on the drawn core has 57.0 degrees of phase margin at ff_hot at code 0, met against the 50 degree row but below the 60 degree design target. The best code at ff_hot is 9.
+- CC1's follower loop on the drawn core has 57.0 degrees of phase margin at ff_hot at code 0 (core_stability above), met against the 50 degree row but below the 60 degree design target. The best code at ff_hot is 9.
 - The noise figures come from .noise at the operating point. ngspice has no periodic noise analysis, so the clock and switch noise of a running sequencer are not included. The clock is idle after ready.
 - Only CC1 with Gb is drawn. Every other block is simulated from its schematic with junction areas and estimated wire loads.
 - The sequencer's routed layout is not simulated. The analog benches use its synthesised netlist, and the flow's LVS is not run.
