@@ -65,7 +65,7 @@ Every figure below comes from the `signoff run signoff/leoc.toml` of the clean-c
 | Function error at 10 and 400 kHz (dB) | 1.5 or less | 0.37 | 0.91 | 0.94 |
 | Follower phase margin, worst of six (degrees) | 50 or more | 72.4 | 80.3 | 64.6 |
 | Start-up settling (us) | 10 or less | 2.53 | 6.85 | 1.83 |
-| Model cutoff error (%) | ±3 | -0.27 (from `signoff sim`, see Model) | -0.42 | +0.31 |
+| Model cutoff error (%) | ±3 | -0.27 | -0.42 | +0.31 |
 | Sequencer bench failures (RTL in Icarus, tt only) | 0 | 0 | | |
 | Sequencer flow violations, setup and hold slack (ns) | 0, 0 or more, 0 or more | 0, 9.69, 0.219 (see Sequencer flow) | | |
 | Offset sigma, 30 samples (mV), stretch | 3 or less | 1.27 | not run | not run |
@@ -203,7 +203,7 @@ The figures below come from the `signoff run signoff/input_conveyor.toml` of the
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | core_stability.phase_margin_deg | 71.6 | 85.8 | 57.0 |
-| Unity gain at code 0 (MHz) | 2.46 | 1.95 | 2.85 |
+| Unity gain at code 0 (MHz) | 2.46 | 1.96 | 2.85 |
 
 | Figure | Value |
 |---|---|
