@@ -42,10 +42,12 @@ proc biquad::lag_deg {a} { expr {-atan2([lindex $a 1], [lindex $a 0]) * 180.0 / 
 
 # Read one run's node phasors
 # The deck writes a real and an imaginary column for each node, each behind
-# its own frequency column, in the order of the nodes list.
-proc biquad::read_phasors {path} {
+# its own frequency column, in the order of the nodes list (this file's
+# own list unless another is given).
+proc biquad::read_phasors {path {names {}}} {
     variable nodes
-    set width [expr {4 * [llength $nodes]}]
+    if {![llength $names]} { set names $nodes }
+    set width [expr {4 * [llength $names]}]
     set rows [measure::read_columns $path $width]
     set freqs [measure::column $rows 0]
     measure::Increasing $freqs "biquad: frequencies of [file tail $path]"
@@ -56,7 +58,7 @@ proc biquad::read_phasors {path} {
     }
     set sweep [dict create freqs $freqs]
     set index 1
-    foreach node $nodes {
+    foreach node $names {
         set values {}
         foreach real [measure::column $rows $index] imaginary [measure::column $rows [expr {$index + 2}]] {
             lappend values [list $real $imaginary]
@@ -67,16 +69,20 @@ proc biquad::read_phasors {path} {
     return $sweep
 }
 
-# Read the three runs and check that they share one frequency grid
-proc biquad::read_runs {folder} {
+# Read a set of runs and check that they share one frequency grid
+# By default these are the response deck's three runs; the model bench
+# passes its own runs, file prefix and nodes. The first run sets the grid.
+proc biquad::read_runs {folder {names {}} {prefix phasors} {nodeNames {}}} {
     variable runs
+    if {![llength $names]} { set names $runs }
     set sweeps {}
-    foreach run $runs {
-        dict set sweeps $run [read_phasors [file join $folder phasors_$run.txt]]
+    foreach run $names {
+        dict set sweeps $run [read_phasors [file join $folder ${prefix}_$run.txt] $nodeNames]
     }
-    set grid [dict get $sweeps input freqs]
-    foreach run $runs {
-        if {[dict get $sweeps $run freqs] ne $grid} { error "biquad: run $run has another frequency grid than the input run" }
+    set first [lindex $names 0]
+    set grid [dict get $sweeps $first freqs]
+    foreach run $names {
+        if {[dict get $sweeps $run freqs] ne $grid} { error "biquad: run $run has another frequency grid than the $first run" }
     }
     return $sweeps
 }

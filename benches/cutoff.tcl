@@ -45,12 +45,7 @@ set top [filter::sweep_codes 31 top]
 if {![dict exists $top 31]} { error "cutoff: the top code has no passband" }
 set deck [filter::deck window.sp window [list CODE $code]]
 set log [filter::run $deck]
-set values {}
-foreach line [split $log \n] {
-    if {[regexp {^window (\S+) (\S+)$} [string trim $line] -> name value]} {
-        dict set values $name [measure::Number $value "window: $name"]
-    }
-}
+set values [measure::keyed $log window {} cutoff]
 proc window {name} {
     if {![dict exists $::values $name]} { error "cutoff: the window deck printed no $name" }
     return [dict get $::values $name]

@@ -616,6 +616,21 @@ proc measure::printed {log section name} {
     return $value
 }
 
+# Read the lines that a deck printed as "key name value"
+# Every name in names must be among them; the values come back as a dict.
+proc measure::keyed {log key names what} {
+    set values {}
+    foreach line [split $log \n] {
+        if {[regexp "^$key (\\S+) (\\S+)\$" [string trim $line] -> name value]} {
+            dict set values $name [Number $value "$what: $key $name"]
+        }
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} { error "$what: the run printed no $key $name" }
+    }
+    return $values
+}
+
 # Add up device noise totals by block
 # text holds ngspice's noise2 vectors, one "name = value" a line, and groups
 # pairs an instance path under xdut with a block name. Each device total is

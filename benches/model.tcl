@@ -5,14 +5,13 @@ source [file join [file dirname [file normalize [info script]]] model_runs.tcl]
 set code [dict get [filter::search] code]
 measure::report code $code
 
-# Run the transistors and the blocks
-set transistors [model::transistors $code]
-set level [dict get $transistors levels in]
-set blocks [model::blocks $code [dict get $transistors levels]]
-set powerdown [model::powerdown $code $level]
-
-# Fit the model and run it
-lassign [model::parameters $blocks [dict get $transistors noise] $powerdown] parameters terms
+# Fit the model to the transistors and the blocks, and run it
+set fit [model::fit $code]
+set transistors [dict get $fit transistors]
+set level [dict get $fit level]
+set powerdown [dict get $fit powerdown]
+set parameters [dict get $fit parameters]
+set terms [dict get $fit terms]
 set model [model::run model $parameters $code $level]
 
 # Run it again without the conveyors' phase

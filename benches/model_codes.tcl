@@ -11,12 +11,9 @@ for {set code 0} {$code < 32} {incr code} {
     # reported and counted.
     if {[catch {
         set filter::guess [filter::settle_guess $code]
-        set transistors [model::transistors $code]
-        set level [dict get $transistors levels in]
-        set blocks [model::blocks $code [dict get $transistors levels]]
-        set powerdown [model::powerdown $code $level]
-        lassign [model::parameters $blocks [dict get $transistors noise] $powerdown] parameters terms
-        set model [model::run model_$code $parameters $code $level]
+        set fit [model::fit $code]
+        set transistors [dict get $fit transistors]
+        set model [model::run model_$code [dict get $fit parameters] $code [dict get $fit level]]
     } message]} {
         puts "code $code failed: [lindex [split $message \n] 0]"
         incr failures

@@ -71,40 +71,11 @@ proc model::vectors {} {
     join [lmap name $names { string cat "real($name) imag($name)" }]
 }
 
-# Read one block run's phasors
-# Each node has a real and an imaginary column, each behind its own
-# frequency column, in the order of the nodes list.
-proc model::read_run {path} {
-    variable nodes
-    set width [expr {4 * [llength $nodes]}]
-    set rows [measure::read_columns $path $width]
-    set freqs [measure::column $rows 0]
-    measure::Increasing $freqs "model: frequencies of [file tail $path]"
-    set run [dict create freqs $freqs]
-    set index 1
-    foreach node $nodes {
-        set values {}
-        foreach real [measure::column $rows $index] imaginary [measure::column $rows [expr {$index + 2}]] {
-            lappend values [list $real $imaginary]
-        }
-        dict set run $node $values
-        incr index 4
-    }
-    return $run
-}
-
-# Read every block run and check that they share one frequency grid
+# Read every block run on one frequency grid
 proc model::read_runs {folder} {
     variable runs
-    set result {}
-    foreach run $runs {
-        dict set result $run [read_run [file join $folder blocks_$run.txt]]
-    }
-    set grid [dict get $result in freqs]
-    foreach run $runs {
-        if {[dict get $result $run freqs] ne $grid} { error "model: run $run has another frequency grid than the input run" }
-    }
-    return $result
+    variable nodes
+    biquad::read_runs $folder $runs blocks $nodes
 }
 
 # Pick one phasor at a grid frequency

@@ -6,11 +6,10 @@ set code [dict get [filter::search] code]
 measure::report code $code
 
 # Fit the model to the blocks
-set transistors [model::transistors $code]
-set level [dict get $transistors levels in]
-set blocks [model::blocks $code [dict get $transistors levels]]
-set powerdown [model::powerdown $code $level]
-lassign [model::parameters $blocks [dict get $transistors noise] $powerdown] parameters terms
+set fit [model::fit $code]
+set transistors [dict get $fit transistors]
+set level [dict get $fit level]
+set parameters [dict get $fit parameters]
 
 # Run the model's noise from 10 Hz to 10 MHz
 set extra {

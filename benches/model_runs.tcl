@@ -9,20 +9,6 @@ namespace eval model {
     variable sections {alpha1 a1 alpha2 a2 alpha3 a3 alpha5 a5 beta1 b1 beta2 b2}
 }
 
-# Read the lines that a deck printed as "key name value"
-proc model::printed {log key names what} {
-    set values {}
-    foreach line [split $log \n] {
-        if {[regexp "^$key (\\S+) (\\S+)\$" [string trim $line] -> name value]} {
-            dict set values $name [measure::Number $value "model: $key $name"]
-        }
-    }
-    foreach name $names {
-        if {![dict exists $values $name]} { error "model: the $what run printed no $name" }
-    }
-    return $values
-}
-
 # Take the cutoff, Q, DC gain and peaking of a response file
 # Q and f0 come from a second-order fit up to 1.5 times the cutoff.
 proc model::response_figures {path} {
@@ -48,7 +34,7 @@ proc model::transistors {code} {
     set deck [filter::deck model_filter.sp model_filter [list CODE $code]]
     set log [filter::run $deck]
     set folder [file dirname $deck]
-    dict create levels [printed $log level {in v1 v2 vcm out} filter] \
+    dict create levels [measure::keyed $log level {in v1 v2 vcm out} filter] \
         response [response_figures [file join $folder filter_response.txt]] \
         noise [noise_figures [file join $folder filter_noise.txt]]
 }
@@ -71,7 +57,7 @@ proc model::blocks {code levels} {
     set deck [filter::deck model_blocks.sp model_blocks [list CODE $code CUT $cut GUESS $guess \
         IN [dict get $levels in] V1 [dict get $levels v1] V2 [dict get $levels v2] VECTORS [vectors]]]
     set log [filter::run $deck]
-    dict create constants [printed $log block {gb ga gc vcm} blocks] sweeps [read_runs $folder]
+    dict create constants [measure::keyed $log block {gb ga gc vcm} blocks] sweeps [read_runs $folder]
 }
 
 # Run the analog core's power-down current
@@ -164,10 +150,20 @@ proc model::run {name parameters code level {extra {}}} {
     set deck [filter::deck model.sp $name [list VDD [filter::setting SIGNOFF_VDD] TEMP [filter::setting SIGNOFF_TEMP] \
         CODE $code IN $level NAME $name OSDI $osdi PARAMETERS [join $lines \n] EXTRA $extra]]
     set log [filter::run $deck]
-    set values [printed $log model {out vcm powerdown} model]
+    set values [measure::keyed $log model {out vcm powerdown} model]
     set folder [file dirname $deck]
     set figures [response_figures [file join $folder ${name}_response.txt]]
     dict set figures noise [dict get [noise_figures [file join $folder ${name}_noise.txt]] total]
     dict set figures powerdown [dict get $values powerdown]
     return $figures
+}
+
+# Fit the model at one code from the transistor filter and its block runs
+proc model::fit {code} {
+    set transistors [transistors $code]
+    set level [dict get $transistors levels in]
+    set blocks [blocks $code [dict get $transistors levels]]
+    set powerdown [powerdown $code $level]
+    lassign [parameters $blocks [dict get $transistors noise] $powerdown] parameters terms
+    dict create transistors $transistors level $level powerdown $powerdown parameters $parameters terms $terms
 }

@@ -176,13 +176,13 @@ def tuning(run, records, out):
 # Write a table of printed figures at the three corners
 def figure_table(run, out, name, entries):
     lines = []
-    for label, bench, figure, scale, digits in entries:
+    for label, bench, figure, digits in entries:
         cells = []
         for corner in CORNERS:
             figures = printed(run, bench, corner)
             if figure not in figures:
                 fail(f"the {bench} bench printed no {figure} at {corner}")
-            cells.append(f"{figures[figure] * scale:.{digits}f}")
+            cells.append(f"{figures[figure]:.{digits}f}")
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
     path = os.path.join(out, name)
     with open(path, "w") as handle:
@@ -192,30 +192,30 @@ def figure_table(run, out, name, entries):
 
 def tables(run, out):
     figure_table(run, out, "wakeup_table.md", [
-        ("Ready after pd falls (us)", "wakeup", "ready_us", 1, 2),
-        ("Out's error at ready, 100 mV step (%)", "wakeup", "settling_error_pct", 1, 3),
-        ("Out's glitch before ready (mV)", "wakeup", "glitch_mv", 1, 0),
-        ("Bias within 5% after pd falls or a supply ramp (us)", "startup", "settling_us", 1, 2),
+        ("Ready after pd falls (us)", "wakeup", "ready_us", 2),
+        ("Out's error at ready, 100 mV step (%)", "wakeup", "settling_error_pct", 3),
+        ("Out's glitch before ready (mV)", "wakeup", "glitch_mv", 0),
+        ("Bias within 5% after pd falls or a supply ramp (us)", "startup", "settling_us", 2),
     ])
     figure_table(run, out, "range_table.md", [
-        ("Y/X range, bottom (V)", "conveyor", "range_low_v", 1, 2),
-        ("Y/X range, top (V)", "conveyor", "range_high_v", 1, 2),
-        ("Top of the range below vdd (V)", "conveyor", "range_top_margin_v", 1, 2),
-        ("vcm's share of in at 400 kHz (dB)", "response", "vcm_400k_db", 1, 1),
-        ("Gain at 400 kHz (dB)", "response", "gain_400k_db", 1, 1),
-        ("Gain at 1 MHz (dB)", "response", "gain_1000k_db", 1, 1),
+        ("Y/X range, bottom (V)", "conveyor", "range_low_v", 2),
+        ("Y/X range, top (V)", "conveyor", "range_high_v", 2),
+        ("Top of the range below vdd (V)", "conveyor", "range_top_margin_v", 2),
+        ("vcm's share of in at 400 kHz (dB)", "response", "vcm_400k_db", 1),
+        ("Gain at 400 kHz (dB)", "response", "gain_400k_db", 1),
+        ("Gain at 1 MHz (dB)", "response", "gain_1000k_db", 1),
     ])
     figure_table(run, out, "model_table.md", [
-        ("Best code", "model", "code", 1, 0),
-        ("Cutoff, model (kHz)", "model", "fc_khz", 1, 2),
-        ("Cutoff, transistors (kHz)", "model", "transistor_fc_khz", 1, 2),
-        ("model.cutoff_error_pct (limit -3 to 3)", "model", "cutoff_error_pct", 1, 2),
-        ("Error with the phase sections off (%)", "model", "cutoff_error_without_phase_pct", 1, 2),
-        ("Q, model", "model", "q", 1, 3),
-        ("Q, transistors", "model", "transistor_q", 1, 3),
-        ("DC gain, model (dB)", "model", "dc_gain_db", 1, 3),
-        ("Input noise 1 to 100 kHz, model (uVrms)", "model", "input_uvrms", 1, 1),
-        ("Power-down current of the core, model (uA)", "model", "powerdown_ua", 1, 3),
+        ("Best code", "model", "code", 0),
+        ("Cutoff, model (kHz)", "model", "fc_khz", 2),
+        ("Cutoff, transistors (kHz)", "model", "transistor_fc_khz", 2),
+        ("model.cutoff_error_pct (limit -3 to 3)", "model", "cutoff_error_pct", 2),
+        ("Error with the phase sections off (%)", "model", "cutoff_error_without_phase_pct", 2),
+        ("Q, model", "model", "q", 3),
+        ("Q, transistors", "model", "transistor_q", 3),
+        ("DC gain, model (dB)", "model", "dc_gain_db", 3),
+        ("Input noise 1 to 100 kHz, model (uVrms)", "model", "input_uvrms", 1),
+        ("Power-down current of the core, model (uA)", "model", "powerdown_ua", 3),
     ])
 
 

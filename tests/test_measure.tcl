@@ -4,101 +4,9 @@ set testDir [file dirname [file normalize [info script]]]
 set root [file dirname $testDir]
 set caseDir [file join $testDir cases]
 
-# Harness
-
-set passed 0
-set failed 0
-set unlisted 0
-set caseNames {}
-
-# Load listed misses, one case name a line
-set knownMisses {}
-set missFile [file join $testDir known_misses.txt]
-if {[file exists $missFile]} {
-    set channel [open $missFile r]
-    foreach line [split [read $channel] \n] {
-        set line [string trim $line]
-        if {$line ne "" && ![string match #* $line]} {
-            lappend knownMisses [lindex $line 0]
-        }
-    }
-    close $channel
-}
-
-proc case {name body} {
-    global passed failed unlisted caseNames knownMisses
-    if {$name in $caseNames} {
-        error "case $name is defined twice"
-    }
-    lappend caseNames $name
-    set listed [expr {$name in $knownMisses}]
-
-    # Run the body at global level so that shared helpers are visible
-    if {[catch {uplevel #0 $body} message]} {
-        set message [string map [list \n {\n}] $message]
-        incr failed
-        if {$listed} {
-            puts "miss  $name: $message (listed in known_misses.txt)"
-        } else {
-            incr unlisted
-            puts "FAIL  $name: $message"
-        }
-    } else {
-        incr passed
-        if {$listed} {
-            puts "pass  $name (listed in known_misses.txt, now passes)"
-        } else {
-            puts "pass  $name"
-        }
-    }
-}
-
-# Assertions
-
-proc near {actual expected relative what} {
-    if {![string is double -strict $actual]} {
-        error "$what: got non-number \"$actual\""
-    }
-    if {abs($actual - $expected) > $relative * abs($expected)} {
-        error "$what: got $actual, expected $expected within [expr {$relative * 100}]%"
-    }
-}
-
-proc within {actual expected tolerance what} {
-    if {![string is double -strict $actual]} {
-        error "$what: got non-number \"$actual\""
-    }
-    if {abs($actual - $expected) > $tolerance} {
-        error "$what: got $actual, expected $expected within $tolerance"
-    }
-}
-
-proc same {actual expected what} {
-    if {$actual ne $expected} {
-        error "$what: got \"$actual\", expected \"$expected\""
-    }
-}
-
-# Check that a script fails and that its message matches a glob pattern
-proc fails {script pattern what} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "$what: no error, returned \"$message\""
-    }
-    if {![string match $pattern $message]} {
-        error "$what: error \"$message\" does not match \"$pattern\""
-    }
-}
+source [file join $testDir harness.tcl]
 
 # Signal builders
-
-proc logGrid {start stop perDecade} {
-    set count [expr {int(round(log10($stop / $start) * $perDecade))}]
-    set grid {}
-    for {set index 0} {$index <= $count} {incr index} {
-        lappend grid [expr {$start * 10.0 ** ($index / double($perDecade))}]
-    }
-    return $grid
-}
 
 proc firstOrderDb {freqs fc} {
     set gains {}
@@ -106,22 +14,6 @@ proc firstOrderDb {freqs fc} {
         lappend gains [expr {-10.0 * log10(1.0 + ($f / $fc) ** 2)}]
     }
     return $gains
-}
-
-proc secondOrderDb {freqs fc q} {
-    set gains {}
-    foreach f $freqs {
-        set x [expr {$f / $fc}]
-        lappend gains [expr {-10.0 * log10((1.0 - $x * $x) ** 2 + ($x / $q) ** 2)}]
-    }
-    return $gains
-}
-
-proc readFile {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Swap two list entries
@@ -581,6 +473,16 @@ case printed_value {
     fails {measure::printed "state\nv(x) = nan\n" state v(x)} "*no number for v(x)*" "not a number"
 }
 
+case keyed_values {
+    set log "Circuit: window\n  window overdrive_gb_n 0.21\nwindow pwell_bias 3.9e-01\nlevel in 0.92\n"
+    set values [measure::keyed $log window {overdrive_gb_n pwell_bias} cutoff]
+    within [dict get $values overdrive_gb_n] 0.21 1e-12 "indented line"
+    within [dict get $values pwell_bias] 0.39 1e-12 "exponent"
+    same [lsort [dict keys $values]] {overdrive_gb_n pwell_bias} "other keys left out"
+    fails {measure::keyed $log window {nwell_bias} cutoff} "*printed no window nwell_bias*" "missing name"
+    fails {measure::keyed "window x nan\n" window {x} cutoff} "*not a number*" "not a number"
+}
+
 case recovery_time_band {
     # 10 exp(-t/tau) enters +/-0.1 after tau ln 100, rising or falling
     set tau 1e-6
@@ -994,12 +896,4 @@ case biquad_errors {
     fails {biquad::read_phasors [file join $caseDir no_such.txt]} "*no such file*" "missing file"
 }
 
-# Summary
-
-foreach name $knownMisses {
-    if {$name ni $caseNames} {
-        puts "note  known_misses.txt lists $name, which is not a case"
-    }
-}
-puts "$passed passed, $failed failed"
-exit [expr {$unlisted > 0}]
+finish

@@ -9,63 +9,9 @@ source [file join $root benches measure.tcl]
 source [file join $root benches biquad.tcl]
 source [file join $root benches model_fit.tcl]
 
-# Harness
-
-set passed 0
-set failed 0
-
-proc case {name body} {
-    global passed failed
-    if {[catch {uplevel #0 $body} message]} {
-        incr failed
-        puts "FAIL  $name: [string map [list \n {\n}] $message]"
-    } else {
-        incr passed
-        puts "pass  $name"
-    }
-}
-
-proc near {actual expected relative what} {
-    if {![string is double -strict $actual]} { error "$what: got non-number \"$actual\"" }
-    if {abs($actual - $expected) > $relative * abs($expected)} {
-        error "$what: got $actual, expected $expected within [expr {$relative * 100}]%"
-    }
-}
-
-proc within {actual expected tolerance what} {
-    if {![string is double -strict $actual]} { error "$what: got non-number \"$actual\"" }
-    if {abs($actual - $expected) > $tolerance} { error "$what: got $actual, expected $expected within $tolerance" }
-}
-
-proc fails {script pattern what} {
-    if {![catch {uplevel 1 $script} message]} { error "$what: no error, returned \"$message\"" }
-    if {![string match $pattern $message]} { error "$what: error \"$message\" does not match \"$pattern\"" }
-}
-
-proc readFile {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join $testDir harness.tcl]
 
 # Signal builders
-
-proc logGrid {start stop perDecade} {
-    set count [expr {int(round(log10($stop / $start) * $perDecade))}]
-    set grid {}
-    for {set index 0} {$index <= $count} {incr index} {
-        lappend grid [expr {$start * 10.0 ** ($index / double($perDecade))}]
-    }
-    return $grid
-}
-
-proc secondOrderDb {freqs f0 q} {
-    lmap f $freqs {
-        set x [expr {$f / $f0}]
-        expr {-10.0 * log10((1.0 - $x * $x) ** 2 + ($x / $q) ** 2)}
-    }
-}
 
 proc omega {f} { expr {2 * acos(-1) * $f} }
 
@@ -398,7 +344,4 @@ case model_noise_and_powerdown {
     near [lindex $outputs end] 0.9 1e-9 "out in power-down"
 }
 
-# Summary
-
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -4,34 +4,7 @@ set testDir [file dirname [file normalize [info script]]]
 set root [file dirname $testDir]
 source [file join $root benches sequencer.tcl]
 
-set passed 0
-set failed 0
-
-proc case {name body} {
-    global passed failed
-    if {[catch {uplevel #0 $body} message]} {
-        incr failed
-        puts "FAIL  $name: [string map [list \n {\n}] $message]"
-    } else {
-        incr passed
-        puts "pass  $name"
-    }
-}
-
-proc same {actual expected what} {
-    if {$actual ne $expected} {
-        error "$what: got \"$actual\", expected \"$expected\""
-    }
-}
-
-proc fails {script pattern what} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "$what: no error, returned \"$message\""
-    }
-    if {![string match $pattern $message]} {
-        error "$what: error \"$message\" does not match \"$pattern\""
-    }
-}
+source [file join $testDir harness.tcl]
 
 # Closing lines
 
@@ -57,5 +30,4 @@ case sequencer_missing_tool {
     fails {sequencer::tool no_such_simulator_here} "*not installed*" "missing tool"
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish
