@@ -132,7 +132,7 @@ Records too long for CI are make targets, and their results are given where they
 
 `make figures` installs matplotlib into a virtual environment in `build/venv`, which is the only Python package the project needs.
 
-Two clean-clone runs of `.ci/run` on 8 cores, of revisions 91864b4 and d768d24, which have this revision's circuits and benches and differ from it only in documents, gave the same figures. The second took 1315 s with nothing else running, the first 1532 s with other simulations sharing the machine. Of that, `signoff run signoff/input_conveyor.toml` took about 35 s and `signoff run signoff/leoc.toml` 1156 s in its benches and 132 s in its four planted faults. The benches run side by side, so their times overlap and the slowest set the total. At one corner in that run they took:
+Three clean-clone runs of `.ci/run` on 8 cores, of revisions 91864b4, d768d24 and f4584d8, which have this revision's circuits and differ from it only in documents and in how the benches' scripts share their procedures, gave the same figures. The last two took 1315 s and 1400 s with nothing else running, the first 1532 s with other simulations sharing the machine. In the d768d24 run `signoff run signoff/input_conveyor.toml` took about 35 s and `signoff run signoff/leoc.toml` 1156 s in its benches and 132 s in its four planted faults. The benches run side by side, so their times overlap and the slowest set the total. At one corner in that run they took:
 
 | Bench | Seconds |
 |---|---|
@@ -175,7 +175,7 @@ The clock is 1 MHz with 0.25 ns of uncertainty, the inputs have 1.2 ns edges, ea
 
 Yosys maps the clock gate to a latch (sky130_fd_sc_hd__dlxtn_1) and an AND gate (sky130_fd_sc_hd__and2_1), not to the kit's clock-gate cell. OpenSTA times the latch's input from pd_sync and ready and checks the AND as a clock gate. The timing script finds every latch in the routed netlist and fails when there is none or when a setup or hold path into or out of one is missing.
 
-The script prints the figures below. `drc_violations` is the sum of the router's violations, the antenna violations and the KLayout DRC items. Each slack is the worst of both corners unless a corner is named. The values come from `signoff sim signoff/leoc.toml sequencer_flow` of this revision.
+The script prints the figures below. `drc_violations` is the sum of the router's violations, the antenna violations and the KLayout DRC items. Each slack is the worst of both corners unless a corner is named. The values come from the sequencer_flow bench of the clean-clone runs given under Using the project, and `signoff sim signoff/leoc.toml sequencer_flow` gives the same.
 
 | Figure | Value |
 |---|---|
@@ -186,7 +186,7 @@ The script prints the figures below. `drc_violations` is the sum of the router's
 | setup_slack_fast_ns, hold_slack_fast_ns | 9.69, 0.219 |
 | latch_setup_slack_ns, latch_hold_slack_ns | 496.48, 0.416 |
 
-The script took 99 s and 101 s on one thread in its last two runs, 40 s and 44 s of it in routing. The design has nine flip-flops, one latch and 336 cells with fill, in 813 um2 of cells without fill on a 60 x 60 um die. The flow's LVS was not run, because it fails as installed, and the routed layout is not simulated. The analog benches simulate `build/sequencer/sequencer.spice`, which `flow/synth_sequencer.tcl` synthesises at the typical corner.
+The script took 83 s and 93 s on one thread in the d768d24 and f4584d8 runs given under Using the project. The design has nine flip-flops, one latch and 336 cells with fill, in 813 um2 of cells without fill on a 60 x 60 um die. The flow's LVS was not run, because it fails as installed, and the routed layout is not simulated. The analog benches simulate `build/sequencer/sequencer.spice`, which `flow/synth_sequencer.tcl` synthesises at the typical corner.
 
 Yosys's `write_spice` cannot replace `flow/verilog_to_spice.tcl` with the kit's cell pin order. It orders each instance's nodes by the ports that Yosys knows for the cell, which are the Liberty's signal pins or the kit's Verilog ports (Q, CLK, D, RESET_B, VPWR, VGND, VPB, VNB for dfrtp_1), not the SPICE order (CLK, D, RESET_B, VGND, VNB, VPB, VPWR, Q), and it leaves the supply pins on unconnected nodes. This was tried with Yosys 0.69 on `build/sequencer/sequencer.v`.
 
@@ -237,7 +237,7 @@ In every trial both outputs must take their power-down values (clamp 1, ready 0)
 | sequencer_tb | 741 trials, 372 of them reaching ready | 0 |
 | reset_tb | 60596 samples in six cases | 0 |
 
-Both lines come from `signoff sim signoff/leoc.toml sequencer` of this revision. No release in that run lost its first edge, because Icarus applied every release that fell on an edge before that edge.
+Both lines come from the sequencer bench of the clean-clone runs given under Using the project. No release in that run lost its first edge, because Icarus applied every release that fell on an edge before that edge.
 
 The planted fault `tests/faults/ready_early.patch` compares ready one count low, so ready rises on edge 27. The bench finds 388 failures with it (faults check of the clean-clone run under Results).
 
