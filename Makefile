@@ -101,11 +101,11 @@ crossings: all
 # The model's response at every code and its noise spectrum, at the typical
 # corner and outside CI; the logs are kept in build/model
 model-codes: all
-	signoff sim model/records.toml model_codes --corner tt --out $(BUILD)/signoff/model_codes > $(BUILD)/model/codes.log 2>&1; \
+	signoff sim flow/records.toml model_codes --corner tt --out $(BUILD)/signoff/model_codes > $(BUILD)/model/codes.log 2>&1; \
 		status=$$?; cat $(BUILD)/model/codes.log; exit $$status
 
 model-noise: all
-	signoff sim model/records.toml model_noise --corner tt --out $(BUILD)/signoff/model_noise > $(BUILD)/model/noise.log 2>&1; \
+	signoff sim flow/records.toml model_noise --corner tt --out $(BUILD)/signoff/model_noise > $(BUILD)/model/noise.log 2>&1; \
 		status=$$?; cat $(BUILD)/model/noise.log; exit $$status
 
 # Long records outside CI: the tuning table at three corners and THD

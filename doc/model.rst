@@ -193,7 +193,7 @@ The lags and the leads each move the cutoff by 4 to 8%, in opposite directions, 
 Records
 -------
 
-Two make targets use the model for records that CI does not make. Each runs at tt through `signoff sim` on `model/records.toml` and keeps its log in `build/model`.
+Two make targets use the model for records that CI does not make. Each runs at tt through `signoff sim` on `flow/records.toml` and keeps its log in `build/model`.
 
 `make model-codes` fits the model at each of the 32 codes, every code from its own settled state, and prints the model's cutoff beside the transistors'. Its last run took 11.4 minutes. The model's cutoff fell 0.25 to 0.85% under the transistors' at every code, and its DC gain and Q moved smoothly with the code.
 

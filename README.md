@@ -247,7 +247,7 @@ The planted fault `tests/faults/ready_early.patch` compares ready one count low,
 |---|---|
 | `cells/` | xschem leaf schematics and their symbols, and the script that writes the tuning DAC's schematic |
 | `netlist/` | the hand-written top level, `leoc.spice` |
-| `model/` | the Verilog-A model and the configuration of its records |
+| `model/` | the Verilog-A model |
 | `layout/` | the Magic script that draws the core, and its picture script |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
 | `flow/` | the sequencer's synthesis and SPICE conversion, its place-and-route script with the flow settings in `flow/sequencer/`, the crossing corners, the long records and the netlist comparison |
