@@ -8,53 +8,34 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# Read every subcircuit, joining continuation lines
-proc read_cells {path} {
+# Read the leaf netlists and the top level with the benches' reader
+source [file join $root benches probe.tcl]
+set paths [concat [glob -nocomplain [file join $root build cells *.spice]] [list [file join $root netlist leoc.spice]]]
+set cells {}
+foreach path $paths {
     if {![file readable $path]} {
         puts stderr "area: cannot read $path (run make netlists)"
         exit 1
     }
-    set text [regsub -all {\n\+} [read [set handle [open $path]]][close $handle] " "]
-    set cells {}
-    set name ""
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} { continue }
-        set keyword [string tolower [lindex $words 0]]
-        if {$keyword eq ".subckt"} {
-            set name [lindex $words 1]
-            dict set cells $name {}
-        } elseif {$keyword eq ".ends"} {
-            set name ""
-        } elseif {$name ne "" && [string match -nocase x* [lindex $words 0]]} {
-            dict lappend cells $name $words
-        }
-    }
-    return $cells
-}
-
-set cells {}
-foreach path [glob -nocomplain [file join $root build cells *.spice]] {
     set cells [dict merge $cells [read_cells $path]]
 }
-set cells [dict merge $cells [read_cells [file join $root netlist leoc.spice]]]
 
-# Sum one instance's device area, in um2
+# Give an instance's model, W and L
 proc device_area {words} {
+    lassign [split_instance $words] nodes model parameters
     set width ""
     set length ""
-    set model ""
-    foreach word [lrange $words 1 end] {
-        if {[regexp -nocase {^w=([0-9.e+-]+)$} $word -> value]} { set width $value }
-        if {[regexp -nocase {^l=([0-9.e+-]+)$} $word -> value]} { set length $value }
-        if {[string first = $word] < 0} { set model $word }
+    foreach parameter $parameters {
+        regexp -nocase {^w=([0-9.e+-]+)$} $parameter -> width
+        regexp -nocase {^l=([0-9.e+-]+)$} $parameter -> length
     }
     return [list $model $width $length]
 }
 
 proc cell_area {name} {
     set total 0.0
-    foreach words [dict get $::cells $name] {
+    foreach words [dict get $::cells $name body] {
+        if {![string match -nocase x* [lindex $words 0]]} { continue }
         lassign [device_area $words] model width length
         if {[dict exists $::cells $model]} {
             set total [expr {$total + [cell_area $model]}]
@@ -74,7 +55,8 @@ if {![dict exists $cells leoc_core]} {
     exit 1
 }
 set total 0.0
-foreach words [dict get $cells leoc_core] {
+foreach words [dict get $cells leoc_core body] {
+    if {![string match -nocase x* [lindex $words 0]]} { continue }
     lassign [device_area $words] model width length
     set area [expr {[dict exists $cells $model] ? [cell_area $model] : $width * $length}]
     puts [format "area: %-6s %-24s %9.0f um2" [lindex $words 0] $model $area]

@@ -51,34 +51,21 @@ proc netlist {side cell} {
     return $out/$cell.spice
 }
 
-# Read a subcircuit's port line
-proc subckt_line {path cell} {
-    set handle [open $path]
-    while {[gets $handle line] >= 0} {
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
-            close $handle
-            return [regsub -all {\s+} [string trim $line] " "]
-        }
-    }
-    close $handle
-    error "$path has no subcircuit $cell"
+# Read a netlist's subcircuit with the benches' reader
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches probe.tcl]
+
+proc subcircuit {path cell} {
+    set cells [read_cells $path]
+    if {![dict exists $cells $cell]} { error "$path has no subcircuit $cell" }
+    return [dict get $cells $cell]
 }
 
 # List the named nets of a subcircuit
 # xschem names an unlabelled net netN, and such names are left out.
-proc net_names {path cell} {
-    set text [regsub -all {\n\+} [read [set handle [open $path]]][close $handle] " "]
+proc net_names {body} {
     set names {}
-    set inside 0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} { continue }
-        set keyword [string tolower [lindex $words 0]]
-        if {$keyword eq ".subckt"} { set inside [expr {[lindex $words 1] eq $cell}]; continue }
-        if {$keyword eq ".ends"} { set inside 0; continue }
-        if {!$inside} { continue }
-        set nodes [lmap word [lrange $words 1 end] { if {[string first = $word] >= 0} continue; set word }]
-        foreach node [lrange $nodes 0 end-1] {
+    foreach words $body {
+        foreach node [lindex [split_instance $words] 0] {
             if {![regexp {^net\d+$} $node]} { dict set names $node 1 }
         }
     }
@@ -91,11 +78,13 @@ foreach cell $cells {
     if {[catch {
         set old [netlist old $cell]
         set new [netlist new $cell]
-        if {[subckt_line $old $cell] ne [subckt_line $new $cell]} {
+        set before [subcircuit $old $cell]
+        set after [subcircuit $new $cell]
+        if {[dict get $before ports] ne [dict get $after ports]} {
             error "the port order differs from $revision"
         }
-        set kept [net_names $new $cell]
-        set lost [lmap name [net_names $old $cell] { if {$name in $kept} continue; set name }]
+        set kept [net_names [dict get $after body]]
+        set lost [lmap name [net_names [dict get $before body]] { if {$name in $kept} continue; set name }]
         if {[llength $lost]} {
             error "these nets lost their names, which benches may probe: [lsort $lost]"
         }
