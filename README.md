@@ -132,7 +132,7 @@ Records too long for CI are make targets, and their results are given where they
 
 `make figures` installs matplotlib into a virtual environment in `build/venv`, which is the only Python package the project needs.
 
-Three clean-clone runs of `.ci/run` on 8 cores, of revisions 91864b4, d768d24 and f4584d8, which have this revision's circuits and differ from it only in documents and in how the benches' scripts share their procedures, gave the same figures. The last two took 1315 s and 1400 s with nothing else running, the first 1532 s with other simulations sharing the machine. In the d768d24 run `signoff run signoff/input_conveyor.toml` took about 35 s and `signoff run signoff/leoc.toml` 1156 s in its benches and 132 s in its four planted faults. The benches run side by side, so their times overlap and the slowest set the total. At one corner in that run they took:
+Three clean-clone runs of `.ci/run` on 8 cores, of revisions 91864b4, d768d24 and f4584d8, which have this revision's circuits and differ from it only in documents, in procedures that the scripts now share and in where the long records are configured, gave the same figures. The last two took 1315 s and 1400 s with nothing else running, the first 1532 s with other simulations sharing the machine. In the d768d24 run `signoff run signoff/input_conveyor.toml` took about 35 s and `signoff run signoff/leoc.toml` 1156 s in its benches and 132 s in its four planted faults. The benches run side by side, so their times overlap and the slowest set the total. At one corner in that run they took:
 
 | Bench | Seconds |
 |---|---|
