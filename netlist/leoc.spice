@@ -7,13 +7,13 @@ xdac code0 code1 code2 code3 code4 pd vref vpw vnw vgn vgp vdd vss tuning_dac
 
 * First integrator: CC1 with Gb, C1 and Ga
 xcc1 in fb v1 vgn vgp vpw vnw pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss input_conveyor
-xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
+xc1 v1 vss integrator_capacitor
 xga v1 vcm vgn vgp vpw vnw mos_resistor_q
 
 * Second integrator: CC2 across Gc into C2
 xcc2 v1 x2 v2 pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss conveyor
 xgc x2 vcm vgn vgp vpw vnw mos_resistor
-xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
+xc2 v2 vss integrator_capacitor
 
 * Feedback follower CC3 drives Gb only
 * It has no Z branch, whose replica devices on nodes a and b gave its loop a

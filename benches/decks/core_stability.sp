@@ -30,7 +30,7 @@ xdut in fb v1 vgn vgp vpw vnw pd vbn vbp vfn vfp vcn vbnd vbpd vdd 0 input_conve
 * Next stage: CC3's X at fb; C1, Ga and CC2's Y at v1
 * CC3's Y and CC2's Z sit on vcm, so the filter's own loop stays open.
 xcc3 vcm fb pd vbn vbp vfn vfp vcn vbnd vbpd vdd 0 feedback_conveyor
-xc1 v1 0 sky130_fd_pr__cap_mim_m3_1 w=122 l=122
+xc1 v1 0 integrator_capacitor
 xga v1 vcm vgn vgp vpw vnw mos_resistor_q
 xcc2 v1 x2 vcm pd vbn vbp vfn vfp vcn vbnd vbpd vdd 0 conveyor
 xgc x2 vcm vgn vgp vpw vnw mos_resistor

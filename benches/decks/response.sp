@@ -37,8 +37,9 @@ echo "pair ga $&ga"
 echo "pair gc $&gc"
 echo "pair v1_offset $&v1_offset"
 echo "pair v2_offset $&v2_offset"
-let mim1 = @c.xdut.xc1.c1[capacitance]
-let mim2 = @c.xdut.xc2.c1[capacitance]
+* Each array holds 16 equal units
+let mim1 = 16 * @c.xdut.xc1.xc1.c1[capacitance]
+let mim2 = 16 * @c.xdut.xc2.xc1.c1[capacitance]
 echo "pair mim1 $&mim1"
 echo "pair mim2 $&mim2"
 
