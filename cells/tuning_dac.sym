@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 520 80 520 {}
-L 4 -80 -20 -80 520 {}
-L 4 80 -20 80 520 {}
-T {@symname} 0 530 0 0 0.3 0.3 {hcenter=true}
+L 4 -80 800 80 800 {}
+L 4 -80 -20 -80 800 {}
+L 4 80 -20 80 800 {}
+T {@symname} 0 810 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 -40 0 0 0.3 0.3 {hcenter=true}
 B 5 -102.5 -2.5 -97.5 2.5 {name=code0 dir=in}
 L 4 -100 0 -80 0 {}
@@ -52,3 +52,24 @@ T {vdd} -75 432 0 0 0.2 0.2 {}
 B 5 -102.5 477.5 -97.5 482.5 {name=vss dir=inout}
 L 4 -100 480 -80 480 {}
 T {vss} -75 472 0 0 0.2 0.2 {}
+B 5 -102.5 517.5 -97.5 522.5 {name=trial0 dir=in}
+L 4 -100 520 -80 520 {}
+T {trial0} -75 512 0 0 0.2 0.2 {}
+B 5 -102.5 557.5 -97.5 562.5 {name=trial1 dir=in}
+L 4 -100 560 -80 560 {}
+T {trial1} -75 552 0 0 0.2 0.2 {}
+B 5 -102.5 597.5 -97.5 602.5 {name=trial2 dir=in}
+L 4 -100 600 -80 600 {}
+T {trial2} -75 592 0 0 0.2 0.2 {}
+B 5 -102.5 637.5 -97.5 642.5 {name=trial3 dir=in}
+L 4 -100 640 -80 640 {}
+T {trial3} -75 632 0 0 0.2 0.2 {}
+B 5 -102.5 677.5 -97.5 682.5 {name=trial4 dir=in}
+L 4 -100 680 -80 680 {}
+T {trial4} -75 672 0 0 0.2 0.2 {}
+B 5 -102.5 717.5 -97.5 722.5 {name=vgn_m dir=out}
+L 4 -100 720 -80 720 {}
+T {vgn_m} -75 712 0 0 0.2 0.2 {}
+B 5 -102.5 757.5 -97.5 762.5 {name=vgp_m dir=out}
+L 4 -100 760 -80 760 {}
+T {vgp_m} -75 752 0 0 0.2 0.2 {}

@@ -121,16 +121,20 @@ inverter MPDP MPDN -300 $inverter_y
 wire -300 $inverter_y -220 $inverter_y
 label -220 $inverter_y pd_b 1
 note -260 [expr {$inverter_y + 200}] "inverters: minimum,\nlong L for low leakage"
-for {set bit 0} {$bit < 5} {incr bit} {
-    set x [lindex $level_x $bit]
-    set y [lindex $code_y $bit]
-    set inverter_x [expr {$x - 340}]
-    wire -600 $y [expr {$x - 100}] $y
-    wire [expr {$inverter_x - 40}] $y [expr {$inverter_x - 40}] [expr {$inverter_y - 60}]
-    inverter MCP$bit MCN$bit $inverter_x $inverter_y
-    wire $inverter_x $inverter_y [expr {$x - 160}] $inverter_y
-    label [expr {$x - 200}] $inverter_y code${bit}_b 0 lab_wire
+# Invert the code bits of one tree pair
+proc code_inverters {dx prefix device} {
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set x [expr {[lindex $::level_x $bit] + $dx}]
+        set y [lindex $::code_y $bit]
+        set inverter_x [expr {$x - 340}]
+        wire [expr {$dx - 600}] $y [expr {$x - 100}] $y
+        wire [expr {$inverter_x - 40}] $y [expr {$inverter_x - 40}] [expr {$::inverter_y - 60}]
+        inverter ${device}P$bit ${device}N$bit $inverter_x $::inverter_y
+        wire $inverter_x $::inverter_y [expr {$x - 160}] $::inverter_y
+        label [expr {$x - 200}] $::inverter_y ${prefix}${bit}_b 0 lab_wire
+    }
 }
+code_inverters 0 code MC
 
 # Switch both strings off in power-down
 fet MTOP pfet_01v8 -20 [expr {$top - 60}] 0 0 4 0.15
@@ -214,101 +218,121 @@ note -560 [expr {$y + 200}] "MDP0, MDP1: W/L of the resistor PMOS at a\nsixteent
 # Select the vgn tap with a PMOS tree and the vgp tap with an NMOS tree
 # A pair's upper input sits above its lower one, so the PMOS tree takes the odd
 # input on top and the NMOS tree the even one. A PMOS switch has its source on top,
-# an NMOS switch at the bottom.
-set trees {
-    MH pfet_01v8 0.84 high vdd  1
-    ML nfet_01v8 0.42 low  vss -1
-}
-# The NMOS tree comes last and lowest, so its last gate on each bus ends that bus
-set lowest {}
-foreach {prefix model width side body sense} $trees {
-    set inputs [set ${side}_inputs]
-    for {set level 0} {$level < 5} {incr level} {
-        set x [lindex $level_x $level]
-        set outputs {}
-        dict for {index y} $inputs {
-            if {$sense > 0} {
-                set origin [expr {$y + 30}]
-                set drain [expr {$y + 60}]
-            } else {
-                set origin [expr {$y - 30}]
-                set drain [expr {$y - 60}]
+# an NMOS switch at the bottom. A pair drawn at an offset dx takes its taps by
+# label.
+proc tree_pair {dx device suffix ports} {
+    global level_x output_x code_y inverter_y top bottom high_inputs low_inputs
+    set columns {}
+    foreach x $level_x { lappend columns [expr {$x + $dx}] }
+    set trees [list ${device}H pfet_01v8 0.84 high vdd 1 ${device}L nfet_01v8 0.42 low vss -1]
+
+    # Draw both trees
+    # The NMOS tree comes last and lowest, so its last gate on each bus ends that bus
+    set lowest {}
+    set pairs {}
+    foreach {prefix model width side body sense} $trees {
+        set inputs [set ${side}_inputs]
+        for {set level 0} {$level < 5} {incr level} {
+            set x [lindex $columns $level]
+            set outputs {}
+            dict for {index y} $inputs {
+                if {$sense > 0} {
+                    set origin [expr {$y + 30}]
+                    set drain [expr {$y + 60}]
+                } else {
+                    set origin [expr {$y - 30}]
+                    set drain [expr {$y - 60}]
+                }
+                if {$level == 0 && $dx != 0} { label $x $y tap_$side$index 1 }
+                fet ${prefix}${level}_$index $model [expr {$x - 20}] $origin 0 0 $width 0.15
+                wire $x $drain [expr {$x + 140}] $drain
+                wire $x $origin [expr {$x + 80}] $origin
+                label [expr {$x + 80}] $origin $body 1
+                set zero [expr {$index % 2 == 0}]
+                set bus [expr {($zero == ($sense > 0)) ? $x - 100 : $x - 160}]
+                wire [expr {$x - 40}] $origin $bus $origin
+                dict set lowest $bus $origin
+                dict lappend pairs [expr {$index / 2}] $drain
             }
-            fet ${prefix}${level}_$index $model [expr {$x - 20}] $origin 0 0 $width 0.15
-            wire $x $drain [expr {$x + 140}] $drain
-            wire $x $origin [expr {$x + 80}] $origin
-            label [expr {$x + 80}] $origin $body 1
-            set zero [expr {$index % 2 == 0}]
-            set bus [expr {($zero == ($sense > 0)) ? $x - 100 : $x - 160}]
-            wire [expr {$x - 40}] $origin $bus $origin
-            dict set lowest $bus $origin
-            dict lappend pairs [expr {$index / 2}] $drain
+            dict for {node drains} $pairs {
+                lassign [lsort -integer $drains] upper lower
+                wire [expr {$x + 140}] $upper [expr {$x + 140}] $lower
+                set y [expr {($upper + $lower) / 2}]
+                set next [expr {$level == 4 ? $output_x + $dx : [lindex $columns [expr {$level + 1}]]}]
+                wire [expr {$x + 140}] $y $next $y
+                # Pair N of level L drives node N of level L + 1, and the last pair the root
+                set name [expr {$level == 4 ? "${side}${suffix}_root" : "${side}${suffix}_[expr {$level + 1}]_$node"}]
+                label [expr {$x + 140}] $y $name 1 lab_wire
+                dict set outputs $node $y
+            }
+            set pairs {}
+            set inputs $outputs
         }
-        dict for {node drains} $pairs {
-            lassign [lsort -integer $drains] upper lower
-            wire [expr {$x + 140}] $upper [expr {$x + 140}] $lower
-            set y [expr {($upper + $lower) / 2}]
-            set next [expr {$level == 4 ? $output_x : [lindex $level_x [expr {$level + 1}]]}]
-            wire [expr {$x + 140}] $y $next $y
-            # Pair N of level L drives node N of level L + 1, and the last pair the root
-            set name [expr {$level == 4 ? "${side}_root" : "${side}_[expr {$level + 1}]_$node"}]
-            label [expr {$x + 140}] $y $name 1 lab_wire
-            dict set outputs $node $y
-        }
-        set pairs {}
-        set inputs $outputs
+        set ${side}_root [dict get $outputs 0]
     }
-    set ${side}_root [dict get $outputs 0]
-}
-note 460 [expr {$top - 110}] "MH switches: short for low\non-resistance, no DC current" 0.25
-note 460 [expr {$bottom + 20}] "ML switches: minimum,\nno DC current" 0.25
+    note [expr {$dx + 460}] [expr {$top - 110}] "${device}H switches: short for low\non-resistance, no DC current" 0.25
+    note [expr {$dx + 460}] [expr {$bottom + 20}] "${device}L switches: minimum,\nno DC current" 0.25
 
-# Run the gate buses down both trees
+    # Run the gate buses down both trees
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set x [lindex $columns $bit]
+        set near [expr {$x - 100}]
+        set far [expr {$x - 160}]
+        wire $near [lindex $code_y $bit] $near [dict get $lowest $near]
+        wire $far $inverter_y $far [dict get $lowest $far]
+    }
+
+    # Park the gates in power-down
+    # The tree outputs are opened as well, because a parked gate would otherwise draw
+    # current from its rail through the tree, the string and the diode into vcm.
+    lassign $ports high_port low_port
+    set x [expr {$output_x + $dx}]
+    set y $high_root
+    fet ${device}HOUT pfet_01v8 [expr {$x - 20}] [expr {$y + 30}] 0 0 0.84 0.15
+    fet ${device}HOFF nfet_01v8 [expr {$x - 20}] [expr {$y + 160}] 0 0 0.42 0.5
+    wire $x [expr {$y + 60}] $x [expr {$y + 130}]
+    wire $x [expr {$y + 100}] [expr {$x + 240}] [expr {$y + 100}]
+    port $high_port opin [expr {$x + 240}] [expr {$y + 100}] 0 vgn$suffix
+    wire $x [expr {$y + 190}] $x [expr {$y + 210}]
+    label $x [expr {$y + 210}] vss
+    foreach {pin net} {30 vdd 160 vss} {
+        wire $x [expr {$y + $pin}] [expr {$x + 80}] [expr {$y + $pin}]
+        label [expr {$x + 80}] [expr {$y + $pin}] $net 1
+        wire [expr {$x - 40}] [expr {$y + $pin}] [expr {$x - 60}] [expr {$y + $pin}]
+        label [expr {$x - 60}] [expr {$y + $pin}] pd
+    }
+    note [expr {$x + 30}] [expr {$y + 58}] {as a tree switch}
+    note [expr {$x + 30}] [expr {$y + 188}] "minimum, long L\nfor low leakage"
+    set y $low_root
+    fet ${device}LOUT nfet_01v8 [expr {$x - 20}] [expr {$y - 30}] 0 0 0.42 0.15
+    fet ${device}LOFF pfet_01v8 [expr {$x - 20}] [expr {$y - 160}] 0 0 0.84 0.5
+    wire $x [expr {$y - 60}] $x [expr {$y - 130}]
+    wire $x [expr {$y - 100}] [expr {$x + 240}] [expr {$y - 100}]
+    port $low_port opin [expr {$x + 240}] [expr {$y - 100}] 0 vgp$suffix
+    wire $x [expr {$y - 190}] $x [expr {$y - 210}]
+    label $x [expr {$y - 210}] vdd
+    foreach {pin net} {-30 vss -160 vdd} {
+        wire $x [expr {$y + $pin}] [expr {$x + 80}] [expr {$y + $pin}]
+        label [expr {$x + 80}] [expr {$y + $pin}] $net 1
+        wire [expr {$x - 40}] [expr {$y + $pin}] [expr {$x - 60}] [expr {$y + $pin}]
+        label [expr {$x - 60}] [expr {$y + $pin}] pd_b
+    }
+    note [expr {$x + 30}] [expr {$y - 2}] {as a tree switch}
+    note [expr {$x + 30}] [expr {$y - 132}] "minimum, long L\nfor low leakage"
+    note [expr {$x - 60}] [expr {$high_root + 280}] "The tree outputs open in power-down too,\nso a parked gate draws no current from its\nrail through the tree, string and diode." 0.25 ""
+}
+
+# Draw the filter's trees, then the master's trees to their right
+# The master's trees take the loop's trial code, so each trial settles only GM's
+# gates while the filter keeps its own code.
+tree_pair 0 M "" {10 11}
+set master_dx 3200
 for {set bit 0} {$bit < 5} {incr bit} {
-    set x [lindex $level_x $bit]
-    set near [expr {$x - 100}]
-    set far [expr {$x - 160}]
-    wire $near [lindex $code_y $bit] $near [dict get $lowest $near]
-    wire $far $inverter_y $far [dict get $lowest $far]
+    port [expr {$bit + 14}] ipin [expr {$master_dx - 600}] [lindex $code_y $bit] 0 trial$bit
 }
-
-# Park the gates in power-down
-# The tree outputs are opened as well, because a parked gate would otherwise draw
-# current from its rail through the tree, the string and the diode into vcm.
-set x $output_x
-set y $high_root
-fet MHOUT pfet_01v8 [expr {$x - 20}] [expr {$y + 30}] 0 0 0.84 0.15
-fet MHOFF nfet_01v8 [expr {$x - 20}] [expr {$y + 160}] 0 0 0.42 0.5
-wire $x [expr {$y + 60}] $x [expr {$y + 130}]
-wire $x [expr {$y + 100}] [expr {$x + 240}] [expr {$y + 100}]
-port 10 opin [expr {$x + 240}] [expr {$y + 100}] 0 vgn
-wire $x [expr {$y + 190}] $x [expr {$y + 210}]
-label $x [expr {$y + 210}] vss
-foreach {device pin net} {MHOUT 30 vdd MHOFF 160 vss} {
-    wire $x [expr {$y + $pin}] [expr {$x + 80}] [expr {$y + $pin}]
-    label [expr {$x + 80}] [expr {$y + $pin}] $net 1
-    wire [expr {$x - 40}] [expr {$y + $pin}] [expr {$x - 60}] [expr {$y + $pin}]
-    label [expr {$x - 60}] [expr {$y + $pin}] pd
-}
-note [expr {$x + 30}] [expr {$y + 58}] {as a tree switch}
-note [expr {$x + 30}] [expr {$y + 188}] "minimum, long L\nfor low leakage"
-set y $low_root
-fet MLOUT nfet_01v8 [expr {$x - 20}] [expr {$y - 30}] 0 0 0.42 0.15
-fet MLOFF pfet_01v8 [expr {$x - 20}] [expr {$y - 160}] 0 0 0.84 0.5
-wire $x [expr {$y - 60}] $x [expr {$y - 130}]
-wire $x [expr {$y - 100}] [expr {$x + 240}] [expr {$y - 100}]
-port 11 opin [expr {$x + 240}] [expr {$y - 100}] 0 vgp
-wire $x [expr {$y - 190}] $x [expr {$y - 210}]
-label $x [expr {$y - 210}] vdd
-foreach {device pin net} {MLOUT -30 vss MLOFF -160 vdd} {
-    wire $x [expr {$y + $pin}] [expr {$x + 80}] [expr {$y + $pin}]
-    label [expr {$x + 80}] [expr {$y + $pin}] $net 1
-    wire [expr {$x - 40}] [expr {$y + $pin}] [expr {$x - 60}] [expr {$y + $pin}]
-    label [expr {$x - 60}] [expr {$y + $pin}] pd_b
-}
-note [expr {$x + 30}] [expr {$y - 2}] {as a tree switch}
-note [expr {$x + 30}] [expr {$y - 132}] "minimum, long L\nfor low leakage"
-note [expr {$x - 60}] [expr {$high_root + 280}] "The tree outputs open in power-down too,\nso a parked gate draws no current from its\nrail through the tree, string and diode." 0.25 ""
+code_inverters $master_dx trial MT
+tree_pair $master_dx MM _m {19 20}
+note [expr {$master_dx - 600}] -1060 {Master trees, on the same strings} 0.6 ""
 
 # Write the schematic
 set handle [open $out w]

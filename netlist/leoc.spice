@@ -3,7 +3,8 @@
 * Analog core with the integrator reset as a pin
 .subckt leoc_core in out vcm code0 code1 code2 code3 code4 pd clamp vdd vss
 xbias pd vgn vgp vbn vbp vfn vfp vcn vbnd vbpd vcm_ref vref vpw vnw vdd vss bias
-xdac code0 code1 code2 code3 code4 pd vref vpw vnw vgn vgp vdd vss tuning_dac
+* The master trees idle on code 0 until the tuning loop drives them
+xdac code0 code1 code2 code3 code4 pd vref vpw vnw vgn vgp vdd vss vss vss vss vss vss vgn_m vgp_m tuning_dac
 
 * First integrator: CC1 with Gb, C1 and Ga
 xcc1 in fb v1 vgn vgp vpw vnw pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss input_conveyor

@@ -20,7 +20,7 @@ vc2 code2 0 0
 vc3 code3 0 0
 vc4 code4 0 0
 xbias pd vgn vgp vbn vbp vfn vfp vcn vbnd vbpd vcm_ref vcm vpw vnw vdd 0 bias
-xdac code0 code1 code2 code3 code4 pd vcm vpw vnw vgn vgp vdd 0 tuning_dac
+xdac code0 code1 code2 code3 code4 pd vcm vpw vnw vgn vgp vdd 0 0 0 0 0 0 vgn_m vgp_m tuning_dac
 vcm vcm 0 {vdd/2+0.05}
 vin in 0 {vdd/2+0.05}
 

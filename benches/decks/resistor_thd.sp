@@ -13,7 +13,7 @@ vc4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 * Bias, DAC and a Gb pair with its far end held at vcm
 vpd pd 0 0
 xbias pd vgn vgp vbn vbp vfn vfp vcn vbnd vbpd vcm_ref vcm vpw vnw vdd 0 bias
-xdac code0 code1 code2 code3 code4 pd vcm vpw vnw vgn vgp vdd 0 tuning_dac
+xdac code0 code1 code2 code3 code4 pd vcm vpw vnw vgn vgp vdd 0 0 0 0 0 0 vgn_m vgp_m tuning_dac
 vcm vcm 0 {vdd/2}
 vdrive a vcm dc 0 sin(0 0.1 10k)
 xgb a b vgn vgp vpw vnw mos_resistor
