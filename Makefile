@@ -5,7 +5,7 @@ PDK ?= sky130A
 export PDK_ROOT PDK
 
 BUILD := build
-CELLS := integrator_capacitor conveyor feedback_conveyor output_conveyor vcm_buffer input_conveyor mos_resistor mos_resistor_q bias tuning_dac clamp
+CELLS := integrator_capacitor conveyor master_conveyor master_follower tuning_master feedback_conveyor output_conveyor vcm_buffer input_conveyor mos_resistor mos_resistor_q bias tuning_dac clamp
 SCHEMATICS := $(CELLS:%=cells/%.sch)
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 SEQUENCER := $(BUILD)/sequencer/sequencer.spice
@@ -115,9 +115,9 @@ RECORD_CORNERS := tt ss_cold ff_hot
 records: all
 	@mkdir -p $(BUILD)/records
 	@status=0; for corner in $(RECORD_CORNERS); do \
-		echo "records: tuning at $$corner"; \
-		signoff sim flow/records.toml tuning --corner $$corner --out $(BUILD)/records/tuning_$$corner > $(BUILD)/records/tuning_$$corner.log 2>&1 || status=1; \
-		tail -n 2 $(BUILD)/records/tuning_$$corner.log; \
+		echo "records: codes at $$corner"; \
+		signoff sim flow/records.toml codes --corner $$corner --out $(BUILD)/records/codes_$$corner > $(BUILD)/records/codes_$$corner.log 2>&1 || status=1; \
+		tail -n 2 $(BUILD)/records/codes_$$corner.log; \
 	done; \
 	echo "records: amplitude at tt"; \
 	signoff sim flow/records.toml amplitude --corner tt --out $(BUILD)/records/amplitude_tt > $(BUILD)/records/amplitude_tt.log 2>&1 || status=1; \

@@ -93,7 +93,8 @@ proc filter::gb_devices {} {
 # Run one ngspice deck and return its log
 # ngspice exits 0 after many failures, so the log is searched as well. When
 # the operating point fails, ngspice quietly falls back to a transient one;
-# that counts as a failure unless the caller sorts the log out itself.
+# that counts as a failure unless the caller allows it (allow). A deck that
+# pauses its transient to change a source passes stops.
 proc filter::run {deck {fallback fail}} {
     set folder [file dirname $deck]
     set log [file rootname $deck].log
@@ -109,7 +110,15 @@ proc filter::run {deck {fallback fail}} {
     close $channel
     if {$status} { error "filter: ngspice failed on [file tail $deck]: see $log" }
     set patterns {{Error[: ]} {Fatal} {simulation\(s\) aborted} {doAnalyses: } {Timestep too small} {no such vector}}
-    if {$fallback eq "fail"} { lappend patterns {Transient op started} }
+    if {$fallback ne "allow"} { lappend patterns {Transient op started} }
+
+    # Drop the notes of a transient paused by its own stop conditions
+    # ngspice reports the first pause of a run as "Too many iterations without
+    # convergence" and the later ones as "pause requested", each followed by
+    # an interruption note, while the transient itself goes on unharmed.
+    if {$fallback eq "stops"} {
+        regsub -all -line {^doAnalyses: (pause requested|Too many iterations without convergence)\n\n?(tran )?simulation interrupted$} $text {} text
+    }
     foreach pattern $patterns {
         if {[regexp -line "^.*$pattern.*$" $text line]} {
             error "filter: [file tail $deck] failed: [string trim $line]"

@@ -156,7 +156,7 @@ def tuning(run, records, out):
     table = {}
     best = {}
     for corner in CORNERS:
-        table[corner] = printed(os.path.join(records, f"tuning_{corner}"), "tuning", corner)
+        table[corner] = printed(os.path.join(records, f"codes_{corner}"), "codes", corner)
         best[corner] = int(printed(run, "cutoff", corner)["code"])
     lines = ["| Code | " + " | ".join(f"fc at {corner} (kHz)" for corner in CORNERS) + " |",
              "|---|" + "---|" * len(CORNERS)]
