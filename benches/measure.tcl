@@ -1,7 +1,7 @@
 # Leoc measurement procedures
 
 namespace eval measure {
-    namespace export read_columns column cutoff peaking gain_at best_code \
+    namespace export read_columns column cutoff peaking gain_at peak_between best_code \
         neighbours parse_fourier thd_dbc integrate_noise value_at \
         settling_error_pct worst report
 
@@ -240,6 +240,35 @@ proc measure::gain_at {freqs gains_db f} {
     set next [expr {$index + 1}]
     return [Between [lindex $logFreqs $index] [lindex $gains $index] \
         [lindex $logFreqs $next] [lindex $gains $next] $logF]
+}
+
+# Highest gain from f1 to f2 and the frequency where it lies
+# The band edges count, interpolated, so a response that is still falling
+# into the band reports its edge. A tie keeps the lower frequency.
+proc measure::peak_between {freqs gains_db f1 f2} {
+    lassign [FrequencyGrid $freqs $gains_db peak_between] freqs gains
+    set f1 [Number $f1 "peak_between: lower frequency"]
+    set f2 [Number $f2 "peak_between: upper frequency"]
+    if {$f1 >= $f2} {
+        error "peak_between: lower frequency $f1 is not below upper frequency $f2"
+    }
+    InRange $freqs $f1 peak_between "lower frequency"
+    InRange $freqs $f2 peak_between "upper frequency"
+
+    set peak [gain_at $freqs $gains $f1]
+    set where $f1
+    foreach f $freqs gain $gains {
+        if {$f > $f1 && $f < $f2 && $gain > $peak} {
+            set peak $gain
+            set where $f
+        }
+    }
+    set edge [gain_at $freqs $gains $f2]
+    if {$edge > $peak} {
+        set peak $edge
+        set where $f2
+    }
+    return [list $peak $where]
 }
 
 # Trim code selection

@@ -5,6 +5,7 @@ source [file join [file dirname [file normalize [info script]]] biquad.tcl]
 
 set code [dict get [filter::search] code]
 set deck [filter::deck response.sp response [list CODE $code]]
+foreach name {response.txt ripple.txt stopband.txt} { file delete [file join [file dirname $deck] $name] }
 set log [filter::run $deck]
 
 set rows [measure::read_columns [file join [file dirname $deck] response.txt] 2]
@@ -21,6 +22,12 @@ measure::report fc_khz [expr {$fc / 1e3}]
 foreach frequency {400e3 1e6 4e6 10e6} {
     measure::report gain_[expr {int($frequency / 1e3)}]k_db [measure::gain_at $freqs $gains $frequency]
 }
+
+# Report the highest gain from 2 to 20 MHz on the fine sweep
+set rows [measure::read_columns [file join [file dirname $deck] stopband.txt] 2]
+lassign [measure::peak_between [measure::column $rows 0] [measure::column $rows 1] 2e6 20e6] peak where
+measure::report gain_peak_hf_db $peak
+measure::report gain_peak_hf_khz [expr {$where / 1e3}]
 
 # Report the signal on vcm, which a driver must not follow
 set rows [measure::read_columns [file join [file dirname $deck] ripple.txt] 2]

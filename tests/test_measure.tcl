@@ -158,6 +158,71 @@ case gain_at_interpolation {
     fails {measure::gain_at $freqs $gains 1.1e6} "*outside the range*" "above range"
 }
 
+# Two resonances on a falling floor, the larger one at high or at low
+proc twoHumpsDb {freqs first second} {
+    set gains {}
+    foreach f $freqs {
+        set floor [expr {-40.0 * log10($f / 1e6)}]
+        set hump [expr {max([humpDb $f 5e6 [lindex $first 0] [lindex $first 1]], [humpDb $f 12e6 [lindex $second 0] [lindex $second 1]])}]
+        lappend gains [expr {max($floor - 45.0, $hump)}]
+    }
+    return $gains
+}
+
+proc humpDb {f centre height q} {
+    set x [expr {$f / $centre}]
+    return [expr {$height - 10.0 * log10(1.0 + ($q * ($x - 1.0 / $x)) ** 2)}]
+}
+
+case peak_between_resonance {
+    set freqs [logGrid 1e6 4e7 200]
+    set gains [twoHumpsDb $freqs {-38.7 3.0} {-50.0 3.0}]
+    lassign [measure::peak_between $freqs $gains 2e6 2e7] peak where
+    within $peak -38.7 0.01 "peak height"
+    near $where 5e6 0.012 "peak frequency"
+}
+
+case peak_between_orders {
+    set freqs [logGrid 1e6 4e7 200]
+    lassign [measure::peak_between $freqs [twoHumpsDb $freqs {-41.0 4.0} {-47.0 4.0}] 2e6 2e7] peak where
+    within $peak -41.0 0.01 "larger hump first"
+    near $where 5e6 0.012 "larger hump first, frequency"
+    lassign [measure::peak_between $freqs [twoHumpsDb $freqs {-47.0 4.0} {-41.0 4.0}] 2e6 2e7] peak where
+    within $peak -41.0 0.01 "larger hump second"
+    near $where 12e6 0.012 "larger hump second, frequency"
+    lassign [measure::peak_between {1e6 2e6 3e6 4e6 5e6} {-50 -42 -45 -42 -60} 1e6 5e6] peak where
+    same [list $peak $where] {-42.0 2000000.0} "tie keeps the lower frequency"
+}
+
+case peak_between_edges {
+    set freqs {1e6 2e6 4e6 1e7 2e7}
+    set gains {-30.0 -42.0 -50.0 -60.0 -40.0}
+    lassign [measure::peak_between $freqs $gains 1.5e6 1e7] peak where
+    within $peak [measure::gain_at $freqs $gains 1.5e6] 1e-12 "falling into the band"
+    within $where 1.5e6 1e-6 "lower edge"
+    lassign [measure::peak_between $freqs $gains 4e6 1.5e7] peak where
+    within $peak [measure::gain_at $freqs $gains 1.5e7] 1e-12 "rising out of the band"
+    within $where 1.5e7 1e-6 "upper edge"
+}
+
+case peak_between_errors {
+    set freqs {1e6 2e6 4e6 1e7 2e7}
+    set gains {-30.0 -42.0 -50.0 -60.0 -40.0}
+    fails {measure::peak_between {} {} 2e6 2e7} "*need at least 2 points*" "empty sweep"
+    fails {measure::peak_between $freqs {-30.0 -42.0 -50.0 -60.0} 2e6 2e7} "*5 points but gains has 4*" \
+        "missing gain"
+    fails {measure::peak_between $freqs {-30.0 -42.0 nan -60.0 -40.0} 2e6 2e7} "*entry 2 is not a number*" \
+        "nan gain"
+    fails {measure::peak_between $freqs {-30.0 -42.0 -50.0 -60.0 -40dB} 2e6 2e7} "*entry 4 is not a number*" \
+        "gain with unit"
+    fails {measure::peak_between {1e6 2e6 2e6 1e7 2e7} $gains 2e6 2e7} "*not strictly increasing*" \
+        "repeated frequency"
+    fails {measure::peak_between $freqs $gains 2e6 3e7} "*upper frequency 30000000.0 is outside*" "band above the sweep"
+    fails {measure::peak_between $freqs $gains 5e5 2e7} "*lower frequency 500000.0 is outside*" "band below the sweep"
+    fails {measure::peak_between $freqs $gains 2e7 2e6} "*not below upper frequency*" "reversed band"
+    fails {measure::peak_between $freqs $gains 2e6 {}} "*upper frequency is not a number*" "missing band edge"
+}
+
 # Trim code selection
 
 set trimPairs {0 80e3 1 91e3 2 99e3 3 108e3 4 117e3}

@@ -163,23 +163,30 @@ destroy all
 * frequency, which split a follower's X/Y gain from its X output impedance.
 alter vin ac = 0
 alter iprobe3 ac = 1
-ac dec 40 10 10meg
+ac dec 40 10 20meg
 wrdata phasors_fb.txt real(v(in)) imag(v(in)) real(v(xdut.xcc1.x1)) imag(v(xdut.xcc1.x1)) real(v(xdut.fb)) imag(v(xdut.fb)) real(v(xdut.v1)) imag(v(xdut.v1)) real(v(xdut.x2)) imag(v(xdut.x2)) real(v(xdut.v2)) imag(v(xdut.v2)) real(v(vcm)) imag(v(vcm)) real(v(out)) imag(v(out))
 destroy all
 alter iprobe3 ac = 0
 alter iprobe4 ac = 1
-ac dec 40 10 10meg
+ac dec 40 10 20meg
 wrdata phasors_x2.txt real(v(in)) imag(v(in)) real(v(xdut.xcc1.x1)) imag(v(xdut.xcc1.x1)) real(v(xdut.fb)) imag(v(xdut.fb)) real(v(xdut.v1)) imag(v(xdut.v1)) real(v(xdut.x2)) imag(v(xdut.x2)) real(v(xdut.v2)) imag(v(xdut.v2)) real(v(vcm)) imag(v(vcm)) real(v(out)) imag(v(out))
 destroy all
 alter iprobe4 ac = 0
 alter vin ac = 1
 
 * Sweep the response and the node phasors from the input
-ac dec 40 10 10meg
+ac dec 40 10 20meg
 let gain = vdb(out)
 wrdata response.txt gain
 wrdata phasors_input.txt real(v(in)) imag(v(in)) real(v(xdut.xcc1.x1)) imag(v(xdut.xcc1.x1)) real(v(xdut.fb)) imag(v(xdut.fb)) real(v(xdut.v1)) imag(v(xdut.v1)) real(v(xdut.x2)) imag(v(xdut.x2)) real(v(xdut.v2)) imag(v(xdut.v2)) real(v(vcm)) imag(v(vcm)) real(v(out)) imag(v(out))
 let ripple = vdb(vcm)
 wrdata ripple.txt ripple
+destroy all
+
+* Sweep the stopband at 200 points a decade
+* A hump of Q 5 then reads within 0.02 dB of its top.
+ac dec 200 1meg 20meg
+let gain = vdb(out)
+wrdata stopband.txt gain
 .endc
 .end
