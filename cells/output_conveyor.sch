@@ -56,8 +56,18 @@ T {X push, W/L 15 at W.L 80 um2,
 a light gate for a fast node a} 1090 -450 0 0 0.2 0.2 {layer=4}
 T {X pull, W.L 80 um2, with M14
 sets the standby from the battery} 1100 -60 0 0 0.2 0.2 {layer=4}
+T {vfp filter, 12 dB
+down at 5 MHz with
+the M9 and M16 gates,
+keeps CC1's ripple
+off node a} -1095 -330 0 0 0.2 0.2 {layer=4}
 T {unused, vbp feeds only
 the conveyor's Z branch} -1060 -548 0 0 0.2 0.2 {layer=4}
+N -1100 -460 -980 -460 {lab=vfp}
+N -980 -460 -980 -440 {lab=vfp}
+N -980 -380 -980 -340 {lab=vfp_filtered}
+N -980 -280 -980 -260 {lab=vddc}
+N -1000 -410 -1030 -410 {lab=vss}
 N -1100 -740 -940 -740 {lab=vdd}
 N -940 -740 -940 -710 {lab=vdd}
 N -1100 -680 -980 -680 {lab=pd}
@@ -186,6 +196,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -330 2 0 {name=CA model=cap_mim_m3_1 W=22
 C {sky130_fd_pr/res_high_po.sym} 1060 -260 2 0 {name=RA W=0.35 L=140 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -130 0 0 {name=CB model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1060 -200 0 0 {name=RB W=0.35 L=140 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -980 -410 0 0 {name=RF W=0.35 L=190 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -980 -310 0 0 {name=CF model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} -1030 -410 0 0 {name=l57 lab=vss}
+C {lab_wire.sym} -980 -360 0 0 {name=l58 lab=vfp_filtered}
+C {lab_pin.sym} -980 -260 0 0 {name=l59 lab=vddc}
 C {lab_wire.sym} -300 -600 0 0 {name=l1 lab=vddc}
 C {lab_pin.sym} -910 -680 0 1 {name=l2 lab=vdd}
 C {lab_wire.sym} -860 -180 0 0 {name=l3 lab=ys}
@@ -217,7 +232,7 @@ C {lab_pin.sym} 160 -300 0 1 {name=l28 lab=vss}
 C {lab_wire.sym} 300 -370 0 0 {name=l29 lab=a}
 C {lab_wire.sym} -40 -390 0 0 {name=l30 lab=mirror}
 C {lab_wire.sym} -130 -490 0 1 {name=l31 lab=m7}
-C {lab_pin.sym} -170 -440 0 0 {name=l32 lab=vfp}
+C {lab_pin.sym} -170 -440 0 0 {name=l32 lab=vfp_filtered}
 C {lab_pin.sym} -160 -540 0 0 {name=l33 lab=vddc}
 C {lab_pin.sym} -100 -440 0 1 {name=l34 lab=vddc}
 C {lab_pin.sym} 160 -540 0 1 {name=l35 lab=vddc}
@@ -226,7 +241,7 @@ C {lab_pin.sym} 550 -520 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 560 -420 0 0 {name=l38 lab=vbpd}
 C {lab_pin.sym} 630 -420 0 1 {name=l39 lab=vddc}
 C {lab_wire.sym} 780 -90 0 0 {name=l40 lab=b}
-C {lab_pin.sym} 640 -230 0 0 {name=l41 lab=vfp}
+C {lab_pin.sym} 640 -230 0 0 {name=l41 lab=vfp_filtered}
 C {lab_pin.sym} 710 -230 0 1 {name=l42 lab=vddc}
 C {lab_pin.sym} 900 -230 0 1 {name=l43 lab=vfn}
 C {lab_pin.sym} 830 -230 0 0 {name=l44 lab=vss}
