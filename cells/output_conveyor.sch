@@ -66,7 +66,7 @@ the conveyor's Z branch} -1060 -548 0 0 0.2 0.2 {layer=4}
 N -1100 -460 -980 -460 {lab=vfp}
 N -980 -460 -980 -440 {lab=vfp}
 N -980 -380 -980 -340 {lab=vfp_filtered}
-N -980 -280 -980 -260 {lab=vddc}
+N -980 -280 -980 -260 {lab=vdd}
 N -1000 -410 -1030 -410 {lab=vss}
 N -1100 -740 -940 -740 {lab=vdd}
 N -940 -740 -940 -710 {lab=vdd}
@@ -200,7 +200,7 @@ C {sky130_fd_pr/res_high_po.sym} -980 -410 0 0 {name=RF W=0.35 L=190 model=res_h
 C {sky130_fd_pr/cap_mim_m3_1.sym} -980 -310 0 0 {name=CF model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} -1030 -410 0 0 {name=l57 lab=vss}
 C {lab_wire.sym} -980 -360 0 0 {name=l58 lab=vfp_filtered}
-C {lab_pin.sym} -980 -260 0 0 {name=l59 lab=vddc}
+C {lab_pin.sym} -980 -260 0 0 {name=l59 lab=vdd}
 C {lab_wire.sym} -300 -600 0 0 {name=l1 lab=vddc}
 C {lab_pin.sym} -910 -680 0 1 {name=l2 lab=vdd}
 C {lab_wire.sym} -860 -180 0 0 {name=l3 lab=ys}

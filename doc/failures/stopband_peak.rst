@@ -36,7 +36,7 @@ The rest of the hump comes through v2. Gb's gate and well capacitance couples th
 Fix
 ---
 
-The output conveyor takes the gates of M9 and M16 from vfp through a low-pass filter, RF (res_high_po, W 0.35 um, L 190 um) with CF (MIM, 16 um square) to vddc. With the two gates it passes vfp 2 dB down at 1 MHz and 12 dB down at 5 MHz (probe deck, ff_hot). No current flows in RF, so the operating point is unchanged. CC6 uses the same cell. CC1 and CC2 are left as they are, because the core conveyor and the drawn input conveyor are not changed for this fault. A conveyor with more gain margin near 5 MHz would remove the source.
+The output conveyor takes the gates of M9 and M16 from vfp through a low-pass filter, RF (res_high_po, W 0.35 um, L 190 um) with CF (MIM, 16 um square) to vdd. With the two gates it passes vfp 2 dB down at 1 MHz and 12 dB down at 5 MHz (probe deck, ff_hot). No current flows in RF, so the operating point is unchanged. CF returns to vdd and not to vddc, because vddc rises with the header when pd falls and kicked the filtered node. With CF on vddc the start-up bench at ss_cold settled in 7.20 us against 6.71 us before the filter, and with CF on vdd it settles in 6.80 us (`signoff sim signoff/leoc.toml startup --corner ss_cold`). CC6 uses the same cell. CC1 and CC2 are left as they are, because the core conveyor and the drawn input conveyor are not changed for this fault. A conveyor with more gain margin near 5 MHz would remove the source.
 
 The figures below come from `signoff sim signoff/leoc.toml response --corner CORNER` and `stability` at each corner, before the fix with the new row and after it. Each peak is given with its frequency.
 
