@@ -38,16 +38,21 @@ Fix
 
 The output conveyor takes the gates of M9 and M16 from vfp through a low-pass filter, RF (res_high_po, W 0.35 um, L 190 um) with CF (MIM, 16 um square) to vdd. With the two gates it passes vfp 2 dB down at 1 MHz and 12 dB down at 5 MHz (probe deck, ff_hot). No current flows in RF, so the operating point is unchanged. CF returns to vdd and not to vddc, because vddc rises with the header when pd falls and kicked the filtered node. With CF on vddc the start-up bench at ss_cold settled in 7.20 us against 6.71 us before the filter, and with CF on vdd it settles in 6.80 us (`signoff sim signoff/leoc.toml startup --corner ss_cold`). CC6 uses the same cell. CC1 and CC2 are left as they are, because the core conveyor and the drawn input conveyor are not changed for this fault. A conveyor with more gain margin near 5 MHz would remove the source.
 
-The figures below come from `signoff sim signoff/leoc.toml response --corner CORNER` and `stability` at each corner, before the fix with the new row and after it. Each peak is given with its frequency.
+With the filter alone the hump was gone at ff_hot (-57.6 dB at 4.47 MHz, -51.1 dB at 5.63 MHz), and the highest point from 2 to 20 MHz was the lower band edge, -43.2 dB at 2.0 MHz, where the response is still falling. That is 2.0 dB higher than before, because the vfp path had partly cancelled the v2 path at 2 MHz. The level there is set by the line coupling above and not by a ringing loop, and it missed the design target of -45 dB. The pin resistor is therefore 40 kOhm (res_high_po, W 0.35 um, L 39 um) instead of 20 kOhm, which with the 2 pF load puts a pole near 2 MHz. It costs 0.12 to 0.17 dB at 400 kHz (response bench at the three corners, against the filter alone), and it moves the ideal-response error of the function bench toward zero at ff_hot, where the response sits above the ideal one.
+
+The figures below come from `signoff sim signoff/leoc.toml BENCH --corner CORNER`, before the fix with the new row and after both changes. Each peak is given with its frequency.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain_peak_hf_db, before (dB) | -45.9 at 4.58 MHz | -53.4 at 2.0 MHz | -38.6 at 4.90 MHz |
-| gain_peak_hf_db, after (dB) | -48.7 at 2.0 MHz | -52.1 at 2.0 MHz | -43.3 at 2.0 MHz |
-| gain_4000k_db, before and after (dB) | -48.1, -50.2 | -56.2, -55.6 | -46.2, -48.9 |
-| gain_10000k_db, before and after (dB) | -63.3, -66.2 | -65.8, -66.9 | -58.1, -64.9 |
-| Follower phase margin after, worst of six (deg) | 72.2 (CC4) | 80.2 (CC4) | 64.0 (CC1) |
-| CC5 and CC6 margin after (deg) | 82.6, 102.3 | 93.8, 105.9 | 75.8, 97.0 |
+| response.gain_peak_hf_db, before (dB) | -45.9 at 4.58 MHz | -53.4 at 2.0 MHz | -38.6 at 4.90 MHz |
+| response.gain_peak_hf_db, after (dB) | -51.6 at 2.0 MHz | -55.1 at 2.0 MHz | -45.9 at 2.0 MHz |
+| response.gain_4000k_db, before and after (dB) | -48.1, -54.4 | -56.2, -59.6 | -46.2, -53.0 |
+| response.gain_10000k_db, before and after (dB) | -63.3, -67.4 | -65.8, -68.2 | -58.1, -66.3 |
+| response.gain_400k_db, before and after (dB) | -23.64, -23.77 | -24.70, -24.86 | -22.99, -23.08 |
+| response.fc_khz, before and after | 100.45, 100.35 | 101.46, 101.33 | 99.52, 99.44 |
+| stability.phase_margin_deg, after (worst of six) | 72.2 (CC4) | 80.2 (CC4) | 64.0 (CC1) |
+| CC5 and CC6 margin, after (deg) | 90.9, 102.3 | 98.1, 105.9 | 84.5, 97.0 |
 | CC1 loop gain at -180 degrees (dB) | -8.2 at 4.92 MHz | -11.6 at 4.92 MHz | -6.8 at 5.15 MHz |
+| function.response_error_db, after | | 0.70 | 1.02 |
 
-The hump is gone at ff_hot (-57.6 dB at 4.47 MHz, -51.1 dB at 5.63 MHz), and at every corner the highest point is now the lower band edge, where the response is still falling. There it is 2.0 dB higher than before at ff_hot and 1.3 dB higher at ss_cold, because the vfp path had partly cancelled the v2 path at 2 MHz. That level is set by the line coupling above and not by a ringing loop, so it misses the design target of -45 dB at ff_hot while it meets the -40 dB row. A 40 kOhm pin resistor brought it to -45.7 dB in a probe deck at ff_hot, for about 0.13 dB more loss at 400 kHz into the 2 pF load, and it is not taken here.
+The CC1 row comes from the stability bench's deck swept at 50 points a decade. The follower margins before the fix were the same within 0.3 degrees for CC1 to CC4 at ff_hot, with CC5 at 75.7 degrees.
