@@ -25,11 +25,10 @@ xcc3 v2 fb pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss feedback_conveyor
 * it has no Z branch and its own compensation for the 2 pF pin load
 xcc5 v2 out_drive pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss output_conveyor
 
-* Pin series resistor, 40 kOhm
-* With the 2 pF pin load it puts a pole near 2 MHz, which keeps the load off
-* CC5's loop and the feed-through of the tuning lines under -45 dB from 2 MHz
-* up at ff_hot. It costs up to 0.17 dB at 400 kHz.
-xrout out_drive out vss sky130_fd_pr__res_high_po w=0.35 l=39
+* Pin series resistor, 20 kOhm
+* It takes the 2 pF pin load off CC5's loop above 4 MHz and rolls off the
+* follower loops' peaking near 5 MHz; at 400 kHz it costs 0.01 dB.
+xrout out_drive out vss sky130_fd_pr__res_high_po w=0.35 l=19
 
 * Common-mode return CC4, a follower with a stronger X stage and no Z branch
 xcc4 vcm_ref vcm pd vbn vbp vfn vfp vcn vbnd vbpd vdd vss vcm_buffer

@@ -38,9 +38,9 @@ Fix
 
 The output conveyor takes the gates of M9 and M16 from vfp through a low-pass filter, RF (res_high_po, W 0.35 um, L 190 um) with CF (MIM, 16 um square) to vdd. With the two gates it passes vfp 2 dB down at 1 MHz and 12 dB down at 5 MHz (probe deck, ff_hot). No current flows in RF, so the operating point is unchanged. CF returns to vdd and not to vddc, because vddc rises with the header when pd falls and kicked the filtered node. With CF on vddc the start-up bench at ss_cold settled in 7.20 us against 6.71 us before the filter, and with CF on vdd it settles in 6.80 us (`signoff sim signoff/leoc.toml startup --corner ss_cold`). CC6 uses the same cell. CC1 and CC2 are left as they are, because the core conveyor and the drawn input conveyor are not changed for this fault. A conveyor with more gain margin near 5 MHz would remove the source.
 
-With the filter alone the hump was gone at ff_hot (-57.6 dB at 4.47 MHz, -51.1 dB at 5.63 MHz), and the highest point from 2 to 20 MHz was the lower band edge, -43.2 dB at 2.0 MHz, where the response is still falling. That is 2.0 dB higher than before, because the vfp path had partly cancelled the v2 path at 2 MHz. The level there is set by the line coupling above and not by a ringing loop, and it missed the design target of -45 dB. The pin resistor is therefore 40 kOhm (res_high_po, W 0.35 um, L 39 um) instead of 20 kOhm, which with the 2 pF load puts a pole near 2 MHz. It costs 0.12 to 0.17 dB at 400 kHz (response bench at the three corners, against the filter alone), and it moves the ideal-response error of the function bench toward zero at ff_hot, where the response sits above the ideal one.
+With the filter the hump is gone at ff_hot (-57.6 dB at 4.47 MHz, -51.1 dB at 5.63 MHz), and the highest point from 2 to 20 MHz is the lower band edge, -43.2 dB at 2.0 MHz, where the response is still falling. That is 2.0 dB higher than before, because the vfp path had partly cancelled the v2 path at 2 MHz. The level there is set by the line coupling above and not by a ringing loop. It meets the -40 dB row but not the design target of -45 dB. A 40 kOhm pin resistor, with the 2 pF load, puts a pole near 2 MHz and brings the peak to -45.9 dB at ff_hot, for 0.12 to 0.17 dB less gain at 400 kHz. The pin resistor was kept at 20 kOhm, because its value is the output impedance that the datasheet gives the next stage, and the row is met without it.
 
-The figures below come from `signoff sim signoff/leoc.toml BENCH --corner CORNER`, before the fix with the new row and after both changes. Each peak is given with its frequency.
+The figures below come from `signoff sim signoff/leoc.toml BENCH --corner CORNER`, before the fix with the new row and after the filter with a 40 kOhm pin resistor, which was then put back to 20 kOhm. Each peak is given with its frequency. The response bench of the final circuit, with 20 kOhm, is given in the design review.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
