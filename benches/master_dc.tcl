@@ -59,7 +59,7 @@ foreach code $codes {
     }
     set swing [expr {$vtp - $vtn}]
     set threshold [expr {$vth - $vtr}]
-    set g [expr {$ig / 0.01}]
+    set g [expr {abs($ig) / 0.01}]
     set capacitance [expr {16 * $unit}]
     set rate [expr {$iz / (8 * $unit)}]
     set fm [expr {$iz / $swing / (2 * $pi * $capacitance)}]
