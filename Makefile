@@ -12,7 +12,7 @@ SEQUENCER := $(BUILD)/sequencer/sequencer.spice
 
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists sequencer layout model picture schematics compare test tt signoff crossings records figures model-codes model-noise clean
+.PHONY: all netlists sequencer layout model picture schematics compare test tt signoff crossings master-dc records figures model-codes model-noise clean
 
 all: netlists sequencer layout model
 
@@ -97,6 +97,14 @@ crossings: all
 		signoff sim flow/crossings.toml $$bench --samples 0 > $(BUILD)/crossings/$$bench.log 2>&1 || status=1; \
 		cat $(BUILD)/crossings/$$bench.log; \
 	done; exit $$status
+
+# The tuning master's ramp against the filter's cutoff at every code, at the
+# three corners and the crossings, outside CI; the logs are kept in
+# build/master_dc
+master-dc: all
+	@mkdir -p $(BUILD)/master_dc
+	signoff sim flow/crossings.toml master_dc --samples 0 --out $(BUILD)/signoff/master_dc > $(BUILD)/master_dc/master_dc.log 2>&1; \
+		status=$$?; cat $(BUILD)/master_dc/master_dc.log; exit $$status
 
 # The model's response at every code and its noise spectrum, at the typical
 # corner and outside CI; the logs are kept in build/model

@@ -50,6 +50,20 @@ set controls [join [list \
     [control rst $resets] \
     [control az $resets] \
     [control strobe $strobes]] \n]
+
+# Add breakpoints every 100 ps while the comparator's latch resolves
+# ngspice's step control alone steps over the regeneration and can settle the
+# latch on the wrong side. The corners of a piecewise-linear source are
+# breakpoints, so one that toggles every 100 ps for 100 ns after each strobe
+# holds the step there; it drives only its own resistor.
+set points [list "0 0"]
+foreach start $starts {
+    set latch [expr {round(($start + $period) * 1e10)}]
+    for {set tick 0} {$tick <= 1000} {incr tick} {
+        lappend points [format "%.1fn %d" [expr {($latch + $tick) / 10.0}] [expr {$tick % 2}]]
+    }
+}
+append controls "\nvlatch latch 0 pwl([join $points { }])\nrlatch latch 0 1meg"
 set path [file join $folder controls.inc]
 set channel [open $path w]
 puts $channel "* Loop controls from the bench clock, written by benches/tuning.tcl"

@@ -165,8 +165,8 @@ N 220 500 320 500 {lab=m}
 N 320 500 420 500 {lab=m}
 N 220 500 220 530 {lab=m}
 N 420 500 420 530 {lab=m}
-C {sky130_fd_pr/nfet_01v8.sym} 200 560 0 0 {name=MRN W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 400 560 0 0 {name=MRP W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 560 0 0 {name=MRN W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 560 0 0 {name=MRP W=4 L=0.35 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 220 560 260 560 {lab=vss}
 C {lab_pin.sym} 260 560 0 1 {name=l31 sig_type=std_logic lab=vss}
 N 420 560 460 560 {lab=vdd}
@@ -175,9 +175,10 @@ N 180 560 140 560 {lab=rst}
 C {lab_pin.sym} 140 560 0 0 {name=l33 sig_type=std_logic lab=rst}
 N 380 560 340 560 {lab=rst_b}
 C {lab_pin.sym} 340 560 0 0 {name=l34 sig_type=std_logic lab=rst_b}
-T {MRN, MRP: reset CM to CC_F's X, a driven node,
-in 0.1 us; short for little charge, which the
-comparator's double sampling removes anyway} 480 500 0 0 0.2 0.2 {layer=4}
+T {MRN, MRP: LVT, so the gate still opens with rn
+at mid-supply at ss_cold; short for little charge,
+which the comparator's double sampling removes.
+CM resets to rn in 0.3 us.} 480 500 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} -620 640 0 0 {name=MENP W=0.84 L=0.5 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -620 760 0 0 {name=MENN W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -600 610 -600 590 {lab=vdd}
