@@ -675,3 +675,23 @@ proc measure::lag_deg {real imag} {
     }
     return [expr {-$phase}]
 }
+
+# Largest distance outside the span between two levels, from one time to another
+proc measure::excursion {times values from to start final} {
+    set start [Number $start "excursion: start level"]
+    set final [Number $final "excursion: final level"]
+    lassign [extremes $times $values $from $to] low high
+    return [expr {max(0.0, $high - max($start, $final), min($start, $final) - $low)}]
+}
+
+# Largest |first - second| from one time to another, on a shared time grid
+proc measure::largest_difference {times first second from to} {
+    lassign [Grid $times $first largest_difference times "first values"] times first
+    lassign [Grid $times $second largest_difference times "second values"] times second
+    set difference {}
+    foreach a $first b $second {
+        lappend difference [expr {$a - $b}]
+    }
+    lassign [extremes $times $difference $from $to] low high
+    return [expr {max(abs($low), abs($high))}]
+}

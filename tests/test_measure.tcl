@@ -523,6 +523,35 @@ case extremes_window {
     fails {measure::extremes $times {9 3 -2} 1 3} "*points*" "short column"
 }
 
+case excursion_span {
+    # The span runs from 0.9 to 1.0 whichever level comes first
+    set times {0 1 2 3 4 5}
+    set values {0.9 0.86 0.95 1.07 1.0 1.0}
+    within [measure::excursion $times $values 0 5 0.9 1.0] 0.07 1e-12 "above the span"
+    within [measure::excursion $times $values 0 5 1.0 0.9] 0.07 1e-12 "levels in the other order"
+    within [measure::excursion $times $values 0 2 0.9 1.0] 0.04 1e-12 "below the span"
+    within [measure::excursion $times [lreverse $values] 0 5 0.9 1.0] 0.07 1e-12 "record reversed"
+    within [measure::excursion $times {0.9 0.92 0.97 1.0 1.0 1.0} 0 5 0.9 1.0] 0.0 1e-12 "inside the span"
+    fails {measure::excursion $times $values 0 5 0.9 nan} "*final level is not a number*" "garbled level"
+    fails {measure::excursion $times {0.9 0.86 x 1.07 1.0 1.0} 0 5 0.9 1.0} "*not a number*" "garbled value"
+    fails {measure::excursion $times {0.9 0.86} 0 5 0.9 1.0} "*points*" "short column"
+    fails {measure::excursion $times $values 4.2 4.8 0.9 1.0} "*no sample*" "window between samples"
+}
+
+case largest_difference_window {
+    # out leaves vcm by 0.03 below and 0.05 above inside the window
+    set times {0 1 2 3 4}
+    set vcm {0.9 0.9 0.9 0.9 0.9}
+    set out {1.5 0.87 0.95 0.9 0.2}
+    within [measure::largest_difference $times $out $vcm 1 3] 0.05 1e-12 "above is larger"
+    within [measure::largest_difference $times $vcm $out 1 3] 0.05 1e-12 "operands swapped"
+    within [measure::largest_difference $times {0.9 0.85 0.93 0.9 0.9} $vcm 1 3] 0.05 1e-12 "below is larger"
+    within [measure::largest_difference $times $out $vcm 0 4] 0.7 1e-12 "whole record"
+    fails {measure::largest_difference $times $out {0.9 0.9 0.9} 1 3} "*points*" "short column"
+    fails {measure::largest_difference $times {1.5 0.87 inf 0.9 0.2} $vcm 1 3} "*not a number*" "garbled value"
+    fails {measure::largest_difference $times $out $vcm 3 1} "*not before*" "reversed window"
+}
+
 case noise_groups_sum {
     # Devices of one block add in squares: 3 and 4 uV give 5 uV
     set text [readFile [file join $root tests cases noise_totals.txt]]
