@@ -17,6 +17,6 @@ tran 0.05u 90u 0 0.05u
 let vo = v(out)
 let sgp = v(vdd) - v(xdut.xcore.vbp)
 let sgpd = v(vdd) - v(xdut.xcore.vbpd)
-wrdata wakeup.txt vo v(ready) v(pd) v(xdut.xcore.vbn) sgp v(xdut.xcore.vbnd) sgpd
+wrdata wakeup.txt vo v(ready) v(pd) v(xdut.xcore.vbn) sgp v(xdut.xcore.vbnd) sgpd v(vcm) v(xdut.clamp)
 .endc
 .end
