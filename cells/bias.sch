@@ -31,14 +31,16 @@ T {kicks the multiplier
 on the rising pdb edge} 100 455 0 0 0.2 0.2 {layer=4}
 T {no kick in
 power-down} 190 608 0 0 0.2 0.2 {layer=4}
-T {pulls vfp down with
-the kick, because
-the gates on vfp
-hold too much charge
-for its 0.25 uA} 450 608 0 0 0.2 0.2 {layer=4}
-T {pulls vbpd down
-with the kick, for
-the same reason} 710 608 0 0 0.2 0.2 {layer=4}
+T {brings vfp down with
+the kick, sized to land
+near its level, not at
+vss, where M16 would
+tip a conveyor's
+class AB stage to pull} 450 608 0 0 0.2 0.2 {layer=4}
+T {brings vbpd down
+with the kick, weak
+so that M18 never
+leads M19} 710 608 0 0 0.2 0.2 {layer=4}
 T {start-up kick} 970 608 0 0 0.2 0.2 {layer=4}
 T {PMOS bias unit} 1130 108 0 0 0.2 0.2 {layer=4}
 T {PMOS bias unit} 1470 108 0 0 0.2 0.2 {layer=4}
@@ -102,10 +104,12 @@ of the pair} 4390 108 0 0 0.2 0.2 {layer=4}
 T {resistor replica,
 balance point
 of the pair} 4390 608 0 0 0.2 0.2 {layer=4}
-T {2 pF holds vcm_ref against
-the signal that the tuning
-gates and wells couple
-into the replica} 4575 700 0 0 0.2 0.2 {layer=4}
+T {four 30 x 30 um units, 7 pF:
+hold vcm_ref against the signal
+that the tuning gates and wells
+couple into the replica, and
+against the start-up charge of
+the CC4 and CC6 input pairs} 4575 700 0 0 0.2 0.2 {layer=4}
 N -1800 -140 -180 -140 {lab=vdd}
 N -260 0 4360 0 {lab=vddb}
 N -1800 820 4560 820 {lab=vss}
@@ -118,19 +122,19 @@ N -1460 580 -1460 820 {lab=vss}
 N -1640 80 -1640 580 {lab=pd}
 N -1600 110 -1600 550 {lab=pdb}
 N -1800 330 -1640 330 {lab=pd}
-N -1600 160 -600 160 {lab=pdb}
+N -1600 160 -800 160 {lab=pdb}
 N -1640 470 -800 470 {lab=pd}
 N -1340 -140 -1340 50 {lab=vdd}
 N -1340 80 -1260 80 {lab=vdd}
 N -1260 -140 -1260 80 {lab=vdd}
-N -1400 80 -1380 80 {lab=pdb}
-N -1400 80 -1400 160 {lab=pdb}
+N -1400 80 -1380 80 {lab=pdbs}
+N -1400 80 -1400 120 {lab=pdbs}
 N -1340 110 -1340 130 {lab=vbp}
 N -1140 -140 -1140 50 {lab=vdd}
 N -1140 80 -1060 80 {lab=vdd}
 N -1060 -140 -1060 80 {lab=vdd}
-N -1200 80 -1180 80 {lab=pdb}
-N -1200 80 -1200 160 {lab=pdb}
+N -1200 80 -1180 80 {lab=pdbs}
+N -1200 80 -1200 120 {lab=pdbs}
 N -1140 110 -1140 130 {lab=vfp}
 N -940 -140 -940 50 {lab=vdd}
 N -940 80 -860 80 {lab=vdd}
@@ -147,8 +151,8 @@ N -740 110 -740 130 {lab=mb}
 N -540 -140 -540 50 {lab=vdd}
 N -540 80 -460 80 {lab=vdd}
 N -460 -140 -460 80 {lab=vdd}
-N -600 80 -580 80 {lab=pdb}
-N -600 80 -600 160 {lab=pdb}
+N -600 80 -580 80 {lab=pdbs}
+N -600 80 -600 120 {lab=pdbs}
 N -540 110 -540 130 {lab=vbpd}
 N -1340 610 -1340 820 {lab=vss}
 N -1340 580 -1260 580 {lab=vss}
@@ -411,8 +415,8 @@ C {sky130_fd_pr/pfet_01v8.sym} -120 260 0 0 {name=MS6 W=0.42 L=15 nf=1 mult=1 ad
 C {sky130_fd_pr/nfet_01v8.sym} -120 580 0 0 {name=MS3 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 60 400 0 0 {name=CS model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 140 580 0 0 {name=MS4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 580 0 0 {name=MU1 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 660 580 0 0 {name=MU2 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 580 0 0 {name=MU1 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 660 580 0 0 {name=MU2 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 920 580 0 0 {name=MS1 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 80 0 1 {name=MC W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1420 80 0 0 {name=MD W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -446,7 +450,7 @@ C {sky130_fd_pr/res_high_po.sym} 3940 170 0 0 {name=RWP W=0.35 L=500 model=res_h
 C {sky130_fd_pr/res_high_po.sym} 3940 480 0 0 {name=RWN W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4340 80 0 0 {name=MR1 W=0.42 L=14 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4340 580 0 0 {name=MR2 W=1.9 L=14 nf=1 mult=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 nrd=0.1526 nrs=0.1526 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4560 660 0 0 {name=CR model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4560 660 0 0 {name=CR model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {lab_wire.sym} 160 0 0 0 {name=l1 sig_type=std_logic lab=vddb}
 C {lab_wire.sym} -1480 160 0 0 {name=l2 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} -1340 130 0 1 {name=l3 sig_type=std_logic lab=vbp}
@@ -490,3 +494,188 @@ C {lab_wire.sym} 2400 210 0 0 {name=l40 sig_type=std_logic lab=spd}
 C {lab_wire.sym} 2400 660 0 0 {name=l41 sig_type=std_logic lab=sqd}
 C {lab_wire.sym} 2640 210 0 0 {name=l42 sig_type=std_logic lab=fa}
 C {lab_wire.sym} 2880 470 0 0 {name=l43 sig_type=std_logic lab=fb}
+C {lab_pin.sym} -1400 120 0 1 {name=l44 sig_type=std_logic lab=pdbs}
+C {lab_pin.sym} -1200 120 0 1 {name=l45 sig_type=std_logic lab=pdbs}
+C {lab_pin.sym} -600 120 0 1 {name=l46 sig_type=std_logic lab=pdbs}
+T {Late clamp release} -1700 1020 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} -1500 1200 0 0 {name=RDL W=0.35 L=240 model=res_high_po spiceprefix=X mult=1}
+N -1500 1170 -1500 1120 {lab=pdb}
+C {lab_pin.sym} -1500 1120 0 1 {name=l47 sig_type=std_logic lab=pdb}
+N -1520 1200 -1580 1200 {lab=vss}
+C {lab_pin.sym} -1580 1200 0 0 {name=l48 sig_type=std_logic lab=vss}
+N -1500 1230 -1500 1260 {lab=pdbs}
+N -1500 1260 -1340 1260 {lab=pdbs}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1340 1300 0 0 {name=CDL model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+N -1340 1330 -1340 1370 {lab=vss}
+C {lab_pin.sym} -1340 1370 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {lab_wire.sym} -1420 1260 0 0 {name=l50 sig_type=std_logic lab=pdbs}
+T {200 kOhm with 0.5 pF holds the vbp, vfp
+and vbpd clamps on for about 0.1 us after
+pd falls, while every vddc and vddb rises,
+so that the gate charge on these lines
+does not lift them 0.7 V above vdd} -1700 1400 0 0 0.2 0.2 {layer=4}
+T {Start-up kicks on vcn and vbp} -1000 1020 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} -900 1250 0 0 {name=MUC W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -880 1220 -880 1170 {lab=vddb}
+C {lab_pin.sym} -880 1170 0 1 {name=l51 sig_type=std_logic lab=vddb}
+N -920 1250 -980 1250 {lab=su}
+C {lab_pin.sym} -980 1250 0 0 {name=l52 sig_type=std_logic lab=su}
+N -880 1280 -880 1330 {lab=vcn}
+C {lab_pin.sym} -880 1330 0 1 {name=l53 sig_type=std_logic lab=vcn}
+N -880 1250 -820 1250 {lab=vss}
+C {lab_pin.sym} -820 1250 0 1 {name=l54 sig_type=std_logic lab=vss}
+T {lifts vcn with the kick,
+so the cascodes of every
+input stage conduct when
+vbn comes up} -1000 1400 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} -560 1250 0 0 {name=MUP W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -540 1220 -540 1170 {lab=vbp}
+C {lab_pin.sym} -540 1170 0 1 {name=l55 sig_type=std_logic lab=vbp}
+N -580 1250 -640 1250 {lab=su}
+C {lab_pin.sym} -640 1250 0 0 {name=l56 sig_type=std_logic lab=su}
+N -540 1280 -540 1330 {lab=vss}
+C {lab_pin.sym} -540 1330 0 1 {name=l57 sig_type=std_logic lab=vss}
+N -540 1250 -480 1250 {lab=vss}
+C {lab_pin.sym} -480 1250 0 1 {name=l58 sig_type=std_logic lab=vss}
+T {brings vbp down with
+the kick, so vfn, vbnd
+and vcn follow at ss_cold} -660 1400 0 0 0.2 0.2 {layer=4}
+T {vcm_ref at mid-supply in power-down} 3300 1020 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 1150 0 0 {name=MRKS W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3520 1120 3520 1080 {lab=vdd}
+C {lab_pin.sym} 3520 1080 0 1 {name=l59 sig_type=std_logic lab=vdd}
+N 3480 1150 3420 1150 {lab=pdb}
+C {lab_pin.sym} 3420 1150 0 0 {name=l60 sig_type=std_logic lab=pdb}
+N 3520 1150 3580 1150 {lab=vdd}
+N 3520 1180 3520 1200 {lab=rtop}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 1230 0 0 {name=MRKT0 W=0.75 L=20 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0.3867 nrs=0.3867 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 3480 1230 3460 1230 {lab=vcm_ref}
+N 3520 1230 3580 1230 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 1310 0 0 {name=MRKT1 W=0.75 L=20 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0.3867 nrs=0.3867 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 3480 1310 3460 1310 {lab=vcm_ref}
+N 3520 1310 3580 1310 {lab=vdd}
+N 3520 1260 3520 1280 {lab=rt1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 1390 0 0 {name=MRKT2 W=0.75 L=20 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0.3867 nrs=0.3867 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 3480 1390 3460 1390 {lab=vcm_ref}
+N 3520 1390 3580 1390 {lab=vdd}
+N 3520 1340 3520 1360 {lab=rt2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 1470 0 0 {name=MRKT3 W=0.75 L=20 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0.3867 nrs=0.3867 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 3480 1470 3460 1470 {lab=vcm_ref}
+N 3520 1470 3580 1470 {lab=vdd}
+N 3520 1420 3520 1440 {lab=rt3}
+N 3460 1230 3460 1500 {lab=vcm_ref}
+N 3580 1150 3580 1470 {lab=vdd}
+N 3460 1500 3700 1500 {lab=vcm_ref}
+C {lab_pin.sym} 3700 1500 0 1 {name=l61 sig_type=std_logic lab=vcm_ref}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 1550 0 0 {name=MRKB0 W=0.75 L=20 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0.3867 nrs=0.3867 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 3480 1550 3460 1550 {lab=rbot}
+N 3520 1550 3560 1550 {lab=vcm_ref}
+N 3520 1500 3520 1520 {lab=vcm_ref}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 1630 0 0 {name=MRKB1 W=0.75 L=20 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0.3867 nrs=0.3867 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 3480 1630 3460 1630 {lab=rbot}
+N 3520 1630 3560 1630 {lab=vcm_ref}
+N 3520 1580 3520 1600 {lab=rb1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 1710 0 0 {name=MRKB2 W=0.75 L=20 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0.3867 nrs=0.3867 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 3480 1710 3460 1710 {lab=rbot}
+N 3520 1710 3560 1710 {lab=vcm_ref}
+N 3520 1660 3520 1680 {lab=rb2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 1790 0 0 {name=MRKB3 W=0.75 L=20 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0.3867 nrs=0.3867 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 3480 1790 3460 1790 {lab=rbot}
+N 3520 1790 3560 1790 {lab=vcm_ref}
+N 3520 1740 3520 1760 {lab=rb3}
+N 3460 1550 3460 1820 {lab=rbot}
+N 3560 1500 3560 1790 {lab=vcm_ref}
+N 3520 1820 3520 1840 {lab=rbot}
+N 3460 1820 3520 1820 {lab=rbot}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 1870 0 0 {name=MRKN W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3480 1870 3420 1870 {lab=pd}
+C {lab_pin.sym} 3420 1870 0 0 {name=l62 sig_type=std_logic lab=pd}
+N 3520 1900 3520 1940 {lab=vss}
+C {lab_pin.sym} 3520 1940 0 1 {name=l63 sig_type=std_logic lab=vss}
+N 3520 1870 3580 1870 {lab=vss}
+N 3580 1870 3580 1940 {lab=vss}
+N 3520 1900 3520 1940 {lab=vss}
+C {lab_wire.sym} 3520 1190 0 0 {name=l64 sig_type=std_logic lab=rtop}
+C {lab_wire.sym} 3460 1680 0 0 {name=l65 sig_type=std_logic lab=rbot}
+T {minimum switches, off
+in operation} 3620 1100 0 0 0.2 0.2 {layer=4}
+T {MRKT0 to MRKT3 and MRKB0 to MRKB3:
+one long LVT PMOS in each half, the
+upper one with its gate on vcm_ref and
+the lower one on its own drain. Each
+sees its own source at its body, so the
+two halves meet at vdd/2 at every
+corner, 20 to 100 nA in power-down.} 3620 1560 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 1500 0 0 {name=MRT W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 3920 1470 3920 1420 {lab=vcm}
+C {lab_pin.sym} 3920 1420 0 1 {name=l66 sig_type=std_logic lab=vcm}
+N 3880 1500 3860 1500 {lab=pd}
+N 3860 1500 3860 1560 {lab=pd}
+C {lab_pin.sym} 3860 1560 0 1 {name=l67 sig_type=std_logic lab=pd}
+N 3920 1530 3920 1580 {lab=vcm_ref}
+C {lab_pin.sym} 3920 1580 0 1 {name=l68 sig_type=std_logic lab=vcm_ref}
+N 3920 1500 3980 1500 {lab=vss}
+C {lab_pin.sym} 3980 1500 0 1 {name=l69 sig_type=std_logic lab=vss}
+T {ties the vcm pin of the
+bias (vref) to vcm_ref in
+power-down, so CC6 starts
+from the same level} 3960 1380 0 0 0.2 0.2 {layer=4}
+T {Start-up charge balance on vcm_ref} 4300 1020 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 1150 0 0 {name=MAPS W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 4520 1120 4520 1080 {lab=vdd}
+C {lab_pin.sym} 4520 1080 0 1 {name=l70 sig_type=std_logic lab=vdd}
+N 4480 1150 4420 1150 {lab=pdb}
+C {lab_pin.sym} 4420 1150 0 0 {name=l71 sig_type=std_logic lab=pdb}
+N 4520 1150 4580 1150 {lab=vdd}
+N 4580 1110 4580 1150 {lab=vdd}
+N 4520 1110 4580 1110 {lab=vdd}
+N 4520 1180 4520 1220 {lab=apd}
+N 4520 1200 4720 1200 {lab=apd}
+N 4720 1200 4720 1220 {lab=apd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4500 1250 0 0 {name=MAP0 W=40 L=2 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 4480 1250 4430 1250 {lab=vcm_ref}
+C {lab_pin.sym} 4430 1250 0 0 {name=l72 sig_type=std_logic lab=vcm_ref}
+N 4520 1250 4560 1250 {lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4700 1250 0 0 {name=MAP1 W=40 L=2 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 4680 1250 4640 1250 {lab=vcm_ref}
+N 4720 1250 4760 1250 {lab=vss}
+C {lab_pin.sym} 4760 1250 0 1 {name=l73 sig_type=std_logic lab=vss}
+N 4640 1250 4640 1230 {lab=vcm_ref}
+N 4450 1230 4640 1230 {lab=vcm_ref}
+N 4450 1230 4450 1250 {lab=vcm_ref}
+N 4560 1250 4560 1300 {lab=vss}
+C {lab_pin.sym} 4560 1300 0 1 {name=l74 sig_type=std_logic lab=vss}
+N 4520 1280 4520 1320 {lab=apt}
+N 4720 1280 4720 1310 {lab=apt}
+N 4520 1310 4720 1310 {lab=apt}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 1350 0 0 {name=MAPT W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 4480 1350 4420 1350 {lab=vbn}
+C {lab_pin.sym} 4420 1350 0 0 {name=l75 sig_type=std_logic lab=vbn}
+N 4520 1380 4520 1420 {lab=vss}
+C {lab_pin.sym} 4520 1420 0 1 {name=l76 sig_type=std_logic lab=vss}
+N 4520 1350 4580 1350 {lab=vss}
+N 4580 1350 4580 1420 {lab=vss}
+N 4520 1380 4520 1420 {lab=vss}
+C {lab_wire.sym} 4620 1200 0 0 {name=l77 sig_type=std_logic lab=apd}
+C {lab_wire.sym} 4620 1310 0 0 {name=l78 sig_type=std_logic lab=apt}
+T {MAP0 and MAP1: copies of the CC4 and CC6 input
+devices M1. In power-down their drain is at vdd and
+their channel at vcm_ref less a threshold. When vbn
+comes up, MAPT pulls the channel to vss and the gate
+charge it takes from vcm_ref offsets the charge that
+M1 of CC4 and CC6 gives back as their tails rise,
+which otherwise lifts vcm_ref 0.2 V. No current flows
+once the channel is down.} 4300 1480 0 0 0.2 0.2 {layer=4}
+T {as the CC4
+tail, on vbn} 4620 1340 0 0 0.2 0.2 {layer=4}
+N 3520 1100 3580 1100 {lab=vdd}
+N 3580 1100 3580 1150 {lab=vdd}
+N 3520 1940 3580 1940 {lab=vss}
+N 4520 1420 4580 1420 {lab=vss}
+N -1340 1260 -1340 1270 {lab=pdbs}
+C {lab_wire.sym} 3520 1270 0 0 {name=l80 sig_type=std_logic lab=rt1}
+C {lab_wire.sym} 3520 1350 0 0 {name=l81 sig_type=std_logic lab=rt2}
+C {lab_wire.sym} 3520 1430 0 0 {name=l82 sig_type=std_logic lab=rt3}
+C {lab_wire.sym} 3520 1590 0 0 {name=l83 sig_type=std_logic lab=rb1}
+C {lab_wire.sym} 3520 1670 0 0 {name=l84 sig_type=std_logic lab=rb2}
+C {lab_wire.sym} 3520 1750 0 0 {name=l85 sig_type=std_logic lab=rb3}

@@ -18,25 +18,27 @@ T {long L cuts the off leakage
 near vdd at ff_hot} 790 545 0 0 0.25 0.25 {layer=4}
 T {on-resistance settles 30 pF
 in a few us, L 0.5 for leakage} 790 705 0 0 0.25 0.25 {layer=4}
-T {Tie the output to vcm in power-down} 600 960 0 0 0.3 0.3 {}
+T {Tie the output to vcm while clamped} 600 960 0 0 0.3 0.3 {}
 T {as the reset switch} 790 1070 0 0 0.25 0.25 {layer=4}
 T {as the reset switch} 790 1230 0 0 0.25 0.25 {layer=4}
 T {Hold vcm near mid-supply
 in power-down} 1080 240 0 0 0.3 0.3 {}
 T {minimum switch, under 0.1 uA} 1560 50 0 0 0.25 0.25 {layer=4}
-T {MKEEPP0 to MKEEPP7: the eight
-units centre vcm at tt, and
-their total L sets the current
-at ff} 1080 330 0 0 0.25 0.25 {layer=4}
-T {Each half is one long diode
+T {MKEEPP0 to MKEEPP7: total
+L 160 sets 20 to 100 nA
+across corners} 1080 330 0 0 0.25 0.25 {layer=4}
+T {Each half is one long LVT PMOS
 split into 20 um units to stay
-inside the model bins. The LVT
-PMOS against a regular NMOS
-balances the diode drops
-across corners.} 1080 500 0 0 0.25 0.25 {}
-T {MKEEPN0 to MKEEPN7: W 0.5,
-because W 0.42 at L 20 has
-no valid ss model bin} 1080 1000 0 0 0.25 0.25 {layer=4}
+inside the model bins. The upper
+one has its gate on vcm, the
+lower one on its own drain, and
+each has its source at its body,
+so the halves are alike and meet
+at vdd/2 at every corner, within
+50 mV of the operating level.} 1080 500 0 0 0.25 0.25 {}
+T {MKEEPL0 to MKEEPL7: as
+MKEEPP0 to MKEEPP7, in an
+n-well at vcm} 1080 1000 0 0 0.25 0.25 {layer=4}
 T {minimum switch, under 0.1 uA} 1560 1430 0 0 0.25 0.25 {layer=4}
 N 100 0 1520 0 {lab=vdd}
 N -100 160 180 160 {lab=clamp}
@@ -67,11 +69,9 @@ N 220 1010 220 1050 {lab=vss}
 N 220 1050 340 1050 {lab=vss}
 N 220 980 300 980 {lab=vss}
 N 300 980 300 1050 {lab=vss}
-N 220 920 440 920 {lab=pd_b}
-N 440 920 440 1080 {lab=pd_b}
-N 440 1080 580 1080 {lab=pd_b}
-N 120 920 120 1240 {lab=pd}
-N 120 1240 580 1240 {lab=pd}
+N 220 920 420 920 {lab=pd_b}
+N 540 1080 580 1080 {lab=clamp_b}
+N 540 1240 580 1240 {lab=clamp}
 N 1040 190 1040 1380 {lab=vcm}
 N 1040 1380 1120 1380 {lab=vcm}
 N 620 190 620 210 {lab=vcm}
@@ -122,7 +122,7 @@ N 1420 1390 1420 1410 {lab=#net16}
 N 1420 1470 1420 1500 {lab=vss}
 N 1300 1440 1380 1440 {lab=pd}
 N 1240 1500 1520 1500 {lab=vss}
-N 1340 140 1340 1360 {lab=vcm}
+N 1340 140 1340 770 {lab=vcm}
 N 1340 140 1380 140 {lab=vcm}
 N 1340 220 1380 220 {lab=vcm}
 N 1340 300 1380 300 {lab=vcm}
@@ -131,14 +131,14 @@ N 1340 460 1380 460 {lab=vcm}
 N 1340 540 1380 540 {lab=vcm}
 N 1340 620 1380 620 {lab=vcm}
 N 1340 700 1380 700 {lab=vcm}
-N 1340 800 1380 800 {lab=vcm}
-N 1340 880 1380 880 {lab=vcm}
-N 1340 960 1380 960 {lab=vcm}
-N 1340 1040 1380 1040 {lab=vcm}
-N 1340 1120 1380 1120 {lab=vcm}
-N 1340 1200 1380 1200 {lab=vcm}
-N 1340 1280 1380 1280 {lab=vcm}
-N 1340 1360 1380 1360 {lab=vcm}
+N 1360 800 1380 800 {lab=keeper_bottom}
+N 1360 880 1380 880 {lab=keeper_bottom}
+N 1360 960 1380 960 {lab=keeper_bottom}
+N 1360 1040 1380 1040 {lab=keeper_bottom}
+N 1360 1120 1380 1120 {lab=keeper_bottom}
+N 1360 1200 1380 1200 {lab=keeper_bottom}
+N 1360 1280 1380 1280 {lab=keeper_bottom}
+N 1360 1360 1380 1360 {lab=keeper_bottom}
 N 1520 0 1520 700 {lab=vdd}
 N 1420 60 1520 60 {lab=vdd}
 N 1420 140 1520 140 {lab=vdd}
@@ -149,15 +149,15 @@ N 1420 460 1520 460 {lab=vdd}
 N 1420 540 1520 540 {lab=vdd}
 N 1420 620 1520 620 {lab=vdd}
 N 1420 700 1520 700 {lab=vdd}
-N 1520 800 1520 1500 {lab=vss}
-N 1420 800 1520 800 {lab=vss}
-N 1420 880 1520 880 {lab=vss}
-N 1420 960 1520 960 {lab=vss}
-N 1420 1040 1520 1040 {lab=vss}
-N 1420 1120 1520 1120 {lab=vss}
-N 1420 1200 1520 1200 {lab=vss}
-N 1420 1280 1520 1280 {lab=vss}
-N 1420 1360 1520 1360 {lab=vss}
+N 1520 1440 1520 1500 {lab=vss}
+N 1420 800 1480 800 {lab=vcm}
+N 1420 880 1480 880 {lab=vcm}
+N 1420 960 1480 960 {lab=vcm}
+N 1420 1040 1480 1040 {lab=vcm}
+N 1420 1120 1480 1120 {lab=vcm}
+N 1420 1200 1480 1200 {lab=vcm}
+N 1420 1280 1480 1280 {lab=vcm}
+N 1420 1360 1480 1360 {lab=vcm}
 N 1420 1440 1520 1440 {lab=vss}
 C {ipin.sym} -100 160 0 0 {name=p1 lab=clamp}
 C {ipin.sym} -100 920 0 0 {name=p2 lab=pd}
@@ -199,14 +199,14 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 460 0 0 {name=MKEEPP4 W=1.5 L=20 nf=1 mu
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 540 0 0 {name=MKEEPP5 W=1.5 L=20 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 620 0 0 {name=MKEEPP6 W=1.5 L=20 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 700 0 0 {name=MKEEPP7 W=1.5 L=20 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=MKEEPN0 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 880 0 0 {name=MKEEPN1 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 960 0 0 {name=MKEEPN2 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1040 0 0 {name=MKEEPN3 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1120 0 0 {name=MKEEPN4 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=MKEEPN5 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1280 0 0 {name=MKEEPN6 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1360 0 0 {name=MKEEPN7 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 800 0 0 {name=MKEEPL0 W=1.5 L=20 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 880 0 0 {name=MKEEPL1 W=1.5 L=20 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 960 0 0 {name=MKEEPL2 W=1.5 L=20 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1040 0 0 {name=MKEEPL3 W=1.5 L=20 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1120 0 0 {name=MKEEPL4 W=1.5 L=20 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1200 0 0 {name=MKEEPL5 W=1.5 L=20 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1280 0 0 {name=MKEEPL6 W=1.5 L=20 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1360 0 0 {name=MKEEPL7 W=1.5 L=20 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1440 0 0 {name=MKEEPSN W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 1420 100 0 0 {name=l14 sig_type=std_logic lab=keeper_top}
 C {lab_wire.sym} 1420 180 0 0 {name=l15 sig_type=std_logic lab=keeper_p1}
@@ -216,11 +216,17 @@ C {lab_wire.sym} 1420 420 0 0 {name=l18 sig_type=std_logic lab=keeper_p4}
 C {lab_wire.sym} 1420 500 0 0 {name=l19 sig_type=std_logic lab=keeper_p5}
 C {lab_wire.sym} 1420 580 0 0 {name=l20 sig_type=std_logic lab=keeper_p6}
 C {lab_wire.sym} 1420 660 0 0 {name=l21 sig_type=std_logic lab=keeper_p7}
-C {lab_wire.sym} 1420 840 0 0 {name=l22 sig_type=std_logic lab=keeper_n1}
-C {lab_wire.sym} 1420 920 0 0 {name=l23 sig_type=std_logic lab=keeper_n2}
-C {lab_wire.sym} 1420 1000 0 0 {name=l24 sig_type=std_logic lab=keeper_n3}
-C {lab_wire.sym} 1420 1080 0 0 {name=l25 sig_type=std_logic lab=keeper_n4}
-C {lab_wire.sym} 1420 1160 0 0 {name=l26 sig_type=std_logic lab=keeper_n5}
-C {lab_wire.sym} 1420 1240 0 0 {name=l27 sig_type=std_logic lab=keeper_n6}
-C {lab_wire.sym} 1420 1320 0 0 {name=l28 sig_type=std_logic lab=keeper_n7}
+C {lab_wire.sym} 1420 840 0 0 {name=l22 sig_type=std_logic lab=keeper_l1}
+C {lab_wire.sym} 1420 920 0 0 {name=l23 sig_type=std_logic lab=keeper_l2}
+C {lab_wire.sym} 1420 1000 0 0 {name=l24 sig_type=std_logic lab=keeper_l3}
+C {lab_wire.sym} 1420 1080 0 0 {name=l25 sig_type=std_logic lab=keeper_l4}
+C {lab_wire.sym} 1420 1160 0 0 {name=l26 sig_type=std_logic lab=keeper_l5}
+C {lab_wire.sym} 1420 1240 0 0 {name=l27 sig_type=std_logic lab=keeper_l6}
+C {lab_wire.sym} 1420 1320 0 0 {name=l28 sig_type=std_logic lab=keeper_l7}
 C {lab_wire.sym} 1420 1400 0 0 {name=l29 sig_type=std_logic lab=keeper_bottom}
+N 1360 800 1360 1400 {lab=keeper_bottom}
+N 1360 1400 1420 1400 {lab=keeper_bottom}
+N 1420 770 1480 770 {lab=vcm}
+N 1480 770 1480 1360 {lab=vcm}
+C {lab_pin.sym} 540 1080 0 0 {name=l30 sig_type=std_logic lab=clamp_b}
+C {lab_pin.sym} 540 1240 0 0 {name=l31 sig_type=std_logic lab=clamp}
