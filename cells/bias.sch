@@ -528,7 +528,7 @@ T {lifts vcn with the kick,
 so the cascodes of every
 input stage conduct when
 vbn comes up} -1000 1400 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} -560 1250 0 0 {name=MUP W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -560 1250 0 0 {name=MUP W=0.42 L=6 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -540 1220 -540 1170 {lab=vbp}
 C {lab_pin.sym} -540 1170 0 1 {name=l55 sig_type=std_logic lab=vbp}
 N -580 1250 -640 1250 {lab=su}
@@ -538,8 +538,10 @@ C {lab_pin.sym} -540 1330 0 1 {name=l57 sig_type=std_logic lab=vss}
 N -540 1250 -480 1250 {lab=vss}
 C {lab_pin.sym} -480 1250 0 1 {name=l58 sig_type=std_logic lab=vss}
 T {brings vbp down with
-the kick, so vfn, vbnd
-and vcn follow at ss_cold} -660 1400 0 0 0.2 0.2 {layer=4}
+the kick, so vfn, vbnd and
+vcn follow at ss_cold; long
+L keeps vbnd from leading
+vbpd} -660 1400 0 0 0.2 0.2 {layer=4}
 T {vcm_ref at mid-supply in power-down} 3300 1020 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 1150 0 0 {name=MRKS W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 3520 1120 3520 1080 {lab=vdd}

@@ -243,3 +243,15 @@ C {lab_pin.sym} 1110 -260 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 1010 -200 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} 1410 -370 0 1 {name=l55 lab=vddc}
 C {lab_pin.sym} 1410 -90 0 1 {name=l56 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 320 0 0 {name=MT W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N -880 290 -880 250 {lab=y}
+C {lab_pin.sym} -880 250 0 1 {name=l57 sig_type=std_logic lab=y}
+N -920 320 -980 320 {lab=pd}
+C {lab_pin.sym} -980 320 0 0 {name=l58 sig_type=std_logic lab=pd}
+N -880 350 -880 390 {lab=x}
+C {lab_pin.sym} -880 390 0 1 {name=l59 sig_type=std_logic lab=x}
+N -880 320 -820 320 {lab=vss}
+C {lab_pin.sym} -820 320 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {ties y to x in power-down, so vcm_ref and vcm
+share one level and CC4 starts with no error;
+minimum size, off by 0.9 V in operation} -780 380 0 0 0.2 0.2 {layer=4}
