@@ -19,8 +19,10 @@ near vdd at ff_hot} 790 545 0 0 0.25 0.25 {layer=4}
 T {on-resistance settles 30 pF
 in a few us, L 0.5 for leakage} 790 705 0 0 0.25 0.25 {layer=4}
 T {Tie the output to vcm while clamped} 600 960 0 0 0.3 0.3 {}
-T {as the reset switch} 790 1070 0 0 0.25 0.25 {layer=4}
-T {as the reset switch} 790 1230 0 0 0.25 0.25 {layer=4}
+T {three times the reset switch,
+so out keeps within 30 mV of
+vcm while CC5 starts} 790 1070 0 0 0.25 0.25 {layer=4}
+T {three times the reset switch} 790 1230 0 0 0.25 0.25 {layer=4}
 T {Hold vcm near mid-supply
 in power-down} 1080 240 0 0 0.3 0.3 {}
 T {minimum switch, under 0.1 uA} 1560 50 0 0 0.25 0.25 {layer=4}
@@ -184,8 +186,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 560 0 0 {name=MV2P W=8 L=1 nf=1 mult=1 ad
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 720 0 0 {name=MV2N W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 700 560 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 720 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1080 0 0 {name=MOUTP W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1240 0 0 {name=MOUTN W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1080 0 0 {name=MOUTP W=24 L=1 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1240 0 0 {name=MOUTN W=12 L=0.5 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.02417 nrs=0.02417 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 700 1080 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 1240 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 60 0 0 {name=l10 sig_type=std_logic lab=pd_b}
