@@ -104,12 +104,10 @@ of the pair} 4390 108 0 0 0.2 0.2 {layer=4}
 T {resistor replica,
 balance point
 of the pair} 4390 608 0 0 0.2 0.2 {layer=4}
-T {four 30 x 30 um units, 7 pF:
-hold vcm_ref against the signal
-that the tuning gates and wells
-couple into the replica, and
-against the start-up charge of
-the CC4 and CC6 input pairs} 4575 700 0 0 0.2 0.2 {layer=4}
+T {2 pF holds vcm_ref against
+the signal that the tuning
+gates and wells couple
+into the replica} 4575 700 0 0 0.2 0.2 {layer=4}
 N -1800 -140 -180 -140 {lab=vdd}
 N -260 0 4360 0 {lab=vddb}
 N -1800 820 4560 820 {lab=vss}
@@ -450,7 +448,7 @@ C {sky130_fd_pr/res_high_po.sym} 3940 170 0 0 {name=RWP W=0.35 L=500 model=res_h
 C {sky130_fd_pr/res_high_po.sym} 3940 480 0 0 {name=RWN W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4340 80 0 0 {name=MR1 W=0.42 L=14 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4340 580 0 0 {name=MR2 W=1.9 L=14 nf=1 mult=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 nrd=0.1526 nrs=0.1526 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4560 660 0 0 {name=CR model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4560 660 0 0 {name=CR model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_wire.sym} 160 0 0 0 {name=l1 sig_type=std_logic lab=vddb}
 C {lab_wire.sym} -1480 160 0 0 {name=l2 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} -1340 130 0 1 {name=l3 sig_type=std_logic lab=vbp}
@@ -622,58 +620,9 @@ T {ties the vcm pin of the
 bias (vref) to vcm_ref in
 power-down, so CC6 starts
 from the same level} 3960 1380 0 0 0.2 0.2 {layer=4}
-T {Start-up charge balance on vcm_ref} 4300 1020 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4500 1150 0 0 {name=MAPS W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 4520 1120 4520 1080 {lab=vdd}
-C {lab_pin.sym} 4520 1080 0 1 {name=l70 sig_type=std_logic lab=vdd}
-N 4480 1150 4420 1150 {lab=pdb}
-C {lab_pin.sym} 4420 1150 0 0 {name=l71 sig_type=std_logic lab=pdb}
-N 4520 1150 4580 1150 {lab=vdd}
-N 4580 1110 4580 1150 {lab=vdd}
-N 4520 1110 4580 1110 {lab=vdd}
-N 4520 1180 4520 1220 {lab=apd}
-N 4520 1200 4720 1200 {lab=apd}
-N 4720 1200 4720 1220 {lab=apd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4500 1250 0 0 {name=MAP0 W=40 L=2 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-N 4480 1250 4430 1250 {lab=vcm_ref}
-C {lab_pin.sym} 4430 1250 0 0 {name=l72 sig_type=std_logic lab=vcm_ref}
-N 4520 1250 4560 1250 {lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4700 1250 0 0 {name=MAP1 W=40 L=2 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-N 4680 1250 4640 1250 {lab=vcm_ref}
-N 4720 1250 4760 1250 {lab=vss}
-C {lab_pin.sym} 4760 1250 0 1 {name=l73 sig_type=std_logic lab=vss}
-N 4640 1250 4640 1230 {lab=vcm_ref}
-N 4450 1230 4640 1230 {lab=vcm_ref}
-N 4450 1230 4450 1250 {lab=vcm_ref}
-N 4560 1250 4560 1300 {lab=vss}
-C {lab_pin.sym} 4560 1300 0 1 {name=l74 sig_type=std_logic lab=vss}
-N 4520 1280 4520 1320 {lab=apt}
-N 4720 1280 4720 1310 {lab=apt}
-N 4520 1310 4720 1310 {lab=apt}
-C {sky130_fd_pr/nfet_01v8.sym} 4500 1350 0 0 {name=MAPT W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 4480 1350 4420 1350 {lab=vbn}
-C {lab_pin.sym} 4420 1350 0 0 {name=l75 sig_type=std_logic lab=vbn}
-N 4520 1380 4520 1420 {lab=vss}
-C {lab_pin.sym} 4520 1420 0 1 {name=l76 sig_type=std_logic lab=vss}
-N 4520 1350 4580 1350 {lab=vss}
-N 4580 1350 4580 1420 {lab=vss}
-N 4520 1380 4520 1420 {lab=vss}
-C {lab_wire.sym} 4620 1200 0 0 {name=l77 sig_type=std_logic lab=apd}
-C {lab_wire.sym} 4620 1310 0 0 {name=l78 sig_type=std_logic lab=apt}
-T {MAP0 and MAP1: copies of the CC4 and CC6 input
-devices M1. In power-down their drain is at vdd and
-their channel at vcm_ref less a threshold. When vbn
-comes up, MAPT pulls the channel to vss and the gate
-charge it takes from vcm_ref offsets the charge that
-M1 of CC4 and CC6 gives back as their tails rise,
-which otherwise lifts vcm_ref 0.2 V. No current flows
-once the channel is down.} 4300 1480 0 0 0.2 0.2 {layer=4}
-T {as the CC4
-tail, on vbn} 4620 1340 0 0 0.2 0.2 {layer=4}
 N 3520 1100 3580 1100 {lab=vdd}
 N 3580 1100 3580 1150 {lab=vdd}
 N 3520 1940 3580 1940 {lab=vss}
-N 4520 1420 4580 1420 {lab=vss}
 N -1340 1260 -1340 1270 {lab=pdbs}
 C {lab_wire.sym} 3520 1270 0 0 {name=l80 sig_type=std_logic lab=rt1}
 C {lab_wire.sym} 3520 1350 0 0 {name=l81 sig_type=std_logic lab=rt2}
