@@ -6,9 +6,37 @@ With the bias lines brought up in order and vcm_ref held at mid-supply in power-
 Cause
 -----
 
-In power-down the tails of CC4 and CC6 sit near vss while vcm_ref stays near 0.9 V, so their direct input devices M1 (W 40, L 2 um each) hold a full channel under the vcm_ref gate. When vbn comes up the tails rise by about half a volt and the channels give their charge back to vcm_ref, which is held only by CR and by the weak replica pair MR1 and MR2. With MR1's gate delayed in the probe, neither MR1 nor MR2 carried more than 0.1 nA until 2.3 us, while vcm_ref rose from 0.90 to 1.01 V, so the rise is charge and not the replica. Once lifted, vcm_ref returns only as fast as MR1 and MR2 allow.
+In power-down the tails of CC4 and CC6 sit near vss while vcm_ref stays near 0.9 V, so their direct input devices M1 (W 40, L 2 um each) hold a full channel under the vcm_ref gate. When vbn comes up the tails rise by about half a volt and the channels give their charge back to vcm_ref, which is held only by CR (2 pF) and by the weak replica pair MR1 and MR2. With MR1's gate delayed in the probe, neither MR1 nor MR2 carried more than 0.1 nA until 2.3 us, while vcm_ref rose from 0.90 to 1.01 V, so the rise is charge and not the replica. Once lifted, vcm_ref returns only as fast as MR1 and MR2 allow.
 
-Fix
----
+Attempt
+-------
 
-CR is four 30 x 30 um MIM units (7.3 pF at tt) instead of one 32 x 32 um unit, which the kit's generator does not draw. Alone this brought the tt excursion to 98 mV. Two copies of M1 (MAP0 and MAP1) now sit on vcm_ref in the bias. Their drains are at vdd and their channels float a threshold below vcm_ref in power-down, and a tail device on vbn (MAPT) pulls the channels to vss as the real tails rise, so they take from vcm_ref about the charge that the real pairs give back. No current flows through them once the channels are down. Alone the copies brought the tt excursion to 50 mV, and with the larger CR to 29 mV. The wake-up bench figures are given in the note on the output glitch.
+Two cures worked on the wake-up alone. CR as four 30 x 30 um units (7.3 pF) brought the tt excursion to 98 mV in the probe. Two copies of M1 on vcm_ref, with their drains at vdd in power-down and their channels pulled to vss by a tail device on vbn as the real tails rise, take about the charge that the real pairs give back, and brought it to 50 mV, and to 29 mV with the larger CR. The wake-up bench then gave 27.9, 30.8 and 32.1 mV at tt, ss_cold and ff_hot.
+
+Both cures hold vcm_ref harder at signal frequencies as well, and the function bench at tt then missed its row with 1.99 dB (code 16), where it gave 0.40 dB before (code 15). The same function deck with the 400 kHz tone read on more nodes gave these tones at 400 kHz (mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Code
+     - vcm_ref
+     - vcm
+     - out
+   * - before the wake-up changes
+     - 15
+     - 3.10
+     - 3.69
+     - 3.27
+   * - larger CR and the copies
+     - 16
+     - 0.99
+     - 1.68
+     - 3.92
+   * - the copies alone
+     - 16
+     - 2.21
+     - 2.82
+     - 3.64
+
+The last line is a function error of 1.34 dB. The filter's stopband at 400 kHz leans on the part of the signal that vcm_ref and vcm carry, so both cures were dropped and the charge on vcm_ref is open. A cure must act only while the tails come up, and leave vcm_ref's impedance at signal frequencies as it is.

@@ -25,7 +25,6 @@ The bias now brings its lines up so that no class AB stage gets more drive on on
 - MUC lifts vcn with the kick, so the cascodes of every input stage conduct when vbn comes up, and MUP (W 0.42, L 6) brings vbp down with it, so vfn, vbnd and vcn follow in time at ss_cold.
 - A keeper of two alike LVT PMOS halves holds vcm_ref at vdd/2 in power-down, and a pd switch ties vref to it. CC4 ties its input to its output in power-down (MT), so vcm and vcm_ref start from one level.
 - The keeper on vcm in the clamp cell has a lower half of LVT PMOS alike the upper half, with its gate on its own drain and its body at vcm, so it sits at vdd/2. With CC4's input tied to its output, vcm rests at 0.900, 0.810 and 1.061 V at tt, ss_cold and ff_hot in a probe of the wake-up deck, against operating levels of 0.920, 0.859 and 0.992 V. The level at ff_hot is lifted by leakage into vcm in power-down.
-- CR and the copies of M1 on vcm_ref take up the charge of the input pairs.
 
 With vcm held, MOUTN and MOUTP follow clamp, at three times the width of the reset switches so that out keeps within 30 mV of vcm while CC5 starts.
 
@@ -39,24 +38,26 @@ The wake-up bench (`signoff sim signoff/leoc.toml wakeup` at each corner, schema
      - ss_cold
      - ff_hot
    * - wakeup.vcm_excursion_mv (row at most 30)
-     - 27.9
-     - 30.8
-     - 32.1
+     - 223.6
+     - 103.2
+     - 355.3
    * - wakeup.out_clamp_mv (row at most 30)
-     - 8.3
-     - 24.6
-     - 5.4
+     - 8.5
+     - 22.3
+     - 6.9
    * - wakeup.glitch_mv
-     - 25.4
-     - 22.1
-     - 95.6
+     - 124.4
+     - 2.4
+     - 326.3
    * - wakeup.settling_error_pct
-     - 0.055
-     - 0.036
-     - 0.003
+     - 0.119
+     - 0.053
+     - 0.114
    * - wakeup.ready_us
      - 27.75
      - 27.75
      - 27.75
 
-The ss_cold and ff_hot figures are just over the row, which stays open. At ff_hot CC4 rings about vcm_ref by up to 80 mV for about 1 us after pd falls, because vbpd reaches its level only about 1.5 us after pd falls there and CC4's push side is weak until then. Out follows vcm while clamped, so the same ringing gives the 96 mV glitch at ff_hot. Probes of the wake-up deck that changed the kick strengths moved the excursion between the corners rather than below 30 mV at all three: MUP at L 8 gave 23, 28 and 41 mV at tt, ss_cold and ff_hot, against 22, 35 and 37 mV at L 6 in the same probe, and MU2 at L 3 tipped ss_cold to pull (134 mV). The kick's strength would have to follow its own length, which is longest at ss_cold.
+vcm no longer collapses, and out stays with vcm while clamped, but the vcm row stays open. What is left is the charge that the input pairs of CC4 and CC6 give back to vcm_ref as their tails rise, which lifts vcm_ref, and vcm with it, for 1 to 2 us (see the note on vcm_ref lifted by the input pairs at wake-up). The cures found for it cost the function row its margin, so they are not in the circuit.
+
+With those cures in place, the wake-up bench gave 27.9, 30.8 and 32.1 mV at tt, ss_cold and ff_hot, and a smaller effect was left. At ff_hot CC4 rang about vcm_ref by up to 80 mV for about 1 us after pd fell, because vbpd reaches its level only about 1.5 us after pd falls there and CC4's push side is weak until then. Probes of the wake-up deck that changed the kick strengths moved the excursion between the corners rather than below 30 mV at all three: MUP at L 8 gave 23, 28 and 41 mV at tt, ss_cold and ff_hot, against 22, 35 and 37 mV at L 6 in the same probe, and MU2 at L 3 tipped ss_cold to pull (134 mV). The kick's strength would have to follow its own length, which is longest at ss_cold.
