@@ -5,7 +5,7 @@ PDK ?= sky130A
 export PDK_ROOT PDK
 
 BUILD := build
-CELLS := integrator_capacitor conveyor feedback_conveyor output_conveyor vcm_buffer input_conveyor mos_resistor mos_resistor_q bias tuning_dac clamp
+CELLS := integrator_capacitor conveyor feedback_conveyor output_conveyor vcm_buffer input_conveyor mos_resistor mos_resistor_q bias tuning_dac clamp tuning_reference tuning_comparator
 SCHEMATICS := $(CELLS:%=cells/%.sch)
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 SEQUENCER := $(BUILD)/sequencer/sequencer.spice
