@@ -14,7 +14,7 @@ az is high. Opening at t0 they take the first
 sample of m, at a level that m does not move.} 300 250 0 0 0.25 0.25 {layer=4}
 T {SH1, SH2: minimum, open on the strobe edge
 and leave the second sample on CH1, CH2
-(7 x 7 um); both inject alike at one level.} 560 -120 0 0 0.25 0.25 {layer=4}
+(14 x 14 um); both inject alike at one level.} 560 -120 0 0 0.25 0.25 {layer=4}
 T {SBL, SBH: W 1. b rests on vtr while az is high
 and steps to vth once azd falls, a few ns after
 x2 is released. No current flows through C2 at
@@ -527,28 +527,28 @@ C {iopin.sym} -500 -440 0 1 {name=p9 lab=vss}
 C {lab_pin.sym} -520 130 0 0 {name=l1 sig_type=std_logic lab=m}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=C1 model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 100 0 0 {name=C3 model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 130 0 0 {name=MSX1N W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 130 0 1 {name=MSX1P W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 130 0 0 {name=MSX1N W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 130 0 1 {name=MSX1P W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 180 0 0 {name=l2 sig_type=std_logic lab=vbn}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 130 0 0 {name=MSH1N W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 130 0 1 {name=MSH1P W=0.42 L=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 230 0 0 {name=CH1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 230 0 0 {name=CH1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_wire.sym} 260 40 0 0 {name=l3 sig_type=std_logic lab=x1}
 C {lab_wire.sym} 760 200 0 0 {name=l4 sig_type=std_logic lab=g1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C2 model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 600 0 0 {name=C4 model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 630 0 0 {name=MSX2N W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 630 0 1 {name=MSX2P W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 630 0 0 {name=MSX2N W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 630 0 1 {name=MSX2P W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 680 0 0 {name=l5 sig_type=std_logic lab=vbn}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 630 0 0 {name=MSH2N W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 630 0 1 {name=MSH2P W=0.42 L=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 730 0 0 {name=CH2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 730 0 0 {name=CH2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_wire.sym} 260 540 0 0 {name=l6 sig_type=std_logic lab=x2}
 C {lab_wire.sym} 1000 700 0 0 {name=l7 sig_type=std_logic lab=g2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -80 790 0 0 {name=MSBLN W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 790 0 1 {name=MSBLP W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 790 0 0 {name=MSBHN W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 790 0 1 {name=MSBHP W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -80 790 0 0 {name=MSBLN W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 80 790 0 1 {name=MSBLP W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 790 0 0 {name=MSBHN W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 790 0 1 {name=MSBHP W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 110 760 0 0 {name=l8 sig_type=std_logic lab=b}
 C {lab_pin.sym} 0 840 0 0 {name=l9 sig_type=std_logic lab=vtr}
 C {lab_pin.sym} 320 840 0 0 {name=l10 sig_type=std_logic lab=vth}
@@ -564,13 +564,13 @@ C {lab_wire.sym} 990 120 0 0 {name=l12 sig_type=std_logic lab=o1a}
 C {lab_wire.sym} 1210 120 0 0 {name=l13 sig_type=std_logic lab=o1b}
 C {lab_wire.sym} 1010 270 0 0 {name=l14 sig_type=std_logic lab=t1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 90 0 0 {name=CC1A model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1520 50 0 0 {name=MSY1AN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 50 0 1 {name=MSY1AP W=0.42 L=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 50 0 0 {name=MSY1AN W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 50 0 1 {name=MSY1AP W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1600 100 0 0 {name=l15 sig_type=std_logic lab=vbn}
 C {lab_wire.sym} 1700 20 0 0 {name=l16 sig_type=std_logic lab=y1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 500 0 0 {name=CC1B model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1520 470 0 0 {name=MSY1BN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 470 0 1 {name=MSY1BP W=0.42 L=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 470 0 0 {name=MSY1BN W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 470 0 1 {name=MSY1BP W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1600 520 0 0 {name=l17 sig_type=std_logic lab=vbn}
 C {lab_wire.sym} 1900 440 0 0 {name=l18 sig_type=std_logic lab=y2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 40 0 0 {name=MDA2 W=0.84 L=0.35 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -585,13 +585,13 @@ C {lab_wire.sym} 1890 120 0 0 {name=l20 sig_type=std_logic lab=o2a}
 C {lab_wire.sym} 2110 120 0 0 {name=l21 sig_type=std_logic lab=o2b}
 C {lab_wire.sym} 1910 270 0 0 {name=l22 sig_type=std_logic lab=t2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 90 0 0 {name=CC2A model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2420 50 0 0 {name=MSY2AN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 50 0 1 {name=MSY2AP W=0.42 L=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2420 50 0 0 {name=MSY2AN W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 50 0 1 {name=MSY2AP W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2500 100 0 0 {name=l23 sig_type=std_logic lab=vbn}
 C {lab_wire.sym} 2600 20 0 0 {name=l24 sig_type=std_logic lab=z1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 500 0 0 {name=CC2B model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2420 470 0 0 {name=MSY2BN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 470 0 1 {name=MSY2BP W=0.42 L=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2420 470 0 0 {name=MSY2BN W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 470 0 1 {name=MSY2BP W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2500 520 0 0 {name=l25 sig_type=std_logic lab=vbn}
 C {lab_wire.sym} 2800 440 0 0 {name=l26 sig_type=std_logic lab=z2}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 40 0 0 {name=ML3 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -669,7 +669,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 900 -760 0 0 {name=MISTP W=0.84 L=0.5 nf=1 mult=1
 C {sky130_fd_pr/nfet_01v8.sym} 900 -640 0 0 {name=MISTN W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 -700 0 0 {name=l60 sig_type=std_logic lab=strobe}
 C {lab_pin.sym} 940 -700 0 1 {name=l61 sig_type=std_logic lab=strobe_b}
-C {sky130_fd_pr/res_high_po.sym} 1200 -700 0 0 {name=RDEL W=0.35 L=130 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -700 0 0 {name=RDEL W=0.35 L=160 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -640 0 0 {name=CDEL model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_wire.sym} 1350 -670 0 0 {name=l62 sig_type=std_logic lab=rc}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 -760 0 0 {name=MIDELP W=0.84 L=1 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
