@@ -8,7 +8,7 @@ T {Tuning comparator, two autozeroed stages and a double-tail latch} -500 -1100 
 T {C1 to C4: 12.2 x 12.2 um, 0.3 pF each. C1 takes m and
 C2 the step of b from vtr to vth, each beside a like cap
 to vss, so x1 and x2 carry equal loads and equal gains.
-m sees about 0.18 pF.} -480 -260 0 0 0.25 0.25 {layer=4}
+m sees about 0.2 pF.} -480 -260 0 0 0.25 0.25 {layer=4}
 T {SX1, SX2: W 1, hold x1 and x2 at vbn while
 az is high. Opening at t0 they take the first
 sample of m, at a level that m does not move.} 300 250 0 0 0.25 0.25 {layer=4}
