@@ -10,16 +10,18 @@ T {MTOP and MBOT cut both strings at their far
 ends, so vref carries no string current when
 en is low. L 0.5 for leakage, under 1 nA at
 ff_hot; their few kOhm scale both taps of a
-string alike and leave k unchanged.} 460 -520 0 0 0.25 0.25 {layer=4}
-T {RFP, RFN: (1 - k a) of each string, about 853 kOhm,
-so each string draws near 1 uA at tt. Only a
-rests on them, never k, so W 0.35 keeps them short.} 460 -380 0 0 0.25 0.25 {layer=4}
+string alike and leave k unchanged.} 460 -570 0 0 0.25 0.25 {layer=4}
+T {RFP, RFN: (1 - k a) of each string, 853 kOhm, so each
+string draws near 1 uA at tt. Only a rests on them,
+never k, so W 0.35 keeps them short: with a 685 Ohm head
+and 931.2 Ohm/um, L = (R - 685) / 931.2 - 0.247 = 915.25 um.} 460 -400 0 0 0.25 0.25 {layer=4}
 T {RKP, RKN: (k - 1) a, 10.8 kOhm.  RAP, RAN: a, 36 kOhm.
 W 1.41 for matching, so the head is only 221 Ohm
 (0.6% and 2% of each). With 230.7 Ohm/um and
 L = (R - 221) / 230.7 - 0.247, for a = 0.04, k = 1.30
 and 900 kOhm a string: RA 154.84 um, RK 45.61 um.
-One 0.5% step of k is about 0.65 um of RK.} 460 -140 0 0 0.25 0.25 {layer=4}
+One 0.5% step of k is 234 Ohm, about 1 um of RK,
+and RF gives up the same so the string stays at 900 kOhm.} 460 -140 0 0 0.25 0.25 {layer=4}
 T {vtp - vtn = a vdd, vth - vtr = k a vdd} 460 120 0 0 0.3 0.3 {}
 N 120 -450 120 -420 {}
 N 120 -420 120 -390 {}

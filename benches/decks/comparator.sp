@@ -69,7 +69,8 @@ let string_p = 1e6 * i(vmeter_ref)
 let string_n = string_p - 1e6 * i(vref_src)
 set vthr_value = $&vthr_dc
 set half_value = $&half_supply
-echo "vthr_mv = $&vthr_dc"
+let vthr_mv = 1000 * vthr_dc
+echo "vthr_mv = $&vthr_mv"
 echo "string_p_current_ua = $&string_p"
 echo "string_n_current_ua = $&string_n"
 
