@@ -11,4 +11,4 @@ RDEL and CDEL set ck's delay, and the latch, the register and the output gates, 
 Fix
 ---
 
-RDEL is L 160, which raises ck about 36 ns after the edge at ss_cold and still leaves both stages time to settle at tt and ff_hot. The bench counts a trial whose dec 50 ns after the strobe edge differs from its dec before the sampling edge as late, and it reads none at tt, ss_cold and ff_hot.
+RDEL was shortened to L 130 and, with the third gain stage, set to L 160, which still leaves the stages time to settle at tt and ff_hot. The bench counts a trial whose dec 50 ns after the strobe edge differs from its dec before the sampling edge as late, and it reads none at tt, ss_cold and ff_hot.
