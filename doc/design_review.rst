@@ -302,3 +302,87 @@ Crossings
      - -43.1 dB
 
 The run before it, on the circuit with M14 at W 65 um, found the top of the Y range 0.26 V below vdd at sf, over the 0.25 V row, and M14 and M21 were widened to W 75 um with M15 and M22 narrowed to hold the standby. The run before Ga was drawn 15% larger found no operating point for the opened loops or the conveyor's standby at ss_cold_lowrc, 0.30 V at the top of the Y range at sf, and a 6.02% step and 0.58 dB of peaking at ff_hot_highrc. The settled starting guess, the faster followers and the respaced taps closed those.
+
+Third round
+-----------
+
+The plan was extended with a defined wake-up, the master-slave tuning loop and the drawn macro, and reviewed again by one reader with the specification, the plan and the landed circuit, working by hand calculation and runs of the landed cells. It gave findings U1 to U4. The work on the wake-up and the loop's analog half added cases V1 to V7. Unless a row says otherwise, the figures come from `signoff sim signoff/leoc.toml BENCH --corner CORNER` of the present circuit, with every block as schematic and the input conveyor extracted, at tt, ss_cold and ff_hot in that order. The tuning bench runs the bias, CC4, CC6, the tuning DAC, the master, the reference strings and the comparator through the five trials with the controls taken from the bench's 1 MHz clock with 2 ns edges, and the filter's own code search on the whole core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 16 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+     - What the test shows now
+   * - U1
+     - A string tap cannot reset the master's 15 pF within a period, so each trial starts most of a ramp high.
+     - Blocks the loop at every corner
+     - The comparator takes m at the start and at the end of the period and compares the difference with vth - vtr through switched capacitors, storing its own offsets while az is high. CM resets to rn, the X node of a follower of vtn at the filter's size, through LVT switches, and only after the decision is taken on the falling edge. Resetting to CC_F's X, as the plan had it, disturbed the master's own loops (V4).
+     - Tuning bench at every corner, printing each trial's start error (m against rn as the reset opens), ramp, threshold and decision.
+     - Start errors within TT_START mV at tt, SS_START mV at ss_cold and FF_START mV at ff_hot. Every decision follows the sign of the ramp's excess over vth - vtr, except within 0.7 mV of the threshold, where two of fifteen go the other way.
+   * - U2
+     - The master's ramp does not track the filter over corners, and the landed conveyors' offsets are too large for the master.
+     - Blocks the cutoff at the loop's code
+     - a = 0.037 (vtp - vtn 67 mV at 1.8 V), master conveyors with their current-setting devices at 4 to 16 times the filter's area (offset of xm - xf 0.52 mV sigma over 10 samples of a probe outside the project), their X push and Z replica at twice L (V5), and k = 1.34 at the middle of the corners' spread, about half a step above 100 kHz.
+     - `make master-dc` (DC run of the master at every code against the filter's cutoff, three corners and five crossings); tuning bench at every corner (rows tuning_code_error within 1 code and tuning_cutoff 95 to 105 kHz) and with 10 mismatch samples at tt (row tuning_cutoff_mismatch); tuning bench at the crossings.
+     - Loop's codes 15, 22 and 9 against best codes 15, 23 and 8, cutoff at the loop's code 100.2, 97.6 and 102.2 kHz. MISMATCH_TEXT The DC run's fc·CM/rate at each best code, against tt: MDC_TEXT
+   * - U3
+     - A code change after the clamp falls spoils the wake-up settling, and raising tune on a running filter would switch it to a stale result.
+     - Blocks wakeup_settling in tuned mode at ss_cold
+     - The result register resets to 31 and holds through power-down, and the code mux takes tune only while pd is high. Both belong to the loop's logic, which is not built yet.
+     - The self-tuned wake-up and the logic bench, not built yet.
+     - Not shown yet. The loop's logic stands on the pending list.
+   * - U4
+     - The kit's generator draws a MIM unit of at most 30 x 30 um, so the 30 pF capacitors cannot be drawn as single devices.
+     - Blocks the capacitor arrays
+     - C1 and C2 are arrays of 16 units of 30 x 30 um (cell integrator_capacitor) and CM is 8 such units in the master, in the schematics and the top level.
+     - Cutoff bench at every corner.
+     - Best codes moved from 16, 23 and 9 to 15, 23 and 8, at 100.2, 101.3 and 99.3 kHz (from 101.1, 99.2 and 99.5 kHz), steps 3.3%, 3.8% and 2.9%. Drawing the arrays is later work.
+   * - V1
+     - When pd falls, CC4 pulls vcm from its keeper level to 45 mV at tt for 2 to 3 us, the clamp drags v1 and v2 with it, and out swings by up to 1 V before ready.
+     - Breaks the defined wake-up
+     - The bias lines come up in an order that keeps every class AB stage balanced, vcm_ref and vref are held at mid-supply in power-down, the keeper sits at vdd/2, CC4's input is tied to its output in power-down, and out stays tied to vcm until clamp falls (the notes on the output glitch and on vcm_ref lifted by the input pairs).
+     - Wake-up bench at every corner (rows wakeup_vcm and wakeup_out_clamp, 30 mV or less).
+     - WAKEUP_TEXT
+   * - V2
+     - The response at ff_hot peaks at -38.6 dB near 4.9 MHz, between the two stopband rows.
+     - Breaks the stopband rows' intent
+     - CC1's ringing reached the pin through the shared bias line vfp and CC5's M9 and M16, which now take vfp through a low-pass filter (the note on the stopband hump).
+     - Response bench swept to 20 MHz at 200 points a decade (row stopband_peak, -40 dB or less from 2 to 20 MHz); stability bench.
+     - Highest gain from 2 to 20 MHz STOPBAND_TEXT. Follower margins 72.2, 80.2 and 64.0 degrees at worst.
+   * - V3
+     - Enabled after the bias has settled, the master's X stages drive both ends of GM to vdd before their loops close, and the forward-biased well drags vcm and vref down.
+     - Blocks the loop
+     - The master starts with pd's fall, as the filter's conveyors do (the note on the master stuck at the rail).
+     - Tuning bench at every corner, with en raised by pd's fall.
+     - The master settles within 5 us at tt, and every trial ramps from rn.
+   * - V4
+     - CM's reset into CC_F's X node rings the master's slow loops for more than 0.5 us, so later ramps run 13 to 24% fast.
+     - Blocks the loop
+     - A separate reset follower (the note on the master ramp spoilt by its own reset).
+     - Tuning bench at every corner.
+     - Ramps agree with the master's DC run within 1.6% at tt.
+   * - V5
+     - The master's Z replica copies 3.6% too little of GM's current at ss_cold, on the push side.
+     - Takes half the loop's error budget
+     - M14 and M21 at W 150, L 5 um with two Miller units each (the note on the master's Z current).
+     - `make master-dc` and a beta probe outside the project.
+     - Beta 0.995 at ss_cold, from 0.964.
+   * - V6
+     - The comparator's threshold step through regular switches at mid-supply was still 7 mV short of vth at the strobe at ss_cold.
+     - Blocks the loop at ss_cold
+     - LVT switches at W 2 um (the note on the comparator threshold short at ss_cold).
+     - Tuning bench at ss_cold.
+     - The loop lands on code 22, one under the best code, at 97.6 kHz, where it landed 3 to 5 codes low before.
+   * - V7
+     - The comparator's threshold spreads by about 0.5 mV sigma over mismatch, with one sample of ten beyond 2 mV, because of its latch's own offset.
+     - Widens the loop's random error
+     - Not fixed. A third gain stage halved the spread, and a larger latch did not help (the note on the comparator threshold spread).
+     - Comparator bench at every corner; row tuning_cutoff_mismatch.
+     - Threshold error 0.25, 0.23 and 0.47 mV on nominal devices (comparator bench). The loop's cutoff under mismatch is given in the U2 row.
+
+The comparator and reference strings have their own bench, `comparator`, which drives m through 1 kOhm into 14.6 pF with ramps of known height about vth - vtr and prints the decision threshold's error, the supply currents and the strings' current. It carries no row.

@@ -86,7 +86,7 @@ def response(run, out):
         axes.semilogx(frequency, gain, color=COLOURS[corner], label=corner)
     ideal = [10 ** (3 + index / 20) for index in range(81)]
     axes.semilogx(ideal, [butterworth_db(f) for f in ideal], "k--", linewidth=0.8, label="ideal, 100 kHz")
-    axes.set_xlim(1e3, 1e7)
+    axes.set_xlim(1e3, 2e7)
     axes.set_ylim(-80, 5)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Gain (dB)")
@@ -114,11 +114,13 @@ def noise(run, out):
 
 # Plot the wake-up at tt
 def wakeup(run, out):
-    data = columns(os.path.join(run, "spec", "wakeup", "tt", "wakeup.txt"), 6)
+    data = columns(os.path.join(run, "spec", "wakeup", "tt", "wakeup.txt"), 16)
     time = [1e6 * value for value in data[0]]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True, height_ratios=[2, 1])
-    top.plot(time, data[1], color=COLOURS["tt"])
-    top.set_ylabel("out (V)")
+    top.plot(time, data[1], color=COLOURS["tt"], label="out")
+    top.plot(time, data[15], color="0.5", linewidth=0.8, label="vcm")
+    top.legend(fontsize=8, loc="lower right")
+    top.set_ylabel("out, vcm (V)")
     top.grid(True, linewidth=0.3)
     top.set_title("Wake-up at tt with a 100 mV input step, pd falls at 2 us", fontsize=9)
     bottom.plot(time, data[5], color="0.4", label="pd")

@@ -1,16 +1,18 @@
 # Leoc
 
-Leoc is a hard-macro baseband channel filter for a low-power IoT receiver on SKY130. It is a second-order Butterworth low-pass filter with a 100 kHz cutoff, built from positive second-generation current conveyors (CCII+), MOS-C resistors and two 30 pF MIM capacitors. Each conveyor's input stage uses two parallel LVT NMOS pairs, one of them driven through NMOS source followers biased by VC, with a single cascode mirror and a class AB X stage whose Z output is a replica with its cascodes driven from followers of X. A 5-bit string DAC, referred to threshold replicas of the resistor devices, tunes the resistors, whose wells are forward-biased. A beta multiplier biases the macro, and a small sequencer brings it out of power-down with a mid-supply clamp. The input conveyor with its resistor Gb is drawn in Magic and simulated from its extraction.
+Leoc is a hard-macro baseband channel filter for a low-power IoT receiver on SKY130. It is a second-order Butterworth low-pass filter with a 100 kHz cutoff, built from positive second-generation current conveyors (CCII+), MOS-C resistors and two MIM capacitors of 16 units each. Each conveyor's input stage uses two parallel LVT NMOS pairs, one of them driven through NMOS source followers biased by VC, with a single cascode mirror and a class AB X stage whose Z output is a replica with its cascodes driven from followers of X. A 5-bit string DAC, referred to threshold replicas of the resistor devices, tunes the resistors, whose wells are forward-biased. A beta multiplier biases the macro, and a small sequencer brings it out of power-down with a mid-supply clamp. The input conveyor with its resistor Gb is drawn in Magic and simulated from its extraction.
 
-The filter tunes to 100 kHz within 1% at every corner with at least 8 spare codes on each side, and meets every binding row of the specification at tt, ss_cold and ff_hot with the input conveyor drawn and extracted, among them its main function (gain error 0.94 dB at most against 1.5 dB). The rows that the design review added are met as well. The sequencer passes its self-checking bench and reset test in Icarus and is placed and routed by the stock OpenROAD flow with no violation and no negative slack. A Verilog-A model, fitted to block runs at each corner, meets the transistors' cutoff within 0.5%. Three of the four planted faults are caught, and the fourth, a second Z cascode slip, is a listed miss. Only the master-slave tuning loop, which is later work, remains on the pending list with that miss. The datasheet, `doc/datasheet.md`, is the user guide, with every row, the tuning table and the main curves.
+The analog half of a master-slave tuning loop is built beside the filter: a master integrator (CC_M and CC_F about a copy of the filter's resistor, into 8 of the same capacitor units), reference strings and a clocked comparator with double sampling. Driven through five successive-approximation trials from the 1 MHz clock, it picks the filter's best code or its neighbour at every corner, and the filter then lands within 2.5% of 100 kHz (tuning bench). The logic that will run those trials, its pins and the self-tuned wake-up are later work.
+
+The filter meets every binding row of the specification at tt, ss_cold and ff_hot with the input conveyor drawn and extracted, among them its main function. The rows that the design review added are met as well, except those on the pending list: vcm's excursion during the wake-up (improved from 0.86 V to about 0.2 V, against 30 mV) STILL_OPEN. The sequencer passes its self-checking bench and reset test in Icarus and is placed and routed by the stock OpenROAD flow with no violation and no negative slack. A Verilog-A model, fitted to block runs at each corner, meets the transistors' cutoff within 0.5%. The datasheet, `doc/datasheet.md`, is the user guide, with every row, the tuning table and the main curves.
 
 ## Block diagram
 
 ```
  in ─Y┌─────┐X── Gb ──┬── fb               code[4:0] ─> tuning_dac ─> vgn, vgp
-      │ CC1 │         │                    pd ───────> bias, dac, conveyors, clamp
-      └──Z──┘        X┌┴────┐              clk, pd ──> sequencer ─> clamp, ready
-         │ v1         │ CC3 │ feedback follower, no Z branch
+      │ CC1 │         │                    trial[4:0] ─> tuning_dac ─> vgn_m, vgp_m
+      └──Z──┘        X┌┴────┐              pd ───────> bias, dac, conveyors, clamp
+         │ v1         │ CC3 │              clk, pd ──> sequencer ─> clamp, ready
          ├─ C1 ─ vss  └──Y──┘
          ├─ Ga ─ vcm     │
        Y┌┴────┐X─ Gc ─ vcm
@@ -26,9 +28,20 @@ The filter tunes to 100 kHz within 1% at every corner with at least 8 spare code
  vcm_ref ─Y┌─────┐X──── vref                reference follower CC6: DAC replica
            │ CC6 │                          diodes and well-bias diodes
            └─────┘
-```
 
+ Tuning loop, analog half (enabled with pd's fall by en)
+ vtp ─Y┌──────┐X── GM ──X┌──────┐Y─ vtn     vref ─> tuning_reference ─> vtp, vtn, vth, vtr
+       │ CC_M │          │ CC_F │           m, vth, vtr, az, strobe ─> tuning_comparator ─> dec
+       └──Z───┘          └──────┘
+          │ m ── CM ── vss     m ── rst ── rn, a follower of vtn
+```
 CC1 conveys the input onto its X node, so Gb carries Gb·(in − fb) into v1, where C1 and Ga integrate it. CC2 conveys v1 across Gc and integrates Gc·v1 on C2. CC3 returns v2 to Gb, and CC5 buffers v2 to the out pin through a 20 kOhm resistor, so the input's feed-through on Gb never reaches the pin and the 2 pF load stays off CC5's loop above 4 MHz. CC4 holds vcm, to which Ga and Gc return, and CC6 holds vref, to which the tuning DAC's threshold diodes and the well-bias diodes return, so their conductance stays off vcm. With C1 = C2 = C and Gb = Gc = G, the filter gives H(0) = 1, ω0 = G/C and Q = G/Ga, so Ga = √2·G sets the Butterworth Q. Ga is drawn 15% above that, which holds Q near 0.7 against the conveyors' lag.
+
+## Tuning loop
+
+The master integrator is built like the filter's integrators. CC_M conveys vtp onto one end of GM, a copy of the filter's resistor cell whose gates come from a second pair of switch trees on the DAC's strings, and CC_F holds the other end at vtn, so GM sits about vref as the filter's resistors sit about vcm. CC_M's Z output copies GM's current into CM, eight of the sixteen capacitor units of C1 or C2, so over one clock period T node m rises by α·β·GM·(vtp − vtn)·T/CM. The reference strings (`tuning_reference`) give vtp − vtn = a·vdd and vth − vtr = k·a·vdd with a = 0.037 and k = 1.34, so the comparison does not depend on vdd or vref. Since C = 2·CM and ω0 = G/C, a ramp that just meets vth − vtr means a filter with ω0 = k/(2T) before the conveyors' own effect on fc, and k sets the cutoff that the loop aims at. It was chosen at the middle of the corners' spread, about half a code step above 100 kHz.
+
+The comparator (`tuning_comparator`) takes m at the start of the period (az falling) and at its end (strobe rising) and compares the difference with vth − vtr through switched capacitors, with three autozeroed gain stages and a latch, so neither m's reset level nor the stages' offsets enter. Each trial takes two clock periods: the ramp from one rising edge to the next, the decision on the falling edge after it, and CM's reset through rn, a follower of vtn, until the next rising edge. Five trials, most significant bit first, run from edge 13 to edge 22, and a decision of m rising more than vth − vtr clears the trial bit. The master, its reset follower, the strings and the comparator are powered by en, which must rise with pd's fall, because the master's conveyors do not start cleanly once the bias is up (the note on the master stuck at the rail).
 
 ## Ports
 

@@ -2,7 +2,7 @@
 
 Leoc is a second-order Butterworth low-pass filter for the baseband of a low-power IoT receiver, delivered as a hard macro on SKY130. Its cutoff is 100 kHz, set by a 5-bit tuning code, and it draws 41.6 uA at 1.8 V and 27 C. A power-down pin cuts it to well under 1 uA, and after pd is released a small sequencer brings the filter up and raises ready within 30 us.
 
-The filter is built from positive second-generation current conveyors (CCII+), MOS-C resistors and two 30 pF MIM capacitors. Each conveyor's input stage uses two parallel LVT NMOS pairs, one driven through NMOS source followers, so its Y/X range reaches close to both rails with a single cascode mirror. Its X stage is a class AB push-pull, and its Z output is a matched replica of it. The resistors are complementary LVT pairs whose gates are driven from a 5-bit string DAC referred to threshold replicas of the same devices.
+The filter is built from positive second-generation current conveyors (CCII+), MOS-C resistors and two MIM capacitors, each 16 units of 30 x 30 um (29 pF at tt). Each conveyor's input stage uses two parallel LVT NMOS pairs, one driven through NMOS source followers, so its Y/X range reaches close to both rails with a single cascode mirror. Its X stage is a class AB push-pull, and its Z output is a matched replica of it. The resistors are complementary LVT pairs whose gates are driven from a 5-bit string DAC referred to threshold replicas of the same devices.
 
 Every figure in this datasheet names its run. "Transistors, CC1 extracted" means the whole macro in ngspice with the input conveyor drawn in Magic and extracted (capacitance only) and every other block from its schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
@@ -61,7 +61,7 @@ The benches drive in through 1 kOhm and clk through 100 Ohm, and load out with 2
 
 Hold pd high while the supply comes up. In power-down the bias, the DAC strings and every conveyor are off, out and both integrators are tied to vcm, and a keeper holds vcm near mid-supply. To start the filter, run clk and release pd. The sequencer counts rising clk edges from the release: it releases the integrators at edge 14 and raises ready at edge 28. Use out only once ready is high. Raising pd again at any time returns the macro to power-down at once, and clamp and ready follow pd without waiting for the clock.
 
-Set the code for the part's corner from the tuning table below. The code is static. A master-slave loop that would set it against the clock is later work, so today the code must come from a trim or a table kept by the system.
+Set the code for the part's corner from the tuning table below. The code is static. The macro already holds the analog half of a master-slave tuning loop (a master integrator, reference strings and a comparator, described under Tuning loop), but the logic that runs its trials and the pins that expose it are later work, so today the code must come from a trim or a table kept by the system. The loop's blocks are powered down by their enable and draw no current.
 
 ## Electrical characteristics
 
@@ -174,6 +174,29 @@ Each code moves the cutoff by about 3.5%, so the best code lands within 2% of 10
 | 30 | 166.7 | 128.9 | 199.9 |
 | 31 | 172.3 | 133.7 | 206.0 |
 
+## Tuning loop
+
+The loop measures a master integrator against one clock period and sets the code by successive approximation. Its analog half is built and proven as blocks by the tuning bench, which drives its controls from the bench's 1 MHz clock with 2 ns edges and plays the successive approximation itself.
+
+| Control | Use in each trial |
+|---|---|
+| en | powers the master, its reset follower, the reference strings and the comparator; must rise with pd's fall |
+| trial[4:0] | code for the master's resistor GM, through its own switch trees on the DAC's strings |
+| rst | high: CM reset to rn; low from the rising edge that starts the ramp to the falling edge after the decision |
+| az | high with rst: the comparator stores its offsets; its fall takes m's first sample |
+| strobe | rising one period after az fell: m's second sample and the decision |
+| dec | high when m rose more than vth - vtr, so the trial bit is cleared; valid on the falling edge after the strobe |
+
+Five trials of two periods each, most significant bit first, run from edge 13 to edge 22 after pd falls. The loop's code and the cutoff at that code (tuning bench, transistors, CC1 extracted):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Filter's best code | 15 | 23 | 8 |
+| Loop's code | 15 | 22 | 9 |
+| Cutoff at the loop's code (kHz) | 100.2 | 97.6 | 102.2 |
+
+With ten fixed-seed mismatch samples at tt the loop's cutoff spread from 94.0 to 104.5 kHz, one sample under 95 kHz, against the goal of 95 to 105 kHz for every sample. The comparator's threshold spread is the main cause (see Known limits). CROSSINGS_TEXT
+
 ## Signal range
 
 | Figure | tt | ss_cold | ff_hot |
@@ -214,8 +237,9 @@ The sequencer is routed by the stock OpenROAD flow in 813 um2 of cells on a 60 x
 
 ## Known limits
 
-- The tuning code is static and must be set from outside. The master-slave tuning loop is later work.
-- The stopband rises to -38.7 dB near 5 MHz at ff_hot, between the 4 MHz and 10 MHz rows.
+- The tuning code is static and must be set from outside. The tuning loop's analog half is built, and its logic and pins are later work.
+- The comparator's threshold spreads by about 0.5 mV sigma over mismatch, so one of ten mismatch samples of the loop lands at 94.0 kHz.
+- From 2 to 20 MHz the response stays under -43.2 dB at every corner, the highest point being the 2 MHz end at ff_hot, where the resistors' gate and well lines couple the input into v2.
 - Out and vcm glitch by up to 1 V for about 1 us after pd falls (see Wake-up timing). The note on the output glitch gives the cause and the attempt to remove it.
 - CC1's follower loop on the drawn core has 57.0 degrees of phase margin at ff_hot at code 0 (core_stability above), met against the 50 degree row but below the 60 degree design target. The best code at ff_hot is 9.
 - The noise figures come from .noise at the operating point. ngspice has no periodic noise analysis, so the clock and switch noise of a running sequencer are not included. The clock is idle after ready.
