@@ -58,6 +58,6 @@ The wake-up bench (`signoff sim signoff/leoc.toml wakeup` at each corner, schema
      - 27.75
      - 27.75
 
-vcm no longer collapses, and out stays with vcm while clamped, but the vcm row stays open. What is left is the charge that the input pairs of CC4 and CC6 give back to vcm_ref as their tails rise, which lifts vcm_ref, and vcm with it, for 1 to 2 us (see the note on vcm_ref lifted by the input pairs at wake-up). The cures found for it cost the function row its margin, so they are not in the circuit.
+vcm no longer collapses, and out stays with vcm while clamped, but the vcm row stays open. What is left is the charge that the input pairs of CC4 and CC6 give back to vcm_ref as their tails rise, which lifts vcm_ref, and vcm with it, for 1 to 2 us (see the note on vcm_ref lifted by the input pairs at wake-up). The cures found for it cost the function row its margin, so they are not in the circuit. A later run of the same bench on this circuit gave 78.8 mV at tt with code 15, so the tt figure above depends on the code. The bias now has a start-up window that holds vcm_ref and speeds vfp, and the figures with it are given in that note, together with the slow vfp that leaves every class AB stage without its push side for about 1.5 us.
 
 With those cures in place, the wake-up bench gave 27.9, 30.8 and 32.1 mV at tt, ss_cold and ff_hot, and a smaller effect was left. At ff_hot CC4 rang about vcm_ref by up to 80 mV for about 1 us after pd fell, because vbpd reaches its level only about 1.5 us after pd falls there and CC4's push side is weak until then. Probes of the wake-up deck that changed the kick strengths moved the excursion between the corners rather than below 30 mV at all three: MUP at L 8 gave 23, 28 and 41 mV at tt, ss_cold and ff_hot, against 22, 35 and 37 mV at L 6 in the same probe, and MU2 at L 3 tipped ss_cold to pull (134 mV). The kick's strength would have to follow its own length, which is longest at ss_cold.
