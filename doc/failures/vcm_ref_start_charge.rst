@@ -112,6 +112,6 @@ The wake-up bench (`signoff sim signoff/leoc.toml wakeup` at each corner, schema
      - 1.88
      - 1.63
 
-At tt the glitch on out falls from 72.9 to 13.8 mV and vbpd settles within 1% of its level 1.63 us after pd falls, against 3.17 us before, because the faster vfp lets every class AB stage take its share of the feed. The function bench gives 0.46 dB at tt (code 15) and 1.22 dB at ff_hot (code 8) against a row of 1.5 dB, where the circuit without the window gave 0.44 and 1.17 dB.
+At tt the glitch on out falls from 72.9 to 13.8 mV and vbpd settles within 1% of its level 1.63 us after pd falls, against 3.17 us before, because the faster vfp lets every class AB stage take its share of the feed. The function bench gives 0.46 dB at tt (code 15) and 1.22 dB at ff_hot (code 8) against a row of 1.5 dB, where the circuit without the window gave 0.44 and 1.17 dB. The supply bench at tt gives 41.6 uA active and 0.144 uA in power-down, and the startup bench at ss_cold 6.36 us.
 
 The row stays open. At ff_hot vcm rises from 1.07 V to 1.28 V about 1.6 us after pd falls, once the window has ended, and returns to its final 1.00 V by 7 us, so there the hold lets go while the DAC and the replica are still far from their levels. A release that hands vcm_ref over to the replica gradually, or a window that ends when vgp has settled rather than after a fixed delay, are the next steps.
