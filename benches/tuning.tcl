@@ -6,8 +6,17 @@ set vdd [filter::setting SIGNOFF_VDD]
 set folder [filter::setting SIGNOFF_DIR]
 
 # Find the filter's best code
-set result [filter::search]
-set best [dict get $result code]
+# A mismatch sample is judged on the cutoff at the loop's code alone, so it
+# skips the search and only settles the filter for the final sweep.
+set channel [open [filter::setting SIGNOFF_HEADER] r]
+set sample [regexp -line {^\.param MC_MM_SWITCH=1\s*$} [read $channel]]
+close $channel
+if {$sample} {
+    puts "tuning: mismatch sample, no code search"
+    set filter::guess [filter::settle_guess 16]
+} else {
+    set best [dict get [filter::search] code]
+}
 
 # Place the trials on the bench clock
 # pd falls half a period before edge 1 and enables the loop's blocks with the
@@ -128,7 +137,9 @@ set loop [filter::sweep_codes [list $code] loop]
 if {![dict exists $loop $code]} { error "tuning: the loop's code $code has no cutoff" }
 set fc [dict get $loop $code]
 measure::report code $code
-measure::report best_code $best
-measure::report code_error [expr {$code - $best}]
+if {!$sample} {
+    measure::report best_code $best
+    measure::report code_error [expr {$code - $best}]
+}
 measure::report fc_khz [expr {$fc / 1e3}]
 measure::report fc_error_pct [expr {($fc / $filter::target - 1.0) * 100.0}]

@@ -630,126 +630,3 @@ C {lab_wire.sym} 3520 1430 0 0 {name=l82 sig_type=std_logic lab=rt3}
 C {lab_wire.sym} 3520 1590 0 0 {name=l83 sig_type=std_logic lab=rb1}
 C {lab_wire.sym} 3520 1670 0 0 {name=l84 sig_type=std_logic lab=rb2}
 C {lab_wire.sym} 3520 1750 0 0 {name=l85 sig_type=std_logic lab=rb3}
-T {Start-up window} 4400 1020 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 4480 1200 0 0 {name=RWD W=0.35 L=2000 model=res_high_po spiceprefix=X mult=1}
-N 4480 1170 4480 1120 {lab=pd}
-C {lab_pin.sym} 4480 1120 0 1 {name=l201 sig_type=std_logic lab=pd}
-N 4460 1200 4420 1200 {lab=vss}
-C {lab_pin.sym} 4420 1200 0 0 {name=l202 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4480 1300 0 0 {name=CWD model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-N 4480 1230 4480 1270 {lab=pdw}
-N 4480 1330 4480 1370 {lab=vss}
-C {lab_pin.sym} 4480 1370 0 1 {name=l203 sig_type=std_logic lab=vss}
-N 4480 1250 4600 1250 {lab=pdw}
-C {sky130_fd_pr/pfet_01v8.sym} 4640 1200 0 0 {name=MWI1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4640 1300 0 0 {name=MWI2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 4620 1200 4600 1200 {lab=pdw}
-N 4600 1200 4600 1300 {lab=pdw}
-N 4600 1300 4620 1300 {lab=pdw}
-N 4660 1170 4660 1130 {lab=vdd}
-C {lab_pin.sym} 4660 1130 0 1 {name=l204 sig_type=std_logic lab=vdd}
-N 4660 1200 4700 1200 {lab=vdd}
-C {lab_pin.sym} 4700 1200 0 1 {name=l205 sig_type=std_logic lab=vdd}
-N 4660 1330 4660 1370 {lab=vss}
-C {lab_pin.sym} 4660 1370 0 1 {name=l206 sig_type=std_logic lab=vss}
-N 4660 1300 4700 1300 {lab=vss}
-C {lab_pin.sym} 4700 1300 0 1 {name=l207 sig_type=std_logic lab=vss}
-N 4660 1230 4660 1270 {lab=pdwb}
-N 4660 1250 4780 1250 {lab=pdwb}
-C {sky130_fd_pr/pfet_01v8.sym} 4820 1200 0 0 {name=MWI3 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4820 1300 0 0 {name=MWI4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 4800 1200 4780 1200 {lab=pdwb}
-N 4780 1200 4780 1300 {lab=pdwb}
-N 4780 1300 4800 1300 {lab=pdwb}
-N 4840 1170 4840 1130 {lab=vdd}
-C {lab_pin.sym} 4840 1130 0 1 {name=l208 sig_type=std_logic lab=vdd}
-N 4840 1200 4880 1200 {lab=vdd}
-C {lab_pin.sym} 4880 1200 0 1 {name=l209 sig_type=std_logic lab=vdd}
-N 4840 1330 4840 1370 {lab=vss}
-C {lab_pin.sym} 4840 1370 0 1 {name=l210 sig_type=std_logic lab=vss}
-N 4840 1300 4880 1300 {lab=vss}
-C {lab_pin.sym} 4880 1300 0 1 {name=l211 sig_type=std_logic lab=vss}
-N 4840 1230 4840 1270 {lab=startup}
-N 4840 1250 4940 1250 {lab=startup}
-C {lab_pin.sym} 4940 1250 0 1 {name=l212 sig_type=std_logic lab=startup}
-C {lab_wire.sym} 4720 1250 0 0 {name=l199 sig_type=std_logic lab=pdwb}
-T {pd delayed by 1.7 MOhm and
-0.8 pF, so the window
-ends about 1.5 us after pd
-falls, later at ss_cold} 4400 1420 0 0 0.2 0.2 {layer=4}
-T {two minimum inverters give
-startup a sharp edge; high
-in power-down and in the
-window} 4620 1420 0 0 0.2 0.2 {layer=4}
-T {Start-up feed on vfp} 5100 1020 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 1200 0 0 {name=MFW W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 1300 0 0 {name=MFS W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 5220 1170 5220 1120 {lab=vfp}
-C {lab_pin.sym} 5220 1120 0 1 {name=l213 sig_type=std_logic lab=vfp}
-N 5180 1200 5140 1200 {lab=startup}
-C {lab_pin.sym} 5140 1200 0 0 {name=l214 sig_type=std_logic lab=startup}
-N 5220 1200 5280 1200 {lab=vss}
-C {lab_pin.sym} 5280 1200 0 1 {name=l215 sig_type=std_logic lab=vss}
-N 5220 1230 5220 1270 {lab=sfs}
-N 5180 1300 5140 1300 {lab=vbn}
-C {lab_pin.sym} 5140 1300 0 0 {name=l216 sig_type=std_logic lab=vbn}
-N 5220 1300 5280 1300 {lab=vss}
-C {lab_pin.sym} 5280 1300 0 1 {name=l217 sig_type=std_logic lab=vss}
-N 5220 1330 5220 1370 {lab=vss}
-C {lab_pin.sym} 5220 1370 0 1 {name=l218 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 5220 1250 0 0 {name=l198 sig_type=std_logic lab=sfs}
-T {1 uA, four times MF3,
-brings vfp down to its level
-within 0.5 us; without it
-the 0.25 uA feed takes 3 us
-and every class AB stage
-loses its push side} 5300 1240 0 0 0.2 0.2 {layer=4}
-T {vcm_ref hold at start-up} 5700 1020 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5800 1150 0 0 {name=MHP1 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 5800 1250 0 0 {name=MHP2 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 5820 1120 5820 1080 {lab=vdd}
-C {lab_pin.sym} 5820 1080 0 1 {name=l219 sig_type=std_logic lab=vdd}
-N 5780 1150 5740 1150 {lab=pd}
-C {lab_pin.sym} 5740 1150 0 0 {name=l220 sig_type=std_logic lab=pd}
-N 5820 1150 5880 1150 {lab=vdd}
-C {lab_pin.sym} 5880 1150 0 1 {name=l221 sig_type=std_logic lab=vdd}
-N 5820 1180 5820 1220 {lab=hp1}
-N 5780 1250 5740 1250 {lab=pdwb}
-C {lab_pin.sym} 5740 1250 0 0 {name=l222 sig_type=std_logic lab=pdwb}
-N 5820 1250 5880 1250 {lab=vdd}
-C {lab_pin.sym} 5880 1250 0 1 {name=l223 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 5820 1330 0 0 {name=RHT W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-N 5820 1280 5820 1300 {lab=hp2}
-N 5800 1330 5760 1330 {lab=vss}
-C {lab_pin.sym} 5760 1330 0 0 {name=l224 sig_type=std_logic lab=vss}
-N 5820 1360 5820 1400 {lab=vcm_ref}
-N 5820 1380 5920 1380 {lab=vcm_ref}
-C {lab_pin.sym} 5920 1380 0 1 {name=l225 sig_type=std_logic lab=vcm_ref}
-C {sky130_fd_pr/res_high_po.sym} 5820 1430 0 0 {name=RHB W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-N 5800 1430 5760 1430 {lab=vss}
-C {lab_pin.sym} 5760 1430 0 0 {name=l226 sig_type=std_logic lab=vss}
-N 5820 1460 5820 1490 {lab=hn2}
-C {sky130_fd_pr/nfet_01v8.sym} 5800 1520 0 0 {name=MHN2 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 5800 1620 0 0 {name=MHN1 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 5780 1520 5740 1520 {lab=startup}
-C {lab_pin.sym} 5740 1520 0 0 {name=l227 sig_type=std_logic lab=startup}
-N 5820 1520 5880 1520 {lab=vss}
-C {lab_pin.sym} 5880 1520 0 1 {name=l228 sig_type=std_logic lab=vss}
-N 5820 1550 5820 1590 {lab=hn1}
-N 5780 1620 5740 1620 {lab=pdb}
-C {lab_pin.sym} 5740 1620 0 0 {name=l229 sig_type=std_logic lab=pdb}
-N 5820 1620 5880 1620 {lab=vss}
-C {lab_pin.sym} 5880 1620 0 1 {name=l230 sig_type=std_logic lab=vss}
-N 5820 1650 5820 1690 {lab=vss}
-C {lab_pin.sym} 5820 1690 0 1 {name=l231 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 5820 1200 0 0 {name=l197 sig_type=std_logic lab=hp1}
-C {lab_wire.sym} 5820 1290 0 0 {name=l196 sig_type=std_logic lab=hp2}
-C {lab_wire.sym} 5820 1475 0 0 {name=l195 sig_type=std_logic lab=hn2}
-C {lab_wire.sym} 5820 1570 0 0 {name=l194 sig_type=std_logic lab=hn1}
-T {84 kOhm halves hold vcm_ref
-at vdd/2 while the tails of
-CC4 and CC6 rise and their
-input pairs give back their
-gate charge; off in power-down
-and in operation} 5940 1420 0 0 0.2 0.2 {layer=4}
-C {lab_wire.sym} 4540 1250 0 0 {name=l193 sig_type=std_logic lab=pdw}

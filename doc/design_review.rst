@@ -323,13 +323,13 @@ The plan was extended with a defined wake-up, the master-slave tuning loop and t
      - Blocks the loop at every corner
      - The comparator takes m at the start and at the end of the period and compares the difference with vth - vtr through switched capacitors, storing its own offsets while az is high. CM resets to rn, the X node of a follower of vtn at the filter's size, through LVT switches, and only after the decision is taken on the falling edge. Resetting to CC_F's X, as the plan had it, disturbed the master's own loops (V4).
      - Tuning bench at every corner, printing each trial's start error (m against rn as the reset opens), ramp, threshold and decision.
-     - Start errors within TT_START mV at tt, SS_START mV at ss_cold and FF_START mV at ff_hot. Every decision follows the sign of the ramp's excess over vth - vtr, except within 0.7 mV of the threshold, where two of fifteen go the other way.
+     - Start errors from -0.6 to +0.9 mV at tt, 4.1 to 5.1 mV at ss_cold, where the 0.5 us reset leaves m short of rn, and 0.6 to 1.8 mV at ff_hot. The double sampling takes the start level out. Every decision follows the sign of the ramp's excess over vth - vtr, except within 0.7 mV of the threshold, where two of fifteen go the other way.
    * - U2
      - The master's ramp does not track the filter over corners, and the landed conveyors' offsets are too large for the master.
      - Blocks the cutoff at the loop's code
      - a = 0.037 (vtp - vtn 67 mV at 1.8 V), master conveyors with their current-setting devices at 4 to 16 times the filter's area (offset of xm - xf 0.52 mV sigma over 10 samples of a probe outside the project), their X push and Z replica at twice L (V5), and k = 1.34 at the middle of the corners' spread, about half a step above 100 kHz.
      - `make master-dc` (DC run of the master at every code against the filter's cutoff, three corners and five crossings); tuning bench at every corner (rows tuning_code_error within 1 code and tuning_cutoff 95 to 105 kHz) and with 10 mismatch samples at tt (row tuning_cutoff_mismatch); tuning bench at the crossings.
-     - Loop's codes 15, 22 and 9 against best codes 15, 23 and 8, cutoff at the loop's code 100.2, 97.6 and 102.2 kHz. MISMATCH_TEXT The DC run's fc·CM/rate at each best code, against tt: MDC_TEXT
+     - Loop's codes 15, 22 and 9 against best codes 15, 23 and 8, cutoff at the loop's code 100.2, 97.6 and 102.2 kHz. With 10 fixed-seed mismatch samples at tt the loop's cutoff spreads from 94.0 to 104.5 kHz (codes 13 to 16), one sample under 95 kHz, against the goal of 95 to 105 kHz for every sample (stretch row tuning_cutoff_mismatch, on the pending list). The DC run's fc·CM/rate at each corner's best code, against tt: +0.9% at ss_cold, -1.3% at ff_hot, and at the crossings -5.9% (ss_cold_lowrc), +3.5% (ff_hot_lowvdd), +4.1% (ff_hot_highrc), -0.3% (sf) and +0.4% (fs). Most of the crossings' spread is the filter's own fc/ω0 against G/C (0.837 at ss_cold_lowrc and 0.941 at ff_hot_highrc against 0.901 at tt), which a ramp cannot see. The tuning bench at the crossings puts the loop's cutoff at 90.3 kHz (code 11 against 15) at ss_cold_lowrc, 108.2 kHz (26 against 24) at ff_hot_lowvdd and 110.6 kHz (19 against 16) at ff_hot_highrc, which miss, and at 98.4 and 102.0 kHz at sf and fs. The crossings stand on the pending list: the lever that is left is the filter's own fc/ω0 spread (Ga's ratio and the conveyors' phase), and then the half-step sixth bit.
    * - U3
      - A code change after the clamp falls spoils the wake-up settling, and raising tune on a running filter would switch it to a stale result.
      - Blocks wakeup_settling in tuned mode at ss_cold
@@ -345,9 +345,9 @@ The plan was extended with a defined wake-up, the master-slave tuning loop and t
    * - V1
      - When pd falls, CC4 pulls vcm from its keeper level to 45 mV at tt for 2 to 3 us, the clamp drags v1 and v2 with it, and out swings by up to 1 V before ready.
      - Breaks the defined wake-up
-     - The bias lines come up in an order that keeps every class AB stage balanced, vcm_ref and vref are held at mid-supply in power-down, the keeper sits at vdd/2, CC4's input is tied to its output in power-down, and out stays tied to vcm until clamp falls (the notes on the output glitch and on vcm_ref lifted by the input pairs).
+     - The bias lines come up in an order that keeps every class AB stage balanced, vcm_ref and vref are held at mid-supply in power-down, the keeper sits at vdd/2, CC4's input is tied to its output in power-down and out stays tied to vcm until clamp falls (the notes on the output glitch and on vcm_ref lifted by the input pairs).
      - Wake-up bench at every corner (rows wakeup_vcm and wakeup_out_clamp, 30 mV or less).
-     - WAKEUP_TEXT
+     - out stays within 8.6, 15.9 and 5.5 mV of vcm while clamped, and ready and the settling rows hold (27.75 us, 0.12, 0.05 and 0.11%). vcm still leaves its span by 78.8, 57.7 and 93.3 mV against 30 mV (`signoff run signoff/leoc.toml` of this circuit), from 861 mV at tt before. Three recorded attempts are in the note on vcm_ref lifted by the input pairs, and the row stands on the pending list.
    * - V2
      - The response at ff_hot peaks at -38.6 dB near 4.9 MHz, between the two stopband rows.
      - Breaks the stopband rows' intent
@@ -377,7 +377,7 @@ The plan was extended with a defined wake-up, the master-slave tuning loop and t
      - Blocks the loop at ss_cold
      - LVT switches at W 2 um (the note on the comparator threshold short at ss_cold).
      - Tuning bench at ss_cold.
-     - The loop lands on code 22, one under the best code, at 97.6 kHz, where it landed 3 to 5 codes low before.
+     - The loop lands on code 22, one under the best code, at 97.6 kHz, where it landed 2 to 5 codes low before.
    * - V7
      - The comparator's threshold spreads by about 0.5 mV sigma over mismatch, with one sample of ten beyond 2 mV, because of its latch's own offset.
      - Widens the loop's random error
@@ -385,4 +385,4 @@ The plan was extended with a defined wake-up, the master-slave tuning loop and t
      - Comparator bench at every corner; row tuning_cutoff_mismatch.
      - Threshold error 0.25, 0.23 and 0.47 mV on nominal devices (comparator bench). The loop's cutoff under mismatch is given in the U2 row.
 
-The comparator and reference strings have their own bench, `comparator`, which drives m through 1 kOhm into 14.6 pF with ramps of known height about vth - vtr and prints the decision threshold's error, the supply currents and the strings' current. It carries no row.
+The comparator and reference strings have their own bench, `comparator` (`signoff sim signoff/leoc.toml comparator`), which drives m through 1 kOhm into 14.6 pF with ramps of known height about vth - vtr and prints the decision threshold's error, the supply currents and the strings' current. It carries no row, so `signoff run` does not run it.

@@ -115,3 +115,8 @@ The wake-up bench (`signoff sim signoff/leoc.toml wakeup` at each corner, schema
 At tt the glitch on out falls from 72.9 to 13.8 mV and vbpd settles within 1% of its level 1.63 us after pd falls, against 3.17 us before, because the faster vfp lets every class AB stage take its share of the feed. The function bench gives 0.46 dB at tt (code 15) and 1.22 dB at ff_hot (code 8) against a row of 1.5 dB, where the circuit without the window gave 0.44 and 1.17 dB. The supply bench at tt gives 41.6 uA active and 0.144 uA in power-down, and the startup bench at ss_cold 6.36 us.
 
 The row stays open. At ff_hot vcm rises from 1.07 V to 1.28 V about 1.6 us after pd falls, once the window has ended, and returns to its final 1.00 V by 7 us, so there the hold lets go while the DAC and the replica are still far from their levels. A release that hands vcm_ref over to the replica gradually, or a window that ends when vgp has settled rather than after a fixed delay, are the next steps.
+
+Window dropped
+--------------
+
+The whole sign-off run of the circuit without the window, with the filter's capacitors as arrays and the DAC's master trees in place, gave vcm excursions of 78.8, 57.7 and 93.3 mV at tt, ss_cold and ff_hot (`signoff run signoff/leoc.toml`, wake-up bench). The window lowers tt and ss_cold but raises ff_hot from 93.3 to 235.8 mV, the worst corner, so it was taken out of the bias cell again. The circuit is the one of the first attempt, and the row stays open with 93.3 mV at ff_hot after three recorded attempts: the bias order (the first attempt), the larger CR with cancelling copies (27.9, 30.8 and 32.1 mV, dropped for the function row) and the window (59.6, 41.7 and 235.8 mV, dropped for ff_hot).

@@ -4,7 +4,7 @@ Leoc is a hard-macro baseband channel filter for a low-power IoT receiver on SKY
 
 The analog half of a master-slave tuning loop is built beside the filter: a master integrator (CC_M and CC_F about a copy of the filter's resistor, into 8 of the same capacitor units), reference strings and a clocked comparator with double sampling. Driven through five successive-approximation trials from the 1 MHz clock, it picks the filter's best code or its neighbour at every corner, and the filter then lands within 2.5% of 100 kHz (tuning bench). The logic that will run those trials, its pins and the self-tuned wake-up are later work.
 
-The filter meets every binding row of the specification at tt, ss_cold and ff_hot with the input conveyor drawn and extracted, among them its main function. The rows that the design review added are met as well, except those on the pending list: vcm's excursion during the wake-up (improved from 0.86 V to about 0.2 V, against 30 mV) STILL_OPEN. The sequencer passes its self-checking bench and reset test in Icarus and is placed and routed by the stock OpenROAD flow with no violation and no negative slack. A Verilog-A model, fitted to block runs at each corner, meets the transistors' cutoff within 0.5%. The datasheet, `doc/datasheet.md`, is the user guide, with every row, the tuning table and the main curves.
+The filter meets every binding row of the specification at tt, ss_cold and ff_hot with the input conveyor drawn and extracted, among them its main function. The rows that the design review added are met as well, except those on the pending list: vcm's excursion during the wake-up, cut from 861 mV at tt to 78.8, 57.7 and 93.3 mV at tt, ss_cold and ff_hot against 30 mV after three recorded attempts, and the loop's cutoff at three crossings and under mismatch. The sequencer passes its self-checking bench and reset test in Icarus and is placed and routed by the stock OpenROAD flow with no violation and no negative slack. A Verilog-A model, fitted to block runs at each corner, meets the transistors' cutoff within 0.5%. The datasheet, `doc/datasheet.md`, is the user guide, with every row, the tuning table and the main curves.
 
 ## Block diagram
 
@@ -111,7 +111,7 @@ The response bench also forms the cutoff from the block figures with a second-or
 
 `make model-codes` records the model's response at every code at tt, and `make model-noise` its noise spectrum. `doc/model.rst` gives their last runs.
 
-The overload bench drives in to vdd and then to vss for 20 us each, with 100 ns edges, and times out's return to within 2 mV of an undisturbed copy of the macro that carries the same 10 kHz tone. The filter recovers by itself at every corner. The note on the latched operating point gives the probe runs that show why.
+The overload bench drives in to vdd and then to vss for 20 us each, with 100 ns edges, with the input held at its settled level before and after, and times out's return to within 2 mV of the level it held before the overload. It once compared out with an undisturbed second macro carrying a 10 kHz tone, which doubled its cost. The filter recovers by itself at every corner. The note on the latched operating point gives the probe runs that show why.
 
 Two planted circuit faults put a Z cascode gate on a wrong bias line: the push cascode M25 on vbpd, which the Z tracking row catches, and the pull cascode M26 on vfn, which it does not catch yet and which stands on the pending list. A third, `tests/faults/ga_at_gb_width.patch`, draws Ga at Gb's width. It raises the model's Q at tt from 0.667 to 1.034 (model bench on the patched circuit), and the peaking row catches it with 1.51 to 1.72 dB at the three corners. The push cascode fault gives a Z tracking error of 7.8 to 11.4%. Both figures come from the faults check of the clean-clone run above. The mismatch rows run five (distortion) and thirty (offset) fixed-seed samples at tt. The mismatch draws follow the devices' order in the netlists, so the redrawn schematics gave new samples (offset sigma 1.27 mV, was 1.33 mV). The offset row and the -46 dBc distortion row are stretch rows and gate nothing. The rows below the specification's come from the design review, which is kept in `doc/`.
 

@@ -130,10 +130,12 @@ The wake-up at tt with the input held 100 mV above vcm, pd released at 2 us and 
 |---|---|---|---|
 | Ready after pd falls (us) | 27.75 | 27.75 | 27.75 |
 | Out's error at ready, 100 mV step (%) | 0.113 | 0.054 | 0.115 |
-| Out's glitch before ready (mV) | 576 | 265 | 1001 |
+| out's distance from vcm while clamped (mV) | 8.6 | 15.9 | 5.5 |
+| vcm outside its span, pd falling to ready (mV) | 78.8 | 57.7 | 93.3 |
+| Out's glitch before ready (mV) | 72.9 | 2.5 | 158.4 |
 | Bias within 5% after pd falls or a supply ramp (us) | 2.53 | 6.85 | 1.83 |
 
-The figures come from the wake-up and startup benches of the run above, the worst of two clock phases. The glitch is out's largest excursion beyond its levels at pd falling and at the end of the run, between pd falling and ready rising. Out swings well away from vcm for about 1 us after pd falls, because vcm itself is pulled down while CC4 and the bias lines start. It has settled long before ready. Ignore out until ready is high.
+The wake-up rows come from the wake-up bench of `signoff run signoff/leoc.toml` on this revision's circuit, the worst of two clock phases, and the start-up row from the run above. The glitch is out's largest excursion beyond its levels at pd falling and at the end of the run, between pd falling and ready rising. In power-down the keeper holds vcm at vdd/2 and the clamp ties v1, v2 and out to it, and out stays tied to vcm until clamp falls at edge 14. When pd falls, the conveyors' input pairs give charge back to vcm_ref as their tails start, so vcm rises by up to 93 mV beyond its span for about 2 us (see Known limits). Ignore out until ready is high.
 
 ## Tuning
 
@@ -195,7 +197,7 @@ Five trials of two periods each, most significant bit first, run from edge 13 to
 | Loop's code | 15 | 22 | 9 |
 | Cutoff at the loop's code (kHz) | 100.2 | 97.6 | 102.2 |
 
-With ten fixed-seed mismatch samples at tt the loop's cutoff spread from 94.0 to 104.5 kHz, one sample under 95 kHz, against the goal of 95 to 105 kHz for every sample. The comparator's threshold spread is the main cause (see Known limits). CROSSINGS_TEXT
+With ten fixed-seed mismatch samples at tt the loop's cutoff spread from 94.0 to 104.5 kHz, one sample under 95 kHz, against the goal of 95 to 105 kHz for every sample. The comparator's threshold spread is the main cause (see Known limits). At three crossings of the ranges the loop misses: 90.3 kHz at ss, 1.62 V, -40 C with low R and C, 108.2 kHz at ff, 1.62 V, 85 C, and 110.6 kHz at ff, 1.98 V, 85 C with high R and C (tuning bench, `make crossings`). There the filter's own cutoff moves against its G/C, which the master cannot see.
 
 ## Signal range
 
@@ -240,7 +242,7 @@ The sequencer is routed by the stock OpenROAD flow in 813 um2 of cells on a 60 x
 - The tuning code is static and must be set from outside. The tuning loop's analog half is built, and its logic and pins are later work.
 - The comparator's threshold spreads by about 0.5 mV sigma over mismatch, so one of ten mismatch samples of the loop lands at 94.0 kHz.
 - From 2 to 20 MHz the response stays under -43.2 dB at every corner, the highest point being the 2 MHz end at ff_hot, where the resistors' gate and well lines couple the input into v2.
-- Out and vcm glitch by up to 1 V for about 1 us after pd falls (see Wake-up timing). The note on the output glitch gives the cause and the attempt to remove it.
+- vcm leaves the span between its power-down and final levels by up to 93 mV for about 2 us after pd falls, against a design row of 30 mV (see Wake-up timing). The note on vcm_ref lifted by the input pairs gives the cause and three attempts.
 - CC1's follower loop on the drawn core has 57.0 degrees of phase margin at ff_hot at code 0 (core_stability above), met against the 50 degree row but below the 60 degree design target. The best code at ff_hot is 9.
 - The noise figures come from .noise at the operating point. ngspice has no periodic noise analysis, so the clock and switch noise of a running sequencer are not included. The clock is idle after ready.
 - Only CC1 with Gb is drawn. Every other block is simulated from its schematic with junction areas and estimated wire loads.
