@@ -5,6 +5,7 @@
 
 * Loading stages, bias and DAC from their schematics
 .include @ROOT@/build/cells/conveyor.spice
+.include @ROOT@/build/cells/integrator_capacitor.spice
 .include @ROOT@/build/cells/feedback_conveyor.spice
 .include @ROOT@/build/cells/mos_resistor.spice
 .include @ROOT@/build/cells/mos_resistor_q.spice
