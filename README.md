@@ -4,7 +4,7 @@ Leoc is a hard-macro baseband channel filter for a low-power IoT receiver on SKY
 
 The analog half of a master-slave tuning loop is built beside the filter: a master integrator (CC_M and CC_F about a copy of the filter's resistor, into 8 of the same capacitor units), reference strings and a clocked comparator with double sampling. Driven through five successive-approximation trials from the 1 MHz clock, it picks the filter's best code or its neighbour at every corner, and the filter then lands within 2.5% of 100 kHz (tuning bench). The logic that will run those trials, its pins and the self-tuned wake-up are later work.
 
-The filter meets every binding row of the specification at tt, ss_cold and ff_hot with the input conveyor drawn and extracted, among them its main function. The rows that the design review added are met as well, except those on the pending list: vcm's excursion during the wake-up, cut from 861 mV at tt to 78.8, 57.7 and 93.3 mV at tt, ss_cold and ff_hot against 30 mV after three recorded attempts, and the loop's cutoff at three crossings and under mismatch. The sequencer passes its self-checking bench and reset test in Icarus and is placed and routed by the stock OpenROAD flow with no violation and no negative slack. A Verilog-A model, fitted to block runs at each corner, meets the transistors' cutoff within 0.5%. The datasheet, `doc/datasheet.md`, is the user guide, with every row, the tuning table and the main curves.
+The filter meets every binding row of the specification at tt, ss_cold and ff_hot with the input conveyor drawn and extracted, among them its main function. The rows that the design review added are met as well, except those on the pending list: vcm's excursion during the wake-up, cut from 861 mV at tt to 78.8, 57.7 and 93.3 mV at tt, ss_cold and ff_hot against 30 mV after three recorded attempts, and the loop's cutoff at three crossings and under mismatch. The sequencer passes its self-checking bench and reset test in Icarus and is placed and routed by the stock OpenROAD flow with no violation and no negative slack. A Verilog-A model, fitted to block runs at each corner, meets the transistors' cutoff within 0.5%. The planted fault that draws the master's CM with half its units moves the loop's code 15 codes low at tt, 23 at ss_cold and 8 at ff_hot, where it reaches code 0 (faults check of the clean-clone run under Using the project), and the code error row catches it at every corner. The datasheet, `doc/datasheet.md`, is the user guide, with every row, the tuning table and the main curves.
 
 ## Block diagram
 
@@ -61,39 +61,45 @@ Drive the input from a source referred to ground whose DC level is taken from vc
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/leoc.toml` of the clean-clone `.ci/run` runs given under Using the project, with the input conveyor drawn and extracted (capacitance only) and every other block as schematic, at each corner with the best code that each bench finds for itself. The model row is the model bench of the same run, and the sequencer rows come from its RTL bench in Icarus and its routed layout. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+Every figure below comes from the `signoff run signoff/leoc.toml` of the clean-clone `.ci/run` of this revision's circuits given under Using the project, with the input conveyor drawn and extracted (capacitance only) and every other block as schematic, at each corner with the best code that each bench finds for itself. The model row is the model bench of the same run, and the sequencer rows come from its RTL bench in Icarus and its routed layout. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Cutoff at the best code (kHz) | 95 to 105 | 101.1 (code 16) | 99.2 (code 23) | 99.5 (code 9) |
+| Cutoff at the best code (kHz) | 95 to 105 | 100.2 (code 15) | 101.3 (code 23) | 99.3 (code 8) |
 | DC gain (dB) | ±0.5 | +0.04 | +0.04 | +0.05 |
 | Peaking (dB) | 0.5 or less | 0 | 0 | 0 |
 | Active current (uA) | 45 or less at tt | 41.6 | 29.3 | 54.8 |
-| Power-down current (uA) | 1 or less | 0.10 | 0.04 | 0.38 |
+| Power-down current (uA) | 1 or less | 0.14 | 0.04 | 0.49 |
 | Ready time (us) | 30 or less | 27.75 | 27.75 | 27.75 |
-| Wake-up settling error (%) | 1 or less | 0.11 | 0.05 | 0.12 |
-| Input noise, 1 to 100 kHz (uVrms) | 120 or less | 72.6 | 55.5 | 91.2 |
-| THD at 10 kHz, 200 mVpp (dBc) | -40 or less | -48.7 | -48.1 | -45.4 |
-| THD, 5 mismatch samples (dBc) | -40 or less | -48.8 to -48.0 | not run | not run |
-| Function error at 10 and 400 kHz (dB) | 1.5 or less | 0.37 | 0.91 | 0.94 |
-| Follower phase margin, worst of six (degrees) | 50 or more | 72.4 | 80.3 | 64.6 |
-| Start-up settling (us) | 10 or less | 2.53 | 6.85 | 1.83 |
-| Model cutoff error (%) | ±3 | -0.27 | -0.42 | +0.31 |
+| Wake-up settling error (%) | 1 or less | 0.12 | 0.05 | 0.11 |
+| Input noise, 1 to 100 kHz (uVrms) | 120 or less | 73.8 | 55.3 | 92.6 |
+| THD at 10 kHz, 200 mVpp (dBc) | -40 or less | -48.8 | -48.2 | -45.4 |
+| THD, 5 mismatch samples (dBc) | -40 or less | -49.7 to -48.2 | not run | not run |
+| Function error at 10 and 400 kHz (dB) | 1.5 or less | 0.46 | 0.49 | 1.20 |
+| Follower phase margin, worst of six (degrees) | 50 or more | 72.8 | 80.7 | 64.0 |
+| Start-up settling (us) | 10 or less | 7.40 | 6.72 | 4.95 |
+| Model cutoff error (%) | ±3 | -0.28 | -0.37 | +0.31 |
 | Sequencer bench failures (RTL in Icarus, tt only) | 0 | 0 | | |
 | Sequencer flow violations, setup and hold slack (ns) | 0, 0 or more, 0 or more | 0, 9.69, 0.219 (see Sequencer flow) | | |
-| Offset sigma, 30 samples (mV), stretch | 3 or less | 1.27 | not run | not run |
-| THD at tt (dBc), stretch | -46 or less | -48.7 | | |
+| Offset sigma, 30 samples (mV), stretch | 3 or less | 1.66 | not run | not run |
+| THD at tt (dBc), stretch | -46 or less | -48.8 | | |
 | X stage standby (uA) | 0.88 to 3.52 | 1.69 | 1.14 | 2.39 |
 | Z replica standby (uA) | 0.77 to 3.06 | 1.66 | 1.09 | 2.38 |
 | Z tracking error (%) | 5 or less | 1.86 | 4.07 | 1.03 |
-| Integrator offset from vcm (mV) | 10 or less | 0.70 | 1.49 | 2.09 |
+| Integrator offset from vcm (mV) | 10 or less | 0.68 | 1.49 | 2.04 |
 | Z output resistance (MOhm) | 3 or more | 58.8 | 226.7 | 11.0 |
 | Top of the Y range below vdd (V) | 0.25 or less | 0.14 | 0.21 | 0.12 |
-| Loop excess phase at 105 kHz (degrees, lead negative) | 6 or less | -0.9 | 1.9 | -2.8 |
-| Tuning step beside the best code (%) | 6 or less | 3.4 | 3.8 | 2.9 |
-| Gain at 4 MHz (dB) | -40 or less | -48.1 | -56.4 | -45.6 |
-| Gain at 10 MHz (dB) | -40 or less | -63.3 | -65.8 | -58.1 |
-| Overload recovery (us) | 50 or less | 10.2 | 11.6 | 9.2 |
+| Loop excess phase at 105 kHz (degrees, lead negative) | 6 or less | -1.1 | 1.9 | -3.0 |
+| Tuning step beside the best code (%) | 6 or less | 3.3 | 3.9 | 2.9 |
+| Gain at 4 MHz (dB) | -40 or less | -50.4 | -55.8 | -49.1 |
+| Gain at 10 MHz (dB) | -40 or less | -66.1 | -66.8 | -64.9 |
+| Highest gain from 2 to 20 MHz (dB) | -40 or less | -48.7 | -52.2 | -43.2 |
+| Overload recovery (us) | 50 or less | 10.8 | 12.1 | 9.2 |
+| out's distance from vcm while clamped (mV) | 30 or less | 8.6 | 15.9 | 5.5 |
+| vcm outside its span during wake-up (mV), pending | 30 or less | 78.8 | 57.7 | 93.3 |
+| Tuning loop's code against the best code | ±1 | 15 (0) | 22 (-1) | 9 (+1) |
+| Cutoff at the loop's code (kHz) | 95 to 105 | 100.2 | 97.6 | 102.2 |
+| Cutoff at the loop's code, 10 mismatch samples (kHz), stretch | 95 to 105 | 94.0 to 104.5 | not run | not run |
 
 The response bench also forms the cutoff from the block figures with a second-order model whose conveyor, X impedance and vcm terms are complex. It agrees with the measured cutoff within 0.05% at tt, ss_cold and ff_hot (response bench of the run above), where the real-gain formula beside it misses by 4.4%, 8.6% and 0.04%. The design review gives its terms and how far each one moves fc.
 
@@ -139,31 +145,36 @@ Records too long for CI are make targets, and their results are given where they
 |---|---|---|
 | `make records` | the cutoff at every code at tt, ss_cold and ff_hot, and THD against amplitude at tt, on transistors | the datasheet's tuning table and THD plot |
 | `make model-codes` | the model's cutoff at every code at tt | `doc/model.rst` |
+| `make master-dc` | the tuning master's ramp against the filter's cutoff at every code, at the three corners and five crossings | the design review, row U2 |
 | `make model-noise` | the model's noise spectrum at tt | `doc/model.rst` |
 | `make figures` | the datasheet's plots and tables, from a whole `make signoff` (or `.ci/run`) and `make records` | `doc/*.png`, and the tables in `build/figures` |
 | `make compare REVISION=R` | every leaf's netlist against revision R, in Netgen | printed |
 
 `make figures` installs matplotlib into a virtual environment in `build/venv`, which is the only Python package the project needs.
 
-Three clean-clone runs of `.ci/run` on 8 cores, of revisions 91864b4, d768d24 and f4584d8, which have this revision's circuits and differ from it only in documents, in procedures that the scripts now share and in where the long records are configured, gave the same figures. The last two took 1315 s and 1400 s with nothing else running, the first 1532 s with other simulations sharing the machine. In the d768d24 run `signoff run signoff/input_conveyor.toml` took about 35 s and `signoff run signoff/leoc.toml` 1156 s in its benches and 132 s in its four planted faults. The benches run side by side, so their times overlap and the slowest set the total. At one corner in that run they took:
+A clean-clone run of `.ci/run` on 8 cores, of revision 5639f48 (this revision's circuits and benches), took 2317 s with nothing else running, which is over the 30-minute aim. `signoff run signoff/input_conveyor.toml` took about 30 s, and `signoff run signoff/leoc.toml` 1564 s in its benches and 729 s in its five planted faults. The benches run side by side, so their times overlap and the slowest set the total. At one corner in that run they took:
 
 | Bench | Seconds |
 |---|---|
-| overload | 562 to 575 |
-| wakeup | 444 to 449 |
-| supply | 399 to 436 |
-| function | 250 to 283 |
-| sequencer_flow (once) | 83 |
-| conveyor | 51 to 77 |
-| distortion, each sample | 38 to 54 |
-| stability | 47 to 50 |
-| response | 39 to 42 |
-| model | 37 to 41 |
-| noise | 32 to 38 |
-| cutoff | 36 to 37 |
-| startup | 27 to 28 |
+| wakeup | 674 to 769 |
+| supply | 639 to 762 |
+| function | 388 to 471 |
+| overload | 362 to 458 |
+| tuning | 183 to 281 |
+| tuning, each mismatch sample | 147 to 183 |
+| conveyor | 118 to 204 |
+| response | 81 to 171 |
+| cutoff | 71 to 155 |
+| stability | 66 to 146 |
+| model | 59 to 131 |
+| noise | 59 to 140 |
+| distortion, each sample | 69 to 158 |
+| sequencer_flow (once) | 87 |
+| startup | 43 to 62 |
 | sequencer (once) | about 1 |
-| offset, each sample | about 1 |
+| offset, each sample | 1 to 3 |
+
+The slow corner of each range is ss_cold. The wake-up and supply benches, whole-circuit transients of 90 us and more, grew from about 450 s and 420 s with the DAC's master trees and the new bias start-up, and they set the total. The overload bench now compares out with its own level before the overload instead of simulating a second macro, which took it from about 570 s to under 460 s.
 
 ## Sequencer flow
 

@@ -65,7 +65,7 @@ Set the code for the part's corner from the tuning table below. The code is stat
 
 ## Electrical characteristics
 
-The table below is written by `doc/figures.py` from the report of a clean-clone `.ci/run` (`signoff run signoff/leoc.toml`) of revision d768d24, which has the circuits of this revision. A second clean-clone run gave the same figures. Each row's name is that of the specification's locked limits or of the design review's rows, and its margin is the distance to the nearer limit at the worst corner, in the row's unit. Rows without a corner (the model's agreement excepted) were judged once: the sequencer bench runs its RTL in Icarus, and the flow times its own slow and fast corners. The best codes were 16 at tt, 23 at ss_cold and 9 at ff_hot.
+The table below is written by `doc/figures.py` from the report of a clean-clone `.ci/run` (`signoff run signoff/leoc.toml`) of revision d768d24, before the capacitor arrays, the vfp filter, the bias start-up and the tuning loop's blocks. The README's results table gives this revision's figures from its own clean-clone run, and the table here has not been regenerated yet. A second clean-clone run gave the same figures. Each row's name is that of the specification's locked limits or of the design review's rows, and its margin is the distance to the nearer limit at the worst corner, in the row's unit. Rows without a corner (the model's agreement excepted) were judged once: the sequencer bench runs its RTL in Icarus, and the flow times its own slow and fast corners. The best codes were 16 at tt, 23 at ss_cold and 9 at ff_hot.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Margin | Netlist |
 |---|---|---|---|---|---|---|---|
