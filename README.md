@@ -2,7 +2,7 @@
 
 Leoc is a hard-macro baseband channel filter for a low-power IoT receiver on SKY130. It is a second-order Butterworth low-pass filter with a 100 kHz cutoff, built from positive second-generation current conveyors (CCII+), MOS-C resistors and two MIM capacitors of 16 units each. Each conveyor's input stage uses two parallel LVT NMOS pairs, one of them driven through NMOS source followers biased by VC, with a single cascode mirror and a class AB X stage whose Z output is a replica with its cascodes driven from followers of X. A 5-bit string DAC, referred to threshold replicas of the resistor devices, tunes the resistors, whose wells are forward-biased. A beta multiplier biases the macro, and a small sequencer brings it out of power-down with a mid-supply clamp. The input conveyor with its resistor Gb is drawn in Magic and simulated from its extraction.
 
-The analog half of a master-slave tuning loop is built beside the filter: a master integrator (CC_M and CC_F about a copy of the filter's resistor, into 8 of the same capacitor units), reference strings and a clocked comparator with double sampling. Driven through five successive-approximation trials from the 1 MHz clock, it picks the filter's best code or its neighbour at every corner, and the filter then lands within 2.5% of 100 kHz (tuning bench). The logic that will run those trials, its pins and the self-tuned wake-up are later work.
+The analog half of a master-slave tuning loop is built beside the filter: a master integrator (CC_M and CC_F about a copy of the filter's resistor, into 8 of the same capacitor units), reference strings and a clocked comparator with double sampling. Driven through five successive-approximation trials from the 1 MHz clock, it picks the filter's best code or its neighbour at every corner, and the filter then lands within 2.5% of 100 kHz (tuning bench of the clean-clone run given under Using the project). The logic that will run those trials, its pins and the self-tuned wake-up are later work.
 
 The filter meets every binding row of the specification at tt, ss_cold and ff_hot with the input conveyor drawn and extracted, among them its main function. The rows that the design review added are met as well, except those on the pending list: vcm's excursion during the wake-up, cut from 861 mV at tt to 78.8, 57.7 and 93.3 mV at tt, ss_cold and ff_hot against 30 mV after three recorded attempts, and the loop's cutoff at three crossings and under mismatch. The sequencer passes its self-checking bench and reset test in Icarus and is placed and routed by the stock OpenROAD flow with no violation and no negative slack. A Verilog-A model, fitted to block runs at each corner, meets the transistors' cutoff within 0.5%. The planted fault that draws the master's CM with half its units moves the loop's code 15 codes low at tt, 23 at ss_cold and 8 at ff_hot, where it reaches code 0 (faults check of the clean-clone run under Using the project), and the code error row catches it at every corner. The datasheet, `doc/datasheet.md`, is the user guide, with every row, the tuning table and the main curves.
 
@@ -57,7 +57,7 @@ The comparator (`tuning_comparator`) takes m at the start of the period (az fall
 | clk | digital in | 1 MHz clock for the wake-up count |
 | ready | digital out | high from the 28th rising clk edge after pd falls |
 
-Drive the input from a source referred to ground whose DC level is taken from vcm. The vcm pin carries -23.0 dB of the signal at 400 kHz (response bench of the run below, tt), so a driver that follows it at signal frequencies adds that ripple to the input.
+Drive the input from a source referred to ground whose DC level is taken from vcm. The vcm pin carries -23.5 dB of the signal at 400 kHz (response bench of the run below, tt), so a driver that follows it at signal frequencies adds that ripple to the input.
 
 ## Results
 
@@ -101,7 +101,7 @@ Every figure below comes from the `signoff run signoff/leoc.toml` of the clean-c
 | Cutoff at the loop's code (kHz) | 95 to 105 | 100.2 | 97.6 | 102.2 |
 | Cutoff at the loop's code, 10 mismatch samples (kHz), stretch | 95 to 105 | 94.0 to 104.5 | not run | not run |
 
-The response bench also forms the cutoff from the block figures with a second-order model whose conveyor, X impedance and vcm terms are complex. It agrees with the measured cutoff within 0.05% at tt, ss_cold and ff_hot (response bench of the run above), where the real-gain formula beside it misses by 4.4%, 8.6% and 0.04%. The design review gives its terms and how far each one moves fc.
+The response bench also forms the cutoff from the block figures with a second-order model whose conveyor, X impedance and vcm terms are complex. It agrees with the measured cutoff within 0.05% at tt, ss_cold and ff_hot (response bench of the run above), where the real-gain formula beside it misses by 3.6%, 8.5% and 0.9%. The design review gives its terms and how far each one moves fc.
 
 ## Model
 
@@ -109,17 +109,17 @@ The response bench also forms the cutoff from the block figures with a second-or
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Cutoff, model and transistors (kHz) | 100.87, 101.15 | 98.77, 99.19 | 99.79, 99.48 |
-| model.cutoff_error_pct (limit ±3) | -0.27 | -0.42 | +0.31 |
-| Error with the conveyors' lags and leads turned off (%) | +0.39 | -0.87 | +1.81 |
-| Q, model and transistors | 0.667, 0.677 | 0.654, 0.662 | 0.666, 0.670 |
-| DC gain, model and transistors (dB) | 0.038, 0.038 | 0.035, 0.035 | 0.049, 0.049 |
+| Cutoff, model and transistors (kHz) | 99.94, 100.22 | 100.93, 101.31 | 99.57, 99.26 |
+| model.cutoff_error_pct (limit ±3) | -0.28 | -0.37 | +0.31 |
+| Error with the conveyors' lags and leads turned off (%) | +0.48 | -0.81 | +1.92 |
+| Q, model and transistors | 0.665, 0.677 | 0.657, 0.666 | 0.665, 0.668 |
+| DC gain, model and transistors (dB) | 0.039, 0.039 | 0.035, 0.035 | 0.050, 0.049 |
 
 `make model-codes` records the model's response at every code at tt, and `make model-noise` its noise spectrum. `doc/model.rst` gives their last runs.
 
 The overload bench drives in to vdd and then to vss for 20 us each, with 100 ns edges, with the input held at its settled level before and after, and times out's return to within 2 mV of the level it held before the overload. It once compared out with an undisturbed second macro carrying a 10 kHz tone, which doubled its cost. The filter recovers by itself at every corner. The note on the latched operating point gives the probe runs that show why.
 
-Two planted circuit faults put a Z cascode gate on a wrong bias line: the push cascode M25 on vbpd, which the Z tracking row catches, and the pull cascode M26 on vfn, which it does not catch yet and which stands on the pending list. A third, `tests/faults/ga_at_gb_width.patch`, draws Ga at Gb's width. It raises the model's Q at tt from 0.667 to 1.034 (model bench on the patched circuit), and the peaking row catches it with 1.51 to 1.72 dB at the three corners. The push cascode fault gives a Z tracking error of 7.8 to 11.4%. Both figures come from the faults check of the clean-clone run above. The mismatch rows run five (distortion) and thirty (offset) fixed-seed samples at tt. The mismatch draws follow the devices' order in the netlists, so the redrawn schematics gave new samples (offset sigma 1.27 mV, was 1.33 mV). The offset row and the -46 dBc distortion row are stretch rows and gate nothing. The rows below the specification's come from the design review, which is kept in `doc/`.
+Two planted circuit faults put a Z cascode gate on a wrong bias line: the push cascode M25 on vbpd, which the Z tracking row catches, and the pull cascode M26 on vfn, which it does not catch yet and which stands on the pending list. A third, `tests/faults/ga_at_gb_width.patch`, draws Ga at Gb's width. It raises the model's Q at tt from 0.667 to 1.034 (model bench on the patched circuit), and the peaking row catches it with 1.50 to 1.68 dB at the three corners. The push cascode fault gives a Z tracking error of 7.8 to 11.4%. Both figures come from the faults check of the clean-clone run above. The mismatch rows run five (distortion) and thirty (offset) fixed-seed samples at tt. The mismatch draws follow the devices' order in the netlists, so the redrawn schematics and then the DAC's master trees gave new samples (offset sigma 1.33, 1.27 and now 1.66 mV). The offset row and the -46 dBc distortion row are stretch rows and gate nothing. The rows below the specification's come from the design review, which is kept in `doc/`.
 
 ## Using the project
 
@@ -199,7 +199,7 @@ The clock is 1 MHz with 0.25 ns of uncertainty, the inputs have 1.2 ns edges, ea
 
 Yosys maps the clock gate to a latch (sky130_fd_sc_hd__dlxtn_1) and an AND gate (sky130_fd_sc_hd__and2_1), not to the kit's clock-gate cell. OpenSTA times the latch's input from pd_sync and ready and checks the AND as a clock gate. The timing script finds every latch in the routed netlist and fails when there is none or when a setup or hold path into or out of one is missing.
 
-The script prints the figures below. `drc_violations` is the sum of the router's violations, the antenna violations and the KLayout DRC items. Each slack is the worst of both corners unless a corner is named. The values come from the sequencer_flow bench of the clean-clone runs given under Using the project, and `signoff sim signoff/leoc.toml sequencer_flow` gives the same.
+The script prints the figures below. `drc_violations` is the sum of the router's violations, the antenna violations and the KLayout DRC items. Each slack is the worst of both corners unless a corner is named. The values come from the sequencer_flow bench of the clean-clone run given under Using the project, and `signoff sim signoff/leoc.toml sequencer_flow` gives the same.
 
 | Figure | Value |
 |---|---|
@@ -222,7 +222,7 @@ Every finger leaves its terminals on a metal2 strap to the routing channel above
 
 `signoff run signoff/input_conveyor.toml` checks DRC, LVS and extraction and runs `core_stability`, the phase margin of CC1's follower loop on the extracted core, loaded by CC3's X at fb and by C1, Ga and CC2's Y at v1. `signoff extract signoff/input_conveyor.toml input_conveyor` runs the match alone in seconds. In `signoff/leoc.toml` the core is simulated from its extraction in every bench.
 
-The figures below come from the `signoff run signoff/input_conveyor.toml` of the clean-clone runs given under Using the project, on the extracted core. The margin is the worst of codes 0, 16 and 31, which was code 0 at every corner. The 57.0 degrees at ff_hot is met against the 50 degree row but under the 60 degree design target, at a code that ff_hot does not use (its best code is 9).
+The figures below come from the `signoff run signoff/input_conveyor.toml` of the clean-clone run given under Using the project, on the extracted core. The margin is the worst of codes 0, 16 and 31, which was code 0 at every corner. The 57.0 degrees at ff_hot is met against the 50 degree row but under the 60 degree design target, at a code that ff_hot does not use (its best code is 9).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -261,7 +261,7 @@ In every trial both outputs must take their power-down values (clamp 1, ready 0)
 | sequencer_tb | 741 trials, 372 of them reaching ready | 0 |
 | reset_tb | 60596 samples in six cases | 0 |
 
-Both lines come from the sequencer bench of the clean-clone runs given under Using the project. No release in that run lost its first edge, because Icarus applied every release that fell on an edge before that edge.
+Both lines come from the sequencer bench of the clean-clone run given under Using the project. No release in that run lost its first edge, because Icarus applied every release that fell on an edge before that edge.
 
 The planted fault `tests/faults/ready_early.patch` compares ready one count low, so ready rises on edge 27. The bench finds 388 failures with it (faults check of the clean-clone run under Results).
 
