@@ -88,7 +88,7 @@ signoff: all
 
 # Each block's short benches at the crossings of the supply, temperature and
 # process ranges, outside CI; the logs are kept in build/crossings
-CROSSING_BENCHES := conveyor cutoff response stability distortion tuning
+CROSSING_BENCHES := conveyor cutoff function response stability distortion tuning
 
 crossings: all
 	@mkdir -p $(BUILD)/crossings

@@ -14,8 +14,9 @@ puts -nonewline $channel [open_copy [read_cells [filter::setting SIGNOFF_NETLIST
 close $channel
 
 # Step the tuning code over its range
-# The margin moves with Gb, which loads X, so the lowest, middle and top
-# codes are run in one deck and the worst is kept.
+# The margin moves with Gb, which loads X, and falls steadily as the code
+# falls, so the lowest, middle and top codes are run in one deck and the
+# worst is kept.
 set vdd [filter::setting SIGNOFF_VDD]
 set codes {0 16 31}
 set steps {}
@@ -23,9 +24,8 @@ foreach code $codes {
     for {set bit 0} {$bit < 5} {incr bit} {
         lappend steps "alter vc$bit dc = [expr {(($code >> $bit) & 1) ? $vdd : 0}]"
     }
-    lappend steps "op" "echo \"state of code $code\"" "print v(xdut.x1) v(in) v(v1) v(vcm)" \
-        "ac dec 40 10 1g" "let loop = -v(xdut.x1) / v(xdut.probe_sense)" \
-        "wrdata loop_$code.txt real(loop) imag(loop)" "destroy all"
+    lappend steps "op" "echo \"state of code $code\"" "print v(xdut.x1) v(in) v(v1) v(vcm)"
+    lappend steps {*}[injection_steps "dec 40 10 1g" xdut.x1 xdut.probe_sense xdut loop_$code] "destroy all"
 }
 set deck [filter::deck core_stability.sp core_stability [list PROBE $probe STEPS [join $steps \n]]]
 
@@ -48,7 +48,7 @@ foreach code $codes {
 # Read the margin at unity gain for each code
 set margins {}
 foreach code $codes {
-    lassign [loop_bode [file join $folder loop_$code.txt]] freqs gains phases
+    lassign [bode [loop_rows [file join $folder loop_$code]]] freqs gains phases
     if {[lindex $gains 0] < 20} {
         error "core_stability: loop gain at code $code is [format %.1f [lindex $gains 0]] dB at [lindex $freqs 0] Hz"
     }
@@ -63,4 +63,6 @@ foreach code $codes {
     measure::report unity_mhz_$code [expr {$unity / 1e6}]
     lappend margins $margin
 }
-measure::report phase_margin_deg [measure::worst $margins min]
+set worst [measure::worst $margins min]
+measure::report phase_margin_deg $worst
+measure::report worst_code [lindex $codes [lsearch -exact $margins $worst]]

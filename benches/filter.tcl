@@ -164,8 +164,9 @@ proc filter::raw_last {path} {
 # latches with no passband. Woken from power-down with the clamp, as the
 # sequencer does it, the filter settles normally, so the decks start Newton
 # from that settled state. The tuning DAC's nodes follow the code and are
-# left to the solver. The second run holds the input at the settled vcm.
-proc filter::settle_guess {code} {
+# left to the solver in a guess shared by several codes, and kept in one
+# made for its own code. The second run holds the input at the settled vcm.
+proc filter::settle_guess {code {own 0}} {
     set folder [setting SIGNOFF_DIR]
     set level {{vdd/2}}
     foreach pass {1 2} {
@@ -191,7 +192,7 @@ proc filter::settle_guess {code} {
     puts $channel "* Starting guess from the settled filter at code $code, written by benches/filter.tcl"
     dict for {name value} $state {
         if {![string match v(xdut.*) $name] || [string match *#* $name]} { continue }
-        if {[string match v(xdut.xdac.*) $name] || $name in {v(xdut.vgn) v(xdut.vgp)}} { continue }
+        if {!$own && ([string match v(xdut.xdac.*) $name] || $name in {v(xdut.vgn) v(xdut.vgp)})} { continue }
         puts $channel ".nodeset $name=$value"
     }
     close $channel
@@ -232,7 +233,7 @@ proc filter::sweep_codes {codes name {guess {}}} {
         if {$code in $fallbacks && $guess eq ""} {
             # Retry the code from its own settled state
             puts "code $code has no operating point from the shared guess, settling it alone"
-            set pairs [dict merge $pairs [sweep_codes $code ${name}_$code [settle_guess $code]]]
+            set pairs [dict merge $pairs [sweep_codes $code ${name}_$code [settle_guess $code 1]]]
             continue
         }
         if {$code in $fallbacks} {

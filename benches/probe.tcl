@@ -75,9 +75,10 @@ proc flatten {cells name {prefix ""} {map {}}} {
 
 # Open a copy of one cell at the gates on its X net
 # Every MOSFET whose gate sits on the X net takes its gate from probe_sense
-# instead, and a 0 V source with the AC drive joins probe_sense to the X net,
-# so the loop keeps its DC point and its real load. The gates are found by
-# connectivity, so a flat extracted cell with renamed fingers opens the same way.
+# instead, and a 0 V source joins probe_sense to the X net, so the loop keeps
+# its DC point. A current source into probe_sense carries the second injection
+# (see double_injection). The gates are found by connectivity, so a flat
+# extracted cell with renamed fingers opens the same way.
 proc open_copy {cells cell xnet} {
     set ports [dict get $cells $cell ports]
     set top [dict create]
@@ -96,22 +97,76 @@ proc open_copy {cells cell xnet} {
     }
     if {$opened == 0} { error "stability: no MOSFET gate on $xnet in $cell" }
     puts "opened $opened gates on $xnet in $cell"
-    lappend lines "vprobe probe_sense $xnet dc 0 ac 1"
+    lappend lines "vprobe probe_sense $xnet dc 0 ac 1" "iprobe 0 probe_sense dc 0 ac 0"
     return ".subckt ${cell}_probe [join $ports]\n[join $lines \n]\n.ends ${cell}_probe\n"
 }
 
-# Read a loop gain written as real and imaginary parts
-# Returns the frequencies, the gains in dB and the phases in degrees,
-# unwrapped from the first point.
-proc loop_bode {path} {
-    set rows [measure::read_columns $path 4]
+# List the ngspice steps of both injections at one break
+# The voltage run writes -v(x)/v(sense), the current run the share of the
+# injected current that enters the driving side through vprobe. Both sources
+# sit in the opened copy, whose instance path is given (xdut or xdut.xcc2).
+proc injection_steps {sweep node sense instance name} {
+    return [list "ac $sweep" "let voltage_ratio = -v($node) / v($sense)" \
+        "wrdata ${name}_voltage.txt real(voltage_ratio) imag(voltage_ratio)" \
+        "alter @v.$instance.vprobe\[acmag\] = 0" "alter @i.$instance.iprobe\[acmag\] = 1" \
+        "ac $sweep" "let driving_share = i(v.$instance.vprobe)" \
+        "wrdata ${name}_current.txt real(driving_share) imag(driving_share)" \
+        "alter @v.$instance.vprobe\[acmag\] = 1" "alter @i.$instance.iprobe\[acmag\] = 0"]
+}
+
+# Combine a voltage and a current injection into the loop gain
+# With Tv = -v(driving side) / v(loaded side) from the voltage run and
+# Ti = i(driving side) / i(loaded side) from the current run, the loop gain
+# that keeps the loaded side's own impedance is (Tv Ti - 1) / (Tv + Ti + 2).
+# Rows are frequency, real and imaginary parts; the result has the same form.
+proc double_injection {voltageRows currentRows} {
+    if {[llength $voltageRows] != [llength $currentRows] || [llength $voltageRows] == 0} {
+        error "double injection: [llength $voltageRows] voltage rows against [llength $currentRows] current rows"
+    }
+    set rows {}
+    foreach voltage $voltageRows current $currentRows {
+        lassign $voltage frequency vr vi
+        lassign $current other ir ii
+        if {abs($frequency - $other) > 1e-6 * $frequency} {
+            error "double injection: frequency $frequency against $other"
+        }
+        # Ti = share / (1 - share)
+        lassign [complex_divide $ir $ii [expr {1.0 - $ir}] [expr {-$ii}]] tr ti
+        # (Tv Ti - 1) / (Tv + Ti + 2)
+        set nr [expr {$vr * $tr - $vi * $ti - 1.0}]
+        set ni [expr {$vr * $ti + $vi * $tr}]
+        lappend rows [list $frequency {*}[complex_divide $nr $ni [expr {$vr + $tr + 2.0}] [expr {$vi + $ti}]]]
+    }
+    return $rows
+}
+
+proc complex_divide {ar ai br bi} {
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0} { error "double injection: division by zero" }
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+# Read the two injections of one break written by injection_steps
+proc loop_rows {name} {
+    foreach kind {voltage current} {
+        set $kind [lmap row [measure::read_columns ${name}_$kind.txt 4] {
+            lassign $row frequency real - imag
+            list $frequency $real $imag
+        }]
+    }
+    return [double_injection $voltage $current]
+}
+
+# Turn rows of frequency, real and imaginary parts into gains and phases
+# The phases are in degrees, unwrapped from the first point.
+proc bode {rows} {
     set freqs {}
     set gains {}
     set phases {}
     set offset 0.0
     set previous {}
     foreach row $rows {
-        lassign $row frequency real - imag
+        lassign $row frequency real imag
         set phase [expr {atan2($imag, $real) * 180 / acos(-1)}]
         if {$previous ne ""} {
             while {$phase + $offset - $previous > 180} { set offset [expr {$offset - 360}] }

@@ -111,7 +111,7 @@ proc closed_nodes {code} {
     # without the fallback.
     set guess $filter::guess
     set ::level [dict get $filter::levels $guess]
-    set log [solve stability_closed [list CODE $code LEVEL $::level PROBE $empty GUESS $guess CORE leoc_core ANALYSIS "op\nprint all"]]
+    set log [solve stability_closed_$code [list CODE $code LEVEL $::level PROBE $empty GUESS $guess CORE leoc_core ANALYSIS "op\nprint all"]]
     set nodes [printed_nodes $log]
     if {[dict size $nodes] < 50} { error "stability: only [dict size $nodes] node voltages in stability_closed.sp" }
     return $nodes
@@ -134,31 +134,37 @@ proc nodeset {nodes target children path} {
     close $channel
 }
 
-set code [dict get [filter::search] code]
-set nodes [closed_nodes $code]
+# Run every loop at the lowest, the best and the top code
+# The code is a pin, and the margin falls as the code falls, because Gb and
+# Gc load X less.
+set best [dict get [filter::search] code]
 set margins {}
-foreach target {xcc1 xcc2 xcc3 xcc4 xcc5 xcc6} {
-    lassign [probe_netlist [filter::setting SIGNOFF_DIR] $target] probe node sense children
-    set guess [file join [filter::setting SIGNOFF_DIR] nodeset_$target.spice]
-    nodeset $nodes $target $children $guess
-    set analysis [join [list "op" "print all" "ac dec 20 0.1 100meg" "let loop = -v($node) / v($sense)" "wrdata loop.txt real(loop) imag(loop)"] \n]
-    solve stability_$target [list CODE $code LEVEL $::level PROBE $probe GUESS $guess CORE leoc_probe ANALYSIS $analysis] $nodes
-    set deck [file join [filter::setting SIGNOFF_DIR] stability_$target.sp]
-    lassign [loop_bode [file join [file dirname $deck] loop.txt]] freqs gains phases
+foreach code [lsort -integer -unique [list 0 $best 31]] {
+    set nodes [closed_nodes $code]
+    foreach target {xcc1 xcc2 xcc3 xcc4 xcc5 xcc6} {
+        lassign [probe_netlist [filter::setting SIGNOFF_DIR] $target] probe node sense children
+        set guess [file join [filter::setting SIGNOFF_DIR] nodeset_$target.spice]
+        nodeset $nodes $target $children $guess
+        set name [string range $target 1 end]_$code
+        set loop [file join [filter::setting SIGNOFF_DIR] loop_$name]
+        set analysis [join [list "op" "print all" {*}[injection_steps "dec 20 0.1 100meg" $node $sense xdut.$target $loop]] \n]
+        solve stability_$name [list CODE $code LEVEL $::level PROBE $probe GUESS $guess CORE leoc_probe ANALYSIS $analysis] $nodes
+        lassign [bode [loop_rows $loop]] freqs gains phases
 
-    # Keep the points above 300 kHz
-    # The filter's own loop closes around CC2 and CC3 through their Y inputs and
-    # dominates below the passband edge, so only the follower's own crossover
-    # region is read.
-    set high [lmap frequency $freqs gain $gains phase $phases { expr {$frequency >= 300e3 ? [list $frequency $gain $phase] : [continue]} }]
-    set freqs [lmap row $high { lindex $row 0 }]
-    set gains [lmap row $high { lindex $row 1 }]
-    set phases [lmap row $high { lindex $row 2 }]
-    lassign [loop_margin $freqs $gains $phases "stability: $target"] unity margin
-    set name [string range $target 1 end]
-    puts "$name: unity gain at [format %.2f [expr {$unity / 1e6}]] MHz, margin [format %.1f $margin] deg"
-    measure::report ${name}_unity_mhz [expr {$unity / 1e6}]
-    measure::report ${name}_margin_deg $margin
-    lappend margins $margin
+        # Keep the points above 300 kHz
+        # The filter's own loop closes around CC2 and CC3 through their Y inputs and
+        # dominates below the passband edge, so only the follower's own crossover
+        # region is read.
+        set high [lmap frequency $freqs gain $gains phase $phases { expr {$frequency >= 300e3 ? [list $frequency $gain $phase] : [continue]} }]
+        set freqs [lmap row $high { lindex $row 0 }]
+        set gains [lmap row $high { lindex $row 1 }]
+        set phases [lmap row $high { lindex $row 2 }]
+        lassign [loop_margin $freqs $gains $phases "stability: $target at code $code"] unity margin
+        set label [expr {$code == $best ? "[string range $target 1 end]" : $name}]
+        puts "$name: unity gain at [format %.2f [expr {$unity / 1e6}]] MHz, margin [format %.1f $margin] deg"
+        measure::report ${label}_unity_mhz [expr {$unity / 1e6}]
+        measure::report ${label}_margin_deg $margin
+        lappend margins $margin
+    }
 }
 measure::report phase_margin_deg [measure::worst $margins min]

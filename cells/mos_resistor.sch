@@ -14,8 +14,8 @@ C {ipin.sym} -240 40 0 0 {name=p3 lab=vgn}
 C {ipin.sym} -240 -240 0 0 {name=p4 lab=vgp}
 C {iopin.sym} -240 -280 0 1 {name=p5 lab=vpw}
 C {iopin.sym} -240 -310 0 1 {name=p6 lab=vnw}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 1 0 {name=MP W=9 L=14 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0.03222 nrs=0.03222 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 3 0 {name=MN W=1.4 L=14 nf=1 mult=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0.2071 nrs=0.2071 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 1 0 {name=MP W=9.9 L=14 nf=1 mult=1 ad=2.871 as=2.871 pd=20.38 ps=20.38 nrd=0.02929 nrs=0.02929 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 3 0 {name=MN W=1.54 L=14 nf=1 mult=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66 nrd=0.1883 nrs=0.1883 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N -100 -180 -30 -180 {lab=a}
 N -100 -90 -100 -180 {lab=a}
 N -100 -20 -100 -90 {lab=a}
@@ -40,5 +40,5 @@ N -240 -310 -200 -310 {lab=vnw}
 C {lab_pin.sym} -200 -310 0 1 {name=l4 lab=vnw}
 T {MP: Kp near Kn, so the two halves cancel each
 other's square-law term} 130 -270 0 0 0.2 0.2 {layer=4}
-T {MN: narrow and long, so every corner tunes with
-three or more codes to spare on each side} 130 30 0 0 0.2 0.2 {layer=4}
+T {MN: narrow and long, wide enough that the top code
+reaches 100 kHz at ss, 1.62 V and 85 C} 130 30 0 0 0.2 0.2 {layer=4}

@@ -9,7 +9,7 @@ set out [file join [file dirname [file normalize [info script]]] tuning_dac.sch]
 # (share + offset). The offset of 0.2 is fitted to the cutoff of every code at
 # tt, ss_cold, ff_hot and the two RC crossings, where it gives the flattest step.
 set offset 0.2
-set ratio 1.035
+set ratio 1.044
 set taps {}
 for {set code 0} {$code < 32} {incr code} {
     lappend taps [expr {(1.0 + $offset) / pow($ratio, 31 - $code) - $offset}]
@@ -184,7 +184,7 @@ for {set code 0} {$code < 32} {incr code} {
 }
 note 110 [expr {$low_top - 70}] {lowest tap below the diode}
 wire -100 [expr {$top + 40}] -100 [expr {$bottom + 110}]
-note -560 [expr {$top + 400}] "RH1 to RH31 and RL1 to RL31:\none code step each. The shares\nare spaced for an equal ratio\nof (share + 0.2), ratio 1.035,\nand each string draws near\n1 uA at tt." 0.25 ""
+note -560 [expr {$top + 400}] "RH1 to RH31 and RL1 to RL31:\none code step each. The shares\nare spaced for an equal ratio\nof (share + 0.2), ratio 1.044,\nand each string draws near\n1 uA at tt." 0.25 ""
 
 # Refer vgn to an NMOS threshold at vcm, and vgp to a PMOS threshold
 # Two copies of the resistor NMOS sit in the same forward-biased well, so the string
@@ -194,7 +194,7 @@ set y $diode_y
 wire 0 [expr {$y - 10}] 0 [expr {$y + 30}]
 wire 0 $y 200 $y 200 [expr {$y + 30}]
 foreach {name x} {MDN0 0 MDN1 200} {
-    fet $name nfet_01v8_lvt [expr {$x - 20}] [expr {$y + 60}] 0 0 1.4 14
+    fet $name nfet_01v8_lvt [expr {$x - 20}] [expr {$y + 60}] 0 0 1.54 14
     wire [expr {$x - 40}] [expr {$y + 60}] [expr {$x - 60}] [expr {$y + 60}] [expr {$x - 60}] [expr {$y + 10}] $x [expr {$y + 10}]
     wire $x [expr {$y + 90}] $x [expr {$y + 120}]
     wire $x [expr {$y + 60}] [expr {$x + 80}] [expr {$y + 60}]
@@ -203,7 +203,7 @@ foreach {name x} {MDN0 0 MDN1 200} {
 wire -600 [expr {$y + 120}] 200 [expr {$y + 120}]
 label 100 $y diode_n 0 lab_wire
 foreach {name x} {MDP0 0 MDP1 200} {
-    fet $name pfet_01v8_lvt [expr {$x - 20}] [expr {$y + 180}] 0 0 2.25 3.5
+    fet $name pfet_01v8_lvt [expr {$x - 20}] [expr {$y + 180}] 0 0 2.48 3.5
     wire $x [expr {$y + 150}] $x [expr {$y + 120}]
     wire $x [expr {$y + 210}] $x [expr {$y + 250}]
     wire [expr {$x - 40}] [expr {$y + 180}] [expr {$x - 40}] [expr {$y + 230}] $x [expr {$y + 230}]

@@ -33,9 +33,9 @@ set devices {
     MB   nfet_01v8      0.42 0.15  1  {b pd vss vss}
     M14  pfet_01v8_lvt  75   2.5   10 {x1 a vddc vddc}
     M15  nfet_01v8_lvt  16   5.1   2  {x1 b vss vss}
-    CA   cap_mim_m3_1   20   20    1  {xa a}
+    CA   cap_mim_m3_1   26   26    1  {xa a}
     RA   res_high_po    0.35 140   8  {x1 xa vss}
-    CB   cap_mim_m3_1   20   20    1  {xb b}
+    CB   cap_mim_m3_1   26   26    1  {xb b}
     RB   res_high_po    0.35 140   8  {x1 xb vss}
     MZA  nfet_01v8_lvt  10   1     1  {vddc x1 zs vss}
     MZS  nfet_01v8      1    4     1  {zs vbn vss vss}
@@ -46,8 +46,8 @@ set devices {
     M26  nfet_01v8_lvt  80   2     8  {v1 zg zn vss}
     M22  nfet_01v8_lvt  16   5.1   2  {zn b vss vss}
 
-    MN   nfet_01v8_lvt  1.4  14    1  {x1 vgn fb vpw}
-    MP   pfet_01v8_lvt  9    14    1  {x1 vgp fb vnw}
+    MN   nfet_01v8_lvt  1.54 14    1  {x1 vgn fb vpw}
+    MP   pfet_01v8_lvt  9.9  14    1  {x1 vgp fb vnw}
 }
 
 # Ports in the schematic's order

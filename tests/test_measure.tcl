@@ -695,7 +695,7 @@ proc opened {text} {
     set gates {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 2] eq "probe_sense"} { lappend gates [lindex $words 0] }
+        if {[string match -nocase x* [lindex $words 0]] && [lindex $words 2] eq "probe_sense"} { lappend gates [lindex $words 0] }
     }
     return $gates
 }
@@ -705,8 +705,76 @@ case open_copy_hierarchy {
     set text [open_copy $cells wrapper x1]
     same [opened $text] {XX1_MB XX1_MC} "gates opened through the child"
     if {![string match "*vprobe probe_sense x1 dc 0 ac 1*" $text]} { error "no probe source on x1" }
+    if {![string match "*iprobe 0 probe_sense dc 0 ac 0*" $text]} { error "no current probe on probe_sense" }
     if {![string match "*XX1_MD x1 X1_a vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=60*" $text]} { error "continuation line lost" }
     if {![string match "*XG x1 fb vss vss*" $text]} { error "the gate-on-fb device beside x1 was touched" }
+}
+
+# Loop gain by double injection
+
+# Known loop gain of the test loop: 1 mS times both loads in parallel
+proc testLoopGain {frequency} {
+    set w [expr {2 * acos(-1) * $frequency}]
+    # Admittances of the two loads
+    set ya [list 1e-4 [expr {$w * 10e-12}]]
+    set yb [list 2e-5 [expr {$w * 20e-12}]]
+    set sum [list [expr {[lindex $ya 0] + [lindex $yb 0]}] [expr {[lindex $ya 1] + [lindex $yb 1]}]]
+    return [complex_divide 1e-3 0 {*}$sum]
+}
+
+case double_injection_test_loop {
+    set folder [file join $root build tests double_injection]
+    file mkdir $folder
+    set deck [file join $folder loop.sp]
+    set channel [open [file join $caseDir double_injection_loop.sp] r]
+    set text [read $channel]
+    close $channel
+    set steps [injection_steps "dec 10 1k 1g" n x1.probe_sense x1 [file join $folder loop]]
+    set channel [open $deck w]
+    puts $channel "$text.control\n[join $steps \n]\n.endc\n.end"
+    close $channel
+    exec ngspice -b $deck 2>@1
+    set rows [loop_rows [file join $folder loop]]
+    same [llength $rows] 61 "row count"
+    foreach row $rows {
+        lassign $row frequency real imag
+        lassign [testLoopGain $frequency] expectedReal expectedImag
+        set size [expr {hypot($expectedReal, $expectedImag)}]
+        if {hypot($real - $expectedReal, $imag - $expectedImag) > 1e-4 * $size} {
+            error "loop gain $real $imag at $frequency Hz against $expectedReal $expectedImag"
+        }
+    }
+
+    # The voltage injection alone reads about twice the gain at 1 MHz
+    set voltage [measure::read_columns [file join $folder loop_voltage.txt] 4]
+    lassign [lindex $voltage 30] frequency real - imag
+    near $frequency 1e6 1e-6 "frequency of row 30"
+    near [expr {hypot($real, $imag)}] 8.702 0.001 "voltage-only ratio at 1 MHz"
+    lassign [bode [lrange $rows 30 30]] - gains
+    near [expr {10 ** ([lindex $gains 0] / 20)}] 4.475 0.001 "loop gain at 1 MHz"
+}
+
+case double_injection_formula {
+    # Load b is a quarter of a's admittance and the stage's gain into a is 3
+    # Tv = a + 1/b and Ti = b (1 + a) with a = 3, b = 4 give T = a b / (1 + b) = 2.4.
+    set share [expr {16.0 / 17.0}]
+    set rows [double_injection {{1e3 3.25 0}} [list [list 1e3 $share 0]]]
+    within [lindex $rows 0 1] 2.4 1e-12 "real loop gain"
+    within [lindex $rows 0 2] 0.0 1e-12 "imaginary loop gain"
+    set rows [double_injection {{1e3 0 3.25}} {{1e3 0.5 0.5}}]
+    lassign [lindex $rows 0] - real imag
+    # Tv = 3.25j, Ti = j: T = (-3.25 - 1) / (4.25j + 2)
+    lassign [complex_divide -4.25 0 2 4.25] expectedReal expectedImag
+    within $real $expectedReal 1e-12 "real part, complex case"
+    within $imag $expectedImag 1e-12 "imaginary part, complex case"
+}
+
+case double_injection_errors {
+    fails {double_injection {{1e3 1 0}} {}} "*1 voltage rows against 0 current rows*" "missing current rows"
+    fails {double_injection {} {}} "*0 voltage rows*" "no rows"
+    fails {double_injection {{1e3 1 0}} {{2e3 0.5 0}}} "*frequency 1e3 against 2e3*" "frequencies apart"
+    fails {double_injection {{1e3 1 0}} {{1e3 1 0}}} "*division by zero*" "every current into the driving side"
+    fails {loop_rows [file join $caseDir no_such_loop]} "*no such file*" "missing injection files"
 }
 
 case open_copy_flat_fingers {

@@ -1,0 +1,24 @@
+Cutoff out of reach at two crossings of supply and temperature
+===============================================================
+
+The cutoff bench at the crossings of the supply and temperature ends (`signoff sim flow/crossings.toml cutoff --samples 0`, input conveyor extracted) found no code within 95 to 105 kHz at two of them. At ss, 1.62 V, 85 C with high R and C the top code gave 93.4 kHz. At ff, 1.98 V, -40 C with low R and C the bottom code gave 111.2 kHz. The other sixteen corners tuned, tt_cold_highvdd at code 3 and tt_hot_lowvdd at code 26.
+
+Cause
+-----
+
+The strings run from the threshold replicas at vcm to the rails, so a tap's overdrive is a share of the headroom above a threshold and the resistors' conductance follows the supply. Low supply and falling mobility add up at slow, hot and low supply, and high supply with rising mobility at fast, cold and high supply. At ff, 1.98 V, -40 C the top code gave 3.26 times the bottom one, at 3.5% a code, less than the spread between the two corners. The top code already switches the gates to the rails, so only the devices' size could raise it.
+
+Fix
+---
+
+The resistor pairs are 10% wider (Gb, Gc and the master's GM at NMOS 1.54 um and PMOS 9.9 um, Ga at 2.43 and 16.1 um, the DAC's threshold replicas with them), which lifts the top code. The taps keep their equal ratio of (share + 0.2) at 1.044 a code instead of 1.035, which lowers code 0 to a share of 0.116. The range is now about 3.8 times, and every code steps fc by 5.1% or less.
+
+Attempts
+--------
+
+1. Devices 10% wider with a ratio of 1.042. Every one of the eighteen corners tuned, but ff_cold_highvdd tuned at code 0 itself (100.8 kHz), with no code to spare.
+2. The same devices with a ratio of 1.044. Every corner tunes with its best code between 1 and 30: 101.9 kHz at code 30 at ss_hot_lowvdd and 99.5 kHz at code 1 at ff_cold_highvdd. The step is largest at ss_cold (5.0%).
+
+In the second run the code search lost code 16 at tt_cold_lowvdd, whose operating point failed from the shared starting guess and again from its own. The shared guess leaves the DAC's tree nodes to the solver because they follow the code. A guess settled for one code now keeps them, and with it code 16 has its operating point (96.6 kHz).
+
+The lower code 0 lightens the load on each conveyor's X, so CC1's follower margin at code 0 at ff_hot fell from 57.0 to 53.8 degrees (core_stability bench, extracted core, by the voltage injection that it then used). The note on the follower margin read high by voltage injection gives the true figures and their fix.
