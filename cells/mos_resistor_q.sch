@@ -12,8 +12,8 @@ C {ipin.sym} -240 40 0 0 {name=p3 lab=vgn}
 C {ipin.sym} -240 -240 0 0 {name=p4 lab=vgp}
 C {iopin.sym} -240 -280 0 1 {name=p5 lab=vpw}
 C {iopin.sym} -240 -310 0 1 {name=p6 lab=vnw}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 1 0 {name=MP W=16.1 L=14 nf=1 mult=1 ad=4.669 as=4.669 pd=32.78 ps=32.78 nrd=0.01801 nrs=0.01801 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 3 0 {name=MN W=2.43 L=14 nf=1 mult=1 ad=0.7047 as=0.7047 pd=5.44 ps=5.44 nrd=0.1193 nrs=0.1193 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 1 0 {name=MP W=14.81 L=14 nf=1 mult=1 ad=4.295 as=4.295 pd=30.2 ps=30.2 nrd=0.01958 nrs=0.01958 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 3 0 {name=MN W=2.24 L=14 nf=1 mult=1 ad=0.6496 as=0.6496 pd=5.06 ps=5.06 nrd=0.1295 nrs=0.1295 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N -100 -180 -30 -180 {lab=a}
 N -100 -90 -100 -180 {lab=a}
 N -100 -20 -100 -90 {lab=a}
@@ -36,8 +36,8 @@ N -240 -280 -200 -280 {lab=vpw}
 C {lab_pin.sym} -200 -280 0 1 {name=l3 lab=vpw}
 N -240 -310 -200 -310 {lab=vnw}
 C {lab_pin.sym} -200 -310 0 1 {name=l4 lab=vnw}
-T {MP: 1.15 sqrt(2) times the G pair at the same L,
-where the extra 15% holds Q near 0.7 against
+T {MP: 1.03 sqrt(2) times the G pair at the same L,
+where the extra 3% holds Q near 0.7 against
 the conveyors' lag} 130 -270 0 0 0.2 0.2 {layer=4}
-T {MN: 1.15 sqrt(2) times the G pair's NMOS, less
+T {MN: 1.03 sqrt(2) times the G pair's NMOS, less
 the narrow-width weakening of its 1.54 um} 130 30 0 0 0.2 0.2 {layer=4}

@@ -306,7 +306,7 @@ The run before it, on the circuit with M14 at W 65 um, found the top of the Y ra
 Third round
 -----------
 
-The plan was extended with a defined wake-up, the master-slave tuning loop and the drawn macro, and reviewed again by one reader with the specification, the plan and the landed circuit, working by hand calculation and runs of the landed cells. It gave findings U1 to U4. The work on the wake-up and the loop's analog half added cases V1 to V7. Unless a row says otherwise, the figures come from `signoff sim signoff/leoc.toml BENCH --corner CORNER` of the present circuit, with every block as schematic and the input conveyor extracted, at tt, ss_cold and ff_hot in that order. The tuning bench runs the bias, CC4, CC6, the tuning DAC, the master, the reference strings and the comparator through the five trials with the controls taken from the bench's 1 MHz clock with 2 ns edges, and the filter's own code search on the whole core.
+The plan was extended with a defined wake-up, the master-slave tuning loop and the drawn macro, and reviewed again by one reader with the specification, the plan and the landed circuit, working by hand calculation and runs of the landed cells. It gave findings U1 to U4. The work on the wake-up and the loop's analog half added cases V1 to V7, and runs at the ends of the supply and temperature ranges and a second look at the stability benches' method added W1 and W2. Unless a row says otherwise, the figures come from `signoff sim signoff/leoc.toml BENCH --corner CORNER` of the present circuit, with every block as schematic and the input conveyor extracted, at tt, ss_cold and ff_hot in that order. The tuning bench runs the bias, CC4, CC6, the tuning DAC, the master, the reference strings and the comparator through the five trials with the controls taken from the bench's 1 MHz clock with 2 ns edges, and the filter's own code search on the whole core.
 
 .. list-table::
    :header-rows: 1
@@ -384,5 +384,17 @@ The plan was extended with a defined wake-up, the master-slave tuning loop and t
      - Not fixed. A third gain stage halved the spread, and a larger latch did not help (the note on the comparator threshold spread).
      - Comparator bench at every corner; row tuning_cutoff_mismatch.
      - Threshold error 0.25, 0.23 and 0.47 mV on nominal devices (comparator bench). The loop's cutoff under mismatch is given in the U2 row.
+   * - W1
+     - No code gave 95 to 105 kHz at ss, 1.62 V, 85 C or ff, 1.98 V, -40 C.
+     - Blocks cutoff
+     - Resistors 10% wider, taps 1.044 a code.
+     - Cutoff and function at every crossing.
+     - Best codes 1 to 30.
+   * - W2
+     - Voltage injection at X's gates dropped the input pair's load, reading margins 10 degrees high (CC1 43.2 degrees, ff_hot, code 0).
+     - Blocks stability
+     - Double injection, larger Miller capacitors, Ga 8% smaller.
+     - Both benches, codes 0, best and 31.
+     - At least 56.4 degrees.
 
 The comparator and reference strings have their own bench, `comparator` (`signoff sim signoff/leoc.toml comparator`), which drives m through 1 kOhm into 14.6 pF with ramps of known height about vth - vtr and prints the decision threshold's error, the supply currents and the strings' current. It carries no row, so `signoff run` does not run it.

@@ -61,7 +61,7 @@ The benches drive in through 1 kOhm and clk through 100 Ohm, and load out with 2
 
 Hold pd high while the supply comes up. In power-down the bias, the DAC strings and every conveyor are off, out and both integrators are tied to vcm, and a keeper holds vcm near mid-supply. To start the filter, run clk and release pd. The sequencer counts rising clk edges from the release: it releases the integrators at edge 14 and raises ready at edge 28. Use out only once ready is high. Raising pd again at any time returns the macro to power-down at once, and clamp and ready follow pd without waiting for the clock.
 
-Set the code for the part's corner from the tuning table below. The code is static. The macro already holds the analog half of a master-slave tuning loop (a master integrator, reference strings and a comparator, described under Tuning loop), but the logic that runs its trials and the pins that expose it are later work, so today the code must come from a trim or a table kept by the system. The loop's blocks are powered down by their enable and draw no current.
+Set the code for the part's corner from the tuning table below. The best code moves with supply and temperature as well as with process, so choose it at the operating supply and temperature, and choose it again whenever either moves. A code chosen at 27 C and 1.8 V and then held does not keep the cutoff within 5% over the supply and temperature ranges. The code is static. The macro already holds the analog half of a master-slave tuning loop (a master integrator, reference strings and a comparator, described under Tuning loop), but the logic that runs its trials and the pins that expose it are later work, so today the code must come from a trim or a table kept by the system. The loop's blocks are powered down by their enable and draw no current.
 
 ## Electrical characteristics
 
