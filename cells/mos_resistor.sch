@@ -14,8 +14,8 @@ C {ipin.sym} -240 40 0 0 {name=p3 lab=vgn}
 C {ipin.sym} -240 -240 0 0 {name=p4 lab=vgp}
 C {iopin.sym} -240 -280 0 1 {name=p5 lab=vpw}
 C {iopin.sym} -240 -310 0 1 {name=p6 lab=vnw}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 1 0 {name=MP W=9.9 L=14 nf=1 mult=1 ad=2.871 as=2.871 pd=20.38 ps=20.38 nrd=0.02929 nrs=0.02929 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 3 0 {name=MN W=1.54 L=14 nf=1 mult=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66 nrd=0.1883 nrs=0.1883 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 1 0 {name=MP W=9.63 L=14 nf=1 mult=1 ad=2.793 as=2.793 pd=19.84 ps=19.84 nrd=0.03011 nrs=0.03011 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 3 0 {name=MN W=1.5 L=14 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N -100 -180 -30 -180 {lab=a}
 N -100 -90 -100 -180 {lab=a}
 N -100 -20 -100 -90 {lab=a}

@@ -194,7 +194,7 @@ set y $diode_y
 wire 0 [expr {$y - 10}] 0 [expr {$y + 30}]
 wire 0 $y 200 $y 200 [expr {$y + 30}]
 foreach {name x} {MDN0 0 MDN1 200} {
-    fet $name nfet_01v8_lvt [expr {$x - 20}] [expr {$y + 60}] 0 0 1.54 14
+    fet $name nfet_01v8_lvt [expr {$x - 20}] [expr {$y + 60}] 0 0 1.5 14
     wire [expr {$x - 40}] [expr {$y + 60}] [expr {$x - 60}] [expr {$y + 60}] [expr {$x - 60}] [expr {$y + 10}] $x [expr {$y + 10}]
     wire $x [expr {$y + 90}] $x [expr {$y + 120}]
     wire $x [expr {$y + 60}] [expr {$x + 80}] [expr {$y + 60}]
@@ -203,7 +203,7 @@ foreach {name x} {MDN0 0 MDN1 200} {
 wire -600 [expr {$y + 120}] 200 [expr {$y + 120}]
 label 100 $y diode_n 0 lab_wire
 foreach {name x} {MDP0 0 MDP1 200} {
-    fet $name pfet_01v8_lvt [expr {$x - 20}] [expr {$y + 180}] 0 0 2.48 3.5
+    fet $name pfet_01v8_lvt [expr {$x - 20}] [expr {$y + 180}] 0 0 2.41 3.5
     wire $x [expr {$y + 150}] $x [expr {$y + 120}]
     wire $x [expr {$y + 210}] $x [expr {$y + 250}]
     wire [expr {$x - 40}] [expr {$y + 180}] [expr {$x - 40}] [expr {$y + 230}] $x [expr {$y + 230}]

@@ -46,8 +46,8 @@ set devices {
     M26  nfet_01v8_lvt  80   2     8  {v1 zg zn vss}
     M22  nfet_01v8_lvt  16   5.1   2  {zn b vss vss}
 
-    MN   nfet_01v8_lvt  1.54 14    1  {x1 vgn fb vpw}
-    MP   pfet_01v8_lvt  9.9  14    1  {x1 vgp fb vnw}
+    MN   nfet_01v8_lvt  1.5  14    1  {x1 vgn fb vpw}
+    MP   pfet_01v8_lvt  9.63 14    1  {x1 vgp fb vnw}
 }
 
 # Ports in the schematic's order
