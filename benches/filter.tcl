@@ -337,7 +337,7 @@ proc filter::search {} {
 
     if {[dict size $pairs] == 0} { error "filter: no code gives a cutoff" }
     set best [measure::best_code $pairs $target]
-    set guess [settle_guess $best]
+    set guess [settle_guess $best 1]
     puts "best code $best, cutoff [format %.2f [expr {[dict get $pairs $best] / 1e3}]] kHz, [llength $tried] codes run"
     return [dict create code $best pairs $pairs]
 }

@@ -42,7 +42,7 @@ T {degeneration, 0.12 V at
 noise into node b} 800 80 0 0 0.2 0.2 {layer=4}
 T {holds the pull-down gates
 off in power-down} 970 25 0 0 0.2 0.2 {layer=4}
-T {Miller, push path, 50 deg at ff_hot, code 0} 1160 -355 0 0 0.2 0.2 {layer=4}
+T {Miller, push path} 1160 -355 0 0 0.2 0.2 {layer=4}
 T {moves the Miller zero into
 the left half-plane, shorter
 than in the conveyor because
@@ -179,9 +179,9 @@ C {sky130_fd_pr/res_high_po.sym} 680 90 0 0 {name=R19 W=0.35 L=240 model=res_hig
 C {sky130_fd_pr/nfet_01v8.sym} 940 -10 0 0 {name=MB W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 -370 0 0 {name=M14 W=75 L=2.5 nf=1 mult=1 ad=21.75 as=21.75 pd=150.6 ps=150.6 nrd=0.003867 nrs=0.003867 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 -90 0 0 {name=M15 W=16 L=5.1 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -330 2 0 {name=CA model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -330 2 0 {name=CA model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1060 -260 2 0 {name=RA W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -130 0 0 {name=CB model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -130 0 0 {name=CB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1060 -200 0 0 {name=RB W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_wire.sym} -300 -600 0 0 {name=l1 lab=vddc}
 C {lab_pin.sym} -910 -680 0 1 {name=l2 lab=vdd}

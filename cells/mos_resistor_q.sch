@@ -12,8 +12,8 @@ C {ipin.sym} -240 40 0 0 {name=p3 lab=vgn}
 C {ipin.sym} -240 -240 0 0 {name=p4 lab=vgp}
 C {iopin.sym} -240 -280 0 1 {name=p5 lab=vpw}
 C {iopin.sym} -240 -310 0 1 {name=p6 lab=vnw}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 1 0 {name=MP W=15.04 L=14 nf=1 mult=1 ad=4.362 as=4.362 pd=30.66 ps=30.66 nrd=0.01928 nrs=0.01928 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 3 0 {name=MN W=2.27 L=14 nf=1 mult=1 ad=0.6583 as=0.6583 pd=5.12 ps=5.12 nrd=0.1278 nrs=0.1278 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 1 0 {name=MP W=15.39 L=14 nf=1 mult=1 ad=4.463 as=4.463 pd=31.36 ps=31.36 nrd=0.01884 nrs=0.01884 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 3 0 {name=MN W=2.33 L=14 nf=1 mult=1 ad=0.6757 as=0.6757 pd=5.24 ps=5.24 nrd=0.1245 nrs=0.1245 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N -100 -180 -30 -180 {lab=a}
 N -100 -90 -100 -180 {lab=a}
 N -100 -20 -100 -90 {lab=a}
@@ -36,8 +36,8 @@ N -240 -280 -200 -280 {lab=vpw}
 C {lab_pin.sym} -200 -280 0 1 {name=l3 lab=vpw}
 N -240 -310 -200 -310 {lab=vnw}
 C {lab_pin.sym} -200 -310 0 1 {name=l4 lab=vnw}
-T {MP: 1.1 sqrt(2) times the G pair at the same L,
-where the extra 10% holds Q near 0.7 against
+T {MP: 1.13 sqrt(2) times the G pair at the same L,
+where the extra 13% holds Q near 0.7 against
 the conveyors' lag} 130 -270 0 0 0.2 0.2 {layer=4}
-T {MN: 1.1 sqrt(2) times the G pair's NMOS, less
+T {MN: 1.13 sqrt(2) times the G pair's NMOS, less
 the narrow-width weakening of its 1.5 um} 130 30 0 0 0.2 0.2 {layer=4}

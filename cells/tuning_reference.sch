@@ -11,15 +11,15 @@ ends, so vref carries no string current when
 en is low. L 0.5 for leakage, under 1 nA at
 ff_hot; their few kOhm scale both taps of a
 string alike and leave k unchanged.} 460 -570 0 0 0.25 0.25 {layer=4}
-T {RFP, RFN: (1 - k a) of each string, 854 kOhm, so each
+T {RFP, RFN: (1 - k a) of each string, 852 kOhm, so each
 string draws near 1 uA at tt. Only a rests on them,
 never k, so W 0.35 keeps them short: with a 685 Ohm head
-and 931.2 Ohm/um, L = (R - 685) / 931.2 - 0.247 = 915.86 um.} 460 -400 0 0 0.25 0.25 {layer=4}
-T {RKP, RKN: (k - 1) a, 10.4 kOhm.  RAP, RAN: a, 36 kOhm.
+and 931.2 Ohm/um, L = (R - 685) / 931.2 - 0.247 = 914.48 um.} 460 -400 0 0 0.25 0.25 {layer=4}
+T {RKP, RKN: (k - 1) a, 11.5 kOhm.  RAP, RAN: a, 36 kOhm.
 W 1.41 for matching, so the head is only 221 Ohm
 (0.6% and 2% of each). With 230.7 Ohm/um and
-L = (R - 221) / 230.7 - 0.247, for a = 0.04, k = 1.29
-and 900 kOhm a string: RA 154.84 um, RK 44.05 um.
+L = (R - 221) / 230.7 - 0.247, for a = 0.04, k = 1.32
+and 900 kOhm a string: RA 154.84 um, RK 48.73 um.
 k sits at the middle of the corners' spread of the
 filter's cutoff against the master's ramp, half a code
 step above 100 kHz (tuning bench at tt, ss_cold, ff_hot).
@@ -82,12 +82,12 @@ C {iopin.sym} -200 300 0 1 {name=p8 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -480 0 0 {name=MENP W=0.84 L=0.5 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -360 0 0 {name=MENN W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 380 -420 0 0 {name=MTOP W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 400 -330 0 0 {name=RFP W=0.35 L=915.86 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 400 -240 0 0 {name=RKP W=1.41 L=44.05 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -330 0 0 {name=RFP W=0.35 L=914.48 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -240 0 0 {name=RKP W=1.41 L=48.73 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 400 -150 0 0 {name=RAP W=1.41 L=154.84 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 400 -60 0 0 {name=RAN W=1.41 L=154.84 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 400 30 0 0 {name=RKN W=1.41 L=44.05 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 400 120 0 0 {name=RFN W=0.35 L=915.86 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 30 0 0 {name=RKN W=1.41 L=48.73 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 120 0 0 {name=RFN W=0.35 L=914.48 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 380 210 0 0 {name=MBOT W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 240 -420 0 0 {name=l1 sig_type=std_logic lab=en_b}
 C {lab_wire.sym} 400 -375 0 0 {name=l2 sig_type=std_logic lab=top}

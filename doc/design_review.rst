@@ -387,14 +387,14 @@ The plan was extended with a defined wake-up, the master-slave tuning loop and t
    * - W1
      - No code gave 95 to 105 kHz at ss, 1.62 V, 85 C or ff, 1.98 V, -40 C.
      - Blocks cutoff
-     - Resistors 7% wider, taps 1.044 a code.
+     - Resistors 7% wider, taps 1.044 a code, Ga 2% smaller.
      - Cutoff and function at every crossing.
-     - Best codes 0 to 29.
+     - Best codes 1 to 30.
    * - W2
      - Voltage injection at X's gates dropped the input pair's load, reading margins 10 degrees high (CC1 43.2 degrees, ff_hot, code 0).
      - Blocks stability
-     - Double injection, larger Miller capacitors, Ga 4% smaller.
+     - Double injection. The circuit is not mended after three attempts.
      - Both benches, codes 0, best and 31.
-     - At least 56.2 degrees.
+     - 43.1 degrees at ff_hot, pending.
 
 The comparator and reference strings have their own bench, `comparator` (`signoff sim signoff/leoc.toml comparator`), which drives m through 1 kOhm into 14.6 pF with ramps of known height about vth - vtr and prints the decision threshold's error, the supply currents and the strings' current. It carries no row, so `signoff run` does not run it.

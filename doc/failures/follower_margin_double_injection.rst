@@ -13,7 +13,7 @@ Fix
 
 Both benches now add a current injection at the same break (a 0 A source into the opened gates' node, with its AC drive in a second sweep) and combine the two sweeps by Middlebrook's double injection, (Tv Ti - 1) / (Tv + Ti + 2), which keeps the opened node's load. A test runs the method on a two-pole loop with a known gain. The stability bench runs every loop at codes 0 and 31 as well as at the best code. core_stability runs codes 0, 16 and 31, because its deck has no code search and the margin falls steadily with the code.
 
-The conveyor's CA and CB are now 22 by 22 um (from 20) with RA and RB at 120 um (from 140), and the feedback conveyor's CA and CB 21 by 21 um with RA and RB unchanged. The slower conveyors lower Q, which a smaller Ga restores: its pair is now 1.1 times sqrt(2) the G pair instead of 1.15 times.
+The circuit is not mended. Each of the three attempts below met the margin but cost another row or a listed miss, so the X stage keeps its compensation (CA and CB 20 by 20 um, RA and RB 140 um in the conveyor and 100 um in the feedback conveyor), and the stability rows stay on the pending list with the figures given at the end.
 
 Attempts
 --------
@@ -22,8 +22,7 @@ Each attempt was judged by core_stability on the schematic core at ff_hot and co
 
 1. CA and CB at 26 um in the conveyor and 22 um in the feedback conveyor. core_stability read 54.4 degrees on the extracted core and the worst loop in place 56.9, but the function bench gave 1.50 dB at tt and 2.77 dB at ff_hot: the slower conveyors lower Q to 0.64 and lift the gain at 400 kHz. A scan of the capacitors gave 61.0 degrees at 25 um and 65.0 at 28 um. Changing RA and RB alone moved the crossover more: at 100 um 56.6 degrees with the crossover down from 3.6 to 2.7 MHz, and at 200 um 22.1 degrees.
 2. The same capacitors with Ga 8% smaller. Q returned to 0.70, but the gain at 400 kHz at ff_hot stayed 1.3 to 1.7 dB over the ideal, and 24 um capacitors left 1.43 dB at 98.9 kHz.
-3. CA and CB at 22 um with RA and RB at 120 um, 21 um in the feedback conveyor, and Ga 8% smaller. The schematic core read 63.3 degrees and the gain at 400 kHz at ff_hot was -23.3 dB at 98.9 kHz, but the function bench gave 1.46 dB at ss_cold, where the gain at 400 kHz fell 1.5 dB under the ideal. Ga is now 4% smaller, which splits that error between ss_cold and ff_hot.
+3. CA and CB at 22 um with RA and RB at 120 um, 21 um in the feedback conveyor, and Ga at 1.1 times sqrt(2) the G pair. core_stability read 69.7, 83.5 and 56.2 degrees at tt, ss_cold and ff_hot, the worst loop in place 65.7, 79.1 and 59.2, and the function bench 0.09, 1.38 and 1.27 dB. The clean-clone run of that circuit, however, gave vcm's excursion during the wake-up as 104.5 mV at tt and 127.0 at ff_hot, against 78.8 and 93.3 before. With the core as schematic at tt the wake-up bench gave 72.7 mV without the attempt's changes and 84.1 mV with them (76.5 with the new Ga alone, 75.8 with the new compensation alone), which worsens a listed miss by more than a tenth, so the attempt was left out.
 
-The gain at 400 kHz, taken to a cutoff of exactly 100 kHz, now lies about 1.2 dB under the ideal at ss_cold and 1.2 dB over it at ff_hot, and the old compensation gave the same spread, 0.3 dB higher. Where the best code lands moves it by 0.17 dB a percent, so the function row is met with little to spare at those corners.
+The margin cannot rise much without slowing the conveyors, which lowers Q and moves the gain at 400 kHz, and a slower conveyor also settles later at the wake-up. The next lever is the capacitance on X itself (the input pair's gate and Gb's channel) or a stronger X stage, which costs supply current.
 
-After the fix, core_stability reads 69.7, 83.5 and 56.2 degrees at tt, ss_cold and ff_hot, each at code 0, and the worst loop in place reads 65.7, 79.1 and 59.2 degrees (`signoff sim` of core_stability and stability, extracted core).
