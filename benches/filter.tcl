@@ -186,7 +186,7 @@ proc filter::settle_guess {code {own 0}} {
     }
 
     variable levels
-    set guess [file join $folder nodeset_settled_$code.spice]
+    set guess [file join $folder nodeset_settled_$code[expr {$own ? {_own} : {}}].spice]
     dict set levels $guess $level
     set channel [open $guess w]
     puts $channel "* Starting guess from the settled filter at code $code, written by benches/filter.tcl"
@@ -337,7 +337,7 @@ proc filter::search {} {
 
     if {[dict size $pairs] == 0} { error "filter: no code gives a cutoff" }
     set best [measure::best_code $pairs $target]
-    set guess [settle_guess $best 1]
+    set guess [settle_guess $best]
     puts "best code $best, cutoff [format %.2f [expr {[dict get $pairs $best] / 1e3}]] kHz, [llength $tried] codes run"
     return [dict create code $best pairs $pairs]
 }

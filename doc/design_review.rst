@@ -241,7 +241,7 @@ The conveyors' phases are the largest single terms, but the X/Y lags raise fc wh
 Crossings
 ---------
 
-`make crossings` runs the conveyor, cutoff, response, stability and distortion benches at the crossings of the specification's ranges, outside CI and without the mismatch samples. Its last run, on the present circuit with the input conveyor extracted, took 6.6 minutes and met every row at every crossing. It gave the figures below.
+`make crossings` runs the conveyor, cutoff, function, response, stability, distortion and tuning benches at the crossings of the specification's ranges, outside CI and without the mismatch samples. The table below comes from its run of all five benches it then had on the circuit before the wider tuning range and the double-injection stability benches (input conveyor extracted), which took 6.6 minutes and met every row at every crossing. Those benches were not rerun at these crossings on the present circuit. The next section gives the present cutoff, function and loop at every crossing of the supply and temperature ends.
 
 .. list-table::
    :header-rows: 1

@@ -39,7 +39,7 @@ CC1 conveys the input onto its X node, so Gb carries Gb·(in − fb) into v1, wh
 
 ## Tuning loop
 
-The master integrator is built like the filter's integrators. CC_M conveys vtp onto one end of GM, a copy of the filter's resistor cell whose gates come from a second pair of switch trees on the DAC's strings, and CC_F holds the other end at vtn, so GM sits about vref as the filter's resistors sit about vcm. CC_M's Z output copies GM's current into CM, eight of the sixteen capacitor units of C1 or C2, so over one clock period T node m rises by α·β·GM·(vtp − vtn)·T/CM. The reference strings (`tuning_reference`) give vtp − vtn = a·vdd and vth − vtr = k·a·vdd with a = 0.037 and k = 1.29, so the comparison does not depend on vdd or vref. Since C = 2·CM and ω0 = G/C, a ramp that just meets vth − vtr means a filter with ω0 = k/(2T) before the conveyors' own effect on fc, and k sets the cutoff that the loop aims at. It was chosen so that the loop's code equals the filter's best code at tt, ss_cold and ff_hot.
+The master integrator is built like the filter's integrators. CC_M conveys vtp onto one end of GM, a copy of the filter's resistor cell whose gates come from a second pair of switch trees on the DAC's strings, and CC_F holds the other end at vtn, so GM sits about vref as the filter's resistors sit about vcm. CC_M's Z output copies GM's current into CM, eight of the sixteen capacitor units of C1 or C2, so over one clock period T node m rises by α·β·GM·(vtp − vtn)·T/CM. The reference strings (`tuning_reference`) give vtp − vtn = a·vdd and vth − vtr = k·a·vdd with a = 0.037 and k = 1.32, so the comparison does not depend on vdd or vref. Since C = 2·CM and ω0 = G/C, a ramp that just meets vth − vtr means a filter with ω0 = k/(2T) before the conveyors' own effect on fc, and k sets the cutoff that the loop aims at. It was chosen so that the loop's code equals the filter's best code at tt, ss_cold and ff_hot.
 
 The comparator (`tuning_comparator`) takes m at the start of the period (az falling) and at its end (strobe rising) and compares the difference with vth − vtr through switched capacitors, with three autozeroed gain stages and a latch, so neither m's reset level nor the stages' offsets enter. Each trial takes two clock periods: the ramp from one rising edge to the next, the decision on the falling edge after it, and CM's reset through rn, a follower of vtn, until the next rising edge. Five trials, most significant bit first, run from edge 13 to edge 22, and a decision of m rising more than vth − vtr clears the trial bit. The master, its reset follower, the strings and the comparator are powered by en, which must rise with pd's fall, because the master's conveyors do not start cleanly once the bias is up (the note on the master stuck at the rail).
 
@@ -222,12 +222,12 @@ Every finger leaves its terminals on a metal2 strap to the routing channel above
 
 `signoff run signoff/input_conveyor.toml` checks DRC, LVS and extraction and runs `core_stability`, the phase margin of CC1's follower loop on the extracted core, loaded by CC3's X at fb and by C1, Ga and CC2's Y at v1. `signoff extract signoff/input_conveyor.toml input_conveyor` runs the match alone in seconds. In `signoff/leoc.toml` the core is simulated from its extraction in every bench.
 
-The figures below come from the `signoff run signoff/input_conveyor.toml` of the clean-clone run given under Using the project, on the extracted core. The margin is the worst of codes 0, 16 and 31, which was code 0 at every corner. The 57.0 degrees at ff_hot is met against the 50 degree row but under the 60 degree design target, at a code that ff_hot does not use (its best code is 9).
+The figures below come from the `signoff run signoff/input_conveyor.toml` of the clean-clone run given under Using the project, on the extracted core. The loop gain is taken by double injection (a voltage and a current injection at the opened gates on X, combined as Middlebrook showed), which keeps the input pair's gate capacitance on X. The margin is the worst of codes 0, 16 and 31, which was code 0 at every corner. The 43.1 degrees at ff_hot misses the 50 degree row and is on the pending list, with the three attempts to mend it in the note on the follower margin read high by voltage injection.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| core_stability.phase_margin_deg | 71.6 | 85.8 | 57.0 |
-| Unity gain at code 0 (MHz) | 2.46 | 1.96 | 2.85 |
+| core_stability.phase_margin_deg | 56.4 | 71.2 | 43.1 |
+| Unity gain at code 0 (MHz) | 2.98 | 2.44 | 3.27 |
 
 | Figure | Value |
 |---|---|

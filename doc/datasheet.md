@@ -102,7 +102,7 @@ The table below is written by `doc/figures.py` from the report of a clean-clone 
 | stopband_10mhz | -40 or less | dB | -63.3 | -65.79 | -58.15 | 18.1 | transistors, CC1 extracted |
 | overload_recovery | 50 or less | us | 10.22 | 11.64 | 9.241 | 38.4 | transistors, CC1 extracted |
 
-The drawn core has one row of its own, core_stability (CC1's follower loop on the extracted core, loaded by its next stage, 50 degrees or more), judged by `signoff run signoff/input_conveyor.toml` in the same run with DRC and LVS: 71.6 degrees at tt, 85.8 at ss_cold and 57.0 at ff_hot, the worst of codes 0, 16 and 31.
+The drawn core has one row of its own, core_stability (CC1's follower loop on the extracted core, loaded by its next stage, 50 degrees or more), judged by `signoff run signoff/input_conveyor.toml` in the same run with DRC and LVS: 56.4 degrees at tt, 71.2 at ss_cold and 43.1 at ff_hot, the worst of codes 0, 16 and 31 (each time code 0), by double injection. The row is missed at ff_hot and stands on the pending list (see Known limits).
 
 The rows from x_standby down come from the design review and bound the conveyors' internal figures. The offset and -46 dBc distortion rows are stretch rows of the specification. The mismatch rows run at tt only, five samples for distortion and thirty for offset, with fixed seeds.
 
@@ -139,7 +139,7 @@ The wake-up rows come from the wake-up bench of `signoff run signoff/leoc.toml` 
 
 ## Tuning
 
-Each code moves the cutoff by about 3.5%, so the best code lands within 2% of 100 kHz at every corner. The table gives the cutoff of every code at each corner (`make records` of revision 91864b4, which has the same circuits, tuning record, transistors, CC1 extracted). Bold marks each corner's best code.
+Each code moves the cutoff by 3.3 to 4.8%, so the best code lands within 2.4% of 100 kHz at every corner (cutoff bench at the three corners and the fifteen crossings, `signoff sim flow/crossings.toml cutoff`). The table gives the cutoff of every code at each corner (`make records` of this revision, tuning record, transistors, CC1 extracted). Bold marks each corner's best code.
 
 | Code | fc at tt (kHz) | fc at ss_cold (kHz) | fc at ff_hot (kHz) |
 |---|---|---|---|
@@ -243,7 +243,7 @@ The sequencer is routed by the stock OpenROAD flow in 813 um2 of cells on a 60 x
 - The comparator's threshold spreads by about 0.5 mV sigma over mismatch, so one of ten mismatch samples of the loop lands at 94.0 kHz.
 - From 2 to 20 MHz the response stays under -43.2 dB at every corner, the highest point being the 2 MHz end at ff_hot, where the resistors' gate and well lines couple the input into v2.
 - vcm leaves the span between its power-down and final levels by up to 93 mV for about 2 us after pd falls, against a design row of 30 mV (see Wake-up timing). The note on vcm_ref lifted by the input pairs gives the cause and three attempts.
-- CC1's follower loop on the drawn core has 57.0 degrees of phase margin at ff_hot at code 0 (core_stability above), met against the 50 degree row but below the 60 degree design target. The best code at ff_hot is 9.
+- The follower loops miss the 50 degree row at ff_hot at the low codes. By double injection, which keeps the input pair's gate capacitance on X, CC1 on the drawn core has 43.1 degrees at code 0 (core_stability above), and in place CC1, CC2 and CC3 have 45.2, 48.5 and 51.2 degrees at code 0. The margin rises with the code. Three attempts to mend the X stage's compensation each cost the function row or vcm's wake-up excursion, and the note on the follower margin read high by voltage injection gives them.
 - The noise figures come from .noise at the operating point. ngspice has no periodic noise analysis, so the clock and switch noise of a running sequencer are not included. The clock is idle after ready.
 - Only CC1 with Gb is drawn. Every other block is simulated from its schematic with junction areas and estimated wire loads.
 - The sequencer's routed layout is not simulated. The analog benches use its synthesised netlist, and the flow's LVS is not run.
