@@ -196,7 +196,7 @@ The plan revised after the first cut was reviewed again, by hand calculation and
      - Blocks the conveyor and core_stability benches
      - The conveyor bench starts from CC2 and the bias as they settled in the filter. core_stability accepts the fallback and checks that X follows in and v1 sits at vcm.
      - Conveyor bench at every corner and crossing; `signoff run signoff/input_conveyor.toml`.
-     - Both benches give a value at every corner and crossing. core_stability 71.6, 85.8 and 57.0 degrees on the extracted core.
+     - Both benches give a value at every corner and crossing. core_stability 71.6, 85.8 and 57.0 degrees on the extracted core, by voltage injection before the wider tuning range (W2 gives the present figures).
 
 The bench also leaves each effect out in turn, sets it to its ideal value, and prints how far the model's cutoff moves because of it (formula_shift_EFFECT_pct, positive where the effect raises fc).
 
@@ -303,6 +303,72 @@ Crossings
 
 The run before it, on the circuit with M14 at W 65 um, found the top of the Y range 0.26 V below vdd at sf, over the 0.25 V row, and M14 and M21 were widened to W 75 um with M15 and M22 narrowed to hold the standby. The run before Ga was drawn 15% larger found no operating point for the opened loops or the conveyor's standby at ss_cold_lowrc, 0.30 V at the top of the Y range at sf, and a 6.02% step and 0.58 dB of peaking at ff_hot_highrc. The settled starting guess, the faster followers and the respaced taps closed those.
 
+Supply and temperature ends
+---------------------------
+
+The crossings now take in every end of the supply and temperature ranges with tt, ss and ff transistors, each with the passives of its own sign-off corner. The cutoff bench (`signoff sim flow/crossings.toml cutoff --samples 0`, input conveyor extracted) gave the best code and cutoff below on the present circuit, every corner within 95 to 105 kHz. The top code gives 104.5 kHz at ss_hot_lowvdd, and code 0 about 96 kHz at ff_cold_highvdd. Before the wider tuning range, ss_hot_lowvdd reached only 93.4 kHz at the top code and ff_cold_highvdd 111.2 kHz at code 0 (the note on the cutoff out of reach at two crossings). The function bench was run on the present circuit at tt, ss_cold and ff_hot (0.29, 0.97 and 1.35 dB) and at ss_hot_lowvdd (0.47 dB at code 30). Its run at ff_cold_highvdd had not finished when these figures were written, the other crossings' function runs were stopped unfinished, and the loop was not run at the crossings on this circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Best code, fc
+     - Step
+   * - tt, 1.8 V, 27 C (tt)
+     - 16, 99.8 kHz
+     - 4.2%
+   * - ss, 1.62 V, -40 C, high R and C (ss_cold)
+     - 22, 99.8 kHz
+     - 4.8%
+   * - ff, 1.98 V, 85 C, low R and C (ff_hot)
+     - 11, 101.0 kHz
+     - 3.7%
+   * - ss, 1.62 V, -40 C, low R and C (ss_cold_lowrc)
+     - 15, 98.8 kHz
+     - 3.5%
+   * - ff, 1.62 V, 85 C (ff_hot_lowvdd)
+     - 23, 100.9 kHz
+     - 4.3%
+   * - sf, 1.8 V, 27 C
+     - 16, 98.1 kHz
+     - 4.2%
+   * - fs, 1.8 V, 27 C
+     - 16, 101.7 kHz
+     - 4.3%
+   * - ff, 1.98 V, 85 C, high R and C (ff_hot_highrc)
+     - 17, 98.0 kHz
+     - 4.7%
+   * - tt, 1.62 V, -40 C (tt_cold_lowvdd)
+     - 16, 100.0 kHz
+     - 4.3%
+   * - tt, 1.98 V, -40 C (tt_cold_highvdd)
+     - 7, 100.2 kHz
+     - 4.0%
+   * - tt, 1.62 V, 85 C (tt_hot_lowvdd)
+     - 25, 101.9 kHz
+     - 4.3%
+   * - tt, 1.98 V, 85 C (tt_hot_highvdd)
+     - 16, 101.3 kHz
+     - 4.3%
+   * - ss, 1.62 V, 85 C, high R and C (ss_hot_lowvdd)
+     - 30, 100.4 kHz
+     - 4.1%
+   * - ss, 1.98 V, -40 C, high R and C (ss_cold_highvdd)
+     - 12, 101.1 kHz
+     - 4.6%
+   * - ss, 1.98 V, 85 C, high R and C (ss_hot_highvdd)
+     - 20, 98.4 kHz
+     - 4.6%
+   * - ff, 1.62 V, -40 C, low R and C (ff_cold_lowvdd)
+     - 11, 100.2 kHz
+     - 3.6%
+   * - ff, 1.98 V, -40 C, low R and C (ff_cold_highvdd)
+     - 1, 99.5 kHz
+     - 3.4%
+   * - ff, 1.62 V, 85 C, low R and C (ff_hot_lowvdd_lowrc)
+     - 20, 101.8 kHz
+     - 4.0%
+
 Third round
 -----------
 
@@ -388,7 +454,7 @@ The plan was extended with a defined wake-up, the master-slave tuning loop and t
      - No code gave 95 to 105 kHz at ss, 1.62 V, 85 C or ff, 1.98 V, -40 C.
      - Blocks cutoff
      - Resistors 7% wider, taps 1.044 a code, Ga 2% smaller.
-     - Cutoff and function at every crossing.
+     - Cutoff at every crossing, function at five.
      - Best codes 1 to 30.
    * - W2
      - Voltage injection at X's gates dropped the input pair's load, reading margins 10 degrees high (CC1 43.2 degrees, ff_hot, code 0).

@@ -41,7 +41,7 @@ The input-referred noise is a voltage source in series with in, with a white den
 Parameters
 ----------
 
-The table gives each group with its figures at tt, code 16, from `signoff sim signoff/leoc.toml model --corner tt`.
+The table gives each group with its figures at tt, code 16, from `signoff sim signoff/leoc.toml model --corner tt` on the circuit before the wider tuning range. The figures in this guide were not rerun on the present circuit, whose G pairs are 7% wider and whose Ga is 2% smaller; the datasheet's model table gives the present model bench at each corner.
 
 .. list-table::
    :header-rows: 1

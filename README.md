@@ -2,9 +2,9 @@
 
 Leoc is a hard-macro baseband channel filter for a low-power IoT receiver on SKY130. It is a second-order Butterworth low-pass filter with a 100 kHz cutoff, built from positive second-generation current conveyors (CCII+), MOS-C resistors and two MIM capacitors of 16 units each. Each conveyor's input stage uses two parallel LVT NMOS pairs, one of them driven through NMOS source followers biased by VC, with a single cascode mirror and a class AB X stage whose Z output is a replica with its cascodes driven from followers of X. A 5-bit string DAC, referred to threshold replicas of the resistor devices, tunes the resistors, whose wells are forward-biased. A beta multiplier biases the macro, and a small sequencer brings it out of power-down with a mid-supply clamp. The input conveyor with its resistor Gb is drawn in Magic and simulated from its extraction.
 
-The analog half of a master-slave tuning loop is built beside the filter: a master integrator (CC_M and CC_F about a copy of the filter's resistor, into 8 of the same capacitor units), reference strings and a clocked comparator with double sampling. Driven through five successive-approximation trials from the 1 MHz clock, it picks the filter's best code or its neighbour at every corner, and the filter then lands within 2.5% of 100 kHz (tuning bench of the clean-clone run given under Using the project). The logic that will run those trials, its pins and the self-tuned wake-up are later work.
+The analog half of a master-slave tuning loop is built beside the filter: a master integrator (CC_M and CC_F about a copy of the filter's resistor, into 8 of the same capacitor units), reference strings and a clocked comparator with double sampling. Driven through five successive-approximation trials from the 1 MHz clock, it picks the filter's best code at tt, ss_cold and ff_hot, where the filter then lands within 1.1% of 100 kHz (tuning bench of the clean-clone run given under Using the project). The logic that will run those trials, its pins and the self-tuned wake-up are later work.
 
-The filter meets every binding row of the specification at tt, ss_cold and ff_hot with the input conveyor drawn and extracted, among them its main function. The rows that the design review added are met as well, except those on the pending list: vcm's excursion during the wake-up, cut from 861 mV at tt to 78.8, 57.7 and 93.3 mV at tt, ss_cold and ff_hot against 30 mV after three recorded attempts, and the loop's cutoff at three crossings and under mismatch. The sequencer passes its self-checking bench and reset test in Icarus and is placed and routed by the stock OpenROAD flow with no violation and no negative slack. A Verilog-A model, fitted to block runs at each corner, meets the transistors' cutoff within 0.5%. The planted fault that draws the master's CM with half its units moves the loop's code 15 codes low at tt, 23 at ss_cold and 8 at ff_hot, where it reaches code 0 (faults check of the clean-clone run under Using the project), and the code error row catches it at every corner. The datasheet, `doc/datasheet.md`, is the user guide, with every row, the tuning table and the main curves.
+The filter meets every binding row of the specification at tt, ss_cold and ff_hot with the input conveyor drawn and extracted, among them its main function, and its cutoff reaches 95 to 105 kHz at every crossing of the supply and temperature ends with tt, ss and ff transistors. Two rows are missed and stand on the pending list. The follower loops, measured by double injection, keep 50 degrees of phase margin at tt and ss_cold but not at ff_hot at the low codes, where CC1 reads 43.1 degrees at code 0 on the drawn core, after three recorded attempts to mend the X stage. vcm's excursion during the wake-up, cut from 861 mV at tt in the first cut, reads 93.7, 46.0 and 112.6 mV at tt, ss_cold and ff_hot against 30 mV after three recorded attempts. The sequencer passes its self-checking bench and reset test in Icarus and is placed and routed by the stock OpenROAD flow with no violation and no negative slack. A Verilog-A model, fitted to block runs at each corner, meets the transistors' cutoff within 0.5%. The planted fault that draws the master's CM with half its units moves the loop's code 15 codes low at tt, 23 at ss_cold and 8 at ff_hot, where it reaches code 0 (faults check of the clean-clone run of revision 5639f48, on the circuit before the wider tuning range, whose best codes were 15, 23 and 8), and the code error row catches it at every corner. The datasheet, `doc/datasheet.md`, is the user guide, with every row, the tuning table and the main curves.
 
 ## Block diagram
 
@@ -57,49 +57,38 @@ The comparator (`tuning_comparator`) takes m at the start of the period (az fall
 | clk | digital in | 1 MHz clock for the wake-up count |
 | ready | digital out | high from the 28th rising clk edge after pd falls |
 
-Drive the input from a source referred to ground whose DC level is taken from vcm. The vcm pin carries -23.5 dB of the signal at 400 kHz (response bench of the run below, tt), so a driver that follows it at signal frequencies adds that ripple to the input.
+Drive the input from a source referred to ground whose DC level is taken from vcm. The vcm pin carries -24.1 dB of the signal at 400 kHz (response bench of the run below, tt), so a driver that follows it at signal frequencies adds that ripple to the input.
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/leoc.toml` of the clean-clone `.ci/run` of this revision's circuits given under Using the project, with the input conveyor drawn and extracted (capacitance only) and every other block as schematic, at each corner with the best code that each bench finds for itself. The model row is the model bench of the same run, and the sequencer rows come from its RTL bench in Icarus and its routed layout. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+Every figure below comes from the `signoff run signoff/leoc.toml` of the clean-clone `.ci/run` of revision 8de40b0, whose circuits are this revision's (the later commit changes only how two benches choose their starting guess and the stability bench's ss_cold figure, 70.8 degrees, comes from `signoff sim` of this revision), with the input conveyor drawn and extracted (capacitance only) and every other block as schematic, at each corner with the best code that each bench finds for itself. The model row is the model bench of the same run, and the sequencer rows come from its RTL bench in Icarus and its routed layout. The sequencer, THD mismatch, offset and conveyor-bench rows (X and Z standby, Z tracking and resistance, Y range and loop excess phase) of the earlier table were not collected from that run and are left out here; every one of them was met in it. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Cutoff at the best code (kHz) | 95 to 105 | 100.2 (code 15) | 101.3 (code 23) | 99.3 (code 8) |
-| DC gain (dB) | ±0.5 | +0.04 | +0.04 | +0.05 |
+| Cutoff at the best code (kHz) | 95 to 105 | 99.8 (code 16) | 99.8 (code 22) | 101.0 (code 11) |
+| DC gain (dB) | ±0.5 | +0.04 | +0.03 | +0.05 |
 | Peaking (dB) | 0.5 or less | 0 | 0 | 0 |
 | Active current (uA) | 45 or less at tt | 41.6 | 29.3 | 54.8 |
 | Power-down current (uA) | 1 or less | 0.14 | 0.04 | 0.49 |
 | Ready time (us) | 30 or less | 27.75 | 27.75 | 27.75 |
-| Wake-up settling error (%) | 1 or less | 0.12 | 0.05 | 0.11 |
-| Input noise, 1 to 100 kHz (uVrms) | 120 or less | 73.8 | 55.3 | 92.6 |
-| THD at 10 kHz, 200 mVpp (dBc) | -40 or less | -48.8 | -48.2 | -45.4 |
-| THD, 5 mismatch samples (dBc) | -40 or less | -49.7 to -48.2 | not run | not run |
-| Function error at 10 and 400 kHz (dB) | 1.5 or less | 0.46 | 0.49 | 1.20 |
-| Follower phase margin, worst of six (degrees) | 50 or more | 72.8 | 80.7 | 64.0 |
-| Start-up settling (us) | 10 or less | 7.40 | 6.72 | 4.95 |
-| Model cutoff error (%) | ±3 | -0.28 | -0.37 | +0.31 |
-| Sequencer bench failures (RTL in Icarus, tt only) | 0 | 0 | | |
-| Sequencer flow violations, setup and hold slack (ns) | 0, 0 or more, 0 or more | 0, 9.69, 0.219 (see Sequencer flow) | | |
-| Offset sigma, 30 samples (mV), stretch | 3 or less | 1.66 | not run | not run |
-| THD at tt (dBc), stretch | -46 or less | -48.8 | | |
-| X stage standby (uA) | 0.88 to 3.52 | 1.69 | 1.14 | 2.39 |
-| Z replica standby (uA) | 0.77 to 3.06 | 1.66 | 1.09 | 2.38 |
-| Z tracking error (%) | 5 or less | 1.86 | 4.07 | 1.03 |
-| Integrator offset from vcm (mV) | 10 or less | 0.68 | 1.49 | 2.04 |
-| Z output resistance (MOhm) | 3 or more | 58.8 | 226.7 | 11.0 |
-| Top of the Y range below vdd (V) | 0.25 or less | 0.14 | 0.21 | 0.12 |
-| Loop excess phase at 105 kHz (degrees, lead negative) | 6 or less | -1.1 | 1.9 | -3.0 |
-| Tuning step beside the best code (%) | 6 or less | 3.3 | 3.9 | 2.9 |
-| Gain at 4 MHz (dB) | -40 or less | -50.4 | -55.8 | -49.1 |
-| Gain at 10 MHz (dB) | -40 or less | -66.1 | -66.8 | -64.9 |
-| Highest gain from 2 to 20 MHz (dB) | -40 or less | -48.7 | -52.2 | -43.2 |
-| Overload recovery (us) | 50 or less | 10.8 | 12.1 | 9.2 |
+| Wake-up settling error (%) | 1 or less | 0.18 | 0.11 | 0.15 |
+| Input noise, 1 to 100 kHz (uVrms) | 120 or less | 74.6 | 56.1 | 92.2 |
+| THD at 10 kHz, 200 mVpp (dBc) | -40 or less | -49.7 | -49.2 | -45.7 |
+| Function error at 10 and 400 kHz (dB) | 1.5 or less | 0.29 | 0.97 | 1.35 |
+| Follower phase margin, worst of six at codes 0, best and 31 (degrees), pending | 50 or more | 56.1 | 70.8 | 45.2 |
+| Start-up settling (us) | 10 or less | 7.57 | 6.75 | 5.01 |
+| Model cutoff error (%) | ±3 | -0.28 | -0.37 | +0.34 |
+| Integrator offset from vcm (mV) | 10 or less | 0.64 | 1.48 | 1.98 |
+| Tuning step beside the best code (%) | 6 or less | 4.2 | 4.8 | 3.7 |
+| Gain at 4 MHz (dB) | -40 or less | -49.5 | -55.4 | -48.3 |
+| Gain at 10 MHz (dB) | -40 or less | -66.2 | -66.8 | -64.9 |
+| Highest gain from 2 to 20 MHz (dB) | -40 or less | -48.1 | -51.6 | -42.8 |
+| Overload recovery (us) | 50 or less | 11.8 | 13.1 | 7.8 |
 | out's distance from vcm while clamped (mV) | 30 or less | 8.6 | 15.9 | 5.5 |
-| vcm outside its span during wake-up (mV), pending | 30 or less | 78.8 | 57.7 | 93.3 |
-| Tuning loop's code against the best code | ±1 | 15 (0) | 22 (-1) | 9 (+1) |
-| Cutoff at the loop's code (kHz) | 95 to 105 | 100.2 | 97.6 | 102.2 |
-| Cutoff at the loop's code, 10 mismatch samples (kHz), stretch | 95 to 105 | 94.0 to 104.5 | not run | not run |
+| vcm outside its span during wake-up (mV), pending | 30 or less | 93.7 | 46.0 | 112.6 |
+| Tuning loop's code against the best code | ±1 | 16 (0) | 22 (0) | 11 (0) |
+| Cutoff at the loop's code (kHz) | 95 to 105 | 99.8 | 99.8 | 101.0 |
+| Cutoff at the loop's code, 10 mismatch samples (kHz), stretch | 95 to 105 | 96.0 to 105.0 | not run | not run |
 
 The response bench also forms the cutoff from the block figures with a second-order model whose conveyor, X impedance and vcm terms are complex. It agrees with the measured cutoff within 0.05% at tt, ss_cold and ff_hot (response bench of the run above), where the real-gain formula beside it misses by 3.6%, 8.5% and 0.9%. The design review gives its terms and how far each one moves fc.
 
@@ -119,7 +108,7 @@ The response bench also forms the cutoff from the block figures with a second-or
 
 The overload bench drives in to vdd and then to vss for 20 us each, with 100 ns edges, with the input held at its settled level before and after, and times out's return to within 2 mV of the level it held before the overload. It once compared out with an undisturbed second macro carrying a 10 kHz tone, which doubled its cost. The filter recovers by itself at every corner. The note on the latched operating point gives the probe runs that show why.
 
-Two planted circuit faults put a Z cascode gate on a wrong bias line: the push cascode M25 on vbpd, which the Z tracking row catches, and the pull cascode M26 on vfn, which it does not catch yet and which stands on the pending list. A third, `tests/faults/ga_at_gb_width.patch`, draws Ga at Gb's width. It raises the model's Q at tt from 0.667 to 1.034 (model bench on the patched circuit), and the peaking row catches it with 1.50 to 1.68 dB at the three corners. The push cascode fault gives a Z tracking error of 7.8 to 11.4%. Both figures come from the faults check of the clean-clone run above. The mismatch rows run five (distortion) and thirty (offset) fixed-seed samples at tt. The mismatch draws follow the devices' order in the netlists, so the redrawn schematics and then the DAC's master trees gave new samples (offset sigma 1.33, 1.27 and now 1.66 mV). The offset row and the -46 dBc distortion row are stretch rows and gate nothing. The rows below the specification's come from the design review, which is kept in `doc/`.
+Two planted circuit faults put a Z cascode gate on a wrong bias line: the push cascode M25 on vbpd, which the Z tracking row catches, and the pull cascode M26 on vfn, which it does not catch yet and which stands on the pending list. A third, `tests/faults/ga_at_gb_width.patch`, draws Ga at Gb's width. On the circuit before the wider tuning range it raised the model's Q at tt from 0.667 to 1.034 (model bench on the patched circuit), and the peaking row caught it with 1.50 to 1.68 dB at the three corners, and the push cascode fault gave a Z tracking error of 7.8 to 11.4% (faults check of the clean-clone run of revision 5639f48). In the clean-clone run of revision 59e899f every planted fault but the pull cascode was caught again, and the pull cascode moved the Z pull error to 3.9, 3.6 and 4.0%. The mismatch rows run five (distortion) and thirty (offset) fixed-seed samples at tt. The mismatch draws follow the devices' order in the netlists, so the redrawn schematics and then the DAC's master trees gave new samples (offset sigma 1.33, 1.27 and now 1.66 mV). The offset row and the -46 dBc distortion row are stretch rows and gate nothing. The rows below the specification's come from the design review, which is kept in `doc/`.
 
 ## Using the project
 
@@ -152,7 +141,7 @@ Records too long for CI are make targets, and their results are given where they
 
 `make figures` installs matplotlib into a virtual environment in `build/venv`, which is the only Python package the project needs.
 
-A clean-clone run of `.ci/run` on 8 cores, of revision 5639f48 (this revision's circuits and benches), took 2317 s with nothing else running, which is over the 30-minute aim. `signoff run signoff/input_conveyor.toml` took about 30 s, and `signoff run signoff/leoc.toml` 1564 s in its benches and 729 s in its five planted faults. The benches run side by side, so their times overlap and the slowest set the total. At one corner in that run they took:
+A clean-clone run of `.ci/run` on 8 cores, of revision 59e899f (the benches of this revision, on an intermediate circuit), took 2415 s with a tuning record and the crossings running beside it, which is over the 30-minute aim. `signoff run signoff/leoc.toml` took 1582 s in its benches and 754 s in its five planted faults. The benches run side by side, so their times overlap and the slowest set the total. The times of single benches below come from the unshared run of revision 5639f48; the stability bench now runs every loop at three codes and two injections, and core_stability at three codes.
 
 | Bench | Seconds |
 |---|---|

@@ -65,7 +65,7 @@ Set the code for the part's corner from the tuning table below. The best code mo
 
 ## Electrical characteristics
 
-The table below is written by `doc/figures.py` from the report of a clean-clone `.ci/run` (`signoff run signoff/leoc.toml`) of revision d768d24, before the capacitor arrays, the vfp filter, the bias start-up and the tuning loop's blocks. The README's results table gives this revision's figures from its own clean-clone run, and the table here has not been regenerated yet. A second clean-clone run gave the same figures. Each row's name is that of the specification's locked limits or of the design review's rows, and its margin is the distance to the nearer limit at the worst corner, in the row's unit. Rows without a corner (the model's agreement excepted) were judged once: the sequencer bench runs its RTL in Icarus, and the flow times its own slow and fast corners. The best codes were 16 at tt, 23 at ss_cold and 9 at ff_hot.
+The table below is written by `doc/figures.py` from the report of a clean-clone `.ci/run` (`signoff run signoff/leoc.toml`) of revision d768d24, before the capacitor arrays, the vfp filter, the bias start-up, the tuning loop's blocks and the wider tuning range, and has not been regenerated yet. The README's results table gives the figures of the clean-clone run of revision 8de40b0, whose circuits are this revision's, and the sections below this table give that run's figures unless they say otherwise. Each row's name is that of the specification's locked limits or of the design review's rows, and its margin is the distance to the nearer limit at the worst corner, in the row's unit. Rows without a corner (the model's agreement excepted) were judged once: the sequencer bench runs its RTL in Icarus, and the flow times its own slow and fast corners. The best codes in this table were 16 at tt, 23 at ss_cold and 9 at ff_hot.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Margin | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -110,7 +110,7 @@ The rows from x_standby down come from the design review and bound the conveyors
 
 ![Response at the three corners](response.png)
 
-The response at each corner's best code (response bench of the run above). Above 2 MHz the conveyors' own poles and the coupling through the resistors' gate and well lines leave a bump, whose peak is -46.0 dB at 4.5 MHz at tt, -55.4 dB at 3.2 MHz at ss_cold and -38.7 dB at 5.0 MHz at ff_hot. The stopband rows hold it under -40 dB at 4 and 10 MHz, but at ff_hot it rises 1.3 dB above that level near 5 MHz.
+The response at each corner's best code (response bench of the run of revision d768d24). Above 2 MHz the conveyors' own poles and the coupling through the resistors' gate and well lines leave a bump. Its highest gain from 2 to 20 MHz is -48.1, -51.6 and -42.8 dB at tt, ss_cold and ff_hot (response bench of the clean-clone run of revision 8de40b0), the highest at the 2 MHz end at ff_hot.
 
 ![Input-referred noise](noise.png)
 
@@ -129,13 +129,13 @@ The wake-up at tt with the input held 100 mV above vcm, pd released at 2 us and 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Ready after pd falls (us) | 27.75 | 27.75 | 27.75 |
-| Out's error at ready, 100 mV step (%) | 0.113 | 0.054 | 0.115 |
+| Out's error at ready, 100 mV step (%) | 0.178 | 0.111 | 0.149 |
 | out's distance from vcm while clamped (mV) | 8.6 | 15.9 | 5.5 |
-| vcm outside its span, pd falling to ready (mV) | 78.8 | 57.7 | 93.3 |
-| Out's glitch before ready (mV) | 72.9 | 2.5 | 158.4 |
-| Bias within 5% after pd falls or a supply ramp (us) | 2.53 | 6.85 | 1.83 |
+| vcm outside its span, pd falling to ready (mV) | 93.7 | 46.0 | 112.6 |
+| Out's glitch before ready (mV) | 54.2 | 3.0 | 137.8 |
+| Bias within 5% after pd falls or a supply ramp (us) | 7.57 | 6.75 | 5.01 |
 
-The wake-up rows come from the wake-up bench of `signoff run signoff/leoc.toml` on this revision's circuit, the worst of two clock phases, and the start-up row from the run above. The glitch is out's largest excursion beyond its levels at pd falling and at the end of the run, between pd falling and ready rising. In power-down the keeper holds vcm at vdd/2 and the clamp ties v1, v2 and out to it, and out stays tied to vcm until clamp falls at edge 14. When pd falls, the conveyors' input pairs give charge back to vcm_ref as their tails start, so vcm rises by up to 93 mV beyond its span for about 2 us (see Known limits). Ignore out until ready is high.
+The wake-up rows come from the wake-up bench of the clean-clone run of revision 8de40b0, the worst of two clock phases, and the start-up row from its start-up bench. The glitch is out's largest excursion beyond its levels at pd falling and at the end of the run, between pd falling and ready rising. In power-down the keeper holds vcm at vdd/2 and the clamp ties v1, v2 and out to it, and out stays tied to vcm until clamp falls at edge 14. When pd falls, the conveyors' input pairs give charge back to vcm_ref as their tails start, so vcm rises by up to 113 mV beyond its span at tt, ss_cold and ff_hot for about 2 us (see Known limits). It is several times larger at ff, 1.98 V and -40 C. Ignore out until ready is high.
 
 ## Tuning
 
@@ -143,38 +143,38 @@ Each code moves the cutoff by 3.3 to 4.8%, so the best code lands within 2.4% of
 
 | Code | fc at tt (kHz) | fc at ss_cold (kHz) | fc at ff_hot (kHz) |
 |---|---|---|---|
-| 0 | 63.1 | 48.7 | 77.8 |
-| 1 | 64.7 | 49.9 | 79.8 |
-| 2 | 66.5 | 51.2 | 81.8 |
-| 3 | 68.2 | 52.5 | 84.1 |
-| 4 | 70.1 | 53.9 | 86.3 |
-| 5 | 72.1 | 55.4 | 88.8 |
-| 6 | 74.2 | 56.9 | 91.2 |
-| 7 | 76.3 | 58.5 | 93.9 |
-| 8 | 78.6 | 60.2 | 96.6 |
-| 9 | 81.0 | 62.0 | **99.5** |
-| 10 | 83.5 | 63.9 | 102.4 |
-| 11 | 86.0 | 65.9 | 105.6 |
-| 12 | 88.8 | 67.9 | 108.8 |
-| 13 | 91.6 | 70.1 | 112.4 |
-| 14 | 94.7 | 72.4 | 115.9 |
-| 15 | 97.8 | 74.8 | 119.8 |
-| 16 | **101.1** | 77.3 | 123.6 |
-| 17 | 104.6 | 80.0 | 127.8 |
-| 18 | 108.2 | 82.8 | 132.2 |
-| 19 | 112.2 | 85.8 | 136.7 |
-| 20 | 116.1 | 88.9 | 141.5 |
-| 21 | 120.3 | 92.1 | 146.4 |
-| 22 | 124.8 | 95.6 | 151.7 |
-| 23 | 129.3 | **99.2** | 157.1 |
-| 24 | 134.2 | 102.9 | 162.7 |
-| 25 | 139.2 | 106.9 | 168.6 |
-| 26 | 144.4 | 111.0 | 174.6 |
-| 27 | 149.9 | 115.3 | 180.8 |
-| 28 | 155.3 | 119.8 | 187.2 |
-| 29 | 160.9 | 124.3 | 193.4 |
-| 30 | 166.7 | 128.9 | 199.9 |
-| 31 | 172.3 | 133.7 | 206.0 |
+| 0 | 57.6 | 45.0 | 71.1 |
+| 1 | 59.3 | 46.2 | 73.1 |
+| 2 | 61.0 | 47.5 | 75.3 |
+| 3 | 62.9 | 48.8 | 77.5 |
+| 4 | 64.8 | 50.3 | 79.9 |
+| 5 | 66.9 | 51.8 | 82.4 |
+| 6 | 69.1 | 53.5 | 85.1 |
+| 7 | 71.4 | 55.2 | 88.0 |
+| 8 | 73.9 | 57.0 | 90.9 |
+| 9 | 76.5 | 59.0 | 94.1 |
+| 10 | 79.3 | 61.0 | 97.4 |
+| 11 | 82.1 | 63.3 | **101.0** |
+| 12 | 85.3 | 65.6 | 104.8 |
+| 13 | 88.6 | 68.1 | 108.7 |
+| 14 | 92.1 | 70.8 | 113.0 |
+| 15 | 95.8 | 73.6 | 117.5 |
+| 16 | **99.8** | 76.6 | 122.2 |
+| 17 | 104.0 | 79.9 | 127.3 |
+| 18 | 108.5 | 83.3 | 132.7 |
+| 19 | 113.3 | 87.0 | 138.4 |
+| 20 | 118.5 | 91.0 | 144.5 |
+| 21 | 123.9 | 95.2 | 151.1 |
+| 22 | 129.7 | **99.8** | 158.1 |
+| 23 | 135.9 | 104.6 | 165.4 |
+| 24 | 142.6 | 109.8 | 173.2 |
+| 25 | 149.7 | 115.3 | 181.5 |
+| 26 | 157.1 | 121.2 | 190.4 |
+| 27 | 165.0 | 127.5 | 199.8 |
+| 28 | 173.2 | 134.1 | 209.3 |
+| 29 | 181.7 | 141.0 | 219.0 |
+| 30 | 190.4 | 147.9 | 228.8 |
+| 31 | 198.9 | 154.9 | 238.3 |
 
 ## Tuning loop
 
@@ -193,11 +193,11 @@ Five trials of two periods each, most significant bit first, run from edge 13 to
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Filter's best code | 15 | 23 | 8 |
-| Loop's code | 15 | 22 | 9 |
-| Cutoff at the loop's code (kHz) | 100.2 | 97.6 | 102.2 |
+| Filter's best code | 16 | 22 | 11 |
+| Loop's code | 16 | 22 | 11 |
+| Cutoff at the loop's code (kHz) | 99.8 | 99.8 | 101.0 |
 
-With ten fixed-seed mismatch samples at tt the loop's cutoff spread from 94.0 to 104.5 kHz, one sample under 95 kHz, against the goal of 95 to 105 kHz for every sample. The comparator's threshold spread is the main cause (see Known limits). At three crossings of the ranges the loop misses: 90.3 kHz at ss, 1.62 V, -40 C with low R and C, 108.2 kHz at ff, 1.62 V, 85 C, and 110.6 kHz at ff, 1.98 V, 85 C with high R and C (tuning bench, `make crossings`). There the filter's own cutoff moves against its G/C, which the master cannot see.
+With ten fixed-seed mismatch samples at tt the loop's cutoff spread from 96.0 to 105.0 kHz, every sample within the goal of 95 to 105 kHz but one at its edge. The comparator's threshold spread is the main cause (see Known limits). The loop has not been run at the crossings of the ranges on this circuit. On the circuit before the wider tuning range it missed at three of them (90.3 kHz at ss, 1.62 V, -40 C with low R and C, 108.2 kHz at ff, 1.62 V, 85 C, and 110.6 kHz at ff, 1.98 V, 85 C with high R and C), where the filter's own cutoff moves against its G/C, which the master cannot see. The loop's threshold ratio k is 1.32.
 
 ## Signal range
 
@@ -240,9 +240,9 @@ The sequencer is routed by the stock OpenROAD flow in 813 um2 of cells on a 60 x
 ## Known limits
 
 - The tuning code is static and must be set from outside. The tuning loop's analog half is built, and its logic and pins are later work.
-- The comparator's threshold spreads by about 0.5 mV sigma over mismatch, so one of ten mismatch samples of the loop lands at 94.0 kHz.
-- From 2 to 20 MHz the response stays under -43.2 dB at every corner, the highest point being the 2 MHz end at ff_hot, where the resistors' gate and well lines couple the input into v2.
-- vcm leaves the span between its power-down and final levels by up to 93 mV for about 2 us after pd falls, against a design row of 30 mV (see Wake-up timing). The note on vcm_ref lifted by the input pairs gives the cause and three attempts.
+- The comparator's threshold spreads by about 0.5 mV sigma over mismatch, so the ten mismatch samples of the loop spread from 96.0 to 105.0 kHz, one of them at the edge of the band.
+- From 2 to 20 MHz the response stays at or under -42.8 dB at tt, ss_cold and ff_hot, the highest point being the 2 MHz end at ff_hot, where the resistors' gate and well lines couple the input into v2.
+- vcm leaves the span between its power-down and final levels by up to 113 mV at tt, ss_cold and ff_hot for about 2 us after pd falls, against a design row of 30 mV (see Wake-up timing). It is several times larger at ff, 1.98 V and -40 C. The note on vcm_ref lifted by the input pairs gives the cause and three attempts.
 - The follower loops miss the 50 degree row at ff_hot at the low codes. By double injection, which keeps the input pair's gate capacitance on X, CC1 on the drawn core has 43.1 degrees at code 0 (core_stability above), and in place CC1, CC2 and CC3 have 45.2, 48.5 and 51.2 degrees at code 0. The margin rises with the code. Three attempts to mend the X stage's compensation each cost the function row or vcm's wake-up excursion, and the note on the follower margin read high by voltage injection gives them.
 - The noise figures come from .noise at the operating point. ngspice has no periodic noise analysis, so the clock and switch noise of a running sequencer are not included. The clock is idle after ready.
 - Only CC1 with Gb is drawn. Every other block is simulated from its schematic with junction areas and estimated wire loads.
