@@ -306,7 +306,7 @@ The run before it, on the circuit with M14 at W 65 um, found the top of the Y ra
 Supply and temperature ends
 ---------------------------
 
-The crossings now take in every end of the supply and temperature ranges with tt, ss and ff transistors, each with the passives of its own sign-off corner. The cutoff bench (`signoff sim flow/crossings.toml cutoff --samples 0`, input conveyor extracted) gave the best code and cutoff below on the present circuit, every corner within 95 to 105 kHz. The top code gives 104.5 kHz at ss_hot_lowvdd, and code 0 about 96 kHz at ff_cold_highvdd. Before the wider tuning range, ss_hot_lowvdd reached only 93.4 kHz at the top code and ff_cold_highvdd 111.2 kHz at code 0 (the note on the cutoff out of reach at two crossings). The function bench was run on the present circuit at tt, ss_cold and ff_hot (0.29, 0.97 and 1.35 dB) and at ss_hot_lowvdd (0.47 dB at code 30). Its run at ff_cold_highvdd had not finished when these figures were written, the other crossings' function runs were stopped unfinished, and the loop was not run at the crossings on this circuit.
+The crossings now take in every end of the supply and temperature ranges with tt, ss and ff transistors, each with the passives of its own sign-off corner. The cutoff bench (`signoff sim flow/crossings.toml cutoff --samples 0`, input conveyor extracted) gave the best code and cutoff below on the present circuit, every corner within 95 to 105 kHz. The top code gives 104.5 kHz at ss_hot_lowvdd, and code 0 about 96 kHz at ff_cold_highvdd. Before the wider tuning range, ss_hot_lowvdd reached only 93.4 kHz at the top code and ff_cold_highvdd 111.2 kHz at code 0 (the note on the cutoff out of reach at two crossings). The function bench was run on the present circuit at tt, ss_cold and ff_hot (0.29, 0.97 and 1.35 dB) and at ss_hot_lowvdd (0.47 dB at code 30). Its run at ff_cold_highvdd timed out after 30 minutes with a clean-clone CI running beside it, so the function row there is not shown, the other crossings' function runs were stopped unfinished, and the loop was not run at the crossings on this circuit.
 
 .. list-table::
    :header-rows: 1
