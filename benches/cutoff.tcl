@@ -43,10 +43,10 @@ foreach other $spares {
 # Run the top code and the operating point of the best one
 set top [filter::sweep_codes 31 top]
 if {![dict exists $top 31]} { error "cutoff: the top code has no passband" }
-# Start the window deck from the best code's own settled state, DAC nodes
-# included, because the shared guess missed its operating point at tt,
-# -40 C and 1.62 V
-set deck [filter::deck window.sp window [list CODE $code GUESS [filter::settle_guess $code 1]]]
+# Start the window deck from the best code's own guess, which the search
+# wrote, because the shared guess missed its operating point at tt, -40 C
+# and 1.62 V
+set deck [filter::deck window.sp window [list CODE $code GUESS [filter::own_guess $code]]]
 set log [filter::run $deck]
 set values [measure::keyed $log window {} cutoff]
 proc window {name} {

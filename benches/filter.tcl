@@ -7,6 +7,7 @@ namespace eval filter {
     variable target 100e3
     variable guess ""
     variable levels {}
+    variable own_guesses {}
 }
 
 # Read a setting that signoff passes to command benches
@@ -163,10 +164,11 @@ proc filter::raw_last {path} {
 # rises above and v2 falls below the conveyors' Y range and the filter
 # latches with no passband. Woken from power-down with the clamp, as the
 # sequencer does it, the filter settles normally, so the decks start Newton
-# from that settled state. The tuning DAC's nodes follow the code and are
-# left to the solver in a guess shared by several codes, and kept in one
-# made for its own code. The second run holds the input at the settled vcm.
-proc filter::settle_guess {code {own 0}} {
+# from that settled state. The second run holds the input at the settled
+# vcm. Two guesses are written from the one settled state: the shared one,
+# returned, leaves the tuning DAC's nodes to the solver because they follow
+# the code, and the code's own one keeps them (see own_guess).
+proc filter::settle_guess {code} {
     set folder [setting SIGNOFF_DIR]
     set level {{vdd/2}}
     foreach pass {1 2} {
@@ -185,18 +187,32 @@ proc filter::settle_guess {code {own 0}} {
         }
     }
 
+    # Write the shared guess and the code's own one
     variable levels
-    set guess [file join $folder nodeset_settled_$code[expr {$own ? {_own} : {}}].spice]
-    dict set levels $guess $level
-    set channel [open $guess w]
-    puts $channel "* Starting guess from the settled filter at code $code, written by benches/filter.tcl"
-    dict for {name value} $state {
-        if {![string match v(xdut.*) $name] || [string match *#* $name]} { continue }
-        if {!$own && ([string match v(xdut.xdac.*) $name] || $name in {v(xdut.vgn) v(xdut.vgp)})} { continue }
-        puts $channel ".nodeset $name=$value"
+    variable own_guesses
+    foreach own {0 1} {
+        set path [file join $folder nodeset_settled_$code[expr {$own ? {_own} : {}}].spice]
+        dict set levels $path $level
+        set channel [open $path w]
+        puts $channel "* Starting guess from the settled filter at code $code, written by benches/filter.tcl"
+        dict for {name value} $state {
+            if {![string match v(xdut.*) $name] || [string match *#* $name]} { continue }
+            if {!$own && ([string match v(xdut.xdac.*) $name] || $name in {v(xdut.vgn) v(xdut.vgp)})} { continue }
+            puts $channel ".nodeset $name=$value"
+        }
+        close $channel
+        if {$own} { dict set own_guesses $code $path } else { set guess $path }
     }
-    close $channel
     return $guess
+}
+
+# Return the starting guess made for one code alone, DAC nodes included
+# A deck at a single code whose operating point the shared guess misses
+# starts from it; the code is settled only if it has not been yet.
+proc filter::own_guess {code} {
+    variable own_guesses
+    if {![dict exists $own_guesses $code]} { settle_guess $code }
+    return [dict get $own_guesses $code]
 }
 
 # Run op and AC at each code in one ngspice run, strongest code first
@@ -233,7 +249,7 @@ proc filter::sweep_codes {codes name {guess {}}} {
         if {$code in $fallbacks && $guess eq ""} {
             # Retry the code from its own settled state
             puts "code $code has no operating point from the shared guess, settling it alone"
-            set pairs [dict merge $pairs [sweep_codes $code ${name}_$code [settle_guess $code 1]]]
+            set pairs [dict merge $pairs [sweep_codes $code ${name}_$code [own_guess $code]]]
             continue
         }
         if {$code in $fallbacks} {
@@ -337,7 +353,7 @@ proc filter::search {} {
 
     if {[dict size $pairs] == 0} { error "filter: no code gives a cutoff" }
     set best [measure::best_code $pairs $target]
-    set guess [settle_guess $best]
+    if {$best != 16} { set guess [settle_guess $best] }
     puts "best code $best, cutoff [format %.2f [expr {[dict get $pairs $best] / 1e3}]] kHz, [llength $tried] codes run"
     return [dict create code $best pairs $pairs]
 }

@@ -1,5 +1,7 @@
 # Netlist reading, loop opening and loop reading for the stability benches
 
+source [file join [file dirname [file normalize [info script]]] biquad.tcl]
+
 # Read every subcircuit of a netlist into a dictionary
 # Continuation lines are joined first, and the first definition of a name wins.
 proc read_cells {path} {
@@ -123,6 +125,8 @@ proc double_injection {voltageRows currentRows} {
     if {[llength $voltageRows] != [llength $currentRows] || [llength $voltageRows] == 0} {
         error "double injection: [llength $voltageRows] voltage rows against [llength $currentRows] current rows"
     }
+    set one [biquad::complex 1]
+    set two [biquad::complex 2]
     set rows {}
     foreach voltage $voltageRows current $currentRows {
         lassign $voltage frequency vr vi
@@ -130,20 +134,13 @@ proc double_injection {voltageRows currentRows} {
         if {abs($frequency - $other) > 1e-6 * $frequency} {
             error "double injection: frequency $frequency against $other"
         }
-        # Ti = share / (1 - share)
-        lassign [complex_divide $ir $ii [expr {1.0 - $ir}] [expr {-$ii}]] tr ti
-        # (Tv Ti - 1) / (Tv + Ti + 2)
-        set nr [expr {$vr * $tr - $vi * $ti - 1.0}]
-        set ni [expr {$vr * $ti + $vi * $tr}]
-        lappend rows [list $frequency {*}[complex_divide $nr $ni [expr {$vr + $tr + 2.0}] [expr {$vi + $ti}]]]
+        set tv [biquad::complex $vr $vi]
+        set share [biquad::complex $ir $ii]
+        set ti [biquad::div $share [biquad::sub $one $share]]
+        set loop [biquad::div [biquad::sub [biquad::mul $tv $ti] $one] [biquad::add [biquad::add $tv $ti] $two]]
+        lappend rows [list $frequency {*}$loop]
     }
     return $rows
-}
-
-proc complex_divide {ar ai br bi} {
-    set norm [expr {$br * $br + $bi * $bi}]
-    if {$norm == 0} { error "double injection: division by zero" }
-    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
 }
 
 # Read the two injections of one break written by injection_steps

@@ -719,7 +719,7 @@ proc testLoopGain {frequency} {
     set ya [list 1e-4 [expr {$w * 10e-12}]]
     set yb [list 2e-5 [expr {$w * 20e-12}]]
     set sum [list [expr {[lindex $ya 0] + [lindex $yb 0]}] [expr {[lindex $ya 1] + [lindex $yb 1]}]]
-    return [complex_divide 1e-3 0 {*}$sum]
+    return [biquad::div [biquad::complex 1e-3] $sum]
 }
 
 case double_injection_test_loop {
@@ -764,7 +764,7 @@ case double_injection_formula {
     set rows [double_injection {{1e3 0 3.25}} {{1e3 0.5 0.5}}]
     lassign [lindex $rows 0] - real imag
     # Tv = 3.25j, Ti = j: T = (-3.25 - 1) / (4.25j + 2)
-    lassign [complex_divide -4.25 0 2 4.25] expectedReal expectedImag
+    lassign [biquad::div [biquad::complex -4.25] [biquad::complex 2 4.25]] expectedReal expectedImag
     within $real $expectedReal 1e-12 "real part, complex case"
     within $imag $expectedImag 1e-12 "imaginary part, complex case"
 }

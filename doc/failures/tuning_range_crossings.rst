@@ -22,6 +22,6 @@ Attempts
 2. The same devices with a ratio of 1.044. Every corner tuned with its best code between 1 and 30, 101.9 kHz at code 30 at ss_hot_lowvdd and 99.5 kHz at code 1 at ff_cold_highvdd. The function bench then gave 1.50 dB at tt and 2.77 dB at ff_hot, with the Miller capacitors of a first attempt on the follower margin in place.
 3. A smaller Ga for Q raised fc at every code, and code 0 at ff_cold_highvdd gave 105.0 kHz with 10% wider devices, so they are now 7% wider. Every corner tunes: 100.4 kHz at code 30 at ss_hot_lowvdd, whose top code gives 104.5 kHz, and 99.5 kHz at code 1 at ff_cold_highvdd. The function bench gives 0.29, 0.97 and 1.35 dB at tt, ss_cold and ff_hot.
 
-In the second run the code search lost code 16 at tt_cold_lowvdd, whose operating point failed from the shared starting guess and again from its own. The shared guess leaves the DAC's tree nodes to the solver because they follow the code. A guess settled for one code now keeps them, and with it code 16 has its operating point (96.6 kHz). The best code's own guess keeps them as well, after the window deck at tt_cold_lowvdd found no operating point from the shared one.
+In the second run the code search lost code 16 at tt_cold_lowvdd, whose operating point failed from the shared starting guess and again from its own. The shared guess leaves the DAC's tree nodes to the solver because they follow the code. A guess settled for one code now keeps them, and with it code 16 has its operating point (96.6 kHz). The window deck at the best code starts from that code's own guess as well, after it found no operating point at tt_cold_lowvdd from the shared one. Keeping the DAC's nodes in the shared guess instead cost the stability bench its operating points at codes 0 and 31 at ss_cold, so every settled state now writes both guesses.
 
 The lower code 0 lightens the load on each conveyor's X, so CC1's follower margin at code 0 at ff_hot fell from 57.0 to 53.8 degrees (core_stability bench, extracted core, by the voltage injection that it then used). The note on the follower margin read high by voltage injection gives the true figures and their fix.
