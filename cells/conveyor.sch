@@ -43,10 +43,10 @@ noise into node b} 800 80 0 0 0.2 0.2 {layer=4}
 T {holds the pull-down gates
 off in power-down} 970 25 0 0 0.2 0.2 {layer=4}
 T {Miller, push path} 1160 -355 0 0 0.2 0.2 {layer=4}
-T {moves the Miller zero into
-the left half-plane, longer
-gives a pole pair near
-5 MHz at ff_hot} 1160 -325 0 0 0.2 0.2 {layer=4}
+T {Miller zero in the left half-plane;
+110 um holds 50 degrees at code 0,
+ff_hot (140 left 48), longer
+rings near 5 MHz} 1160 -325 0 0 0.2 0.2 {layer=4}
 T {as RA} 1160 -215 0 0 0.2 0.2 {layer=4}
 T {Miller, pull path} 1185 -145 0 0 0.2 0.2 {layer=4}
 T {X push, W/L 30 pushes Gc's current at the top
@@ -225,9 +225,9 @@ C {sky130_fd_pr/nfet_01v8.sym} 940 -10 0 0 {name=MB W=0.42 L=0.15 nf=1 mult=1 ad
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 -370 0 0 {name=M14 W=75 L=2.5 nf=1 mult=1 ad=21.75 as=21.75 pd=150.6 ps=150.6 nrd=0.003867 nrs=0.003867 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 -90 0 0 {name=M15 W=16 L=5.1 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -330 2 0 {name=CA model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1060 -260 2 0 {name=RA W=0.35 L=140 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1060 -260 2 0 {name=RA W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -130 0 0 {name=CB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1060 -200 0 0 {name=RB W=0.35 L=140 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1060 -200 0 0 {name=RB W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1520 -420 0 0 {name=MZA W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1860 -270 0 0 {name=MZS W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 -530 0 0 {name=MZF W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -196,7 +196,7 @@ The plan revised after the first cut was reviewed again, by hand calculation and
      - Blocks the conveyor and core_stability benches
      - The conveyor bench starts from CC2 and the bias as they settled in the filter. core_stability accepts the fallback and checks that X follows in and v1 sits at vcm.
      - Conveyor bench at every corner and crossing; `signoff run signoff/input_conveyor.toml`.
-     - Both benches give a value at every corner and crossing. core_stability 71.6, 85.8 and 57.0 degrees on the extracted core, by voltage injection before the wider tuning range (W2 gives the present figures).
+     - Both benches give a value at every corner and crossing. core_stability 71.6, 85.8 and 57.0 degrees on the extracted core, by voltage injection before the wider tuning range (W3 gives the present figures).
 
 The bench also leaves each effect out in turn, sets it to its ideal value, and prints how far the model's cutoff moves because of it (formula_shift_EFFECT_pct, positive where the effect raises fc).
 
@@ -372,7 +372,7 @@ The crossings now take in every end of the supply and temperature ranges with tt
 Third round
 -----------
 
-The plan was extended with a defined wake-up, the master-slave tuning loop and the drawn macro, and reviewed again by one reader with the specification, the plan and the landed circuit, working by hand calculation and runs of the landed cells. It gave findings U1 to U4. The work on the wake-up and the loop's analog half added cases V1 to V7, and runs at the ends of the supply and temperature ranges and a second look at the stability benches' method added W1 and W2. Unless a row says otherwise, the figures come from `signoff sim signoff/leoc.toml BENCH --corner CORNER` of the present circuit, with every block as schematic and the input conveyor extracted, at tt, ss_cold and ff_hot in that order. The tuning bench runs the bias, CC4, CC6, the tuning DAC, the master, the reference strings and the comparator through the five trials with the controls taken from the bench's 1 MHz clock with 2 ns edges, and the filter's own code search on the whole core.
+The plan was extended with a defined wake-up, the master-slave tuning loop and the drawn macro, and reviewed again by one reader with the specification, the plan and the landed circuit, working by hand calculation and runs of the landed cells. It gave findings U1 to U4. The work on the wake-up and the loop's analog half added cases V1 to V7, and runs at the ends of the supply and temperature ranges and a second look at the stability benches' method added W1 and W2, and CC2's loop at code 0 added W3. Unless a row says otherwise, the figures come from `signoff sim signoff/leoc.toml BENCH --corner CORNER` of the present circuit, with every block as schematic and the input conveyor extracted, at tt, ss_cold and ff_hot in that order. The tuning bench runs the bias, CC4, CC6, the tuning DAC, the master, the reference strings and the comparator through the five trials with the controls taken from the bench's 1 MHz clock with 2 ns edges, and the filter's own code search on the whole core.
 
 .. list-table::
    :header-rows: 1
@@ -459,8 +459,14 @@ The plan was extended with a defined wake-up, the master-slave tuning loop and t
    * - W2
      - Voltage injection at X's gates dropped the input pair's load, reading margins 10 degrees high (CC1 43.2 degrees, ff_hot, code 0).
      - Blocks stability
-     - Double injection. The circuit is not mended after three attempts.
+     - Double injection.
      - Both benches, codes 0, best and 31.
-     - 43.1 degrees at ff_hot, pending.
+     - The misses at ff_hot, code 0, mended in W3.
+   * - W3
+     - CC2's loop fell to 48.5 degrees at ff_hot, code 0: the wider range lightens X's load.
+     - Blocks stability
+     - RA and RB at 110 um.
+     - Both benches, codes 0, best, 31.
+     - 53.6 degrees in place, 50.7 on the core.
 
 The comparator and reference strings have their own bench, `comparator` (`signoff sim signoff/leoc.toml comparator`), which drives m through 1 kOhm into 14.6 pF with ramps of known height about vth - vtr and prints the decision threshold's error, the supply currents and the strings' current. It carries no row, so `signoff run` does not run it.

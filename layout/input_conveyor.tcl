@@ -34,9 +34,9 @@ set devices {
     M14  pfet_01v8_lvt  75   2.5   10 {x1 a vddc vddc}
     M15  nfet_01v8_lvt  16   5.1   2  {x1 b vss vss}
     CA   cap_mim_m3_1   20   20    1  {xa a}
-    RA   res_high_po    0.35 140   8  {x1 xa vss}
+    RA   res_high_po    0.35 110   8  {x1 xa vss}
     CB   cap_mim_m3_1   20   20    1  {xb b}
-    RB   res_high_po    0.35 140   8  {x1 xb vss}
+    RB   res_high_po    0.35 110   8  {x1 xb vss}
     MZA  nfet_01v8_lvt  10   1     1  {vddc x1 zs vss}
     MZS  nfet_01v8      1    4     1  {zs vbn vss vss}
     MZF  pfet_01v8      1    8     1  {zg vbp vddc vddc}
