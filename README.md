@@ -4,7 +4,7 @@ Leoc is a hard-macro baseband channel filter for a low-power IoT receiver on SKY
 
 The analog half of a master-slave tuning loop is built beside the filter: a master integrator (CC_M and CC_F about a copy of the filter's resistor, into 8 of the same capacitor units), reference strings and a clocked comparator with double sampling. Driven through five successive-approximation trials from the 1 MHz clock, it picks the filter's best code at tt, ss_cold and ff_hot, where the filter then lands within 1.1% of 100 kHz (tuning bench of the clean-clone run given under Using the project). The logic that will run those trials, its pins and the self-tuned wake-up are later work.
 
-The filter meets every binding row of the specification at tt, ss_cold and ff_hot with the input conveyor drawn and extracted, among them its main function, and its cutoff reaches 95 to 105 kHz at every crossing of the supply and temperature ends with tt, ss and ff transistors. Two rows are missed and stand on the pending list. The follower loops, measured by double injection, keep 50 degrees of phase margin at tt and ss_cold but not at ff_hot at the low codes, where CC1 reads 43.1 degrees at code 0 on the drawn core, after three recorded attempts to mend the X stage. vcm's excursion during the wake-up, cut from 861 mV at tt in the first cut, reads 93.7, 46.0 and 112.6 mV at tt, ss_cold and ff_hot against 30 mV after three recorded attempts. The sequencer passes its self-checking bench and reset test in Icarus and is placed and routed by the stock OpenROAD flow with no violation and no negative slack. A Verilog-A model, fitted to block runs at each corner, meets the transistors' cutoff within 0.5%. The planted fault that draws the master's CM with half its units moves the loop's code 15 codes low at tt, 23 at ss_cold and 8 at ff_hot, where it reaches code 0 (faults check of the clean-clone run of revision 5639f48, on the circuit before the wider tuning range, whose best codes were 15, 23 and 8), and the code error row catches it at every corner. The datasheet, `doc/datasheet.md`, is the user guide, with every row, the tuning table and the main curves.
+The filter meets every binding row of the specification at tt, ss_cold and ff_hot with the input conveyor drawn and extracted, among them its main function, and its cutoff reaches 95 to 105 kHz at every crossing of the supply and temperature ends with tt, ss and ff transistors. The follower loops, measured by double injection, keep 50 degrees of phase margin at codes 0, best and 31 at the three corners, the margin rising with the code and the least being CC1's at code 0 at ff_hot (53.6 degrees in place, 50.7 on the drawn core alone). One design-review row is missed and stands on the pending list: vcm's excursion during the wake-up, cut from 861 mV at tt in the first cut, reads 93.5, 46.8 and 111.4 mV at tt, ss_cold and ff_hot against 30 mV after three recorded attempts. The sequencer passes its self-checking bench and reset test in Icarus and is placed and routed by the stock OpenROAD flow with no violation and no negative slack. A Verilog-A model, fitted to block runs at each corner, meets the transistors' cutoff within 0.5%. The planted fault that draws the master's CM with half its units moves the loop's code to code 0 at every corner, 16 codes low at tt, 22 at ss_cold and 11 at ff_hot (faults check of the clean-clone run of revision 38e17f2), and the code error row catches it at every corner. The datasheet, `doc/datasheet.md`, is the user guide, with every row, the tuning table and the main curves.
 
 ## Block diagram
 
@@ -61,36 +61,48 @@ Drive the input from a source referred to ground whose DC level is taken from vc
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/leoc.toml` of the clean-clone `.ci/run` of revision 8de40b0, whose circuits are this revision's (the later commit changes only how two benches choose their starting guess and the stability bench's ss_cold figure, 70.8 degrees, comes from `signoff sim` of this revision), with the input conveyor drawn and extracted (capacitance only) and every other block as schematic, at each corner with the best code that each bench finds for itself. The model row is the model bench of the same run, and the sequencer rows come from its RTL bench in Icarus and its routed layout. The sequencer, THD mismatch, offset and conveyor-bench rows (X and Z standby, Z tracking and resistance, Y range and loop excess phase) of the earlier table were not collected from that run and are left out here; every one of them was met in it. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+Every figure below comes from the `signoff run signoff/leoc.toml` of the clean-clone `.ci/run` of revision 38e17f2, whose circuits are this revision's, with the input conveyor drawn and extracted (capacitance only) and every other block as schematic, at each corner with the best code that each bench finds for itself. The model row is the model bench of the same run, and the sequencer rows come from its RTL bench in Icarus and its routed layout. The mismatch rows run at tt only, with fixed seeds. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Cutoff at the best code (kHz) | 95 to 105 | 99.8 (code 16) | 99.8 (code 22) | 101.0 (code 11) |
+| Cutoff at the best code (kHz) | 95 to 105 | 99.7 (code 16) | 99.8 (code 22) | 100.9 (code 11) |
 | DC gain (dB) | ±0.5 | +0.04 | +0.03 | +0.05 |
 | Peaking (dB) | 0.5 or less | 0 | 0 | 0 |
 | Active current (uA) | 45 or less at tt | 41.6 | 29.3 | 54.8 |
 | Power-down current (uA) | 1 or less | 0.14 | 0.04 | 0.49 |
 | Ready time (us) | 30 or less | 27.75 | 27.75 | 27.75 |
 | Wake-up settling error (%) | 1 or less | 0.18 | 0.11 | 0.15 |
-| Input noise, 1 to 100 kHz (uVrms) | 120 or less | 74.6 | 56.1 | 92.2 |
+| Input noise, 1 to 100 kHz (uVrms) | 120 or less | 74.6 | 56.2 | 92.2 |
 | THD at 10 kHz, 200 mVpp (dBc) | -40 or less | -49.7 | -49.2 | -45.7 |
-| Function error at 10 and 400 kHz (dB) | 1.5 or less | 0.29 | 0.97 | 1.35 |
-| Follower phase margin, worst of six at codes 0, best and 31 (degrees), pending | 50 or more | 56.1 | 70.8 | 45.2 |
-| Start-up settling (us) | 10 or less | 7.57 | 6.75 | 5.01 |
-| Model cutoff error (%) | ±3 | -0.28 | -0.37 | +0.34 |
+| THD at tt, worst of 5 mismatch samples (dBc) | -40 or less | -48.8 | not run | not run |
+| THD at tt (dBc), stretch | -46 or less | -49.7 | not run | not run |
+| Function error at 10 and 400 kHz (dB) | 1.5 or less | 0.21 | 1.01 | 1.27 |
+| Follower phase margin, worst of six at codes 0, best and 31 (degrees) | 50 or more | 64.3 | 76.5 | 53.6 |
+| Start-up settling (us) | 10 or less | 7.68 | 6.65 | 5.02 |
+| Model cutoff error (%) | ±3 | -0.35 | -0.47 | +0.29 |
+| Offset sigma, 30 mismatch samples at tt (mV), stretch | 3 or less | 1.66 | not run | not run |
+| Sequencer bench failures | 0 | 0 | | |
+| Sequencer routing violations | 0 | 0 | | |
+| Sequencer setup and hold slack (ns) | 0 or more | 9.69, 0.22 | | |
+| X standby (uA) | 0.88 to 3.52 | 1.69 | 1.14 | 2.39 |
+| Z standby (uA) | 0.77 to 3.06 | 1.66 | 1.09 | 2.38 |
+| Z tracking error (%) | 5 or less | 1.86 | 4.07 | 1.03 |
+| Z output resistance (MOhm) | 3 or more | 58.8 | 226.7 | 11.0 |
+| Top of the Y range below vdd (V) | 0.25 or less | 0.14 | 0.21 | 0.12 |
+| Loop excess phase at 105 kHz (degrees) | 6 or less | -1.3 | 1.5 | -3.0 |
 | Integrator offset from vcm (mV) | 10 or less | 0.64 | 1.48 | 1.98 |
 | Tuning step beside the best code (%) | 6 or less | 4.2 | 4.8 | 3.7 |
-| Gain at 4 MHz (dB) | -40 or less | -49.5 | -55.4 | -48.3 |
-| Gain at 10 MHz (dB) | -40 or less | -66.2 | -66.8 | -64.9 |
-| Highest gain from 2 to 20 MHz (dB) | -40 or less | -48.1 | -51.6 | -42.8 |
-| Overload recovery (us) | 50 or less | 11.8 | 13.1 | 7.8 |
+| Gain at 4 MHz (dB) | -40 or less | -53.7 | -59.2 | -52.7 |
+| Gain at 10 MHz (dB) | -40 or less | -66.2 | -67.0 | -64.9 |
+| Highest gain from 2 to 20 MHz (dB) | -40 or less | -47.1 | -51.2 | -41.6 |
+| Overload recovery (us) | 50 or less | 7.2 | 13.1 | 7.8 |
 | out's distance from vcm while clamped (mV) | 30 or less | 8.6 | 15.9 | 5.5 |
-| vcm outside its span during wake-up (mV), pending | 30 or less | 93.7 | 46.0 | 112.6 |
+| vcm outside its span during wake-up (mV), pending | 30 or less | 93.5 | 46.8 | 111.4 |
 | Tuning loop's code against the best code | ±1 | 16 (0) | 22 (0) | 11 (0) |
-| Cutoff at the loop's code (kHz) | 95 to 105 | 99.8 | 99.8 | 101.0 |
-| Cutoff at the loop's code, 10 mismatch samples (kHz), stretch | 95 to 105 | 96.0 to 105.0 | not run | not run |
+| Cutoff at the loop's code (kHz) | 95 to 105 | 99.7 | 99.8 | 100.9 |
+| Cutoff at the loop's code, 10 mismatch samples (kHz), stretch | 95 to 105 | 95.9 to 104.9 | not run | not run |
 
-The response bench also forms the cutoff from the block figures with a second-order model whose conveyor, X impedance and vcm terms are complex. It agrees with the measured cutoff within 0.05% at tt, ss_cold and ff_hot (response bench of the run above), where the real-gain formula beside it misses by 3.6%, 8.5% and 0.9%. The design review gives its terms and how far each one moves fc.
+The response bench also forms the cutoff from the block figures with a second-order model whose conveyor, X impedance and vcm terms are complex. It agrees with the measured cutoff within 0.05% at tt, ss_cold and ff_hot (response bench of the run above), where the real-gain formula beside it misses by 2.3%, 7.6% and 1.9%. The design review gives its terms and how far each one moves fc.
 
 ## Model
 
@@ -98,17 +110,17 @@ The response bench also forms the cutoff from the block figures with a second-or
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Cutoff, model and transistors (kHz) | 99.94, 100.22 | 100.93, 101.31 | 99.57, 99.26 |
-| model.cutoff_error_pct (limit ±3) | -0.28 | -0.37 | +0.31 |
-| Error with the conveyors' lags and leads turned off (%) | +0.48 | -0.81 | +1.92 |
-| Q, model and transistors | 0.665, 0.677 | 0.657, 0.666 | 0.665, 0.668 |
-| DC gain, model and transistors (dB) | 0.039, 0.039 | 0.035, 0.035 | 0.050, 0.049 |
+| Cutoff, model and transistors (kHz) | 99.39, 99.74 | 99.30, 99.77 | 101.22, 100.92 |
+| model.cutoff_error_pct (limit ±3) | -0.35 | -0.47 | +0.29 |
+| Error with the conveyors' lags and leads turned off (%) | +0.67 | -0.57 | +1.99 |
+| Q, model and transistors | 0.681, 0.692 | 0.675, 0.689 | 0.678, 0.685 |
+| DC gain, model and transistors (dB) | 0.039, 0.039 | 0.035, 0.035 | 0.051, 0.050 |
 
 `make model-codes` records the model's response at every code at tt, and `make model-noise` its noise spectrum. `doc/model.rst` gives their last runs.
 
 The overload bench drives in to vdd and then to vss for 20 us each, with 100 ns edges, with the input held at its settled level before and after, and times out's return to within 2 mV of the level it held before the overload. It once compared out with an undisturbed second macro carrying a 10 kHz tone, which doubled its cost. The filter recovers by itself at every corner. The note on the latched operating point gives the probe runs that show why.
 
-Two planted circuit faults put a Z cascode gate on a wrong bias line: the push cascode M25 on vbpd, which the Z tracking row catches, and the pull cascode M26 on vfn, which it does not catch yet and which stands on the pending list. A third, `tests/faults/ga_at_gb_width.patch`, draws Ga at Gb's width. On the circuit before the wider tuning range it raised the model's Q at tt from 0.667 to 1.034 (model bench on the patched circuit), and the peaking row caught it with 1.50 to 1.68 dB at the three corners, and the push cascode fault gave a Z tracking error of 7.8 to 11.4% (faults check of the clean-clone run of revision 5639f48). In the clean-clone run of revision 59e899f every planted fault but the pull cascode was caught again, and the pull cascode moved the Z pull error to 3.9, 3.6 and 4.0%. The mismatch rows run five (distortion) and thirty (offset) fixed-seed samples at tt. The mismatch draws follow the devices' order in the netlists, so the redrawn schematics and then the DAC's master trees gave new samples (offset sigma 1.33, 1.27 and now 1.66 mV). The offset row and the -46 dBc distortion row are stretch rows and gate nothing. The rows below the specification's come from the design review, which is kept in `doc/`.
+Two planted circuit faults put a Z cascode gate on a wrong bias line: the push cascode M25 on vbpd, which the Z tracking row catches, and the pull cascode M26 on vfn, which it does not catch yet and which stands on the pending list. A third, `tests/faults/ga_at_gb_width.patch`, draws Ga at Gb's width. On the circuit before the wider tuning range it raised the model's Q at tt from 0.667 to 1.034 (model bench on the patched circuit). In the faults check of the clean-clone run of revision 38e17f2 the peaking row caught it with 1.57, 1.70 and 1.35 dB at tt, ss_cold and ff_hot, the push cascode fault gave a Z tracking error of 9.1, 11.4 and 7.8%, and the pull cascode moved the Z pull error only to 3.9, 3.6 and 4.0%. The mismatch rows run five (distortion) and thirty (offset) fixed-seed samples at tt. The mismatch draws follow the devices' order in the netlists, so the redrawn schematics and then the DAC's master trees gave new samples (offset sigma 1.33, 1.27 and now 1.66 mV). The offset row and the -46 dBc distortion row are stretch rows and gate nothing. The rows below the specification's come from the design review, which is kept in `doc/`.
 
 ## Using the project
 
@@ -141,29 +153,30 @@ Records too long for CI are make targets, and their results are given where they
 
 `make figures` installs matplotlib into a virtual environment in `build/venv`, which is the only Python package the project needs.
 
-A clean-clone run of `.ci/run` on 8 cores, of revision 59e899f (the benches of this revision, on an intermediate circuit), took 2415 s with a tuning record and the crossings running beside it, which is over the 30-minute aim. `signoff run signoff/leoc.toml` took 1582 s in its benches and 754 s in its five planted faults. The benches run side by side, so their times overlap and the slowest set the total. The times of single benches below come from the unshared run of revision 5639f48; the stability bench now runs every loop at three codes and two injections, and core_stability at three codes.
+A clean-clone run of `.ci/run` on 8 cores, of revision 38e17f2, took 3796 s, which is over the 30-minute aim; nothing else ran beside it but for its last four minutes. `signoff run signoff/leoc.toml` took 2634 s in its benches and 1093 s in its five planted faults. The benches run side by side, so their times overlap and the slowest set the total. The times of single benches below come from the same run, where eight of them shared the cores at a time, and span the corners (or the mismatch samples).
 
 | Bench | Seconds |
 |---|---|
-| wakeup | 674 to 769 |
-| supply | 639 to 762 |
-| function | 388 to 471 |
-| overload | 362 to 458 |
-| tuning | 183 to 281 |
-| tuning, each mismatch sample | 147 to 183 |
-| conveyor | 118 to 204 |
-| response | 81 to 171 |
-| cutoff | 71 to 155 |
-| stability | 66 to 146 |
-| model | 59 to 131 |
-| noise | 59 to 140 |
-| distortion, each sample | 69 to 158 |
-| sequencer_flow (once) | 87 |
-| startup | 43 to 62 |
+| wakeup | 1176 to 1267 |
+| supply | 1078 to 1113 |
+| function | 726 to 866 |
+| overload | 624 to 753 |
+| tuning | 347 to 393 |
+| tuning, each mismatch sample | 342 to 398 |
+| conveyor | 144 to 197 |
+| stability | 134 to 183 |
+| distortion | 109 to 145 |
+| model | 92 to 138 |
+| response | 82 to 134 |
+| startup | 71 to 117 |
+| distortion, each mismatch sample | 86 to 114 |
+| cutoff | 68 to 91 |
+| noise | 53 to 88 |
+| sequencer_flow (once) | 118 |
+| offset, each mismatch sample | 2 to 3 |
 | sequencer (once) | about 1 |
-| offset, each sample | 1 to 3 |
 
-The slow corner of each range is ss_cold. The wake-up and supply benches, whole-circuit transients of 90 us and more, grew from about 450 s and 420 s with the DAC's master trees and the new bias start-up, and they set the total. The overload bench now compares out with its own level before the overload instead of simulating a second macro, which took it from about 570 s to under 460 s.
+The slow corner of each range is ss_cold. The wake-up and supply benches, whole-circuit transients of 90 us and more, set the total. The overload bench compares out with its own level before the overload rather than simulating a second, undisturbed macro.
 
 ## Sequencer flow
 
@@ -199,7 +212,7 @@ The script prints the figures below. `drc_violations` is the sum of the router's
 | setup_slack_fast_ns, hold_slack_fast_ns | 9.69, 0.219 |
 | latch_setup_slack_ns, latch_hold_slack_ns | 496.48, 0.416 |
 
-The script took 83 s and 93 s on one thread in the d768d24 and f4584d8 runs given under Using the project. The design has nine flip-flops, one latch and 336 cells with fill, in 813 um2 of cells without fill on a 60 x 60 um die. The flow's LVS was not run, because it fails as installed, and the routed layout is not simulated. The analog benches simulate `build/sequencer/sequencer.spice`, which `flow/synth_sequencer.tcl` synthesises at the typical corner.
+The script took 118 s on one thread in the clean-clone run given under Using the project, beside the other benches. The design has nine flip-flops, one latch and 336 cells with fill, in 813 um2 of cells without fill on a 60 x 60 um die. The flow's LVS was not run, because it fails as installed, and the routed layout is not simulated. The analog benches simulate `build/sequencer/sequencer.spice`, which `flow/synth_sequencer.tcl` synthesises at the typical corner.
 
 Yosys's `write_spice` cannot replace `flow/verilog_to_spice.tcl` with the kit's cell pin order. It orders each instance's nodes by the ports that Yosys knows for the cell, which are the Liberty's signal pins or the kit's Verilog ports (Q, CLK, D, RESET_B, VPWR, VGND, VPB, VNB for dfrtp_1), not the SPICE order (CLK, D, RESET_B, VGND, VNB, VPB, VPWR, Q), and it leaves the supply pins on unconnected nodes. This was tried with Yosys 0.69 on `build/sequencer/sequencer.v`.
 
@@ -211,17 +224,17 @@ Every finger leaves its terminals on a metal2 strap to the routing channel above
 
 `signoff run signoff/input_conveyor.toml` checks DRC, LVS and extraction and runs `core_stability`, the phase margin of CC1's follower loop on the extracted core, loaded by CC3's X at fb and by C1, Ga and CC2's Y at v1. `signoff extract signoff/input_conveyor.toml input_conveyor` runs the match alone in seconds. In `signoff/leoc.toml` the core is simulated from its extraction in every bench.
 
-The figures below come from the `signoff run signoff/input_conveyor.toml` of the clean-clone run given under Using the project, on the extracted core. The loop gain is taken by double injection (a voltage and a current injection at the opened gates on X, combined as Middlebrook showed), which keeps the input pair's gate capacitance on X. The margin is the worst of codes 0, 16 and 31, which was code 0 at every corner. The 43.1 degrees at ff_hot misses the 50 degree row and is on the pending list, with the three attempts to mend it in the note on the follower margin read high by voltage injection.
+The figures below come from the `signoff run signoff/input_conveyor.toml` of the clean-clone run given under Using the project, on the extracted core. The loop gain is taken by double injection (a voltage and a current injection at the opened gates on X, combined as Middlebrook showed), which keeps the input pair's gate capacitance on X. The margin is the worst of codes 0, 16 and 31, which was code 0 at every corner, where Gb's lighter load on X lifts the loop's crossover. The note on the follower margin read high by voltage injection gives how the X stage's zero resistors were sized for it.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| core_stability.phase_margin_deg | 56.4 | 71.2 | 43.1 |
-| Unity gain at code 0 (MHz) | 2.98 | 2.44 | 3.27 |
+| core_stability.phase_margin_deg | 64.0 | 76.5 | 50.7 |
+| Unity gain at code 0 (MHz) | 2.34 | 1.84 | 2.71 |
 
 | Figure | Value |
 |---|---|
 | input_conveyor.area_um2 | 41343 (229.2 x 180.4 um) |
-| input_conveyor.wiring_fF | 1499 |
+| input_conveyor.wiring_fF | 1501 |
 
 ![Drawn core](doc/input_conveyor.png)
 

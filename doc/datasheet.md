@@ -65,44 +65,50 @@ Set the code for the part's corner from the tuning table below. The best code mo
 
 ## Electrical characteristics
 
-The table below is written by `doc/figures.py` from the report of a clean-clone `.ci/run` (`signoff run signoff/leoc.toml`) of revision d768d24, before the capacitor arrays, the vfp filter, the bias start-up, the tuning loop's blocks and the wider tuning range, and has not been regenerated yet. The README's results table gives the figures of the clean-clone run of revision 8de40b0, whose circuits are this revision's, and the sections below this table give that run's figures unless they say otherwise. Each row's name is that of the specification's locked limits or of the design review's rows, and its margin is the distance to the nearer limit at the worst corner, in the row's unit. Rows without a corner (the model's agreement excepted) were judged once: the sequencer bench runs its RTL in Icarus, and the flow times its own slow and fast corners. The best codes in this table were 16 at tt, 23 at ss_cold and 9 at ff_hot.
+The table below is written by `doc/figures.py` from the report of the clean-clone `.ci/run` (`signoff run signoff/leoc.toml`) of revision 38e17f2, whose circuits are this revision's, and the sections below it give that run's figures unless they say otherwise. Each row's name is that of the specification's locked limits or of the design review's rows, and its margin is the distance to the nearer limit at the worst corner, in the row's unit. Rows without a corner (the model's agreement excepted) were judged once: the sequencer bench runs its RTL in Icarus, and the flow times its own slow and fast corners. The best codes in this table were 16 at tt, 22 at ss_cold and 11 at ff_hot.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Margin | Netlist |
 |---|---|---|---|---|---|---|---|
-| cutoff | 95 to 105 | kHz | 101.1 | 99.19 | 99.48 | 3.85 | transistors, CC1 extracted |
-| dc_gain | -0.5 to 0.5 | dB | 0.03832 | 0.03513 | 0.04885 | 0.451 | transistors, CC1 extracted |
+| cutoff | 95 to 105 | kHz | 99.74 | 99.77 | 100.9 | 4.08 | transistors, CC1 extracted |
+| dc_gain | -0.5 to 0.5 | dB | 0.03927 | 0.03487 | 0.05002 | 0.45 | transistors, CC1 extracted |
 | peaking | 0.5 or less | dB | 0 | 0 | 0 | 0.5 | transistors, CC1 extracted |
-| active_current | 45 or less | uA | 41.62 |  |  | 3.38 | transistors, CC1 extracted |
-| powerdown_current | 1 or less | uA | 0.1013 | 0.03807 | 0.3758 | 0.624 | transistors, CC1 extracted |
+| active_current | 45 or less | uA | 41.58 |  |  | 3.42 | transistors, CC1 extracted |
+| powerdown_current | 1 or less | uA | 0.1441 | 0.04106 | 0.488 | 0.512 | transistors, CC1 extracted |
 | ready_time | 30 or less | us | 27.75 | 27.75 | 27.75 | 2.25 | transistors, CC1 extracted |
-| wakeup_settling | 1 or less | % | 0.1127 | 0.05441 | 0.1152 | 0.885 | transistors, CC1 extracted |
-| noise | 120 or less | uVrms | 72.61 | 55.48 | 91.24 | 28.8 | transistors, CC1 extracted |
-| distortion | -40 or less | dBc | -48.69 | -48.07 | -45.41 | 5.41 | transistors, CC1 extracted |
-| distortion_mismatch | -40 or less | dBc | -48.76 to -47.97 |  |  | 7.97 | transistors, CC1 extracted |
-| function_typical | 1.5 or less | dB | 0.3658 |  |  | 1.13 | transistors, CC1 extracted |
-| function | 1.5 or less | dB | 0.3658 | 0.9066 | 0.9429 | 0.557 | transistors, CC1 extracted |
-| stability | 50 or more | deg | 72.44 | 80.29 | 64.59 | 14.6 | transistors, CC1 extracted |
-| startup | 10 or less | us | 2.535 | 6.85 | 1.833 | 3.15 | transistors, CC1 extracted |
-| model_agreement | -3 to 3 | % | -0.2744 | -0.4199 | 0.3078 | 2.58 | model against transistors |
+| wakeup_settling | 1 or less | % | 0.1787 | 0.1115 | 0.1495 | 0.821 | transistors, CC1 extracted |
+| noise | 120 or less | uVrms | 74.59 | 56.15 | 92.19 | 27.8 | transistors, CC1 extracted |
+| distortion | -40 or less | dBc | -49.67 | -49.19 | -45.73 | 5.73 | transistors, CC1 extracted |
+| distortion_mismatch | -40 or less | dBc | -50.69 to -48.84 |  |  | 8.84 | transistors, CC1 extracted |
+| function_typical | 1.5 or less | dB | 0.2141 |  |  | 1.29 | transistors, CC1 extracted |
+| function | 1.5 or less | dB | 0.2141 | 1.015 | 1.266 | 0.234 | transistors, CC1 extracted |
+| stability | 50 or more | deg | 64.26 | 76.5 | 53.57 | 3.57 | transistors, CC1 extracted |
+| startup | 10 or less | us | 7.68 | 6.646 | 5.025 | 2.32 | transistors, CC1 extracted |
+| model_agreement | -3 to 3 | % | -0.3475 | -0.4737 | 0.2904 | 2.53 | model against transistors |
 | sequencer_bench | 0 or less |  | 0 |  |  | 0 | RTL in Icarus |
 | sequencer_routing | 0 or less |  | 0 |  |  | 0 | routed sequencer |
 | sequencer_setup | 0 or more | ns | 9.69 |  |  | 9.69 | routed sequencer |
 | sequencer_hold | 0 or more | ns | 0.219 |  |  | 0.219 | routed sequencer |
-| offset_sigma | 3 or less | mV | 1.274 |  |  | 1.73 | conveyor schematic |
-| distortion_typical | -46 or less | dBc | -48.69 |  |  | 2.69 | transistors, CC1 extracted |
+| offset_sigma | 3 or less | mV | 1.657 |  |  | 1.34 | conveyor schematic |
+| distortion_typical | -46 or less | dBc | -49.67 |  |  | 3.67 | transistors, CC1 extracted |
 | x_standby | 0.88 to 3.52 | uA | 1.686 | 1.139 | 2.389 | 0.259 | transistors, CC1 extracted |
 | z_standby | 0.77 to 3.06 | uA | 1.659 | 1.092 | 2.377 | 0.322 | transistors, CC1 extracted |
-| z_tracking | 5 or less | % | 1.856 | 4.072 | 1.027 | 0.928 | transistors, CC1 extracted |
-| integrator_offset | 10 or less | mV | 0.6986 | 1.489 | 2.088 | 7.91 | transistors, CC1 extracted |
-| z_resistance | 3 or more | MOhm | 58.79 | 226.7 | 10.97 | 7.97 | transistors, CC1 extracted |
+| z_tracking | 5 or less | % | 1.857 | 4.072 | 1.028 | 0.928 | transistors, CC1 extracted |
+| integrator_offset | 10 or less | mV | 0.6368 | 1.476 | 1.98 | 8.02 | transistors, CC1 extracted |
+| z_resistance | 3 or more | MOhm | 58.78 | 226.7 | 10.97 | 7.97 | transistors, CC1 extracted |
 | y_range_top | 0.25 or less | V | 0.14 | 0.21 | 0.12 | 0.04 | transistors, CC1 extracted |
-| loop_excess_phase | 6 or less | deg | -0.857 | 1.864 | -2.818 | 4.14 | transistors, CC1 extracted |
-| tuning_step | 6 or less | % | 3.436 | 3.765 | 2.947 | 2.24 | transistors, CC1 extracted |
-| stopband_4mhz | -40 or less | dB | -48.07 | -56.39 | -45.57 | 5.57 | transistors, CC1 extracted |
-| stopband_10mhz | -40 or less | dB | -63.3 | -65.79 | -58.15 | 18.1 | transistors, CC1 extracted |
-| overload_recovery | 50 or less | us | 10.22 | 11.64 | 9.241 | 38.4 | transistors, CC1 extracted |
+| loop_excess_phase | 6 or less | deg | -1.29 | 1.52 | -3.027 | 4.48 | transistors, CC1 extracted |
+| tuning_step | 6 or less | % | 4.172 | 4.831 | 3.706 | 1.17 | transistors, CC1 extracted |
+| stopband_4mhz | -40 or less | dB | -53.72 | -59.24 | -52.71 | 12.7 | transistors, CC1 extracted |
+| stopband_10mhz | -40 or less | dB | -66.23 | -66.97 | -64.91 | 24.9 | transistors, CC1 extracted |
+| stopband_peak | -40 or less | dB | -47.06 | -51.23 | -41.6 | 1.6 | transistors, CC1 extracted |
+| overload_recovery | 50 or less | us | 7.24 | 13.09 | 7.753 | 36.9 | transistors, CC1 extracted |
+| wakeup_vcm | 30 or less | mV | 93.47 | 46.76 | 111.4 | -81.4 | transistors, CC1 extracted |
+| wakeup_out_clamp | 30 or less | mV | 8.557 | 15.87 | 5.535 | 14.1 | transistors, CC1 extracted |
+| tuning_code_error | -1 to 1 | codes | 0 | 0 | 0 | 1 | transistors, CC1 extracted |
+| tuning_cutoff | 95 to 105 | kHz | 99.74 | 99.77 | 100.9 | 4.07 | transistors, CC1 extracted |
+| tuning_cutoff_mismatch | 95 to 105 | kHz | 95.91 to 104.9 |  |  | 0.122 | transistors, CC1 extracted |
 
-The drawn core has one row of its own, core_stability (CC1's follower loop on the extracted core, loaded by its next stage, 50 degrees or more), judged by `signoff run signoff/input_conveyor.toml` in the same run with DRC and LVS: 56.4 degrees at tt, 71.2 at ss_cold and 43.1 at ff_hot, the worst of codes 0, 16 and 31 (each time code 0), by double injection. The row is missed at ff_hot and stands on the pending list (see Known limits).
+The drawn core has one row of its own, core_stability (CC1's follower loop on the extracted core, loaded by its next stage, 50 degrees or more), judged by `signoff run signoff/input_conveyor.toml` in the same run with DRC and LVS: 64.0 degrees at tt, 76.5 at ss_cold and 50.7 at ff_hot, the worst of codes 0, 16 and 31 (each time code 0), by double injection.
 
 The rows from x_standby down come from the design review and bound the conveyors' internal figures. The offset and -46 dBc distortion rows are stretch rows of the specification. The mismatch rows run at tt only, five samples for distortion and thirty for offset, with fixed seeds.
 
@@ -110,7 +116,7 @@ The rows from x_standby down come from the design review and bound the conveyors
 
 ![Response at the three corners](response.png)
 
-The response at each corner's best code (response bench of the run of revision d768d24). Above 2 MHz the conveyors' own poles and the coupling through the resistors' gate and well lines leave a bump. Its highest gain from 2 to 20 MHz is -48.1, -51.6 and -42.8 dB at tt, ss_cold and ff_hot (response bench of the clean-clone run of revision 8de40b0), the highest at the 2 MHz end at ff_hot.
+The response at each corner's best code (response bench of the run above). Above 2 MHz the conveyors' own poles and the coupling through the resistors' gate and well lines leave a bump. Its highest gain from 2 to 20 MHz is -47.1, -51.2 and -41.6 dB at tt, ss_cold and ff_hot, the highest at the 2 MHz end at ff_hot.
 
 ![Input-referred noise](noise.png)
 
@@ -118,7 +124,7 @@ The input-referred noise density from 1 to 100 kHz at each corner's best code (n
 
 ![Distortion against amplitude](thd.png)
 
-THD at 10 kHz against the output amplitude at tt, code 16 (`make records` of revision 91864b4, which has the same circuits, amplitude record). HD2 dominates: at 200 mVpp it is -48.7 dBc against -74.3 dBc for HD3 (distortion bench, tt).
+THD at 10 kHz against the output amplitude at tt, code 16 (`make records` of this revision, amplitude record). HD2 dominates: at 200 mVpp it is -49.7 dBc against -70.9 dBc for HD3 (distortion bench of the run above, tt).
 
 ![Wake-up](wakeup.png)
 
@@ -129,52 +135,52 @@ The wake-up at tt with the input held 100 mV above vcm, pd released at 2 us and 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Ready after pd falls (us) | 27.75 | 27.75 | 27.75 |
-| Out's error at ready, 100 mV step (%) | 0.178 | 0.111 | 0.149 |
+| Out's error at ready, 100 mV step (%) | 0.179 | 0.111 | 0.149 |
 | out's distance from vcm while clamped (mV) | 8.6 | 15.9 | 5.5 |
-| vcm outside its span, pd falling to ready (mV) | 93.7 | 46.0 | 112.6 |
-| Out's glitch before ready (mV) | 54.2 | 3.0 | 137.8 |
-| Bias within 5% after pd falls or a supply ramp (us) | 7.57 | 6.75 | 5.01 |
+| vcm outside its span, pd falling to ready (mV) | 93.5 | 46.8 | 111.4 |
+| Out's glitch before ready (mV) | 54.4 | 3.0 | 138.3 |
+| Bias within 5% after pd falls or a supply ramp (us) | 7.68 | 6.65 | 5.02 |
 
-The wake-up rows come from the wake-up bench of the clean-clone run of revision 8de40b0, the worst of two clock phases, and the start-up row from its start-up bench. The glitch is out's largest excursion beyond its levels at pd falling and at the end of the run, between pd falling and ready rising. In power-down the keeper holds vcm at vdd/2 and the clamp ties v1, v2 and out to it, and out stays tied to vcm until clamp falls at edge 14. When pd falls, the conveyors' input pairs give charge back to vcm_ref as their tails start, so vcm rises by up to 113 mV beyond its span at tt, ss_cold and ff_hot for about 2 us (see Known limits). It is several times larger at ff, 1.98 V and -40 C. Ignore out until ready is high.
+The wake-up rows come from the wake-up bench of the clean-clone run of revision 38e17f2, the worst of two clock phases, and the start-up row from its start-up bench. The glitch is out's largest excursion beyond its levels at pd falling and at the end of the run, between pd falling and ready rising. In power-down the keeper holds vcm at vdd/2 and the clamp ties v1, v2 and out to it, and out stays tied to vcm until clamp falls at edge 14. When pd falls, the conveyors' input pairs give charge back to vcm_ref as their tails start, so vcm rises by up to 112 mV beyond its span at tt, ss_cold and ff_hot for about 2 us (see Known limits). It is several times larger at ff, 1.98 V and -40 C. Ignore out until ready is high.
 
 ## Tuning
 
-Each code moves the cutoff by 3.3 to 4.8%, so the best code lands within 2.4% of 100 kHz at every corner (cutoff bench at the three corners and the fifteen crossings, `signoff sim flow/crossings.toml cutoff`). The table gives the cutoff of every code at each corner (`make records` of this revision, tuning record, transistors, CC1 extracted). Bold marks each corner's best code.
+Each code moves the cutoff by 3.3 to 4.8%, so the best code lands within 2.1% of 100 kHz at every corner (cutoff bench at the three corners and the fifteen crossings, `signoff sim flow/crossings.toml cutoff`). The table gives the cutoff of every code at each corner (`make records` of this revision, tuning record, transistors, CC1 extracted). Bold marks each corner's best code.
 
 | Code | fc at tt (kHz) | fc at ss_cold (kHz) | fc at ff_hot (kHz) |
 |---|---|---|---|
-| 0 | 57.6 | 45.0 | 71.1 |
-| 1 | 59.3 | 46.2 | 73.1 |
-| 2 | 61.0 | 47.5 | 75.3 |
-| 3 | 62.9 | 48.8 | 77.5 |
+| 0 | 57.6 | 44.9 | 71.0 |
+| 1 | 59.3 | 46.1 | 73.0 |
+| 2 | 61.0 | 47.5 | 75.2 |
+| 3 | 62.8 | 48.8 | 77.4 |
 | 4 | 64.8 | 50.3 | 79.9 |
 | 5 | 66.9 | 51.8 | 82.4 |
-| 6 | 69.1 | 53.5 | 85.1 |
-| 7 | 71.4 | 55.2 | 88.0 |
-| 8 | 73.9 | 57.0 | 90.9 |
-| 9 | 76.5 | 59.0 | 94.1 |
-| 10 | 79.3 | 61.0 | 97.4 |
-| 11 | 82.1 | 63.3 | **101.0** |
-| 12 | 85.3 | 65.6 | 104.8 |
-| 13 | 88.6 | 68.1 | 108.7 |
-| 14 | 92.1 | 70.8 | 113.0 |
-| 15 | 95.8 | 73.6 | 117.5 |
-| 16 | **99.8** | 76.6 | 122.2 |
-| 17 | 104.0 | 79.9 | 127.3 |
-| 18 | 108.5 | 83.3 | 132.7 |
-| 19 | 113.3 | 87.0 | 138.4 |
-| 20 | 118.5 | 91.0 | 144.5 |
-| 21 | 123.9 | 95.2 | 151.1 |
-| 22 | 129.7 | **99.8** | 158.1 |
-| 23 | 135.9 | 104.6 | 165.4 |
-| 24 | 142.6 | 109.8 | 173.2 |
+| 6 | 69.0 | 53.4 | 85.1 |
+| 7 | 71.4 | 55.1 | 87.9 |
+| 8 | 73.8 | 57.0 | 90.8 |
+| 9 | 76.4 | 58.9 | 94.1 |
+| 10 | 79.2 | 61.0 | 97.3 |
+| 11 | 82.1 | 63.2 | **100.9** |
+| 12 | 85.2 | 65.5 | 104.7 |
+| 13 | 88.5 | 68.0 | 108.6 |
+| 14 | 92.0 | 70.7 | 112.9 |
+| 15 | 95.7 | 73.5 | 117.4 |
+| 16 | **99.7** | 76.6 | 122.1 |
+| 17 | 103.9 | 79.8 | 127.2 |
+| 18 | 108.4 | 83.3 | 132.6 |
+| 19 | 113.2 | 87.0 | 138.3 |
+| 20 | 118.4 | 90.9 | 144.4 |
+| 21 | 123.8 | 95.2 | 150.9 |
+| 22 | 129.6 | **99.8** | 157.9 |
+| 23 | 135.8 | 104.6 | 165.3 |
+| 24 | 142.5 | 109.8 | 173.1 |
 | 25 | 149.7 | 115.3 | 181.5 |
-| 26 | 157.1 | 121.2 | 190.4 |
-| 27 | 165.0 | 127.5 | 199.8 |
-| 28 | 173.2 | 134.1 | 209.3 |
-| 29 | 181.7 | 141.0 | 219.0 |
-| 30 | 190.4 | 147.9 | 228.8 |
-| 31 | 198.9 | 154.9 | 238.3 |
+| 26 | 157.1 | 121.3 | 190.4 |
+| 27 | 165.0 | 127.6 | 199.7 |
+| 28 | 173.2 | 134.2 | 209.3 |
+| 29 | 181.8 | 141.1 | 219.1 |
+| 30 | 190.5 | 148.1 | 228.8 |
+| 31 | 199.1 | 155.1 | 238.5 |
 
 ## Tuning loop
 
@@ -195,9 +201,9 @@ Five trials of two periods each, most significant bit first, run from edge 13 to
 |---|---|---|---|
 | Filter's best code | 16 | 22 | 11 |
 | Loop's code | 16 | 22 | 11 |
-| Cutoff at the loop's code (kHz) | 99.8 | 99.8 | 101.0 |
+| Cutoff at the loop's code (kHz) | 99.7 | 99.8 | 100.9 |
 
-With ten fixed-seed mismatch samples at tt the loop's cutoff spread from 96.0 to 105.0 kHz, every sample within the goal of 95 to 105 kHz but one at its edge. The comparator's threshold spread is the main cause (see Known limits). The loop has not been run at the crossings of the ranges on this circuit. On the circuit before the wider tuning range it missed at three of them (90.3 kHz at ss, 1.62 V, -40 C with low R and C, 108.2 kHz at ff, 1.62 V, 85 C, and 110.6 kHz at ff, 1.98 V, 85 C with high R and C), where the filter's own cutoff moves against its G/C, which the master cannot see. The loop's threshold ratio k is 1.32.
+With ten fixed-seed mismatch samples at tt the loop's cutoff spread from 95.9 to 104.9 kHz (tuning bench of the clean-clone run of revision 38e17f2), every sample within the goal of 95 to 105 kHz, one of them close to its edge. The comparator's threshold spread is the main cause (see Known limits). The loop has not been run at the crossings of the ranges on this circuit. On the circuit before the wider tuning range it missed at three of them (90.3 kHz at ss, 1.62 V, -40 C with low R and C, 108.2 kHz at ff, 1.62 V, 85 C, and 110.6 kHz at ff, 1.98 V, 85 C with high R and C), where the filter's own cutoff moves against its G/C, which the master cannot see. The loop's threshold ratio k is 1.32.
 
 ## Signal range
 
@@ -206,9 +212,9 @@ With ten fixed-seed mismatch samples at tt the loop's cutoff spread from 96.0 to
 | Y/X range, bottom (V) | 0.31 | 0.38 | 0.15 |
 | Y/X range, top (V) | 1.66 | 1.41 | 1.86 |
 | Top of the range below vdd (V) | 0.14 | 0.21 | 0.12 |
-| vcm's share of in at 400 kHz (dB) | -23.0 | -22.0 | -23.1 |
-| Gain at 400 kHz (dB) | -23.7 | -25.1 | -23.2 |
-| Gain at 1 MHz (dB) | -39.6 | -43.9 | -36.3 |
+| vcm's share of in at 400 kHz (dB) | -24.1 | -22.7 | -23.9 |
+| Gain at 400 kHz (dB) | -23.8 | -25.2 | -22.8 |
+| Gain at 1 MHz (dB) | -38.4 | -42.7 | -35.0 |
 
 The figures come from the conveyor and response benches of the run above. The Y/X range is where the conveyor's X follows its Y within 10 mV (conveyor bench, CC2's cell with the filter's bias). vcm's share of the signal at 400 kHz is the gain from in to vcm (response bench).
 
@@ -226,24 +232,24 @@ The sequencer is routed by the stock OpenROAD flow in 813 um2 of cells on a 60 x
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Best code | 16 | 23 | 9 |
-| Cutoff, model (kHz) | 100.87 | 98.77 | 99.79 |
-| Cutoff, transistors (kHz) | 101.15 | 99.19 | 99.48 |
-| model.cutoff_error_pct (limit -3 to 3) | -0.27 | -0.42 | 0.31 |
-| Error with the phase sections off (%) | 0.39 | -0.87 | 1.81 |
-| Q, model | 0.667 | 0.654 | 0.666 |
-| Q, transistors | 0.677 | 0.662 | 0.670 |
-| DC gain, model (dB) | 0.038 | 0.035 | 0.049 |
-| Input noise 1 to 100 kHz, model (uVrms) | 72.6 | 55.5 | 91.2 |
-| Power-down current of the core, model (uA) | 0.065 | 0.011 | 0.279 |
+| Best code | 16 | 22 | 11 |
+| Cutoff, model (kHz) | 99.39 | 99.30 | 101.22 |
+| Cutoff, transistors (kHz) | 99.74 | 99.77 | 100.92 |
+| model.cutoff_error_pct (limit -3 to 3) | -0.35 | -0.47 | 0.29 |
+| Error with the phase sections off (%) | 0.67 | -0.57 | 1.99 |
+| Q, model | 0.681 | 0.675 | 0.678 |
+| Q, transistors | 0.692 | 0.689 | 0.685 |
+| DC gain, model (dB) | 0.039 | 0.035 | 0.051 |
+| Input noise 1 to 100 kHz, model (uVrms) | 74.6 | 56.2 | 92.2 |
+| Power-down current of the core, model (uA) | 0.107 | 0.014 | 0.391 |
 
 ## Known limits
 
 - The tuning code is static and must be set from outside. The tuning loop's analog half is built, and its logic and pins are later work.
-- The comparator's threshold spreads by about 0.5 mV sigma over mismatch, so the ten mismatch samples of the loop spread from 96.0 to 105.0 kHz, one of them at the edge of the band.
-- From 2 to 20 MHz the response stays at or under -42.8 dB at tt, ss_cold and ff_hot, the highest point being the 2 MHz end at ff_hot, where the resistors' gate and well lines couple the input into v2.
-- vcm leaves the span between its power-down and final levels by up to 113 mV at tt, ss_cold and ff_hot for about 2 us after pd falls, against a design row of 30 mV (see Wake-up timing). It is several times larger at ff, 1.98 V and -40 C. The note on vcm_ref lifted by the input pairs gives the cause and three attempts.
-- The follower loops miss the 50 degree row at ff_hot at the low codes. By double injection, which keeps the input pair's gate capacitance on X, CC1 on the drawn core has 43.1 degrees at code 0 (core_stability above), and in place CC1, CC2 and CC3 have 45.2, 48.5 and 51.2 degrees at code 0. The margin rises with the code. Three attempts to mend the X stage's compensation each cost the function row or vcm's wake-up excursion, and the note on the follower margin read high by voltage injection gives them.
+- The comparator's threshold spreads by about 0.5 mV sigma over mismatch, so the ten mismatch samples of the loop spread from 95.9 to 104.9 kHz, one of them close to the edge of the band.
+- From 2 to 20 MHz the response stays at or under -41.6 dB at tt, ss_cold and ff_hot, the highest point being the 2 MHz end at ff_hot, where the resistors' gate and well lines couple the input into v2.
+- vcm leaves the span between its power-down and final levels by up to 112 mV at tt, ss_cold and ff_hot for about 2 us after pd falls, against a design row of 30 mV (see Wake-up timing). It is several times larger at ff, 1.98 V and -40 C. The note on vcm_ref lifted by the input pairs gives the cause and three attempts.
+- The follower loops have their least phase margin at ff_hot and code 0, where the light load of the resistors on X lifts their crossover. By double injection, which keeps the input pair's gate capacitance on X, CC1 on the drawn core has 50.7 degrees there (core_stability above), and in place CC1, CC2 and CC3 have 53.6, 54.2 and 53.7 degrees. The margin rises with the code.
 - The noise figures come from .noise at the operating point. ngspice has no periodic noise analysis, so the clock and switch noise of a running sequencer are not included. The clock is idle after ready.
 - Only CC1 with Gb is drawn. Every other block is simulated from its schematic with junction areas and estimated wire loads.
 - The sequencer's routed layout is not simulated. The analog benches use its synthesised netlist, and the flow's LVS is not run.
