@@ -45,8 +45,8 @@ off in power-down} 970 25 0 0 0.2 0.2 {layer=4}
 T {Miller, push path} 1160 -355 0 0 0.2 0.2 {layer=4}
 T {Miller zero in the left half-plane;
 110 um holds 50 degrees at code 0,
-ff_hot (140 left 48), longer
-rings near 5 MHz} 1160 -325 0 0 0.2 0.2 {layer=4}
+ff_hot (140 left 48); 100 lifts the
+2 MHz gain, longer rings at 5 MHz} 1160 -325 0 0 0.2 0.2 {layer=4}
 T {as RA} 1160 -215 0 0 0.2 0.2 {layer=4}
 T {Miller, pull path} 1185 -145 0 0 0.2 0.2 {layer=4}
 T {X push, W/L 30 pushes Gc's current at the top

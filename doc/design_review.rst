@@ -85,7 +85,7 @@ The vcm pin is a DC reference for the driving stage. Its ripple at 400 kHz was -
 Second round
 ------------
 
-The plan revised after the first cut was reviewed again, by hand calculation and single-device runs, and gave findings T1 to T5. The work on them added cases S4 to S8. Unless a row says otherwise, each figure below comes from one `signoff run signoff/leoc.toml` of the present circuit, with the input conveyor drawn and extracted (capacitance only) and every other block as schematic, at tt, ss_cold and ff_hot in that order.
+The plan revised after the first cut was reviewed again, by hand calculation and single-device runs, and gave findings T1 to T5. The work on them added cases S4 to S8. Unless a row says otherwise, each figure below comes from one `signoff run signoff/leoc.toml` of the circuit as it stood when the row was closed, with the input conveyor drawn and extracted (capacitance only) and every other block as schematic, at tt, ss_cold and ff_hot in that order.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +126,7 @@ The plan revised after the first cut was reviewed again, by hand calculation and
      - CI time
      - The code search runs three codes, predicts the crossing and steps outward until fc is bracketed (7 or 8 codes). The clock's edges are finely stepped only while a flop can change state and in the supply bench's averaging windows. The tones start after ready.
      - Timed sign-off and CI runs.
-     - At tt, run alone, the function bench took 3.8 min (about 16 before), wake-up 5.5 min (14) and supply 3.6 min (8). Two clean-clone runs of `.ci/run` of the present circuits took 1395 s and 1413 s on 8 cores, the overload bench (about 11 minutes a corner, two whole macros) setting the total. The README gives each bench's time.
+     - At tt, run alone, the function bench took 3.8 min (about 16 before), wake-up 5.5 min (14) and supply 3.6 min (8). Two clean-clone runs of `.ci/run` of the circuits of that time took 1395 s and 1413 s on 8 cores, the overload bench (about 11 minutes a corner, two whole macros) setting the total. The README gives each bench's time.
    * - S4
      - The filter's operating point at ss_cold: Newton's method fails, and the transient fallback starts from 0 V, where v1 and v2 leave the Y range and the filter latches.
      - Blocks every small-signal bench at ss_cold
@@ -306,7 +306,7 @@ The run before it, on the circuit with M14 at W 65 um, found the top of the Y ra
 Supply and temperature ends
 ---------------------------
 
-The crossings now take in every end of the supply and temperature ranges with tt, ss and ff transistors, each with the passives of its own sign-off corner. The cutoff bench (`signoff sim flow/crossings.toml cutoff --samples 0`, input conveyor extracted) gave the best code and cutoff below on the present circuit, every corner within 95 to 105 kHz. The top code gives 104.5 kHz at ss_hot_lowvdd, and code 0 about 96 kHz at ff_cold_highvdd. Before the wider tuning range, ss_hot_lowvdd reached only 93.4 kHz at the top code and ff_cold_highvdd 111.2 kHz at code 0 (the note on the cutoff out of reach at two crossings). The function bench was run on the present circuit at tt, ss_cold and ff_hot (0.29, 0.97 and 1.35 dB) and at ss_hot_lowvdd (0.47 dB at code 30). Its run at ff_cold_highvdd timed out after 30 minutes with a clean-clone CI running beside it, so the function row there is not shown, the other crossings' function runs were stopped unfinished, and the loop was not run at the crossings on this circuit.
+The crossings now take in every end of the supply and temperature ranges with tt, ss and ff transistors, each with the passives of its own sign-off corner. The cutoff bench (`signoff sim flow/crossings.toml cutoff --samples 0`, input conveyor extracted) gave the best code and cutoff below on the present circuit (the three sign-off corners from the clean-clone run of revision 38e17f2), every corner within 95 to 105 kHz. The top code gives 104.4 kHz at ss_hot_lowvdd, and code 0 about 96 kHz at ff_cold_highvdd. Before the wider tuning range, ss_hot_lowvdd reached only 93.4 kHz at the top code and ff_cold_highvdd 111.2 kHz at code 0 (the note on the cutoff out of reach at two crossings). The function bench gives 0.21, 1.01 and 1.27 dB at tt, ss_cold and ff_hot on the present circuit (clean-clone run of revision 38e17f2). At the crossings it was run only at ss_hot_lowvdd (0.47 dB at code 30), on the circuit before the conveyor's zero resistors were shortened (W3). Its run at ff_cold_highvdd timed out after 30 minutes with a clean-clone CI running beside it, so the function row there is not shown, the other crossings' function runs were stopped unfinished, and the loop was not run at the crossings on this circuit.
 
 .. list-table::
    :header-rows: 1
@@ -315,40 +315,40 @@ The crossings now take in every end of the supply and temperature ranges with tt
      - Best code, fc
      - Step
    * - tt, 1.8 V, 27 C (tt)
-     - 16, 99.8 kHz
+     - 16, 99.7 kHz
      - 4.2%
    * - ss, 1.62 V, -40 C, high R and C (ss_cold)
      - 22, 99.8 kHz
      - 4.8%
    * - ff, 1.98 V, 85 C, low R and C (ff_hot)
-     - 11, 101.0 kHz
+     - 11, 100.9 kHz
      - 3.7%
    * - ss, 1.62 V, -40 C, low R and C (ss_cold_lowrc)
-     - 15, 98.8 kHz
+     - 15, 98.7 kHz
      - 3.5%
    * - ff, 1.62 V, 85 C (ff_hot_lowvdd)
-     - 23, 100.9 kHz
+     - 23, 100.8 kHz
      - 4.3%
    * - sf, 1.8 V, 27 C
-     - 16, 98.1 kHz
+     - 16, 98.0 kHz
      - 4.2%
    * - fs, 1.8 V, 27 C
-     - 16, 101.7 kHz
+     - 16, 101.6 kHz
      - 4.3%
    * - ff, 1.98 V, 85 C, high R and C (ff_hot_highrc)
-     - 17, 98.0 kHz
-     - 4.7%
+     - 17, 97.9 kHz
+     - 4.8%
    * - tt, 1.62 V, -40 C (tt_cold_lowvdd)
-     - 16, 100.0 kHz
+     - 17, 99.9 kHz
      - 4.3%
    * - tt, 1.98 V, -40 C (tt_cold_highvdd)
-     - 7, 100.2 kHz
-     - 4.0%
+     - 7, 100.1 kHz
+     - 3.9%
    * - tt, 1.62 V, 85 C (tt_hot_lowvdd)
-     - 25, 101.9 kHz
+     - 25, 101.8 kHz
      - 4.3%
    * - tt, 1.98 V, 85 C (tt_hot_highvdd)
-     - 16, 101.3 kHz
+     - 16, 101.2 kHz
      - 4.3%
    * - ss, 1.62 V, 85 C, high R and C (ss_hot_lowvdd)
      - 30, 100.4 kHz
@@ -357,22 +357,22 @@ The crossings now take in every end of the supply and temperature ranges with tt
      - 12, 101.1 kHz
      - 4.6%
    * - ss, 1.98 V, 85 C, high R and C (ss_hot_highvdd)
-     - 20, 98.4 kHz
+     - 20, 98.3 kHz
      - 4.6%
    * - ff, 1.62 V, -40 C, low R and C (ff_cold_lowvdd)
-     - 11, 100.2 kHz
+     - 11, 100.1 kHz
      - 3.6%
    * - ff, 1.98 V, -40 C, low R and C (ff_cold_highvdd)
-     - 1, 99.5 kHz
+     - 1, 99.4 kHz
      - 3.4%
    * - ff, 1.62 V, 85 C, low R and C (ff_hot_lowvdd_lowrc)
-     - 20, 101.8 kHz
-     - 4.0%
+     - 20, 101.7 kHz
+     - 3.9%
 
 Third round
 -----------
 
-The plan was extended with a defined wake-up, the master-slave tuning loop and the drawn macro, and reviewed again by one reader with the specification, the plan and the landed circuit, working by hand calculation and runs of the landed cells. It gave findings U1 to U4. The work on the wake-up and the loop's analog half added cases V1 to V7, and runs at the ends of the supply and temperature ranges and a second look at the stability benches' method added W1 and W2, and CC2's loop at code 0 added W3. Unless a row says otherwise, the figures come from `signoff sim signoff/leoc.toml BENCH --corner CORNER` of the present circuit, with every block as schematic and the input conveyor extracted, at tt, ss_cold and ff_hot in that order. The tuning bench runs the bias, CC4, CC6, the tuning DAC, the master, the reference strings and the comparator through the five trials with the controls taken from the bench's 1 MHz clock with 2 ns edges, and the filter's own code search on the whole core.
+The plan was extended with a defined wake-up, the master-slave tuning loop and the drawn macro, and reviewed again by one reader with the specification, the plan and the landed circuit, working by hand calculation and runs of the landed cells. It gave findings U1 to U4. The work on the wake-up and the loop's analog half added cases V1 to V7, and runs at the ends of the supply and temperature ranges and a second look at the stability benches' method added W1 and W2, and CC2's loop at code 0 added W3. Unless a row says otherwise, the figures come from `signoff sim signoff/leoc.toml BENCH --corner CORNER` of the circuit as it stood when the row was closed, with every block as schematic and the input conveyor extracted, at tt, ss_cold and ff_hot in that order. The tuning bench runs the bias, CC4, CC6, the tuning DAC, the master, the reference strings and the comparator through the five trials with the controls taken from the bench's 1 MHz clock with 2 ns edges, and the filter's own code search on the whole core.
 
 .. list-table::
    :header-rows: 1

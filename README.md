@@ -4,7 +4,7 @@ Leoc is a hard-macro baseband channel filter for a low-power IoT receiver on SKY
 
 The analog half of a master-slave tuning loop is built beside the filter: a master integrator (CC_M and CC_F about a copy of the filter's resistor, into 8 of the same capacitor units), reference strings and a clocked comparator with double sampling. Driven through five successive-approximation trials from the 1 MHz clock, it picks the filter's best code at tt, ss_cold and ff_hot, where the filter then lands within 1.1% of 100 kHz (tuning bench of the clean-clone run given under Using the project). The logic that will run those trials, its pins and the self-tuned wake-up are later work.
 
-The filter meets every binding row of the specification at tt, ss_cold and ff_hot with the input conveyor drawn and extracted, among them its main function, and its cutoff reaches 95 to 105 kHz at every crossing of the supply and temperature ends with tt, ss and ff transistors. The follower loops, measured by double injection, keep 50 degrees of phase margin at codes 0, best and 31 at the three corners, the margin rising with the code and the least being CC1's at code 0 at ff_hot (53.6 degrees in place, 50.7 on the drawn core alone). One design-review row is missed and stands on the pending list: vcm's excursion during the wake-up, cut from 861 mV at tt in the first cut, reads 93.5, 46.8 and 111.4 mV at tt, ss_cold and ff_hot against 30 mV after three recorded attempts. The sequencer passes its self-checking bench and reset test in Icarus and is placed and routed by the stock OpenROAD flow with no violation and no negative slack. A Verilog-A model, fitted to block runs at each corner, meets the transistors' cutoff within 0.5%. The planted fault that draws the master's CM with half its units moves the loop's code to code 0 at every corner, 16 codes low at tt, 22 at ss_cold and 11 at ff_hot (faults check of the clean-clone run of revision 38e17f2), and the code error row catches it at every corner. The datasheet, `doc/datasheet.md`, is the user guide, with every row, the tuning table and the main curves.
+The filter meets every binding row of the specification at tt, ss_cold and ff_hot with the input conveyor drawn and extracted, among them its main function, and its cutoff reaches 95 to 105 kHz at every crossing of the supply and temperature ends with tt, ss and ff transistors. The follower loops, measured by double injection, keep 50 degrees of phase margin at codes 0, best and 31 at the three corners, the margin rising with the code and the least being CC1's at code 0 at ff_hot (53.6 degrees in place, 50.7 on the drawn core alone, in the clean-clone run of revision 38e17f2 given under Results). One design-review row is missed and stands on the pending list: vcm's excursion during the wake-up, cut from 861 mV at tt in the first cut, reads 93.5, 46.8 and 111.4 mV at tt, ss_cold and ff_hot in the same run, against 30 mV, after three recorded attempts. The sequencer passes its self-checking bench and reset test in Icarus and is placed and routed by the stock OpenROAD flow with no violation and no negative slack. A Verilog-A model, fitted to block runs at each corner, meets the transistors' cutoff within 0.5% (model bench of the same run). The planted fault that draws the master's CM with half its units moves the loop's code to code 0 at every corner, 16 codes low at tt, 22 at ss_cold and 11 at ff_hot (faults check of the clean-clone run of revision 38e17f2), and the code error row catches it at every corner. The datasheet, `doc/datasheet.md`, is the user guide, with every row, the tuning table and the main curves.
 
 ## Block diagram
 
